@@ -1,0 +1,117 @@
+Anicol calibration FSM through d_cosim, with the reset synchroniser and a comparator stand-in
+.lib cornerMOSlv.lib mos_tt
+.include ../../spice/anicol_inv.sp
+.include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nor2.sp
+.include ../../spice/anicol_dffs.sp
+.include ../../spice/anicol_sync.sp
+.include ../../spice/anicol_fsm.sp
+
+.param vdd=1.2
+.options method=gear reltol=1e-4
+
+* supplies
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src VDD 1
+vvddp vddp_src 0 {vdd}
+rvddp vddp_src VDDP 1
+vss VSS 0 0
+
+* 100 MHz clock, rising edges at 5, 15, 25 ns and so on, falling edges at 10, 20, 30 ns
+vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk clk_src CLK 1k
+
+* Reset released at 12 ns for a search. Reset again from 260 ns with TRIM_OVR high and TRIM = 5,
+* released at 282 ns. TRIM_OVR falls at 332 ns, while DONE is high, so a new search must run.
+vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd} 260n {vdd} 260.1n 0 282n 0 282.1n {vdd})
+rrst rst_src RST_N 1k
+vpd pd_src 0 0
+rpd pd_src PD 1k
+vovr ovr_src 0 pwl(0 0 255n 0 255.1n {vdd} 332n {vdd} 332.1n 0)
+rovr ovr_src TRIM_OVR 1k
+vtrim0 trim0_src 0 pwl(0 0 255n 0 255.1n {vdd})
+rtrim0 trim0_src TRIM0 1k
+vtrim2 trim2_src 0 pwl(0 0 255n 0 255.1n {vdd})
+rtrim2 trim2_src TRIM2 1k
+rtrim1 TRIM1 VSS 1k
+rtrim3 TRIM3 VSS 1k
+
+xsync CLK RST_N PD DONE_RAW RST_S WL_CLAMP DONE VDD VSS anicol_sync
+xfsm CLK RST_S Q0 TRIM_OVR TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CAL RCELL0 RCELL1 DONE_RAW
++ VDDP VSS anicol_fsm
+
+* Comparator stand-in. The code DAC gives vdd*CODE/15 and the target vdd*(9.5 + RCELL0)/15, so the
+* passes land at 9, 10, 9, 10 and the rounded average is 10. Q0 is high while the code is below target.
+rcode0 CODE0 vcode 150k
+rcode1 CODE1 vcode 75k
+rcode2 CODE2 vcode 37.5k
+rcode3 CODE3 vcode 18.75k
+rtarget_hi VDD vtarget 15.789k
+rtarget_cell RCELL0 vtarget 150k
+rtarget_lo vtarget VSS 33.333k
+rbias VDD vbias 100k
+xbias vbias vbias VSS VSS sg13_lv_nmos w=1u l=0.5u
+xtail tail vbias VSS VSS sg13_lv_nmos w=1u l=0.5u
+xina ncode vcode tail VSS sg13_lv_nmos w=2u l=0.5u
+xinb ntarget vtarget tail VSS sg13_lv_nmos w=2u l=0.5u
+xloada ncode ncode VDD VDD sg13_lv_pmos w=1u l=0.5u
+xloadb ntarget ncode VDD VDD sg13_lv_pmos w=1u l=0.5u
+xq1 ntarget q1 VDD VSS anicol_inv wn=0.3u wp=0.6u
+xq2 q1 q2 VDD VSS anicol_inv wn=0.3u wp=0.6u
+xq3 q2 Q0 VDD VSS anicol_inv wn=0.3u wp=0.6u
+
+* loads on the FSM outputs (DAC core switch gates and control flops, wire and gate estimates)
+ccode0 CODE0 0 20f
+ccode1 CODE1 0 20f
+ccode2 CODE2 0 20f
+ccode3 CODE3 0 20f
+ccal CAL 0 10f
+crcell0 RCELL0 0 10f
+crcell1 RCELL1 0 10f
+
+* code as a number, for the measures
+bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(v(CODE3)>vdd/2)'
+
+* search: code at the settling compare (35 ns) and at each of the 16 SAR compares
+.meas tran code_settle find v(code) at=35n
+.meas tran pass0_trial1 find v(code) at=45n
+.meas tran pass0_trial2 find v(code) at=55n
+.meas tran pass0_trial3 find v(code) at=65n
+.meas tran pass0_trial4 find v(code) at=75n
+.meas tran pass1_trial1 find v(code) at=85n
+.meas tran pass1_trial2 find v(code) at=95n
+.meas tran pass1_trial3 find v(code) at=105n
+.meas tran pass1_trial4 find v(code) at=115n
+.meas tran pass2_trial1 find v(code) at=125n
+.meas tran pass2_trial2 find v(code) at=135n
+.meas tran pass2_trial3 find v(code) at=145n
+.meas tran pass2_trial4 find v(code) at=155n
+.meas tran pass3_trial1 find v(code) at=165n
+.meas tran pass3_trial2 find v(code) at=175n
+.meas tran pass3_trial3 find v(code) at=185n
+.meas tran pass3_trial4 find v(code) at=195n
+.meas tran cal_after_search find v(CAL) at=250n
+.meas tran code_search find v(code) at=250n
+.meas tran done_search when v(DONE)={vdd/2} rise=1
+.meas tran cycles_to_done param='(done_search - 12.05n) / 10n'
+
+* trim override at release
+.meas tran done_in_reset max v(DONE) from=262n to=295n
+.meas tran done_override when v(DONE)={vdd/2} rise=2
+.meas tran override_cycles param='(done_override - 282.05n) / 10n'
+.meas tran code_override find v(code) at=325n
+
+* override removed while done
+.meas tran done_drop when v(DONE)={vdd/2} fall=2
+.meas tran done_drop_ns param='(done_drop - 332.05n) * 1e9'
+.meas tran done_research when v(DONE)={vdd/2} rise=3
+.meas tran research_cycles param='(done_research - 332.05n) / 10n'
+.meas tran code_research find v(code) at=540n
+
+.control
+set num_threads=1
+save CLK DONE CAL code
+tran 20p 550n
+quit
+.endc
+.end

@@ -1,0 +1,42 @@
+* Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set
+.include ../spice/anicol_levels.sp
+.include generated/energy_stim.sp
+
+vdd VDD 0 {vdd}
+
+* trim override at code 8, so the search is skipped
+vpd pd_src 0 0
+rpd pd_src PD 500
+vovr ovr_src 0 {vdd}
+rovr ovr_src TRIM_OVR 500
+vtrim3 trim3_src 0 {vdd}
+rtrim3 trim3_src TRIM3 500
+rtrim2 TRIM2 0 500
+rtrim1 TRIM1 0 500
+rtrim0 TRIM0 0 500
+
+xdut CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 PD TRIM_OVR TRIM0 TRIM1 TRIM2 TRIM3
++ Q0 Q1 Q2 Q3 DONE CODE0 CODE1 CODE2 CODE3 VDD VSS anicol
+vss VSS 0 0
+
+* pin loads
+cq0 Q0 0 20f
+cq1 Q1 0 20f
+cq2 Q2 0 20f
+cq3 Q3 0 20f
+cdone DONE 0 20f
+ccode0 CODE0 0 20f
+ccode1 CODE1 0 20f
+ccode2 CODE2 0 20f
+ccode3 CODE3 0 20f
+
+.meas tran read_charge integ i(vdd) from={tread} to={tread + 80n}
+.meas tran read_pj param='-read_charge * vdd / 8 * 1e12'
+.meas tran q_last find v(q0) at={tread + 79n}
+
+.control
+save v(clk) v(q0) i(vdd) v(done)
+run
+quit
+.endc
+.end

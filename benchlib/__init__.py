@@ -1,0 +1,1 @@
+"""Stimulus and figure code for the Anicol benches."""

@@ -1,0 +1,141 @@
+"""Figures of the whole-macro benches, from the waveforms and the access schedule."""
+
+import numpy as np
+
+from .waves import WaveError, crossings, settle_time, value_at
+
+DATA_BITS = 4
+COLUMNS = 4
+SAMPLE_BEFORE_NEXT_EDGE = 0.5e-9
+
+
+def _vector(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveError(f"vector {name} is missing") from None
+
+
+def clock_edges(waves, vdd):
+    return crossings(_vector(waves, "time"), _vector(waves, "clk"), vdd / 2, rising=True)
+
+
+def _edge_near(edges, when, period):
+    index = int(np.argmin(np.abs(edges - when)))
+    if abs(edges[index] - when) > period / 4:
+        raise WaveError(f"no clock edge near {when:.4g} s")
+    return float(edges[index])
+
+
+def read_results(waves, schedule, vdd):
+    """Per read: the clock edge, the bits read, the bits expected and each bit's settling time."""
+    time = _vector(waves, "time")
+    period = schedule["period"]
+    edges = clock_edges(waves, vdd)
+    results = []
+    for read in schedule["reads"]:
+        edge = _edge_near(edges, read["edge"], period)
+        sample = edge + period - SAMPLE_BEFORE_NEXT_EDGE
+        got, settle = 0, []
+        for bit in range(DATA_BITS):
+            q = _vector(waves, f"q{bit}")
+            high = value_at(time, q, sample) > vdd / 2
+            got |= int(high) << bit
+            want_high = bool((read["expected"] >> bit) & 1)
+            settled = settle_time(time, q, edge, sample, want_high, vdd)
+            settle.append(None if settled is None else settled - edge)
+        results.append({"edge": edge, "address": read["address"], "expected": read["expected"],
+                        "got": got, "settle": settle})
+    return results
+
+
+def error_count(results):
+    return sum(bin(r["got"] ^ r["expected"]).count("1") for r in results)
+
+
+def worst_access(results, period):
+    """Worst time from the clock edge to a Q bit within 10 % of its final rail.
+
+    A bit that never reaches its expected rail within the cycle counts as a whole period.
+    """
+    if not results:
+        raise WaveError("no reads to time")
+    worst = 0.0
+    for r in results:
+        for settled in r["settle"]:
+            worst = max(worst, period if settled is None else settled)
+    return worst
+
+
+def _window(waves, start_name, stop_name, edge, period, vdd):
+    time = _vector(waves, "time")
+    starts = crossings(time, _vector(waves, start_name), vdd / 2, rising=True)
+    stops = crossings(time, _vector(waves, stop_name), vdd / 2, rising=True)
+    start = starts[(starts > edge) & (starts < edge + period)]
+    stop = stops[(stops > edge) & (stops < edge + period)]
+    if len(start) == 0 or len(stop) == 0:
+        raise WaveError(f"no {start_name} or {stop_name} edge in the cycle at {edge:.4g} s")
+    if stop[0] <= start[0]:
+        raise WaveError(f"{stop_name} rises before {start_name} in the cycle at {edge:.4g} s")
+    return start[0], stop[0]
+
+
+def peak_to_peak(time, signal, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise WaveError("fewer than two samples between the window's edges")
+    inner = signal[window]
+    ends = [value_at(time, signal, start), value_at(time, signal, stop)]
+    return float(max(inner.max(), *ends) - min(inner.min(), *ends))
+
+
+def read_window_swings(waves, results, period, vdd, prefix):
+    """Worst peak-to-peak of a per-slice node from REN rising to SAE rising, over reads and slices.
+
+    prefix "dl" takes DL of each slice; prefix "bl" takes the selected bitline of each slice.
+    """
+    time = _vector(waves, "time")
+    worst = 0.0
+    for r in results:
+        start, stop = _window(waves, "ren", "sae", r["edge"], period, vdd)
+        for bit in range(DATA_BITS):
+            if prefix == "dl":
+                name = f"dl{bit}"
+            else:
+                name = f"bl{bit}_{r['address'] % COLUMNS}"
+            worst = max(worst, peak_to_peak(time, _vector(waves, name), start, stop))
+    return worst
+
+
+def calibration_cycles(waves, vdd, release_pin="rst_n", rising=True):
+    """Rising clock edges after the reset's release, up to and including the one that raised DONE.
+
+    The release is RST_N rising, or PD falling after a power-down.
+    """
+    time = _vector(waves, "time")
+    release = crossings(time, _vector(waves, release_pin), vdd / 2, rising=rising)
+    done = crossings(time, _vector(waves, "done"), vdd / 2, rising=True)
+    if len(release) == 0:
+        raise WaveError(f"{release_pin.upper()} never releases the reset")
+    done = done[done > release[0]]
+    if len(done) == 0:
+        raise WaveError("DONE never rises after the reset release")
+    edges = clock_edges(waves, vdd)
+    return int(np.count_nonzero((edges > release[0]) & (edges <= done[0])))
+
+
+def stored_errors(cells, nodes, snapshots, vdd):
+    """Cells whose stored bit differs from the expected memory at each snapshot.
+
+    nodes lists the bitb node of each cell, word by word and bit by bit; a stored 1 holds bitb low.
+    """
+    time = _vector(cells, "time")
+    errors = 0
+    for snapshot in snapshots:
+        memory = {int(k): v for k, v in snapshot["memory"].items()}
+        for index, node in enumerate(nodes):
+            word, bit = divmod(index, DATA_BITS)
+            one = value_at(time, _vector(cells, node), snapshot["time"]) < vdd / 2
+            if one != bool((memory[word] >> bit) & 1):
+                errors += 1
+    return errors

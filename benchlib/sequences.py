@@ -1,0 +1,273 @@
+"""The access sequences of the whole-macro benches, and the deck lines they need.
+
+Run as `python3 -m benchlib.sequences` to rewrite the generated files under benches/generated/.
+"""
+
+import json
+import random
+from pathlib import Path
+
+from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
+
+CAL_WAIT = 24          # cycles from reset release to the first access
+STOP = 1.05e-6          # stopped clock before the first read of each pattern
+SEED = 2026             # contents of the words the pattern does not touch
+SLICES = 4
+
+
+def pattern_words():
+    """One word in each row, every column select used four times, rows r and r+8 in other columns."""
+    return [(row, (row + row // 4) % COLUMNS) for row in range(ROWS)]
+
+
+def address(row, column):
+    return row * COLUMNS + column
+
+
+def pattern_data(row):
+    return 0x5 if row % 2 == 0 else 0xA
+
+
+def initial_memory():
+    """Contents set by initial conditions: the inverse of the first pattern in the words it writes,
+    fixed random data elsewhere, so a lost or misdirected write leaves a cell that differs."""
+    generator = random.Random(SEED)
+    memory = {word: generator.randrange(16) for word in range(ROWS * COLUMNS)}
+    for row, column in pattern_words():
+        memory[address(row, column)] = pattern_data(row) ^ 0xF
+    return memory
+
+
+def checkerboard():
+    program = Program()
+    program.idle(CAL_WAIT)
+    words = pattern_words()
+    for row, column in words:
+        program.write(address(row, column), pattern_data(row))
+    program.stop_clock(STOP)
+    for row, column in words:
+        program.read(address(row, column))
+    first_snapshot = program.end - PERIOD / 2 - 5e-9
+    # the inverse goes in and comes out in descending row order, so that every Q bit toggles on
+    # the first read after the last read of the first pattern
+    for row, column in reversed(words):
+        program.write(address(row, column), pattern_data(row) ^ 0xF)
+    program.stop_clock(STOP)
+    for row, column in reversed(words):
+        program.read(address(row, column))
+    program.idle(1)
+    return program, first_snapshot
+
+
+def energy():
+    program = Program()
+    program.idle(6)
+    program.write(address(0, 0), 0x5)
+    program.write(address(5, 1), 0xA)
+    for index in range(8):
+        program.read(address(0, 0) if index % 2 == 0 else address(5, 1))
+    program.idle(1)
+    return program
+
+
+PD_TIME = 300e-9        # power-down span at the start of the retention bench
+
+
+def retention():
+    """Power-down from the start, wake-up, recalibration and four reads of the initial contents."""
+    program = Program(start=PD_TIME + 20e-9, reset_cycles=1)
+    program.idle(CAL_WAIT)
+    for word in retention_reads():
+        program.read(word)
+    program.idle(1)
+    return program
+
+
+def retention_reads():
+    """Words read after wake-up, chosen so that every Q bit toggles on every read."""
+    memory = initial_memory()
+    chosen = []
+    last = None
+    for word in range(ROWS * COLUMNS):
+        value = memory[word]
+        if last is None or value == last ^ 0xF:
+            chosen.append(word)
+            last = value
+        if len(chosen) == 4:
+            break
+    return chosen
+
+
+def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
+    """Initial conditions for every array cell: a stored 1 holds bitb low."""
+    lines = []
+    for word, value in sorted(memory.items()):
+        row, column = divmod(word, COLUMNS)
+        for bit in slices:
+            one = (value >> bit) & 1
+            cell = f"{instance}.xslice{bit}.xarray.xcell_{row}_{column}"
+            low, high = ("bitb", "bit") if one else ("bit", "bitb")
+            lines.append(f".ic v({cell}.{low})=0 v({cell}.{high})={{vdd}}")
+    return lines
+
+
+def cell_nodes(instance="xdut"):
+    """The bitb node of every array cell, word by word and bit by bit."""
+    nodes = []
+    for word in range(ROWS * COLUMNS):
+        row, column = divmod(word, COLUMNS)
+        for bit in range(SLICES):
+            nodes.append(f"{instance}.xslice{bit}.xarray.xcell_{row}_{column}.bitb")
+    return nodes
+
+
+def probe_names(instance="xdut"):
+    """Short names of the figures' nodes, each with the node that the deck saves."""
+    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
+    probes["ren"] = f"{instance}.ren"
+    probes["sae"] = f"{instance}.sae"
+    for bit in range(SLICES):
+        probes[f"dl{bit}"] = f"{instance}.xslice{bit}.xperiphery.dl"
+        for column in range(COLUMNS):
+            probes[f"bl{bit}_{column}"] = f"{instance}.xslice{bit}.bl{column}"
+    return probes
+
+
+def probe_control_lines(instance="xdut"):
+    """A .control block that names the nodes the checkerboard deck saves and writes out."""
+    probes = " ".join(f"v({node})" for node in probe_names(instance).values())
+    return [".control", "set cells = ( " + " ".join(cell_nodes(instance)) + " )",
+            f"set probes = ( {probes} )", ".endc"]
+
+
+def margin_memory():
+    """Slice 0 holds a checkerboard, so every column has cells of both values."""
+    return {row * COLUMNS + column: (row + column) % 2 for row in range(ROWS) for column in range(COLUMNS)}
+
+
+def access_current(row, column, instance="xdut.xarray"):
+    """ngspice name of the BL-side access current of a cell of the margin bench's slice."""
+    return f"@n.{instance}.xcell_{row}_{column}.xac_b.nsg13_lv_nmos[ids]"
+
+
+REFERENCE_LEG = "@n.xdut.xperiphery.xleg.xleg.nsg13_lv_nmos[ids]"
+ROW_STEP = 1.5e-9       # each row's wordline is held this long while the bitlines sit at V_CL
+
+
+def margin():
+    """Reset, calibration and four reads; then the clock stops and each row is opened in turn."""
+    program = Program()
+    program.idle(CAL_WAIT)
+    for word in range(4):
+        program.read(word)
+    program.idle(1)
+    start = program.end + 20e-9
+    rows = [start + row * ROW_STEP for row in range(ROWS)]
+    return program, rows
+
+
+def margin_lines(rows):
+    """Deck lines of the cell-current points: wordline drives, their hand-over time and the stop."""
+    start = rows[0]
+    lines = [f".param tforce={start:.4e}"]
+    for row, opens in enumerate(rows):
+        up, down = opens + 0.1e-9, opens + ROW_STEP - 0.1e-9
+        lines.append(f"vforce_wl{row} force_wl{row} 0 pwl(0 0 {up:.4e} 0 {up + 50e-12:.4e} {{vdd}} "
+                     f"{down:.4e} {{vdd}} {down + 50e-12:.4e} 0)")
+    end = rows[-1] + ROW_STEP + 1e-9
+    lines.append(f".tran 10n {end:.4e}")
+    return lines
+
+
+def margin_samples(rows):
+    """Per cell: the time its current is read (just before its wordline falls) and its name."""
+    memory = margin_memory()
+    samples = []
+    for row, opens in enumerate(rows):
+        for column in range(COLUMNS):
+            samples.append({"time": opens + ROW_STEP - 0.2e-9, "cell": access_current(row, column),
+                            "stored": memory[row * COLUMNS + column]})
+    return samples
+
+
+def margin_control_lines():
+    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.sae)", "v(xdut.cal)", "v(vcl_copy)",
+             "v(code0)", "v(code1)", "v(code2)", "v(code3)", REFERENCE_LEG]
+    nodes += [access_current(row, column) for row in range(ROWS) for column in range(COLUMNS)]
+    return [".control", "set probes = ( " + " ".join(nodes) + " )", ".endc"]
+
+
+def schedule(program, memory=None):
+    reads, final = program.expected_reads(memory)
+    return {
+        "period": PERIOD,
+        "release": program.release,
+        "end": program.end,
+        "reads": [{"edge": cycle.edge, "address": cycle.address, "expected": word}
+                  for cycle, word in reads],
+        "writes": [{"edge": cycle.edge, "address": cycle.address, "data": cycle.data}
+                   for cycle in program.cycles if cycle.op == "write"],
+        "final": {str(word): value for word, value in sorted(final.items())},
+    }
+
+
+HEADER = "* Generated by benchlib/sequences.py ({}); do not edit by hand.\n"
+
+
+def write_all(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    memory = initial_memory()
+
+    program, first_snapshot = checkerboard()
+    data = schedule(program, memory)
+    after_first = dict(memory)
+    for row, column in pattern_words():
+        after_first[address(row, column)] = pattern_data(row)
+    data["snapshots"] = [
+        {"time": first_snapshot, "memory": {str(k): v for k, v in sorted(after_first.items())}},
+        {"time": program.end - PERIOD / 2 - 5e-9, "memory": data["final"]},
+    ]
+    (folder / "checkerboard_stim.sp").write_text(
+        HEADER.format("checkerboard") + "\n".join(pwl_sources(program)) + "\n"
+        + f".tran 10n {program.end:.4e}\n")
+    (folder / "checkerboard_ic.sp").write_text(
+        HEADER.format("checkerboard") + "\n".join(cell_ic_lines(memory)) + "\n")
+    (folder / "checkerboard.json").write_text(json.dumps(data, indent=1) + "\n")
+    (folder / "cell_nodes.txt").write_text("\n".join(cell_nodes()) + "\n")
+    (folder / "checkerboard_probes.sp").write_text(
+        HEADER.format("checkerboard") + "\n".join(probe_control_lines()) + "\n")
+
+    program, rows = margin()
+    memory = margin_memory()
+    data = schedule(program, memory)
+    data["cells"] = margin_samples(rows)
+    (folder / "margin_stim.sp").write_text(
+        HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(rows)) + "\n")
+    (folder / "margin_ic.sp").write_text(
+        HEADER.format("margin") + "\n".join(
+            line.replace("xdut.xslice0.xarray", "xdut.xarray")
+            for line in cell_ic_lines(memory, slices=[0])) + "\n")
+    (folder / "margin_probes.sp").write_text(
+        HEADER.format("margin") + "\n".join(margin_control_lines()) + "\n")
+    (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")
+    memory = initial_memory()
+
+    program = energy()
+    (folder / "energy_stim.sp").write_text(
+        HEADER.format("energy") + "\n".join(pwl_sources(program)) + "\n"
+        + f".tran 10n {program.end:.4e}\n"
+        + f".param tread={program.cycles[-9].edge:.4e}\n")
+    (folder / "energy.json").write_text(json.dumps(schedule(program), indent=1) + "\n")
+
+    program = retention()
+    (folder / "retention_stim.sp").write_text(
+        HEADER.format("retention") + "\n".join(pwl_sources(program, leave_out=("RST_N",))) + "\n"
+        + f".tran 10n {program.end:.4e}\n.param tpd={PD_TIME:.4e}\n")
+    (folder / "retention.json").write_text(json.dumps(schedule(program, memory), indent=1) + "\n")
+    (folder / "retention_ic.sp").write_text(
+        HEADER.format("retention") + "\n".join(cell_ic_lines(memory)) + "\n")
+
+
+if __name__ == "__main__":
+    write_all(Path(__file__).resolve().parent.parent / "benches" / "generated")

@@ -1,0 +1,19 @@
+* Anicol reference output legs and bleeds for one bit slice
+
+.subckt anicol_dac_out VREFN RL DL REN CALLEG VDDP VSS
+
+* output leg, 10 units of I_ref/10
+xleg ld VREFN VSS VSS sg13_lv_nmos w=3u l=0.6u ng=10
+xsleg RL REN ld VSS sg13_lv_nmos w=3u l=0.13u
+
+* calibration legs, 1.5 times the output leg, behind the same REN switch
+xcal lc VREFN VSS VSS sg13_lv_nmos w=4.5u l=0.6u ng=15
+xscal ld CALLEG lc VSS sg13_lv_nmos w=3u l=0.13u
+
+* bleeds, 3 units each
+xbleedr lbr VREFN VSS VSS sg13_lv_nmos w=0.9u l=0.6u ng=3
+xsbleedr RL REN lbr VSS sg13_lv_nmos w=0.5u l=0.13u
+xbleedd lbd VREFN VSS VSS sg13_lv_nmos w=0.9u l=0.6u ng=3
+xsbleedd DL REN lbd VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends anicol_dac_out
