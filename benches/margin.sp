@@ -40,13 +40,19 @@ cl_ren REN VSS 10f
 cl_vrefn VREFN VSS 120f
 cl_vcl VCL VSS 30f
 
-* Cell-current points, after the search and the reads, with the clock stopped: the bitlines are
-* held at the clamp rail's level and one wordline at a time is driven high. These resistors stay
-* open (1 Tohm) until then, so they take no part in the search or the reads.
+* Cell-current points, after the search and the reads, with the clock stopped: both bitlines of
+* every column are held at the clamp rail's level and one wordline at a time is driven high. These
+* resistors stay open (1 Tohm) until then, so they take no part in the search or the reads. BLB is
+* held too, because a cell holding 0 would otherwise draw its current from the rail through the
+* restore switches and pull the rail down.
 rforce_bl0 FORCE_BL BL0 r='time > tforce ? 1 : 1e12'
 rforce_bl1 FORCE_BL BL1 r='time > tforce ? 1 : 1e12'
 rforce_bl2 FORCE_BL BL2 r='time > tforce ? 1 : 1e12'
 rforce_bl3 FORCE_BL BL3 r='time > tforce ? 1 : 1e12'
+rforce_blb0 FORCE_BL BLB0 r='time > tforce ? 1 : 1e12'
+rforce_blb1 FORCE_BL BLB1 r='time > tforce ? 1 : 1e12'
+rforce_blb2 FORCE_BL BLB2 r='time > tforce ? 1 : 1e12'
+rforce_blb3 FORCE_BL BLB3 r='time > tforce ? 1 : 1e12'
 rforce_wl0 FORCE_WL0 WL0 r='time > tforce ? 1 : 1e12'
 rforce_wl1 FORCE_WL1 WL1 r='time > tforce ? 1 : 1e12'
 rforce_wl2 FORCE_WL2 WL2 r='time > tforce ? 1 : 1e12'
@@ -72,8 +78,11 @@ xdut CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 DONE CODE0 CODE1 CODE2 COD
 + force_wl8 force_wl9 force_wl10 force_wl11 force_wl12 force_wl13 force_wl14 force_wl15 vcl_copy
 + VDD VSS anicol_margin
 
-* the bitlines' level follows the rail, as the restore switches would hold them with no current
-eforce_bl force_bl 0 vcl_copy 0 1
+* The bitlines' level is the rail's, sampled 5 ns before the points start and held there.
+esample vcl_sample 0 vcl_copy 0 1
+rsample vcl_sample vcl_held r='time > tforce - 5n ? 1e12 : 1k'
+chold vcl_held 0 1p
+eforce_bl force_bl 0 vcl_held 0 1
 
 cq0 Q0 0 20f
 cdone DONE 0 20f

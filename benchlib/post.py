@@ -66,7 +66,7 @@ def retention(folder, vdd):
 def margin(folder, vdd):
     schedule = json.loads((GENERATED / "margin.json").read_text())
     raw = read_wrdata(folder / "margin.dat")
-    names = {"sae": "xdut.sae", "cal": "xdut.cal", "iref": REFERENCE_LEG.lower(), "vcl": "vcl_copy",
+    names = {"sae": "xdut.sae", "cal": "xdut.cal", "iref": REFERENCE_LEG.lower(), "vcl": "vcl_held",
              "clk": "clk", "q0": "q0", "q1": "q0", "q2": "q0", "q3": "q0"}
     names.update({f"code{bit}": f"code{bit}" for bit in range(4)})
     waves = {"time": raw["time"]}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 24          # cycles from reset release to the first access
+CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
 STOP = 1.05e-6          # stopped clock before the first read of each pattern
 SEED = 2026             # contents of the words the pattern does not touch
 SLICES = 4
@@ -155,10 +155,10 @@ ROW_STEP = 1.5e-9       # each row's wordline is held this long while the bitlin
 
 
 def margin():
-    """Reset, calibration and four reads; then the clock stops and each row is opened in turn."""
+    """Reset, calibration and two reads; then the clock stops and each row is opened in turn."""
     program = Program()
     program.idle(CAL_WAIT)
-    for word in range(4):
+    for word in range(2):
         program.read(word)
     program.idle(1)
     start = program.end + 20e-9
@@ -191,7 +191,7 @@ def margin_samples(rows):
 
 
 def margin_control_lines():
-    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.sae)", "v(xdut.cal)", "v(vcl_copy)",
+    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.sae)", "v(xdut.cal)", "v(vcl_held)",
              "v(code0)", "v(code1)", "v(code2)", "v(code3)", REFERENCE_LEG]
     nodes += [access_current(row, column) for row in range(ROWS) for column in range(COLUMNS)]
     return [".control", "set probes = ( " + " ".join(nodes) + " )", ".endc"]

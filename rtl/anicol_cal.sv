@@ -5,7 +5,10 @@
 // replica 1 cell) whose codes are averaged with rounding, and DONE_RAW rises. With TRIM_OVR set the
 // search is skipped and TRIM is used after a single settling compare.
 
-`timescale 1ns / 1ps
+// The precision is coarse on purpose. Under d_cosim, ngspice can step back a few picoseconds after
+// it has handed the model an edge; inside one time step of the model that is harmless, while a 1 ps
+// step turns it into a time-reversal error.
+`timescale 1ns / 100ps
 
 module anicol_cal (
     input  logic       clk,

@@ -1,0 +1,87 @@
+# Anicol
+
+Anicol is a 64-word by 4-bit synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.2 V) for the
+always-on configuration store of an optical-link transceiver. It reads in current mode: behind the
+column mux an NMOS common-gate conveyor holds the selected bitline near a fixed level, and a StrongARM
+latch compares the cell's current with a reference from a 4-bit DAC that the macro calibrates itself
+against replica cells when the reset is released. The aim is a 5 ns read at a few picojoules and a
+retention current below a microamp with the periphery powered down.
+
+The whole macro is hand-written SPICE on the kit's transistors. The calibration state machine is
+SystemVerilog, run inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs.
+
+## Block diagram
+
+```
+ CLK RST_N CS WE A[5:0] D[3:0]                 PD  TRIM_OVR TRIM[3:0]
+   |                                            |        |
+   |   reset synchroniser (VDD) ---- RST_S ---->+   calibration FSM (d_cosim)
+   |        | WL_CLAMP, DONE gate              |   CODE[3:0], CAL, RCELL
+   v        v                                  v        |
+ control: input flops, self-timed REN, WL_EN, SAE, WDEN, EQ_N, RESTORE, VCL_EN
+   |                 |                        |
+ row decoder 4:16    |             DAC core (replica read stack, binary legs) -> VREFN
+ WL drivers, clamps  |             clamp rail generator (half-scale conveyor, keeper) -> VCL
+   |                 v                        v
+   +----> bit slice x4: 16 x 4 cells + replica column | 4:1 mux | restore, equalize |
+                        write driver | conveyor pair, PMOS loads | reference legs | latch -> Q
+ power switch: PMOS header VDD -> VDDP, PD buffer on VDD
+```
+
+## Results
+
+Figures from the schematic (no extracted layout yet), from the runs named in the last column.
+The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
+`signoff/pending` with their figures.
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and
+pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which
+judges every bench against the specification's rows. Only a run whose last line is `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+On a fresh machine:
+
+```
+make checkerboard CORNER=tt     # the main job: the whole-macro checkerboard at the typical corner
+make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
+```
+
+`bash .ci/run` installs pytest and NumPy and then runs `make test`. Other targets: `make energy`,
+`make retention CORNER=ff`, `make margin`, and `make blocks`, which runs every block bench under
+`benches/blocks/` at the typical corner with plain ngspice.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file; `anicol.sp` is the top cell, `anicol_levels.sp` includes the levels above the leaf cells |
+| `rtl/` | the calibration FSM |
+| `benches/` | whole-macro decks run by signoff; `benches/blocks/` block benches; `benches/generated/` stimulus written by `benchlib/sequences.py` |
+| `benchlib/` | stimulus generation and the figures computed in Python |
+| `tests/` | pytest cases for the figure code and the stimulus |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design review table and design failures |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns |
+| RST_N | in | asynchronous reset, low active; its release starts calibration |
+| CS, WE | in | select and write enable, sampled at the rising edge |
+| A[5:0] | in | word address, A[5:2] row and A[1:0] column |
+| D[3:0] | in | write data |
+| Q[3:0] | out | read data, held until the next read; slice 0's bit shows the compares during calibration |
+| PD | in | static; 1 switches the periphery off while the array keeps its data |
+| TRIM_OVR, TRIM[3:0] | in | static; TRIM_OVR = 1 applies TRIM in place of the calibrated code |
+| DONE | out | 1 once the reference is set; accesses are ignored before it |
+| CODE[3:0] | out | the code in use |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Simulation cost
+
+CPU_TABLE
