@@ -23,6 +23,51 @@ Half-selected cell flips after a long idle
    rail onto the cells' high nodes like a write. The clamp rail generator now keeps VCL at the read
    level through a keeper whenever PD is low, so the rail is never at 0 V with the periphery up.
 
+Read path
+---------
+
+Latch precharge kicked the data lines
+   With SAE falling after the falling clock edge, when the loads are already off, the latch's
+   precharge kicked OUT and OUTR up to 1.8 V, and the conveyors drained that charge into DL and RL,
+   which then rested 50 to 120 mV above V_CL (``benches/blocks/readpath_read.sp``, tt, 161 mV of DL
+   excursion). SAE now stays high until the start of the next access, so the kick lands while the
+   loads hold OUT and OUTR.
+
+Restore switches could not pull a line down to VCL
+   With its gate at VDDP, an NMOS restore switch has only VDDP - V_CL, about 0.4 V, of drive at the
+   clamp level, so a line left above VCL by a read stayed there. The restore switches are
+   transmission gates.
+
+Mux gate edges inside the read window
+   The 20/0.5 um mux NMOS couples the rising CSEL into BL (about +150 mV) and DL (about +100 mV)
+   inside the read window, which left the DL excursion at 100 to 127 mV even with the two fixes
+   above (``readpath_read.sp``, tt, ss, ff). Each mux NMOS now has a 7/0.13 um dummy with source and
+   drain on its line, gated by the opposite phase, on BL and on DL. The excursion came down to 58
+   and 59 mV at tt, 52 and 30 mV at ss and 72 and 85 mV at ff for a stored 1 and a stored 0.
+
+Read loads switched at their gates
+   A PMOS load switched at its gate pushed its channel charge into OUT when REN rose. The load
+   gates are tied to VSS and the loads are switched by PMOS headers at their sources.
+
+Latch offset and speed
+   Minimum-size regenerative devices gave an offset sigma of 19 mV, and a 0.5 um long input pair
+   left saturation at a 1.1 V common mode, which gave more than 10 mV. A NAND set-reset latch loaded
+   the two sides unequally and added a history-dependent offset of more than 26 mV. The input pair
+   is 24/0.13 um, the regenerative NMOS 8/0.5 um in two fingers, and equal inverters drive a NOR
+   set-reset latch: sigma 5.2 mV at tt, 4.5 mV at ss and 5.8 mV at ff over 20 samples
+   (``readpath_latch.sp``), still above 5 mV at tt and ff.
+
+Reference gate drifting between reads
+   With the DAC core's legs switched at their drains, the PMOS mirror gate drifted between reads and
+   the reference reached 52 % of its value 1.5 ns after REN at tt. Every PMOS is switched at its
+   source and the diode is closed through a transmission gate, which holds the gate: 92 % at tt,
+   73 % at ss. Switching the NMOS legs at their sources was tried and dropped, because VREFN then
+   moved by about 60 mV on every read.
+
+Tenth-scale clamp rail too weak
+   A sink of I_ref/10 could not take back the charge that each read leaves on the lines. The rail
+   generator is a half-scale copy of the conveyor with a sink of I_ref/2.
+
 Control and calibration logic
 -----------------------------
 
@@ -52,7 +97,18 @@ Whole-macro run far slower than planned
    15 to 30 s of the plan. ngspice cuts trtol to 1 when XSPICE devices are present, and the default
    sparse solver is slow at this size. ``xtrtol=7`` and the KLU solver bring it to about a fifth.
 
-Timestep too small at the first clock edge
-   With ``reltol=1e-3`` the run stopped at the first clock edge with "timestep too small" and no
-   recorded cause. ``abstol=1e-10`` and ``vntol=1e-5`` cure it at half the cost of
-   ``reltol=1e-4``.
+Operating point with the cells' initial conditions
+   At ss the transient's operating point, with 512 cell conditions, failed to converge under every
+   tolerance tried (``reltol`` 2e-4 and 1e-4, more DC iterations, gmin steps). The whole-macro runs
+   start from their initial conditions (``uic``) and let the reset cycles settle the periphery.
+
+Time reversal in the FSM model
+   ngspice sometimes steps back a few picoseconds after it has handed the FSM model a clock edge,
+   and Icarus, which cannot go back, reported a time-reversal error that voids the run. The model's
+   time precision is 100 ps, so a step back inside one of its ticks is harmless.
+
+Timestep too small after an FSM output
+   When the FSM model produces an output that lies more than the model's delay behind ngspice's
+   time, d_cosim cuts the step back to a breakpoint just after the last accepted point, and the
+   step collapsed ("timestep too small", no recorded cause) at several corners. The model's delay is
+   500 ps, well inside the half cycle that the FSM has before the next rising edge.

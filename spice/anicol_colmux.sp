@@ -27,4 +27,18 @@ xp_blb3 BLB3 CSEL_N3 DLB VDDP sg13_lv_pmos w=2u l=0.13u
 xn_rbl RBL RSEL DL VSS sg13_lv_nmos w=20u l=0.5u ng=4
 xp_rbl RBL RSEL_N DL VDDP sg13_lv_pmos w=2u l=0.13u
 
+* Charge compensation. The 20u mux NMOS couples its gate edges into BL and DL inside the read
+* window, about +150 mV on BL and +100 mV on DL when CSEL rises. A dummy with drain and source
+* on the line, gated by the opposite phase, takes that charge back.
+xc_bl0 BL0 CSEL_N0 BL0 VSS sg13_lv_nmos w=7u l=0.13u
+xc_bl1 BL1 CSEL_N1 BL1 VSS sg13_lv_nmos w=7u l=0.13u
+xc_bl2 BL2 CSEL_N2 BL2 VSS sg13_lv_nmos w=7u l=0.13u
+xc_bl3 BL3 CSEL_N3 BL3 VSS sg13_lv_nmos w=7u l=0.13u
+xc_rbl RBL RSEL_N RBL VSS sg13_lv_nmos w=7u l=0.13u
+xc_dl0 DL CSEL_N0 DL VSS sg13_lv_nmos w=7u l=0.13u
+xc_dl1 DL CSEL_N1 DL VSS sg13_lv_nmos w=7u l=0.13u
+xc_dl2 DL CSEL_N2 DL VSS sg13_lv_nmos w=7u l=0.13u
+xc_dl3 DL CSEL_N3 DL VSS sg13_lv_nmos w=7u l=0.13u
+xc_dlr DL RSEL_N DL VSS sg13_lv_nmos w=7u l=0.13u
+
 .ends anicol_colmux

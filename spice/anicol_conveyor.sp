@@ -6,8 +6,12 @@
 xcell OUT VDDP DL VSS sg13_lv_nmos w=15u l=0.5u
 xref OUTR VDDP RL VSS sg13_lv_nmos w=15u l=0.5u
 
-* loads, 0.22 V at 85 uA (I1 plus bleed) at fs and ff
-xload OUT REN_N VDDP VDDP sg13_lv_pmos w=2.2u l=0.3u
-xloadr OUTR REN_N VDDP VDDP sg13_lv_pmos w=2.2u l=0.3u
+* loads with their headers, 0.19 V at a stored 1 at ff (I1 plus bleed near 90 uA)
+* The loads are enabled at their sources with their gates held at VSS. A load switched at its gate
+* dumps its channel charge into OUT when REN rises, just as the latch starts to precharge.
+xhead hd REN_N VDDP VDDP sg13_lv_pmos w=4u l=0.13u
+xheadr hdr REN_N VDDP VDDP sg13_lv_pmos w=4u l=0.13u
+xload OUT VSS hd VDDP sg13_lv_pmos w=2.2u l=0.3u
+xloadr OUTR VSS hdr VDDP sg13_lv_pmos w=2.2u l=0.3u
 
 .ends anicol_conveyor

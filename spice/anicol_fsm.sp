@@ -6,7 +6,11 @@
 * Build the model with make -f mk/fsm.mk fsm. Signoff replaces $ROOT by the project root. ngspice
 * itself leaves it as it is and lowers the case, so a run by hand needs a link named $root to the
 * project root in its working folder. A missing model only prints "Unable to open input file".
-.model anicol_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/fsm/anicol_cal.vvp"] delay=10p
+* An output of the model that falls more than its delay behind ngspice's time forces ngspice to cut
+* its step back to a breakpoint just after the last accepted point, and the step can then collapse
+* ("timestep too small"). The FSM acts on the falling edge and is not needed before the next rising
+* edge, so 500 ps of delay costs nothing.
+.model anicol_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/fsm/anicol_cal.vvp"] delay=500p
 
 * Thresholds are equal, so a slow edge never reaches the model as X (1 to X counts as a negedge).
 .model anicol_fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

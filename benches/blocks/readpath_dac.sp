@@ -7,6 +7,7 @@ readpath_dac: reference current against code, and VREFN settling
 .include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_dac_out.sp
 .param vdd=1.2
+.temp 27
 .param code=8
 .param ren0=0
 .param bit0='code-2*floor(code/2)'
@@ -28,11 +29,11 @@ rc0 c0s code0 100
 rc1 c1s code1 100
 rc2 c2s code2 100
 rc3 c3s code3 100
-vren rens 0 pwl(0 {ren0} 0.3n {ren0} 0.35n {vdd} 2.6n {vdd} 2.65n 0 10.3n 0 10.35n {vdd} 12.6n {vdd} 12.65n 0 20.3n 0 20.35n {vdd} 22.6n {vdd} 22.65n 0 30.3n 0 30.35n {vdd} 32.6n {vdd} 32.65n 0)
-vrenn renns 0 pwl(0 {vdd-ren0} 0.3n {vdd-ren0} 0.35n 0 2.6n 0 2.65n {vdd} 10.3n {vdd} 10.35n 0 12.6n 0 12.65n {vdd} 20.3n {vdd} 20.35n 0 22.6n 0 22.65n {vdd} 30.3n {vdd} 30.35n 0 32.6n 0 32.65n {vdd})
+vren rens 0 pwl(0 {ren0} 0.605n {ren0} 0.655n {vdd} 2.515n {vdd} 2.565n 0 10.605n 0 10.655n {vdd} 12.515n {vdd} 12.565n 0 20.605n 0 20.655n {vdd} 22.515n {vdd} 22.565n 0 30.605n 0 30.655n {vdd} 32.515n {vdd} 32.565n 0)
+vrenn renns 0 pwl(0 {vdd-ren0} 0.605n {vdd-ren0} 0.655n 0 2.515n 0 2.565n {vdd} 10.605n {vdd} 10.655n 0 12.515n 0 12.565n {vdd} 20.605n {vdd} 20.655n 0 22.515n 0 22.565n {vdd} 30.605n {vdd} 30.655n 0 32.515n 0 32.565n {vdd})
 rren rens ren 100
 rrenn renns ren_n 100
-vwl wls 0 pwl(0 0 1.0n 0 1.1n {vdd} 2.5n {vdd} 2.6n 0)
+vwl wls 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.575n {vdd} 2.625n 0)
 rwl wls wl 100
 
 * reference path of one slice
@@ -81,10 +82,10 @@ tran 5p 34n
 meas tran i1n avg i(vsbl) from=2.0n to=2.2n
 let i1 = -i1n
 let iref = i(vsrl) - i(vsdl)
-meas tran irefcold find iref at=1.8n
-meas tran irefheld find iref at=31.8n
+meas tran irefcold find iref at=2.16n
+meas tran irefheld find iref at=32.16n
 meas tran vrefn_held find v(vrefn) at=30.3n
-meas tran vrefn_end find v(vrefn) at=32.6n
+meas tran vrefn_end find v(vrefn) at=32.54n
 let ratio = i1/$irefdc
 let cold = irefcold/$irefdc
 let held = irefheld/$irefdc
