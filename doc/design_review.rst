@@ -94,17 +94,20 @@ Second review
      - With the clock stopped, idle bitlines leak to 0 V, and the first access opens a row onto
        discharged lines that can flip half-selected cells.
      - serious
-     - A keeper in the clamp rail generator holds VCL at the read level whenever PD is low, so the
-       restore switches keep every idle line near V_CL with the clock stopped.
+     - A keeper in the clamp rail generator holds VCL near the read level whenever PD is low, so the
+       restore switches keep every idle line near V_CL with the clock stopped. This holds while
+       VREFN is held (case 2 below).
      - ``checkerboard``: 1.05 us stops before each pattern's reads, and ``cell_errors`` compares
        all 256 stored cells after each pattern
    * - 2
      - The held VREFN leaks away during a long idle, and the first read after it has too little
        reference current at SAE.
      - serious
-     - See the read-path notes in ``doc/failures.rst``; the recovery of VREFN from 0 V is measured
-       in the DAC block bench.
-     - block bench ``benches/blocks/readpath_dac.sp``
+     - Not fixed. From 0 V the reference reaches about 2 % of its value 1.5 ns after REN at tt and
+       ss (``benches/blocks/readpath_dac.sp``); the core's own current needs about 5 ns (tt) and 9 ns
+       (ss) to charge VREFN's 250 fF. A precharge of VREFN or settling cycles after a long idle are
+       the candidates. The keeper of the clamp rail takes its sink from VREFN too.
+     - open, listed as ``vrefn_idle`` in ``signoff/pending``
    * - 3
      - An address bit stuck in the row decoder aliases half the rows, and a 16-word checkerboard
        alone still reads back without an error.

@@ -102,6 +102,12 @@ Operating point with the cells' initial conditions
    tolerance tried (``reltol`` 2e-4 and 1e-4, more DC iterations, gmin steps). The whole-macro runs
    start from their initial conditions (``uic``) and let the reset cycles settle the periphery.
 
+Timestep too small after a quiet stretch
+   With ngspice's default largest step (10 ns here), the first clock edge after a quiet stretch ran
+   into a step far too long and the step collapsed (tt checkerboard at 31.5 ns). The whole-macro
+   runs hold their steps to 1 ns. The energy run, which has no cell conditions, starts from its
+   operating point, because a cold start from 0 V everywhere failed at 0.24 ns.
+
 Time reversal in the FSM model
    ngspice sometimes steps back a few picoseconds after it has handed the FSM model a clock edge,
    and Icarus, which cannot go back, reported a time-reversal error that voids the run. The model's

@@ -66,7 +66,7 @@ xcol2 bl2 blb2 wl0 off vdd 0 column
 xcol3 bl3 blb3 wl0 off vdd 0 column
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl dl dlb csel0 off off off csel_n0 on on on off on vddp 0
 + anicol_colmux
-xrst bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb dl dlb rl vcl csel_n0 on on on on restore eq_n vddp 0
+xrst bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb dl dlb rl vcl csel0 off off off csel_n0 on on on off on restore eq_n vddp 0
 + anicol_restore
 xwdrv dl dlb d wden vddp 0 anicol_wdrv
 
