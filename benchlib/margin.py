@@ -20,19 +20,20 @@ def code_at(waves, when, vdd):
     return code
 
 
-def reference_at_code(waves, code, vdd, skip=1):
-    """Reference leg current at SAE in a calibration compare at the given code.
+def reference_at_code(waves, code, vdd):
+    """Reference leg current at SAE in the last calibration compare at the given code.
 
-    The first compare after the reset settles the held gate voltage and is skipped.
+    The last such compare comes after more than a dozen others, when the held gate voltage VREFN
+    has settled; the first ones start from a gate that the reset left at 0 V.
     """
     time = waves["time"]
     found = []
     for edge in sae_edges(waves, vdd):
         if value_at(time, waves["cal"], edge) > vdd / 2 and code_at(waves, edge, vdd) == code:
             found.append(value_at(time, waves["iref"], edge))
-    if len(found) <= skip:
-        raise WaveError(f"fewer than {skip + 1} compares at code {code}")
-    return found[skip]
+    if not found:
+        raise WaveError(f"no compare at code {code}")
+    return found[-1]
 
 
 def reference_at_reads(waves, edges, vdd, period):

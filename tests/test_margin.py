@@ -63,11 +63,13 @@ def synthetic(code_steps, cal_until, ref_levels, cell_levels):
     return waves
 
 
-def test_reference_at_code_skips_the_settling_compare():
-    waves = synthetic([8, 8, 12, 10, 8, 8], 5, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6], {})
-    assert margin.reference_at_code(waves, 8, VDD) == pytest.approx(2e-6)
+def test_reference_at_code_takes_the_last_compare():
+    waves = synthetic([8, 8, 12, 10, 8, 9], 5, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6], {})
+    # compares are the first five cycles; the last one at code 8 is the fifth
+    assert margin.reference_at_code(waves, 8, VDD) == pytest.approx(5e-6)
+    assert margin.reference_at_code(waves, 12, VDD) == pytest.approx(3e-6)
     with pytest.raises(WaveError):
-        margin.reference_at_code(waves, 12, VDD)
+        margin.reference_at_code(waves, 9, VDD)
 
 
 def test_reference_sampled_at_each_reads_sae():

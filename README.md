@@ -7,8 +7,12 @@ latch compares the cell's current with a reference from a 4-bit DAC that the mac
 against replica cells when the reset is released. The aim is a 5 ns read at a few picojoules and a
 retention current below a microamp with the periphery powered down.
 
-The whole macro is hand-written SPICE on the kit's transistors. The calibration state machine is
-SystemVerilog, run inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs.
+The whole macro is hand-written SPICE on the kit's transistors (the regular 16 x 4 array of each
+slice is typed out by `spice/make_array.py`). The calibration state machine is SystemVerilog, run
+inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs. This is a first
+cut: no block is drawn yet, and several rows of the specification are still open (see below and
+`signoff/pending`). `doc/design.rst` describes the circuits, `doc/design_review.rst` the review
+faults and their coverage, and `doc/failures.rst` the design failures met so far.
 
 ## Block diagram
 
