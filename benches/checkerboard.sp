@@ -29,10 +29,6 @@ ccode3 CODE3 0 20f
 
 .include generated/checkerboard_probes.sp
 
-* Backward Euler. With second-order gear the longest run stopped with "timestep too small" at
-* 2.98 us of 3.02 us at tt.
-.options maxord=1
-
 .control
 save $probes $cells
 run

@@ -3,9 +3,6 @@
 .include generated/retention_stim.sp
 .include generated/retention_ic.sp
 
-* Backward Euler. With second-order gear the wake-up stopped with "timestep too small" at ff.
-.options maxord=1
-
 vdd VDD 0 {vdd}
 vss VSS 0 0
 

@@ -89,8 +89,30 @@ Clock edge read as X
    With ``in_low`` below ``in_high`` in the FSM's input bridge, a slow CLK edge reached Verilog as 1
    to X, which counts as a falling edge. Both thresholds are at VDD/2.
 
+Whole macro
+-----------
+
+Bitline excursion in the whole macro (open)
+   The whole-macro checkerboard moves DL by 160 mV at sf and 225 mV at ss and 85 C (CI run), against
+   58 to 85 mV in the read path's block bench. The block bench starts every read from lines at the
+   rail; in the macro the lines carry what the previous access, the restore switches and the rail
+   generator left. Not yet traced.
+
+Read access at ss and 85 C (open)
+   The worst read takes 5.23 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns). SAE comes
+   at about 3.1 ns there and the latch decides in about 1.2 ns (block bench, ss). Not yet fixed.
+
 Simulation
 ----------
+
+Runs that stop with "timestep too small" (open)
+   About half of the whole-macro runs still stop with "timestep too small" and no recorded cause:
+   the tt checkerboard at 2.98 us of 3.02 us, ss at 1.54 us, ff at 0.34 us, fs at 1.63 us, the ff
+   retention run at 0.40 us and about a quarter of the margin runs. Each failure repeats exactly
+   on a rerun. Backward Euler (``maxord=1``), ``reltol=1e-4``, the default XSPICE ``trtol`` and a
+   0.2 ns step limit each carried the ff retention run past its stopping point in short trial runs.
+   Backward Euler over the whole retention bench ran past signoff's 30-minute limit, and the others
+   have not been run over a whole bench yet.
 
 Whole-macro run far slower than planned
    A five-cycle run of the whole macro took 736 s of CPU at tt, about 100 s a cycle against the

@@ -38,7 +38,30 @@ Figures from the schematic (no extracted layout yet), from the runs named in the
 The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
 `signoff/pending` with their figures.
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet) in one run of `make test` on a clean
+clone of commit 3534ab0 ("CI run" below), except where a row names a block bench. A dash means
+that the run at that corner stopped with ngspice's "timestep too small" before the figure, which
+is the main open problem of this first cut.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| pattern_typical: bits read wrong | 0 | - (run stopped at 2.98 of 3.02 us) | tt | open |
+| pattern_corners: bits read wrong | 0 | 0 / 0; - at tt, ss, ss 0 C, ff, fs | sf / ss 85 C | open |
+| array_contents: stored cells wrong after each pattern | 0 | 0 / 0 | sf / ss 85 C | open |
+| read_access | 5 ns | 5.23 (3.89 at sf); - at ss 0 C | ss 85 C | open |
+| read_energy | 5 pJ | 4.81 | tt | met |
+| retention_current | 1 uA | - (run stopped at 0.40 us, in the wake-up) | ff | open |
+| bitline_excursion | 80 mV | 160 / 225 | sf / ss 85 C | open |
+| sense_margin, calibrated | at least 25 % | 32.1 to 41.0 in the samples that ran | tt, ss, ff | open (a quarter of the runs stopped) |
+| sense_margin_uncalibrated (printed only) | 25 % | 35.0 to 38.7 (current figure code on that run's waveforms) | tt (samples 1, 2, 5) | stretch |
+| calibration_cycles | 64 | 19 / 19 | sf / ss 85 C | open |
+| model_access, logic rows | | not built yet | | open |
+
+Other figures of the same run: the selected bitline swings 216 mV at sf and 314 mV at ss 85 C;
+the calibrated codes are 7 to 9 at tt. The read path alone (`benches/blocks/readpath_read.sp`, one
+slice at code 8) moves DL by 58 and 59 mV at tt, 52 and 30 mV at ss and 72 and 85 mV at ff for a
+stored 1 and a stored 0, so the whole macro adds to the excursion something that the block bench
+does not have; that is open.
 
 ## Running it
 
@@ -88,4 +111,18 @@ make test                       # what CI runs: FSM build, pytest, signoff run o
 
 ## Simulation cost
 
-CPU_TABLE
+One-thread wall time of each run, measured in the run named "CI run" below (eight runs side by
+side on an 8-core machine, so close to CPU time):
+
+| Bench | Circuit | Runs | Time of one run |
+|---|---|---|---|
+| checkerboard | whole macro, 3.0 us, 94 clock cycles | 7 (tt, ss, ff, sf, fs, ss at 0 C and at 85 C) | 54 to 57 min |
+| energy | whole macro, 0.23 us | 1 (tt) | 11.6 min |
+| retention | whole macro, 0.6 us | 1 (ff) | 6.3 min to where it stopped (0.40 us) |
+| margin | slice 0 with its periphery, 0.34 us | 40 (5 corners, 8 samples) | 8.1 to 9.2 min |
+
+A five-cycle run of the whole macro at tt took 736 s of CPU with ngspice's defaults for XSPICE
+(about 100 s a cycle, against the plan's 15 to 30 s); with the KLU solver and `xtrtol=7` a cycle
+takes about 35 s. One checkerboard run therefore exceeds the 30 minutes that the plan allowed, at
+54 to 57 minutes, and the whole of `make test` takes about 85 minutes on 8 cores
+(`signoff run -j 8`).
