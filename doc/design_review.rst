@@ -23,7 +23,8 @@ First review
        the conveyor's read level, so a 1 read moves DL far beyond 80 mV.
      - blocker
      - Long-channel NMOS restore switches tie every line to the clamp rail VCL, which a
-       tenth-scale replica conveyor holds at the read level. Idle lines can only leak downwards.
+       half-scale replica conveyor holds at the read level (the plan had a tenth-scale one; see the
+       design notes). Idle lines can only leak downwards.
      - ``checkerboard.excursion_mv`` at every corner, with a stopped clock of 1.05 us before the
        first read of each pattern
    * - 2
