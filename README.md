@@ -39,7 +39,9 @@ The specification's limits are in `signoff/anicol.limits.toml`; rows not met sta
 `signoff/pending` with their figures.
 
 All figures come from the schematic (no layout is drawn yet) in one run of `make test` on a clean
-clone of commit 3534ab0 ("CI run" below), except where a row names a block bench. A dash means
+clone of commit 3534ab0 ("CI run" below), except where a row names a block bench. That run was
+stopped after every checkerboard, energy and retention run and 24 of the 40 margin runs (tt, ss
+and ff) had ended, so the sf and fs margin samples are not in it. A dash means
 that the run at that corner stopped with ngspice's "timestep too small" before the figure, which
 is the main open problem of this first cut.
 
@@ -124,5 +126,6 @@ side on an 8-core machine, so close to CPU time):
 A five-cycle run of the whole macro at tt took 736 s of CPU with ngspice's defaults for XSPICE
 (about 100 s a cycle, against the plan's 15 to 30 s); with the KLU solver and `xtrtol=7` a cycle
 takes about 35 s. One checkerboard run therefore exceeds the 30 minutes that the plan allowed, at
-54 to 57 minutes, and the whole of `make test` takes about 85 minutes on 8 cores
-(`signoff run -j 8`).
+54 to 57 minutes. From these times the whole of `make test` takes an estimated 80 to 90 minutes on
+8 cores (`signoff run -j 8`); the CI run above was stopped before its end, so no full wall time has
+been recorded yet.
