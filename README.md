@@ -34,15 +34,12 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
 
 ## Results
 
-Figures from the schematic (no extracted layout yet), from the runs named in the last column.
 The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
-`signoff/pending` with their figures.
-
-All figures come from the schematic (no layout is drawn yet) in one run of `make test` on a clean
+`signoff/pending` with their figures. All figures come from the schematic (no layout is drawn yet) in one run of `make test` on a clean
 clone of commit 3534ab0 ("CI run" below), except where a row names a block bench. That run was
 stopped after every checkerboard, energy and retention run and 24 of the 40 margin runs (tt, ss
-and ff) had ended, so the sf and fs margin samples are not in it. A dash means
-that the run at that corner stopped with ngspice's "timestep too small" before the figure, which
+and ff) had ended, so the sf and fs margin samples are not in it. A dash means that the run at
+that corner stopped with ngspice's "timestep too small" before the figure, which
 is the main open problem of this first cut.
 
 | Row | Limit | Figure | Corner | Status |
