@@ -98,6 +98,12 @@ Bitline excursion in the whole macro (open)
    rail; in the macro the lines carry what the previous access, the restore switches and the rail
    generator left. Not yet traced.
 
+Cells flip during the margin bench's current points at sf (open)
+   The margin bench holds BL and BLB of every column at the rail while one wordline at a time is
+   high. At sf three of eight samples came out at -100 to -231 %, because cells flipped: with both
+   bitlines held, both sides of the cell see a read disturb at once, which a read never does (BLB
+   floats during a read). The bench should hold BLB apart from BL, or let it float.
+
 Read access at ss and 85 C (open)
    The worst read takes 5.23 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns). SAE comes
    at about 3.1 ns there and the latch decides in about 1.2 ns (block bench, ss). Not yet fixed.

@@ -51,7 +51,7 @@ is the main open problem of this first cut.
 | read_energy | 5 pJ | 4.81 | tt | met |
 | retention_current | 1 uA | - (run stopped at 0.40 us, in the wake-up) | ff | open |
 | bitline_excursion | 80 mV | 160 / 225 | sf / ss 85 C | open |
-| sense_margin, calibrated | at least 25 % | 32.1 to 41.0 in the samples that ran | tt, ss, ff | open (a quarter of the runs stopped) |
+| sense_margin, calibrated | at least 25 % | 32.1 to 41.0 in the samples that ran; three sf samples -100 to -231 (bench fault, below) | tt, ss, ff, sf | open (a quarter of the runs stopped) |
 | sense_margin_uncalibrated (printed only) | 25 % | 35.0 to 38.7 (current figure code on that run's waveforms) | tt (samples 1, 2, 5) | stretch |
 | calibration_cycles | 64 | 19 / 19 | sf / ss 85 C | open |
 | model_access, logic rows | | not built yet | | open |
@@ -60,7 +60,11 @@ Other figures of the same run: the selected bitline swings 216 mV at sf and 314 
 the calibrated codes are 7 to 9 at tt. The read path alone (`benches/blocks/readpath_read.sp`, one
 slice at code 8) moves DL by 58 and 59 mV at tt, 52 and 30 mV at ss and 72 and 85 mV at ff for a
 stored 1 and a stored 0, so the whole macro adds to the excursion something that the block bench
-does not have; that is open.
+does not have; that is open. The sf and fs margin samples were run afterwards on their own
+(`signoff sim ... margin --corner sf,fs`): five sf samples give 34.6 to 39.0 %, three give -100 to
+-231 % because cells flip while the bench holds BL and BLB at the rail for the cell-current points,
+which is harsher than a read (their two real reads were right), and half of the fs runs stop with
+"timestep too small".
 
 ## Running it
 
