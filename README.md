@@ -94,7 +94,7 @@ make test                       # what CI runs: FSM build, pytest, signoff run o
 | `benchlib/` | stimulus generation and the figures computed in Python |
 | `tests/` | pytest cases for the figure code and the stimulus |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design review table and design failures |
+| `doc/` | design notes, design review table and design failures |
 
 ## Pins
 
@@ -114,12 +114,12 @@ make test                       # what CI runs: FSM build, pytest, signoff run o
 
 ## Simulation cost
 
-One-thread wall time of each run, measured in the run named "CI run" below (eight runs side by
+One-thread wall time of each run, measured in the "CI run" named under Results (eight runs side by
 side on an 8-core machine, so close to CPU time):
 
 | Bench | Circuit | Runs | Time of one run |
 |---|---|---|---|
-| checkerboard | whole macro, 3.0 us, 94 clock cycles | 7 (tt, ss, ff, sf, fs, ss at 0 C and at 85 C) | 54 to 57 min |
+| checkerboard | whole macro, 3.0 us, 89 clock cycles | 7 (tt, ss, ff, sf, fs, ss at 0 C and at 85 C) | 54 to 57 min |
 | energy | whole macro, 0.23 us | 1 (tt) | 11.6 min |
 | retention | whole macro, 0.6 us | 1 (ff) | 6.3 min to where it stopped (0.40 us) |
 | margin | slice 0 with its periphery, 0.34 us | 40 (5 corners, 8 samples) | 8.1 to 9.2 min |
