@@ -26,10 +26,17 @@ signoff: fsm
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# one bench at one corner while designing, e.g. make checkerboard CORNER=ss
+# one bench at one corner while designing, e.g. make checkerboard CORNER=ss TEMP=85
+# A row with its own temperatures would start one run for each, so TEMP defaults to the corner's own.
 CORNER ?= tt
+TEMP_tt := 27
+TEMP_ss := 0
+TEMP_ff := 85
+TEMP_sf := 0
+TEMP_fs := 85
+TEMP ?= $(TEMP_$(CORNER))
 checkerboard energy retention margin: fsm
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
