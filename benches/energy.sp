@@ -35,8 +35,11 @@ ccode3 CODE3 0 20f
 .meas tran q_last find v(q0) at={tread + 79n}
 
 .control
-save v(clk) v(q0) i(vdd) v(done)
+save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done)
 run
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(clk) v(q0) v(q1) v(q2) v(q3)
 quit
 .endc
 .end

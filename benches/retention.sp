@@ -33,7 +33,9 @@ ccode3 CODE3 0 20f
 * mean supply current over the last 200 ns of power-down
 .meas tran retention_avg avg i(vdd) from={tpd - 200n} to={tpd - 1n}
 .meas tran current_ua param='-retention_avg * 1e6'
-.meas tran done_pd_mv max v(done) from=10n to={tpd}
+* DONE must stay low while the periphery is down
+.meas tran done_pd max v(done) from=10n to={tpd}
+.meas tran done_pd_mv param='done_pd * 1e3'
 
 .control
 save v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae) i(vdd)

@@ -7,6 +7,7 @@ from .waves import WaveError, crossings, settle_time, value_at
 DATA_BITS = 4
 COLUMNS = 4
 SAMPLE_BEFORE_NEXT_EDGE = 0.5e-9
+REST_BEFORE_EDGE = 0.2e-9
 
 
 def _vector(waves, name):
@@ -31,6 +32,8 @@ def read_results(waves, schedule, vdd):
     """Per read: the clock edge, the bits read, the bits expected and each bit's settling time."""
     time = _vector(waves, "time")
     period = schedule["period"]
+    if not schedule["reads"]:
+        raise WaveError("the schedule has no reads")
     edges = clock_edges(waves, vdd)
     results = []
     for read in schedule["reads"]:
@@ -49,21 +52,25 @@ def read_results(waves, schedule, vdd):
     return results
 
 
+def _need_reads(results):
+    if not results:
+        raise WaveError("no reads")
+
+
 def error_count(results):
+    _need_reads(results)
     return sum(bin(r["got"] ^ r["expected"]).count("1") for r in results)
 
 
-def worst_access(results, period):
-    """Worst time from the clock edge to a Q bit within 10 % of its final rail.
-
-    A bit that never reaches its expected rail within the cycle counts as a whole period.
-    """
-    if not results:
-        raise WaveError("no reads to time")
+def worst_access(results):
+    """Worst time from the clock edge to a Q bit within 10 % of its expected rail."""
+    _need_reads(results)
     worst = 0.0
     for r in results:
-        for settled in r["settle"]:
-            worst = max(worst, period if settled is None else settled)
+        for bit, settled in enumerate(r["settle"]):
+            if settled is None:
+                raise WaveError(f"Q{bit} never settles at its expected rail in the read at {r['edge']:.4g} s")
+            worst = max(worst, settled)
     return worst
 
 
@@ -94,6 +101,7 @@ def read_window_swings(waves, results, period, vdd, prefix):
 
     prefix "dl" takes DL of each slice; prefix "bl" takes the selected bitline of each slice.
     """
+    _need_reads(results)
     time = _vector(waves, "time")
     worst = 0.0
     for r in results:
@@ -129,6 +137,8 @@ def stored_errors(cells, nodes, snapshots, vdd):
 
     nodes lists the bitb node of each cell, word by word and bit by bit; a stored 1 holds bitb low.
     """
+    if not snapshots or not nodes:
+        raise WaveError("no snapshots or no cells to compare")
     time = _vector(cells, "time")
     errors = 0
     for snapshot in snapshots:
@@ -139,3 +149,61 @@ def stored_errors(cells, nodes, snapshots, vdd):
             if one != bool((memory[word] >> bit) & 1):
                 errors += 1
     return errors
+
+
+def _rising_in_cycle(waves, name, edge, period, vdd):
+    time = _vector(waves, "time")
+    found = crossings(time, _vector(waves, name), vdd / 2, rising=True)
+    found = found[(found > edge) & (found < edge + period)]
+    if len(found) == 0:
+        raise WaveError(f"{name.upper()} does not rise in the cycle at {edge:.4g} s")
+    return float(found[0])
+
+
+def _slices_with(waves, prefix):
+    found = [bit for bit in range(DATA_BITS) if f"{prefix}{bit}" in waves]
+    if not found:
+        raise WaveError(f"no {prefix} vector of any slice")
+    return found
+
+
+def clamp_rail(waves, results, period, vdd):
+    """Worst VCL drop and worst DL offset at REN over every read.
+
+    The drop is VCL at REN against VCL just before the read's clock edge, after the idle before
+    it. The offset is DL against VCL, both at REN, in every slice whose DL was saved.
+    """
+    _need_reads(results)
+    time = _vector(waves, "time")
+    vcl = _vector(waves, "vcl")
+    slices = _slices_with(waves, "dl")
+    drop, offset = 0.0, 0.0
+    for r in results:
+        ren = _rising_in_cycle(waves, "ren", r["edge"], period, vdd)
+        rest = value_at(time, vcl, r["edge"] - REST_BEFORE_EDGE)
+        at_ren = value_at(time, vcl, ren)
+        drop = max(drop, abs(at_ren - rest))
+        for bit in slices:
+            offset = max(offset, abs(value_at(time, _vector(waves, f"dl{bit}"), ren) - at_ren))
+    return drop, offset
+
+
+def sense_signals(waves, results, period, vdd):
+    """OUT - OUTR at SAE for the worst stored 1 and the worst stored 0, over reads and saved slices.
+
+    A stored 1 draws the cell current through the conveyor, so OUT falls below OUTR. The worst 1
+    is the highest OUT - OUTR among the 1 reads, the worst 0 the lowest among the 0 reads.
+    """
+    _need_reads(results)
+    time = _vector(waves, "time")
+    slices = _slices_with(waves, "out")
+    ones, zeros = [], []
+    for r in results:
+        sae = _rising_in_cycle(waves, "sae", r["edge"], period, vdd)
+        for bit in slices:
+            signal = (value_at(time, _vector(waves, f"out{bit}"), sae)
+                      - value_at(time, _vector(waves, f"outr{bit}"), sae))
+            (ones if (r["expected"] >> bit) & 1 else zeros).append(signal)
+    if not ones or not zeros:
+        raise WaveError("the reads need stored 1s and stored 0s")
+    return max(ones), min(zeros)

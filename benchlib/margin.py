@@ -1,8 +1,13 @@
 """Sense-margin figures of one bit slice: each cell's read current against the reference."""
 
+import math
+from pathlib import Path
+
 import numpy as np
 
 from .waves import WaveError, crossings, value_at
+
+COLUMNS = 4
 
 
 def sae_edges(waves, vdd):
@@ -49,17 +54,38 @@ def reference_at_reads(waves, edges, vdd, period):
     return out
 
 
-def cell_currents(waves, samples):
-    """Each cell's read current at its point: the BL-side access current, positive when the cell
-    sinks current from the bitline."""
-    time = waves["time"]
+def read_cell_currents(path, samples):
+    """Each cell's read current from the current points that follow the transient.
+
+    The file has a header line, then one line a row: the row and the current drawn from BL0 to BL3,
+    positive when the cell sinks current from its bitline.
+    """
+    lines = Path(path).read_text().split("\n")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 1 + COLUMNS:
+            raise WaveError(f"{path}:{number}: {len(fields)} fields, {1 + COLUMNS} expected")
+        try:
+            row = int(fields[0])
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveError(f"{path}:{number}: a current is not a finite number")
+        if row in table:
+            raise WaveError(f"{path}:{number}: row {row} appears twice")
+        table[row] = values
     out = []
     for sample in samples:
-        cell = sample["cell"].lower()
-        if cell not in waves:
-            raise WaveError(f"current of {sample['cell']} is missing")
-        out.append({"cell": cell, "stored": sample["stored"],
-                    "current": value_at(time, waves[cell], sample["time"])})
+        if sample["row"] not in table:
+            raise WaveError(f"{path}: no current point for row {sample['row']}")
+        out.append({"cell": f"{sample['row']}_{sample['column']}", "stored": sample["stored"],
+                    "current": table[sample["row"]][sample["column"]]})
+    if not out:
+        raise WaveError("no cells to judge")
     return out
 
 

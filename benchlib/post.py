@@ -1,12 +1,13 @@
 """Entry points run by signoff after a bench's deck: they read what the deck wrote and print figures."""
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
 
 from . import figures, margin as margin_figures
-from .sequences import COLUMNS, REFERENCE_LEG, access_current, probe_names
+from .sequences import REFERENCE_LEG, probe_names, read_path_probes
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,80 +28,94 @@ def _vdd():
     return float(value)
 
 
-def named_waves(path):
-    """The deck's saved nodes under the short names that the figures use."""
+def _schedule(generated, name):
+    return json.loads((Path(generated) / f"{name}.json").read_text())
+
+
+def named_waves(path, probes):
+    """The deck's saved nodes under the short names that the figures use; every probe must be there."""
     waves = read_wrdata(path)
     named = {"time": waves["time"]}
-    for short, node in probe_names().items():
-        if node in waves:
-            named[short] = waves[node]
+    for short, node in probes.items():
+        if node.lower() not in waves:
+            raise WaveError(f"{Path(path).name} has no {node}")
+        named[short] = waves[node.lower()]
     return named
 
 
-def checkerboard(folder, vdd):
-    schedule = json.loads((GENERATED / "checkerboard.json").read_text())
-    nodes = (GENERATED / "cell_nodes.txt").read_text().split()
-    waves = named_waves(folder / "checkerboard.dat")
-    results = figures.read_results(waves, schedule, vdd)
+def checkerboard(folder, vdd, generated=GENERATED):
+    schedule = _schedule(generated, "checkerboard")
+    nodes = (Path(generated) / "cell_nodes.txt").read_text().split()
+    waves = named_waves(folder / "checkerboard.dat", {**probe_names(), **read_path_probes()})
     period = schedule["period"]
-    out = {
-        "errors": figures.error_count(results),
-        "access_ns": figures.worst_access(results, period) * 1e9,
-        "excursion_mv": figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3,
-        "bl_swing_mv": figures.read_window_swings(waves, results, period, vdd, "bl") * 1e3,
-        "cal_cycles": figures.calibration_cycles(waves, vdd),
-    }
-    cells = read_wrdata(folder / "cells.dat")
-    out["cell_errors"] = figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
-    return out
-
-
-def retention(folder, vdd):
-    schedule = json.loads((GENERATED / "retention.json").read_text())
-    waves = named_waves(folder / "retention.dat")
     results = figures.read_results(waves, schedule, vdd)
-    return {"wake_errors": figures.error_count(results),
-            "wake_cal_cycles": figures.calibration_cycles(waves, vdd, "pd", rising=False)}
+    yield "errors", figures.error_count(results)
+    cells = read_wrdata(folder / "cells.dat")
+    yield "cell_errors", figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
+    yield "cal_cycles", figures.calibration_cycles(waves, vdd)
+    yield "excursion_mv", figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3
+    yield "bl_swing_mv", figures.read_window_swings(waves, results, period, vdd, "bl") * 1e3
+    drop, offset = figures.clamp_rail(waves, results, period, vdd)
+    yield "vcl_drop_mv", drop * 1e3
+    yield "dl_offset_mv", offset * 1e3
+    one, zero = figures.sense_signals(waves, results, period, vdd)
+    yield "sae_one_mv", one * 1e3
+    yield "sae_zero_mv", zero * 1e3
+    yield "access_ns", figures.worst_access(results) * 1e9
 
 
-def margin(folder, vdd):
-    schedule = json.loads((GENERATED / "margin.json").read_text())
-    raw = read_wrdata(folder / "margin.dat")
-    names = {"sae": "xdut.sae", "cal": "xdut.cal", "iref": REFERENCE_LEG.lower(), "vcl": "vcl_held",
-             "clk": "clk", "q0": "q0", "q1": "q0", "q2": "q0", "q3": "q0"}
-    names.update({f"code{bit}": f"code{bit}" for bit in range(4)})
-    waves = {"time": raw["time"]}
-    for short, node in names.items():
-        if node not in raw:
-            raise WaveError(f"margin.dat has no {node}")
-        waves[short] = raw[node]
-    for sample in schedule["cells"]:
-        name = sample["cell"].lower()
-        if name not in raw:
-            raise WaveError(f"margin.dat has no {name}")
-        waves[name] = raw[name]
+def energy(folder, vdd, generated=GENERATED):
+    schedule = _schedule(generated, "energy")
+    probes = {name: name for name in ("clk", "q0", "q1", "q2", "q3")}
+    waves = named_waves(folder / "energy.dat", probes)
+    yield "errors", figures.error_count(figures.read_results(waves, schedule, vdd))
 
-    currents = margin_figures.cell_currents(waves, schedule["cells"])
-    reads = figures.read_results(waves, _only_bit0(schedule), vdd)
-    references = margin_figures.reference_at_reads(
-        waves, [r["edge"] for r in reads], vdd, schedule["period"])
+
+def retention(folder, vdd, generated=GENERATED):
+    schedule = _schedule(generated, "retention")
+    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
+    waves = named_waves(folder / "retention.dat", probes)
+    results = figures.read_results(waves, schedule, vdd)
+    yield "wake_errors", figures.error_count(results)
+    yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
+
+
+MARGIN_PROBES = {"clk": "clk", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
+                 "iref": REFERENCE_LEG, "vcl": "xdut.vcl", "dl0": "xdut.xperiphery.dl",
+                 "out0": "xdut.xperiphery.out", "outr0": "xdut.xperiphery.outr",
+                 "q0": "q0", "q1": "q0", "q2": "q0", "q3": "q0",
+                 **{f"code{bit}": f"code{bit}" for bit in range(4)}}
+
+
+def margin(folder, vdd, generated=GENERATED):
+    schedule = _only_bit0(_schedule(generated, "margin"))
+    waves = named_waves(folder / "margin.dat", MARGIN_PROBES)
+    period = schedule["period"]
+    currents = margin_figures.read_cell_currents(folder / "cell_currents.txt", schedule["cells"])
+
+    reads = figures.read_results(waves, schedule, vdd)
+    yield "read_errors", sum((r["got"] ^ r["expected"]) & 1 for r in reads)
+    references = margin_figures.reference_at_reads(waves, [r["edge"] for r in reads], vdd, period)
     calibrated = references[-1]
     reset_code = margin_figures.reference_at_code(waves, 8, vdd)
+    yield "calibrated_pct", margin_figures.margin_pct(currents, calibrated)
+    yield "uncalibrated_pct", margin_figures.margin_pct(currents, reset_code)
+    yield "code", margin_figures.code_at(waves, reads[-1]["edge"], vdd)
+    yield "reference_ua", calibrated * 1e6
+    yield "reference_code8_ua", reset_code * 1e6
+    yield "reference_first_read_pct", 100.0 * references[0] / calibrated
+
     ones = [c["current"] for c in currents if c["stored"]]
     zeros = [c["current"] for c in currents if not c["stored"]]
-    return {
-        "calibrated_pct": margin_figures.margin_pct(currents, calibrated),
-        "uncalibrated_pct": margin_figures.margin_pct(currents, reset_code),
-        "code": margin_figures.code_at(waves, reads[-1]["edge"], vdd),
-        "reference_ua": calibrated * 1e6,
-        "reference_code8_ua": reset_code * 1e6,
-        "reference_first_read_pct": 100.0 * references[0] / calibrated,
-        "mean_one_ua": sum(ones) / len(ones) * 1e6,
-        "weakest_one_ua": min(ones) * 1e6,
-        "strongest_zero_ua": max(zeros) * 1e6,
-        "vcl_mv": float(waves["vcl"][-1]) * 1e3,
-        "read_errors": sum((r["got"] ^ r["expected"]) & 1 for r in reads),
-    }
+    yield "mean_one_ua", sum(ones) / len(ones) * 1e6
+    yield "weakest_one_ua", min(ones) * 1e6
+    yield "strongest_zero_ua", max(zeros) * 1e6
+    one, zero = figures.sense_signals(waves, reads, period, vdd)
+    yield "sae_one_mv", one * 1e3
+    yield "sae_zero_mv", zero * 1e3
+    drop, offset = figures.clamp_rail(waves, reads, period, vdd)
+    yield "vcl_drop_mv", drop * 1e3
+    yield "dl_offset_mv", offset * 1e3
 
 
 def _only_bit0(schedule):
@@ -109,20 +124,30 @@ def _only_bit0(schedule):
     return {**schedule, "reads": reads}
 
 
-BENCHES = {"checkerboard": checkerboard, "retention": retention, "margin": margin}
+BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin}
 
 
-def main(argv):
+def _text(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise WaveError(f"{value!r} is not a number")
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise WaveError(f"{value} is not a finite number")
+        return f"{value:.6g}"
+    return str(value)
+
+
+def main(argv, out=sys.stdout, err=sys.stderr):
+    """Prints each figure as soon as it is known, so the figures before a failure stay in the log."""
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m benchlib.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m benchlib.post {{{','.join(BENCHES)}}}", file=err)
         return 2
     try:
-        out = BENCHES[argv[1]](_run_folder(), _vdd())
-    except (WaveError, OSError, KeyError, ValueError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
+        for name, value in BENCHES[argv[1]](_run_folder(), _vdd()):
+            print(f"{name} = {_text(value)}", file=out)
+    except (WaveError, OSError, KeyError, ValueError, IndexError) as error:
+        print(f"{argv[1]}: {error}", file=err)
         return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

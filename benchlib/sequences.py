@@ -133,9 +133,19 @@ def probe_names(instance="xdut"):
     return probes
 
 
+def read_path_probes(instance="xdut"):
+    """Clamp rail and latch inputs of every slice, for the rail and sense figures."""
+    probes = {"vcl": f"{instance}.vcl"}
+    for bit in range(SLICES):
+        probes[f"out{bit}"] = f"{instance}.xslice{bit}.xperiphery.out"
+        probes[f"outr{bit}"] = f"{instance}.xslice{bit}.xperiphery.outr"
+    return probes
+
+
 def probe_control_lines(instance="xdut"):
     """A .control block that names the nodes the checkerboard deck saves and writes out."""
-    probes = " ".join(f"v({node})" for node in probe_names(instance).values())
+    nodes = list(probe_names(instance).values()) + list(read_path_probes(instance).values())
+    probes = " ".join(f"v({node})" for node in nodes)
     return [".control", "set cells = ( " + " ".join(cell_nodes(instance)) + " )",
             f"set probes = ( {probes} )", ".endc"]
 
@@ -145,56 +155,51 @@ def margin_memory():
     return {row * COLUMNS + column: (row + column) % 2 for row in range(ROWS) for column in range(COLUMNS)}
 
 
-def access_current(row, column, instance="xdut.xarray"):
-    """ngspice name of the BL-side access current of a cell of the margin bench's slice."""
-    return f"@n.{instance}.xcell_{row}_{column}.xac_b.nsg13_lv_nmos[ids]"
-
-
 REFERENCE_LEG = "@n.xdut.xperiphery.xleg.xleg.nsg13_lv_nmos[ids]"
-ROW_STEP = 1.5e-9       # each row's wordline is held this long while the bitlines sit at V_CL
+MARGIN_READS = (0, 1)   # row 0: a stored 0 in column 0 and a stored 1 in column 1
+LEVEL_BEFORE_EDGE = 0.2e-9
 
 
 def margin():
-    """Reset, calibration and two reads; then the clock stops and each row is opened in turn."""
+    """Reset, calibration and two reads of slice 0, as in the macro."""
     program = Program()
     program.idle(CAL_WAIT)
-    for word in range(2):
+    for word in MARGIN_READS:
         program.read(word)
     program.idle(1)
-    start = program.end + 20e-9
-    rows = [start + row * ROW_STEP for row in range(ROWS)]
-    return program, rows
+    return program
 
 
-def margin_lines(rows):
-    """Deck lines of the cell-current points: wordline drives, their hand-over time and the stop."""
-    start = rows[0]
-    lines = [f".param tforce={start:.4e}"]
-    for row, opens in enumerate(rows):
-        up, down = opens + 0.1e-9, opens + ROW_STEP - 0.1e-9
-        lines.append(f"vforce_wl{row} force_wl{row} 0 pwl(0 0 {up:.4e} 0 {up + 50e-12:.4e} {{vdd}} "
-                     f"{down:.4e} {{vdd}} {down + 50e-12:.4e} 0)")
-    end = rows[-1] + ROW_STEP + 1e-9
-    lines.append(f".tran 10n {end:.4e} 0 1n uic")
-    return lines
+def margin_lines(program):
+    """The transient of the margin bench."""
+    return [f".tran 0.1n {program.end:.4e} 0 0.1n uic"]
 
 
-def margin_samples(rows):
-    """Per cell: the time its current is read (just before its wordline falls) and its name."""
+def margin_samples():
+    """Every array cell of slice 0, row by row, with the value it holds."""
     memory = margin_memory()
-    samples = []
-    for row, opens in enumerate(rows):
-        for column in range(COLUMNS):
-            samples.append({"time": opens + ROW_STEP - 0.2e-9, "cell": access_current(row, column),
-                            "stored": memory[row * COLUMNS + column]})
-    return samples
+    return [{"row": row, "column": column, "stored": memory[row * COLUMNS + column]}
+            for row in range(ROWS) for column in range(COLUMNS)]
 
 
-def margin_control_lines():
-    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.sae)", "v(xdut.cal)", "v(vcl_held)",
+def margin_control_lines(program):
+    """Saved nodes of the transient, and the time at which the clamp level is taken for the
+    current points: just before the last read's clock edge, where the rail rests after calibration."""
+    reads = [cycle for cycle in program.cycles if cycle.op == "read"]
+    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.ren)", "v(xdut.sae)", "v(xdut.cal)",
+             "v(xdut.vcl)", "v(xdut.xperiphery.dl)", "v(xdut.xperiphery.out)", "v(xdut.xperiphery.outr)",
              "v(code0)", "v(code1)", "v(code2)", "v(code3)", REFERENCE_LEG]
-    nodes += [access_current(row, column) for row in range(ROWS) for column in range(COLUMNS)]
-    return [".control", "set probes = ( " + " ".join(nodes) + " )", ".endc"]
+    return [".control", "set probes = ( " + " ".join(nodes) + " )",
+            f"set level_time = {reads[-1].edge - LEVEL_BEFORE_EDGE:.4e}", ".endc"]
+
+
+def margin_nodesets(memory):
+    """Cell states for the operating points of the current points, one line a cell."""
+    lines = []
+    for line in cell_ic_lines(memory, slices=[0]):
+        line = line.replace("xdut.xslice0.xarray", "xdut.xarray")
+        lines.append(line.replace(".ic ", ".nodeset ", 1))
+    return lines
 
 
 def schedule(program, memory=None):
@@ -244,18 +249,18 @@ def write_all(folder):
     (folder / "checkerboard_probes.sp").write_text(
         HEADER.format("checkerboard") + "\n".join(probe_control_lines()) + "\n")
 
-    program, rows = margin()
+    program = margin()
     memory = margin_memory()
     data = schedule(program, memory)
-    data["cells"] = margin_samples(rows)
+    data["cells"] = margin_samples()
     (folder / "margin_stim.sp").write_text(
-        HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(rows)) + "\n")
+        HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(program)) + "\n")
     (folder / "margin_ic.sp").write_text(
         HEADER.format("margin") + "\n".join(
-            line.replace("xdut.xslice0.xarray", "xdut.xarray")
-            for line in cell_ic_lines(memory, slices=[0])) + "\n")
+            [line.replace("xdut.xslice0.xarray", "xdut.xarray") for line in cell_ic_lines(memory, slices=[0])]
+            + margin_nodesets(memory)) + "\n")
     (folder / "margin_probes.sp").write_text(
-        HEADER.format("margin") + "\n".join(margin_control_lines()) + "\n")
+        HEADER.format("margin") + "\n".join(margin_control_lines(program)) + "\n")
     (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")
     memory = initial_memory()
 

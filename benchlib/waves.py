@@ -30,6 +30,8 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise WaveError(f"{path}: fewer than two time points")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not a finite number")
     if np.any(np.diff(data[:, 0]) < 0):
         raise WaveError(f"{path}: time runs backwards")
     return {_bare(name): data[:, index] for index, name in enumerate(header)}
@@ -55,9 +57,12 @@ def crossings(time, signal, level, rising=True):
 
 
 def value_at(time, signal, when):
-    if when < time[0] or when > time[-1]:
+    if not np.isfinite(when) or when < time[0] or when > time[-1]:
         raise WaveError(f"time {when:.4g} s lies outside the waveform")
-    return float(np.interp(when, time, signal))
+    value = float(np.interp(when, time, signal))
+    if not np.isfinite(value):
+        raise WaveError(f"the value at {when:.4g} s is not a finite number")
+    return value
 
 
 def settle_time(time, signal, start, stop, final_high, vdd, band=0.1):

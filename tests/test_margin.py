@@ -79,11 +79,27 @@ def test_reference_sampled_at_each_reads_sae():
         margin.reference_at_reads(waves, [30e-9], VDD, 10e-9)
 
 
-def test_cell_currents_at_their_points():
-    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
-    waves = {"time": time, "c0": np.array([0.0, 40e-6, 40e-6, 0.0]), "c1": np.array([0.0, 0.0, -1e-6, -1e-6])}
-    samples = [{"time": 1.5e-9, "cell": "C0", "stored": 1}, {"time": 2.5e-9, "cell": "c1", "stored": 0}]
-    out = margin.cell_currents(waves, samples)
-    assert [c["current"] for c in out] == pytest.approx([40e-6, -1e-6])
+def test_cell_currents_from_the_current_points(tmp_path):
+    path = tmp_path / "cell_currents.txt"
+    path.write_text("row bl0 bl1 bl2 bl3\n0 1e-6 4e-5 2e-6 3.9e-5\n1 4.1e-5 -1e-7 3.8e-5 0\n")
+    samples = [{"row": row, "column": column, "stored": (row + column) % 2}
+               for row in range(2) for column in range(4)]
+    out = margin.read_cell_currents(path, samples)
+    assert [c["current"] for c in out] == pytest.approx([1e-6, 4e-5, 2e-6, 3.9e-5, 4.1e-5, -1e-7, 3.8e-5, 0])
+    assert [c["stored"] for c in out] == [0, 1, 0, 1, 1, 0, 1, 0]
+    assert out[6]["cell"] == "1_2"
+
+
+@pytest.mark.parametrize("text", [
+    "row bl0 bl1 bl2 bl3\n0 1e-6 4e-5 2e-6 3.9e-5\n",           # row 1 missing
+    "row bl0 bl1 bl2 bl3\n0 1e-6 4e-5 2e-6\n1 1 1 1 1\n",       # a column short
+    "row bl0 bl1 bl2 bl3\n0 1e-6 nan 2e-6 1\n1 1 1 1 1\n",      # not a number
+    "row bl0 bl1 bl2 bl3\n0 1e-6 4e-5 2e-6 1\n0 1 1 1 1\n1 1 1 1 1\n",   # a row twice
+    "row bl0 bl1 bl2 bl3\n0 1e-6 4e-5 2e-6 1\n1 1 1 1 x\n",     # garbage
+])
+def test_cell_currents_refuse_incomplete_files(tmp_path, text):
+    path = tmp_path / "cell_currents.txt"
+    path.write_text(text)
+    samples = [{"row": row, "column": column, "stored": 0} for row in range(2) for column in range(4)]
     with pytest.raises(WaveError):
-        margin.cell_currents(waves, [{"time": 1e-9, "cell": "c9", "stored": 1}])
+        margin.read_cell_currents(path, samples)
