@@ -186,7 +186,7 @@ def margin_control_lines(program):
     """Saved nodes of the transient, and the time at which the clamp level is taken for the
     current points: just before the last read's clock edge, where the rail rests after calibration."""
     reads = [cycle for cycle in program.cycles if cycle.op == "read"]
-    nodes = ["v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.ren)", "v(xdut.sae)", "v(xdut.cal)",
+    nodes = ["v(vdd)", "v(clk)", "v(rst_n)", "v(done)", "v(q0)", "v(xdut.ren)", "v(xdut.sae)", "v(xdut.cal)",
              "v(xdut.vcl)", "v(xdut.xperiphery.dl)", "v(xdut.xperiphery.out)", "v(xdut.xperiphery.outr)",
              "v(code0)", "v(code1)", "v(code2)", "v(code3)", REFERENCE_LEG]
     return [".control", "set probes = ( " + " ".join(nodes) + " )",

@@ -65,3 +65,56 @@ def test_pwl_times_increase():
         values = match.group(1).split()
         times = [float(t) for t in values[0::2]]
         assert all(b > a for a, b in zip(times, times[1:])), line.split()[0]
+
+
+# margin bench
+
+ROOT = sequences.Path(sequences.__file__).resolve().parent.parent
+
+
+def test_margin_reads_a_zero_and_a_one_after_calibration():
+    program = sequences.margin()
+    reads, _ = program.expected_reads(sequences.margin_memory())
+    assert [word & 1 for _, word in reads] == [0, 1]
+    assert reads[0][0].edge > program.release + 19 * PERIOD
+
+
+def test_margin_transient_has_the_fine_step_and_samples_the_rail_at_rest():
+    program = sequences.margin()
+    assert sequences.margin_lines(program) == [f".tran 0.1n {program.end:.4e} 0 0.1n uic"]
+    lines = sequences.margin_control_lines(program)
+    level = float(next(line for line in lines if line.startswith("set level_time")).split("=")[1])
+    last_read = [cycle for cycle in program.cycles if cycle.op == "read"][-1]
+    assert last_read.edge - PERIOD / 2 < level < last_read.edge
+
+
+def test_margin_samples_every_cell_once():
+    samples = sequences.margin_samples()
+    assert sorted((s["row"], s["column"]) for s in samples) == [(r, c) for r in range(16) for c in range(4)]
+    assert sum(s["stored"] for s in samples) == 32
+
+
+def test_margin_deck_switches_nothing_inside_the_transient():
+    deck = (ROOT / "benches" / "margin.sp").read_text()
+    circuit = deck[:deck.index(".control")]
+    assert "time" not in re.sub(r"(?m)^\*.*$", "", circuit).lower()
+    # the current points hold BL only; BLB of every column floats
+    assert re.findall(r"(?m)^vforce_bl\d", deck) == [f"vforce_bl{c}" for c in range(4)]
+    floating = [line for line in deck.replace("\n+", " ").split("\n") if "ablb" in line.lower()]
+    assert len(floating) == 1 and floating[0].startswith("xarray ABL0 ABLB0")
+
+
+def test_margin_nodesets_match_the_initial_conditions():
+    memory = sequences.margin_memory()
+    nodesets = sequences.margin_nodesets(memory)
+    assert len(nodesets) == 64
+    assert nodesets[1] == (".nodeset v(xdut.xarray.xcell_0_1.bitb)=0 v(xdut.xarray.xcell_0_1.bit)={vdd}")
+
+
+def test_checkerboard_saves_the_rail_and_latch_nodes():
+    text = "\n".join(sequences.probe_control_lines())
+    assert "v(xdut.vcl)" in text
+    for bit in range(4):
+        assert f"v(xdut.xslice{bit}.xperiphery.out)" in text
+        assert f"v(xdut.xslice{bit}.xperiphery.outr)" in text
+        assert f"v(xdut.xslice{bit}.xperiphery.dl)" in text

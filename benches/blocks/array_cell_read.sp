@@ -5,8 +5,6 @@ Anicol cell read current I1 and stored-0 current I0 at fixed bitline levels
 .include ../../spice/anicol_cell_zero.sp
 
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
 
 * supplies and wordline
 vdd vdd 0 {vdd}

@@ -7,8 +7,6 @@ Anicol half-selected cells during a 2 ns wordline with a column being written, a
 .include ../../spice/anicol_wdrv.sp
 
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
 
 * one column of 16 cells, row 0 driven, rows 1 to 15 held off
 .subckt column BL BLB WL0 WLOFF VDD VSS

@@ -7,8 +7,6 @@ Anicol first read after the bitlines have leaked to 0 V with the clock stopped
 .include ../../spice/anicol_wdrv.sp
 
 .param vdd=1.2 vcl=0.7
-.temp 27
-.options method=gear reltol=1e-4
 
 * one column of 16 cells, row 0 driven, rows 1 to 15 held off
 .subckt column BL BLB WL0 WLOFF VDD VSS

@@ -4,8 +4,6 @@ Anicol periphery header drop at two load currents, wake-up and power-down
 .include ../../spice/anicol_pwr.sp
 
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 

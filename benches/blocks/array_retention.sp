@@ -5,8 +5,6 @@ Anicol retention current of 320 cells and the periphery header in power-down
 .include ../../spice/anicol_pwr.sp
 
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=1e-4
 
 * one column of 16 cells on a common wordline, so a single pulse writes all of them
 .subckt column BL BLB WL VDD VSS

@@ -7,8 +7,6 @@ Anicol row decoder delay from WL_EN to a wordline loaded by 16 cells
 .include ../../spice/anicol_rowdec.sp
 
 .param vdd=1.2 vcl=0.7
-.temp 27
-.options method=gear reltol=1e-4
 
 * one row of 16 cells on shared bitlines
 .subckt row WL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB VDD VSS

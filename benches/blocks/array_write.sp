@@ -1,112 +1,101 @@
-Anicol write of 1 and 0 through write driver, column mux and a 16-cell column, then equalize and restore
+Anicol write of 1 and 0 into slice 0 among the macro's drivers and clamp rail, then the read after the write
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
+.include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nand3.sp
+.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
+.include ../../spice/anicol_cell_one.sp
+.include ../../spice/anicol_cell_zero.sp
 .include ../../spice/anicol_colmux.sp
-.include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_conveyor.sp
+.include ../../spice/anicol_dac_out.sp
+.include ../../spice/anicol_pwr.sp
+.include ../../spice/anicol_latch.sp
 .include ../../spice/anicol_wdrv.sp
+.include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_dac_core.sp
+.include ../../spice/anicol_vcl_gen.sp
+.include ../../spice/anicol_rowdec.sp
+.include ../../spice/anicol_array.sp
+.include ../../spice/anicol_periphery.sp
+.include ../../spice/anicol_slice.sp
+.include array_macro.sp
 
-.param vdd=1.2 vcl=0.7
-.temp 27
-.options method=gear reltol=1e-4
-
-* one column of 16 cells, row 0 driven, rows 1 to 15 held off
-.subckt column BL BLB WL0 WLOFF VDD VSS
-xc0 BL BLB WL0 VDD VSS anicol_cell
-xc1 BL BLB WLOFF VDD VSS anicol_cell
-xc2 BL BLB WLOFF VDD VSS anicol_cell
-xc3 BL BLB WLOFF VDD VSS anicol_cell
-xc4 BL BLB WLOFF VDD VSS anicol_cell
-xc5 BL BLB WLOFF VDD VSS anicol_cell
-xc6 BL BLB WLOFF VDD VSS anicol_cell
-xc7 BL BLB WLOFF VDD VSS anicol_cell
-xc8 BL BLB WLOFF VDD VSS anicol_cell
-xc9 BL BLB WLOFF VDD VSS anicol_cell
-xc10 BL BLB WLOFF VDD VSS anicol_cell
-xc11 BL BLB WLOFF VDD VSS anicol_cell
-xc12 BL BLB WLOFF VDD VSS anicol_cell
-xc13 BL BLB WLOFF VDD VSS anicol_cell
-xc14 BL BLB WLOFF VDD VSS anicol_cell
-xc15 BL BLB WLOFF VDD VSS anicol_cell
-* bitline wire, 16 cell pitches (wire estimate)
-cbl BL VSS 10f
-cblb BLB VSS 10f
-.ends column
-
-* supplies and clamp rail, 500 ohm stands in for the rail generator (estimate)
+.param vdd=1.2
 vdd vdd 0 {vdd}
-vddp vddpsrc 0 {vdd}
-rddp vddpsrc vddp 1
-vvcl vclsrc 0 {vcl}
-rvcl vclsrc vcl 500
 
-* access timing, two writes at 10 ns period, 50 ps edges through 100 ohm
-vcsel csels 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.8n {vdd} 2.85n 0 10.3n 0 10.35n {vdd} 12.8n {vdd} 12.85n 0)
-vcseln cselns 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 2.8n 0 2.85n {vdd} 10.3n {vdd} 10.35n 0 12.8n 0 12.85n {vdd})
-vwden wdens 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.8n {vdd} 2.85n 0 10.3n 0 10.35n {vdd} 12.8n {vdd} 12.85n 0)
-vwl wls 0 pwl(0 0 1.0n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 11.0n 0 11.05n {vdd} 12.5n {vdd} 12.55n 0)
-veqn eqns 0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0 3.3n 0 3.35n {vdd} 12.8n {vdd} 12.85n 0 13.3n 0 13.35n {vdd})
-vrestore restores 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 3.3n 0 3.35n {vdd} 10.3n {vdd} 10.35n 0 13.3n 0 13.35n {vdd})
-vd ds 0 pwl(0 {vdd} 10.15n {vdd} 10.2n 0)
-voff offs 0 0
-rcsel csels csel0 100
-rcseln cselns csel_n0 100
-rwden wdens wden 100
-rwl wls wl0 100
-reqn eqns eq_n 100
-rrestore restores restore 100
-rd ds d 100
-roff offs off 100
-ron vddp on 100
+* Cycles of 10 ns: two reads with no wordline that set the reference and the rail, a write of 1
+* to word 0 at 20 ns (0x5 on the four slices), a write of 0 at 30 ns (0xA) and a read at 40 ns.
+* Edges are 100 ps at the inputs of the control's output stages.
+vsel0 sel0 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0 40.3n 0 40.40n {vdd} 42.5n {vdd} 42.60n 0)
+vwlon wlon 0 pwl(0 0 21.0n 0 21.10n {vdd} 22.5n {vdd} 22.60n 0 31.0n 0 31.10n {vdd} 32.5n {vdd} 32.60n 0 40.8n 0 40.90n {vdd} 42.2n {vdd} 42.30n 0)
+vwrite write 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0)
+veq eq 0 pwl(0 0 22.8n 0 22.90n {vdd} 23.3n {vdd} 23.40n 0 32.8n 0 32.90n {vdd} 33.3n {vdd} 33.40n 0)
+vrestore restore 0 pwl(0 {vdd} 0.3n {vdd} 0.40n 0 3.3n 0 3.40n {vdd} 10.3n {vdd} 10.40n 0 13.3n 0 13.40n {vdd} 20.3n {vdd} 20.40n 0 23.3n 0 23.40n {vdd} 30.3n {vdd} 30.40n 0 33.3n 0 33.40n {vdd} 40.3n {vdd} 40.40n 0 43.3n 0 43.40n {vdd})
+vread read 0 pwl(0 0 0.3n 0 0.40n {vdd} 2.6n {vdd} 2.70n 0 10.3n 0 10.40n {vdd} 12.6n {vdd} 12.70n 0 40.3n 0 40.40n {vdd} 42.6n {vdd} 42.70n 0)
+vsense sense 0 pwl(0 0 2.2n 0 2.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {vdd} 20.3n {vdd} 20.40n 0 42.2n 0 42.30n {vdd} 50.0n {vdd} 50.10n 0)
+vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
+vidle idle 0 0
+* the rail's enable stays on; the control's own VCL_EN timing is left to the whole macro
+vrail rail 0 {vdd}
 
-* slice: column 0 written, columns 1 to 3 half-selected
-xcol0 bl0 blb0 wl0 off vdd 0 column
-xcol1 bl1 blb1 wl0 off vdd 0 column
-xcol2 bl2 blb2 wl0 off vdd 0 column
-xcol3 bl3 blb3 wl0 off vdd 0 column
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl dl dlb csel0 off off off csel_n0 on on on off on vddp 0
-+ anicol_colmux
-xrst bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb dl dlb rl vcl csel0 off off off csel_n0 on on on off on restore eq_n vddp 0
-+ anicol_restore
-xwdrv dl dlb d wden vddp 0 anicol_wdrv
+xmacro sel0 idle idle idle wlon restore eq write read sense rail d0 d1 d0 d1 q0 q1 q2 q3 vcl vdd 0
++ array_macro
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
 
-* conveyor source junctions and data line wire (estimate)
-cdl dl 0 30f
-cdlb dlb 0 20f
-crl rl 0 30f
-* replica bitline (wire estimate)
-crbl rbl 0 10f
-crblb rblb 0 10f
-
-* start from a stored 0 in the written cell, and a 1 0 1 pattern across the half-selected ones
-.ic v(xcol0.xc0.bitb)={vdd} v(xcol0.xc0.bit)=0
-.ic v(xcol1.xc0.bitb)=0 v(xcol1.xc0.bit)={vdd}
-.ic v(xcol2.xc0.bitb)={vdd} v(xcol2.xc0.bit)=0
-.ic v(xcol3.xc0.bitb)=0 v(xcol3.xc0.bit)={vdd}
-
-* figures
-.meas tran write1_time trig v(wl0) val='0.5*vdd' rise=1 targ v(xcol0.xc0.bitb) val='0.5*vdd' fall=1
-.meas tran write1_slack trig v(xcol0.xc0.bitb) val='0.5*vdd' fall=1 targ v(wl0) val='0.5*vdd' fall=1
-.meas tran write1_bitb find v(xcol0.xc0.bitb) at=9.5n
-.meas tran write0_time trig v(wl0) val='0.5*vdd' rise=2 targ v(xcol0.xc0.bitb) val='0.5*vdd' rise=1
-.meas tran write0_slack trig v(xcol0.xc0.bitb) val='0.5*vdd' rise=1 targ v(wl0) val='0.5*vdd' fall=2
-.meas tran write0_bitb find v(xcol0.xc0.bitb) at=19.5n
-.meas tran bl_after_write1 find v(bl0) at=9.9n
-.meas tran blb_after_write1 find v(blb0) at=9.9n
-.meas tran bl_after_write0 find v(bl0) at=19.9n
-.meas tran blb_after_write0 find v(blb0) at=19.9n
-.meas tran bl_at_4ns find v(bl0) at=4n
-.meas tran blb_at_4ns find v(blb0) at=4n
-.meas tran dl_after_write0 find v(dl) at=19.9n
-.meas tran dl_min min v(dl) from=0.3n to=20n
-.meas tran vcl_rail find v(vcl) at=19.9n
-.meas tran half1_max max v(xcol1.xc0.bitb) from=0.5n to=20n
-.meas tran half2_min min v(xcol2.xc0.bitb) from=0.5n to=20n
-.meas tran half3_max max v(xcol3.xc0.bitb) from=0.5n to=20n
+* word 0 of slice 0 starts at 0; its row holds 1 0 1 in the half-selected columns, and rows 1 and 2
+* of the written column hold 0 and 1
+.ic v(xmacro.xslice0.xarray.xcell_0_0.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_0_0.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_0_1.bitb)=0 v(xmacro.xslice0.xarray.xcell_0_1.bit)={vdd}
+.ic v(xmacro.xslice0.xarray.xcell_0_2.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_0_2.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_0_3.bitb)=0 v(xmacro.xslice0.xarray.xcell_0_3.bit)={vdd}
+.ic v(xmacro.xslice0.xarray.xcell_1_0.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_1_0.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_2_0.bitb)=0 v(xmacro.xslice0.xarray.xcell_2_0.bit)={vdd}
 
 .control
 set num_threads=1
-save wl0 dl dlb bl0 blb0 vcl xcol0.xc0.bitb xcol1.xc0.bitb xcol2.xc0.bitb xcol3.xc0.bitb
-tran 5p 20n
+save vdd q0 vcl xmacro.ren xmacro.sae xmacro.xslice0.xperiphery.dl xmacro.xslice0.xperiphery.out
++ xmacro.xslice0.xperiphery.outr xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb
++ xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
++ xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb
+tran 0.1n 50n 0 0.1n
+rusage totiter
+let half = v(vdd)[0]/2
+
+* writes and the read that follows
+meas tran write1_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=29.5n
+meas tran write0_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=39.5n
+meas tran q_read find v(q0) at=49.5n
+let write_errors = (write1_bitb gt half) + (write0_bitb lt half)
+let read_errors = q_read gt half
+
+* half-selected cells of row 0 and unselected cells of the written column, at the end
+meas tran half1_end find v(xmacro.xslice0.xarray.xcell_0_1.bitb) at=49.5n
+meas tran half2_end find v(xmacro.xslice0.xarray.xcell_0_2.bitb) at=49.5n
+meas tran half3_end find v(xmacro.xslice0.xarray.xcell_0_3.bitb) at=49.5n
+meas tran row1_end find v(xmacro.xslice0.xarray.xcell_1_0.bitb) at=49.5n
+meas tran row2_end find v(xmacro.xslice0.xarray.xcell_2_0.bitb) at=49.5n
+let cell_flips = (half1_end gt half) + (half2_end lt half) + (half3_end gt half) + (row1_end lt half) + (row2_end gt half)
+
+* data line below ground after the writes
+meas tran dl_low min v(xmacro.xslice0.xperiphery.dl) from=20n to=50n
+let dl_min_mv = dl_low * 1e3
+
+* clamp rail and data line at REN of the read after the write, and the latch signal at SAE
+meas tran vcl_rest find v(vcl) at=40.1n
+meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=3
+meas tran dl_ren find v(xmacro.xslice0.xperiphery.dl) when v(xmacro.ren)=half rise=3
+meas tran signal_zero find v(xmacro.xslice0.xperiphery.out) when v(xmacro.sae)=half rise=3
+meas tran signal_zero_r find v(xmacro.xslice0.xperiphery.outr) when v(xmacro.sae)=half rise=3
+let vcl_drop_mv = abs(vcl_ren - vcl_rest) * 1e3
+let dl_offset_mv = abs(dl_ren - vcl_ren) * 1e3
+let vcl_mv = vcl_rest * 1e3
+let sae_zero_mv = (signal_zero - signal_zero_r) * 1e3
+print write_errors read_errors cell_flips dl_min_mv vcl_mv vcl_drop_mv dl_offset_mv sae_zero_mv
 .endc
 .end
