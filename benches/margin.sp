@@ -121,6 +121,8 @@ ccode3 CODE3 0 20f
 set num_threads=1
 save $probes
 run
+rusage totiter
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata margin.dat $probes

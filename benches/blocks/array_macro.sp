@@ -1,4 +1,4 @@
-Anicol array bench fixture: slice 0 among three lighter slices, the macro's line drivers, header and clamp rail
+* Anicol array bench fixture: slice 0 among three lighter slices, the macro's line drivers, header and clamp rail
 * Subcircuits only, included by the array benches; run on its own it simulates nothing.
 
 * A column of a neighbouring slice: the cell on WL0 and one unselected cell, with the other 14

@@ -62,9 +62,10 @@ set num_threads=1
 save vdd q0 vcl xmacro.ren xmacro.sae xmacro.xslice0.xperiphery.dl xmacro.xslice0.xperiphery.out
 + xmacro.xslice0.xperiphery.outr xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb
 + xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
-+ xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb
++ xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb xmacro.wl0
 tran 0.1n 50n 0 0.1n
 rusage totiter
+rusage time
 let half = v(vdd)[0]/2
 
 * writes and the read that follows
@@ -73,6 +74,10 @@ meas tran write0_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=39.5n
 meas tran q_read find v(q0) at=49.5n
 let write_errors = (write1_bitb gt half) + (write0_bitb lt half)
 let read_errors = q_read gt half
+meas tran write1_time trig v(xmacro.wl0) val=half rise=1 targ v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half fall=1
+meas tran write1_slack trig v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half fall=1 targ v(xmacro.wl0) val=half fall=1
+meas tran write0_time trig v(xmacro.wl0) val=half rise=2 targ v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half rise=1
+meas tran write0_slack trig v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half rise=1 targ v(xmacro.wl0) val=half fall=2
 
 * half-selected cells of row 0 and unselected cells of the written column, at the end
 meas tran half1_end find v(xmacro.xslice0.xarray.xcell_0_1.bitb) at=49.5n
@@ -86,16 +91,25 @@ let cell_flips = (half1_end gt half) + (half2_end lt half) + (half3_end gt half)
 meas tran dl_low min v(xmacro.xslice0.xperiphery.dl) from=20n to=50n
 let dl_min_mv = dl_low * 1e3
 
-* clamp rail and data line at REN of the read after the write, and the latch signal at SAE
+* Clamp rail and data line at REN of the read after the writes, and the latch signal at SAE. The
+* drop is taken against the rail just before the read, the sag against the rail after the idle
+* cycle before the writes, so a rail that the writes pull down shows in the sag.
+meas tran vcl_idle find v(vcl) at=19.9n
 meas tran vcl_rest find v(vcl) at=40.1n
 meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=3
 meas tran dl_ren find v(xmacro.xslice0.xperiphery.dl) when v(xmacro.ren)=half rise=3
 meas tran signal_zero find v(xmacro.xslice0.xperiphery.out) when v(xmacro.sae)=half rise=3
 meas tran signal_zero_r find v(xmacro.xslice0.xperiphery.outr) when v(xmacro.sae)=half rise=3
 let vcl_drop_mv = abs(vcl_ren - vcl_rest) * 1e3
+let vcl_sag_mv = abs(vcl_ren - vcl_idle) * 1e3
 let dl_offset_mv = abs(dl_ren - vcl_ren) * 1e3
-let vcl_mv = vcl_rest * 1e3
+let vcl_mv = vcl_idle * 1e3
 let sae_zero_mv = (signal_zero - signal_zero_r) * 1e3
-print write_errors read_errors cell_flips dl_min_mv vcl_mv vcl_drop_mv dl_offset_mv sae_zero_mv
+let write1_ns = write1_time * 1e9
+let write1_slack_ns = write1_slack * 1e9
+let write0_ns = write0_time * 1e9
+let write0_slack_ns = write0_slack * 1e9
+print write_errors read_errors cell_flips dl_min_mv vcl_mv vcl_drop_mv vcl_sag_mv dl_offset_mv sae_zero_mv
+print write1_ns write1_slack_ns write0_ns write0_slack_ns
 .endc
 .end
