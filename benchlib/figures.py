@@ -22,6 +22,8 @@ def clock_edges(waves, vdd):
 
 
 def _edge_near(edges, when, period):
+    if len(edges) == 0:
+        raise WaveError("the clock never rises")
     index = int(np.argmin(np.abs(edges - when)))
     if abs(edges[index] - when) > period / 4:
         raise WaveError(f"no clock edge near {when:.4g} s")
