@@ -190,6 +190,20 @@ def clamp_rail(waves, results, period, vdd):
     return drop, offset
 
 
+def rail_sag(waves, results, period, vdd):
+    """Worst VCL at REN against the highest level the rail rests at before any read of the run.
+
+    Back-to-back accesses can pull the rest level itself down, which the drop against the level
+    just before each access does not show.
+    """
+    _need_reads(results)
+    time = _vector(waves, "time")
+    vcl = _vector(waves, "vcl")
+    rest = max(value_at(time, vcl, r["edge"] - REST_BEFORE_EDGE) for r in results)
+    lowest = min(value_at(time, vcl, _rising_in_cycle(waves, "ren", r["edge"], period, vdd)) for r in results)
+    return rest - lowest
+
+
 def sense_signals(waves, results, period, vdd):
     """OUT - OUTR at SAE for the worst stored 1 and the worst stored 0, over reads and saved slices.
 

@@ -58,6 +58,7 @@ def checkerboard(folder, vdd, generated=GENERATED):
     drop, offset = figures.clamp_rail(waves, results, period, vdd)
     yield "vcl_drop_mv", drop * 1e3
     yield "dl_offset_mv", offset * 1e3
+    yield "vcl_sag_mv", figures.rail_sag(waves, results, period, vdd) * 1e3
     one, zero = figures.sense_signals(waves, results, period, vdd)
     yield "sae_one_mv", one * 1e3
     yield "sae_zero_mv", zero * 1e3

@@ -120,6 +120,17 @@ def test_clamp_rail_rest_level_follows_the_rail():
     assert figures.clamp_rail(waves, results, PERIOD, VDD) == pytest.approx((0.0, 0.0), abs=1e-9)
 
 
+def test_rail_sag_against_the_highest_rest_level():
+    waves, results = results_of([0x5, 0xA, 0x5], drop=[0.004, 0.006, 0.002])
+    assert figures.rail_sag(waves, results, PERIOD, VDD) == pytest.approx(0.006, abs=1e-6)
+    # the rail rests 40 mV low before the second and third reads: small drops, a large sag
+    time = waves["time"]
+    waves["vcl"] = waves["vcl"] - 0.04 * (time > 1.2 * PERIOD)
+    drop, _ = figures.clamp_rail(waves, results, PERIOD, VDD)
+    assert drop == pytest.approx(0.006, abs=1e-6)
+    assert figures.rail_sag(waves, results, PERIOD, VDD) == pytest.approx(0.046, abs=1e-6)
+
+
 def test_clamp_rail_needs_vcl_and_a_data_line():
     waves, results = results_of([0x5])
     for name in (["vcl"], ["dl0", "dl1", "dl2", "dl3"]):

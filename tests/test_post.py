@@ -59,6 +59,7 @@ def test_checkerboard_figures_in_their_units(tmp_path):
     assert out["bl_swing_mv"] == pytest.approx(30.0, abs=1e-3)
     assert out["vcl_drop_mv"] == pytest.approx(8.0, abs=1e-3)
     assert out["dl_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert out["vcl_sag_mv"] == pytest.approx(8.0, abs=1e-3)
     assert out["sae_one_mv"] == pytest.approx(-50.0, abs=1e-3)
     assert out["sae_zero_mv"] == pytest.approx(40.0, abs=1e-3)
     assert out["access_ns"] == pytest.approx(2.19, abs=0.005)
@@ -83,7 +84,6 @@ def test_checkerboard_stored_cell_that_differs(tmp_path):
 def test_main_prints_each_figure_and_stops_at_the_first_failure(tmp_path, monkeypatch):
     # the second read's bit 1 is wrong, so the errors are printed and the access time is refused
     run, generated = checkerboard_files(tmp_path, got=[0x5, 0x8, 0x5])
-    monkeypatch.setattr(post, "GENERATED", generated)
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setattr(post, "BENCHES", {"checkerboard": lambda folder, vdd: post.checkerboard(folder, vdd, generated)})
