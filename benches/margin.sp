@@ -5,8 +5,9 @@
 .include generated/margin_probes.sp
 
 * cut = 0 is the slice as in the macro, for the transient. cut = 1 keeps the array alone, with its
-* wordlines and bitlines on the sources below, for the current points after it. Mismatch draws
-* belong to each device, so the cells are the same in both.
+* wordlines and bitlines on the sources below, for the current points after it. The reset that
+* switches between them draws the mismatch again, so the current points see a new sample of the
+* 64 cells, not the two cells that the transient read. The reference comes from the transient.
 .param cut=0 vbl=0
 
 .subckt anicol_margin CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 DONE CODE0 CODE1 CODE2 CODE3
