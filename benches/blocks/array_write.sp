@@ -38,8 +38,9 @@ vsense sense 0 pwl(0 0 2.2n 0 2.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {v
 vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
 vidle idle 0 0
-* the rail's enable stays on; the control's own VCL_EN timing is left to the whole macro
-vrail rail 0 {vdd}
+* the rail's enable follows the clock, as VCL_EN does in the macro (CLK high or the access under way)
+vrail rail 0 pwl(0 0 0.05n {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0 20.05n {vdd}
++ 25n {vdd} 25.1n 0 29.95n 0 30.05n {vdd} 35n {vdd} 35.1n 0 39.95n 0 40.05n {vdd} 45n {vdd} 45.1n 0)
 
 xmacro sel0 idle idle idle wlon restore eq write read sense rail d0 d1 d0 d1 q0 q1 q2 q3 vcl vdd 0
 + array_macro
@@ -93,7 +94,9 @@ let dl_min_mv = dl_low * 1e3
 
 * Clamp rail and data line at REN of the read after the writes, and the latch signal at SAE. The
 * drop is taken against the rail just before the read, the sag against the rail after the idle
-* cycle before the writes, so a rail that the writes pull down shows in the sag.
+* cycle before the writes, so a rail that the writes pull down shows in the sag. The rail starts
+* from an operating point here and has not settled by 20 ns, so these are printed for comparison
+* and the whole-macro checkerboard bounds the rail.
 meas tran vcl_idle find v(vcl) at=19.9n
 meas tran vcl_rest find v(vcl) at=40.1n
 meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=3
