@@ -160,7 +160,7 @@ vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
 vidle idle 0 0
 * the rail's enable follows the clock, as VCL_EN does in the macro (CLK high or the access under way)
-vrail rail 0 pwl(0 0 0.05n {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0 20.05n {vdd}
+vrail rail 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0 20.05n {vdd}
 + 25n {vdd} 25.1n 0 29.95n 0 30.05n {vdd} 35n {vdd} 35.1n 0 39.95n 0 40.05n {vdd} 45n {vdd} 45.1n 0)
 
 xmacro sel0 idle idle idle wlon restore eq write read sense rail d0 d1 d0 d1 q0 q1 q2 q3 vcl vdd 0
