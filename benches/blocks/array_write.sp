@@ -1,112 +1,239 @@
-Anicol write of 1 and 0 through write driver, column mux and a 16-cell column, then equalize and restore
+Anicol write of 1 and 0 into slice 0 among the macro's drivers and clamp rail, then the read after the write
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
+.include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nand3.sp
+.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
+.include ../../spice/anicol_cell_one.sp
+.include ../../spice/anicol_cell_zero.sp
 .include ../../spice/anicol_colmux.sp
-.include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_conveyor.sp
+.include ../../spice/anicol_dac_out.sp
+.include ../../spice/anicol_pwr.sp
+.include ../../spice/anicol_latch.sp
 .include ../../spice/anicol_wdrv.sp
+.include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_dac_core.sp
+.include ../../spice/anicol_vcl_gen.sp
+.include ../../spice/anicol_rowdec.sp
+.include ../../spice/anicol_array.sp
+.include ../../spice/anicol_periphery.sp
+.include ../../spice/anicol_slice.sp
 
-.param vdd=1.2 vcl=0.7
-.temp 27
-.options method=gear reltol=1e-4
+* A column of a neighbouring slice: the cell on WL0 and one unselected cell, with the other 14
+* cells' junctions and the bitline wire lumped (estimate).
+.subckt array_light_column BL BLB WL0 VDD VSS
+xon BL BLB WL0 VDD VSS anicol_cell
+xoff BL BLB VSS VDD VSS anicol_cell
+cbl BL VSS 12f
+cblb BLB VSS 12f
+.ends array_light_column
 
-* one column of 16 cells, row 0 driven, rows 1 to 15 held off
-.subckt column BL BLB WL0 WLOFF VDD VSS
-xc0 BL BLB WL0 VDD VSS anicol_cell
-xc1 BL BLB WLOFF VDD VSS anicol_cell
-xc2 BL BLB WLOFF VDD VSS anicol_cell
-xc3 BL BLB WLOFF VDD VSS anicol_cell
-xc4 BL BLB WLOFF VDD VSS anicol_cell
-xc5 BL BLB WLOFF VDD VSS anicol_cell
-xc6 BL BLB WLOFF VDD VSS anicol_cell
-xc7 BL BLB WLOFF VDD VSS anicol_cell
-xc8 BL BLB WLOFF VDD VSS anicol_cell
-xc9 BL BLB WLOFF VDD VSS anicol_cell
-xc10 BL BLB WLOFF VDD VSS anicol_cell
-xc11 BL BLB WLOFF VDD VSS anicol_cell
-xc12 BL BLB WLOFF VDD VSS anicol_cell
-xc13 BL BLB WLOFF VDD VSS anicol_cell
-xc14 BL BLB WLOFF VDD VSS anicol_cell
-xc15 BL BLB WLOFF VDD VSS anicol_cell
-* bitline wire, 16 cell pitches (wire estimate)
-cbl BL VSS 10f
-cblb BLB VSS 10f
-.ends column
+* A neighbouring slice: its own periphery on four light columns and an idle replica line. It
+* loads the shared control lines and the clamp rail as in the macro.
+.subckt array_light_slice WL0 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3
++ RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL VDD VDDP VSS
+xcol0 BL0 BLB0 WL0 VDD VSS array_light_column
+xcol1 BL1 BLB1 WL0 VDD VSS array_light_column
+xcol2 BL2 BLB2 WL0 VDD VSS array_light_column
+xcol3 BL3 BLB3 WL0 VDD VSS array_light_column
+crbl RBL VSS 12f
+crblb RBLB VSS 12f
+xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
++ CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 VSS VDDP RESTORE EQ_N REN REN_N WDEN
++ D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
+.ends array_light_slice
 
-* supplies and clamp rail, 500 ohm stands in for the rail generator (estimate)
+* One control line: a gate-sized stage, then the control's own output driver.
+.subckt array_line IN OUT VDDP VSS wn=0.8u wp=1.6u
+xpre IN mid VDDP VSS anicol_inv
+xdrv mid OUT VDDP VSS anicol_inv wn={wn} wp={wp}
+.ends array_line
+
+* The macro around slice 0 for the array benches. Inputs are logic levels of the lines they name.
+* Row 0 is the addressed row; the code is held at 8.
+.subckt array_macro SEL0 SEL1 SEL2 SEL3 WLON RESTORE_ON EQ_ON WRITE READ SENSE RAIL_ON
++ D0 D1 D2 D3 Q0 Q1 Q2 Q3 VCL VDD VSS
+
+* header and shared rail
+xpwr VSS PD_N VDDP VDD VSS anicol_pwr
+xdac VSS VSS VSS VDDP REN REN_N VREFN VDDP VSS anicol_dac_core
+xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
+
+* column selects, CSEL_N through the control's extra 0.5/1 stage
+xsel0 SEL0 csel0_x VDDP VSS anicol_inv
+xsel1 SEL1 csel1_x VDDP VSS anicol_inv
+xsel2 SEL2 csel2_x VDDP VSS anicol_inv
+xsel3 SEL3 csel3_x VDDP VSS anicol_inv
+xcsel0 csel0_x CSEL0 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel1 csel1_x CSEL1 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel2 csel2_x CSEL2 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel3 csel3_x CSEL3 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel0_a csel0_x csel0_a VDDP VSS anicol_inv wn=0.5u wp=1u
+xcsel1_a csel1_x csel1_a VDDP VSS anicol_inv wn=0.5u wp=1u
+xcsel2_a csel2_x csel2_a VDDP VSS anicol_inv wn=0.5u wp=1u
+xcsel3_a csel3_x csel3_a VDDP VSS anicol_inv wn=0.5u wp=1u
+xcsel0_n csel0_a CSEL_N0 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel1_n csel1_a CSEL_N1 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel2_n csel2_a CSEL_N2 VDDP VSS anicol_inv wn=1.5u wp=3u
+xcsel3_n csel3_a CSEL_N3 VDDP VSS anicol_inv wn=1.5u wp=3u
+
+* the other control lines, each with its driver's size in the control
+xwl_en WLON WL_EN VDDP VSS array_line
+xrestore RESTORE_ON RESTORE VDDP VSS array_line
+xeq EQ_ON eq_on_n VDDP VSS anicol_inv
+xeq_n eq_on_n EQ_N VDDP VSS array_line
+xwden WRITE WDEN VDDP VSS array_line
+xren READ REN VDDP VSS array_line
+xren_a READ ren_on_n VDDP VSS anicol_inv
+xren_n ren_on_n REN_N VDDP VSS array_line wn=3u wp=6u
+xsae SENSE SAE VDDP VSS array_line
+xvcl_en RAIL_ON VCL_EN VDDP VSS array_line wn=1.2u wp=1.6u
+
+* row decoder at row 0, with the wordline clamp released
+xrowdec VSS VSS VSS VSS WL_EN VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
++ WL13 WL14 WL15 VDDP VDD VSS anicol_rowdec
+
+* slice 0 in full, the other three lighter
+xslice0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VSS VSS VSS VSS VSS CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3
++ VSS VDDP RESTORE EQ_N REN REN_N WDEN D0 SAE Q0 VREFN VSS VCL VDD VDDP VSS anicol_slice
+xslice1 WL0 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3
++ RESTORE EQ_N REN REN_N WDEN D1 SAE Q1 VREFN VCL VDD VDDP VSS array_light_slice
+xslice2 WL0 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3
++ RESTORE EQ_N REN REN_N WDEN D2 SAE Q2 VREFN VCL VDD VDDP VSS array_light_slice
+xslice3 WL0 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3
++ RESTORE EQ_N REN REN_N WDEN D3 SAE Q3 VREFN VCL VDD VDDP VSS array_light_slice
+
+* rows 1 to 15 of the lighter slices, 12 access gates each (estimate)
+cl_wl1 WL1 VSS 8f
+cl_wl2 WL2 VSS 8f
+cl_wl3 WL3 VSS 8f
+cl_wl4 WL4 VSS 8f
+cl_wl5 WL5 VSS 8f
+cl_wl6 WL6 VSS 8f
+cl_wl7 WL7 VSS 8f
+cl_wl8 WL8 VSS 8f
+cl_wl9 WL9 VSS 8f
+cl_wl10 WL10 VSS 8f
+cl_wl11 WL11 VSS 8f
+cl_wl12 WL12 VSS 8f
+cl_wl13 WL13 VSS 8f
+cl_wl14 WL14 VSS 8f
+cl_wl15 WL15 VSS 8f
+
+* wire estimates of the lines across the four slices, as in the macro
+cw_ren REN VSS 16f
+cw_ren_n REN_N VSS 16f
+cw_sae SAE VSS 16f
+cw_wden WDEN VSS 16f
+cw_eq_n EQ_N VSS 16f
+cw_restore RESTORE VSS 16f
+cw_csel0 CSEL0 VSS 16f
+cw_csel1 CSEL1 VSS 16f
+cw_csel2 CSEL2 VSS 16f
+cw_csel3 CSEL3 VSS 16f
+cw_csel_n0 CSEL_N0 VSS 16f
+cw_csel_n1 CSEL_N1 VSS 16f
+cw_csel_n2 CSEL_N2 VSS 16f
+cw_csel_n3 CSEL_N3 VSS 16f
+cw_vrefn VREFN VSS 16f
+cw_vcl VCL VSS 16f
+
+.ends array_macro
+
+.param vdd=1.2
 vdd vdd 0 {vdd}
-vddp vddpsrc 0 {vdd}
-rddp vddpsrc vddp 1
-vvcl vclsrc 0 {vcl}
-rvcl vclsrc vcl 500
 
-* access timing, two writes at 10 ns period, 50 ps edges through 100 ohm
-vcsel csels 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.8n {vdd} 2.85n 0 10.3n 0 10.35n {vdd} 12.8n {vdd} 12.85n 0)
-vcseln cselns 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 2.8n 0 2.85n {vdd} 10.3n {vdd} 10.35n 0 12.8n 0 12.85n {vdd})
-vwden wdens 0 pwl(0 0 0.3n 0 0.35n {vdd} 2.8n {vdd} 2.85n 0 10.3n 0 10.35n {vdd} 12.8n {vdd} 12.85n 0)
-vwl wls 0 pwl(0 0 1.0n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 11.0n 0 11.05n {vdd} 12.5n {vdd} 12.55n 0)
-veqn eqns 0 pwl(0 {vdd} 2.8n {vdd} 2.85n 0 3.3n 0 3.35n {vdd} 12.8n {vdd} 12.85n 0 13.3n 0 13.35n {vdd})
-vrestore restores 0 pwl(0 {vdd} 0.3n {vdd} 0.35n 0 3.3n 0 3.35n {vdd} 10.3n {vdd} 10.35n 0 13.3n 0 13.35n {vdd})
-vd ds 0 pwl(0 {vdd} 10.15n {vdd} 10.2n 0)
-voff offs 0 0
-rcsel csels csel0 100
-rcseln cselns csel_n0 100
-rwden wdens wden 100
-rwl wls wl0 100
-reqn eqns eq_n 100
-rrestore restores restore 100
-rd ds d 100
-roff offs off 100
-ron vddp on 100
+* Cycles of 10 ns: two reads with no wordline that set the reference and the rail, a write of 1
+* to word 0 at 20 ns (0x5 on the four slices), a write of 0 at 30 ns (0xA) and a read at 40 ns.
+* Edges are 100 ps at the inputs of the control's output stages.
+vsel0 sel0 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0 40.3n 0 40.40n {vdd} 42.5n {vdd} 42.60n 0)
+vwlon wlon 0 pwl(0 0 21.0n 0 21.10n {vdd} 22.5n {vdd} 22.60n 0 31.0n 0 31.10n {vdd} 32.5n {vdd} 32.60n 0 40.8n 0 40.90n {vdd} 42.2n {vdd} 42.30n 0)
+vwrite write 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0)
+veq eq 0 pwl(0 0 22.8n 0 22.90n {vdd} 23.3n {vdd} 23.40n 0 32.8n 0 32.90n {vdd} 33.3n {vdd} 33.40n 0)
+vrestore restore 0 pwl(0 {vdd} 0.3n {vdd} 0.40n 0 3.3n 0 3.40n {vdd} 10.3n {vdd} 10.40n 0 13.3n 0 13.40n {vdd} 20.3n {vdd} 20.40n 0 23.3n 0 23.40n {vdd} 30.3n {vdd} 30.40n 0 33.3n 0 33.40n {vdd} 40.3n {vdd} 40.40n 0 43.3n 0 43.40n {vdd})
+vread read 0 pwl(0 0 0.3n 0 0.40n {vdd} 2.6n {vdd} 2.70n 0 10.3n 0 10.40n {vdd} 12.6n {vdd} 12.70n 0 40.3n 0 40.40n {vdd} 42.6n {vdd} 42.70n 0)
+vsense sense 0 pwl(0 0 2.2n 0 2.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {vdd} 20.3n {vdd} 20.40n 0 42.2n 0 42.30n {vdd} 50.0n {vdd} 50.10n 0)
+vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
+vidle idle 0 0
+* the rail's enable follows the clock, as VCL_EN does in the macro (CLK high or the access under way)
+vrail rail 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0 20.05n {vdd}
++ 25n {vdd} 25.1n 0 29.95n 0 30.05n {vdd} 35n {vdd} 35.1n 0 39.95n 0 40.05n {vdd} 45n {vdd} 45.1n 0)
 
-* slice: column 0 written, columns 1 to 3 half-selected
-xcol0 bl0 blb0 wl0 off vdd 0 column
-xcol1 bl1 blb1 wl0 off vdd 0 column
-xcol2 bl2 blb2 wl0 off vdd 0 column
-xcol3 bl3 blb3 wl0 off vdd 0 column
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl dl dlb csel0 off off off csel_n0 on on on off on vddp 0
-+ anicol_colmux
-xrst bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb dl dlb rl vcl csel0 off off off csel_n0 on on on off on restore eq_n vddp 0
-+ anicol_restore
-xwdrv dl dlb d wden vddp 0 anicol_wdrv
+xmacro sel0 idle idle idle wlon restore eq write read sense rail d0 d1 d0 d1 q0 q1 q2 q3 vcl vdd 0
++ array_macro
+cq0 q0 0 20f
+cq1 q1 0 20f
+cq2 q2 0 20f
+cq3 q3 0 20f
 
-* conveyor source junctions and data line wire (estimate)
-cdl dl 0 30f
-cdlb dlb 0 20f
-crl rl 0 30f
-* replica bitline (wire estimate)
-crbl rbl 0 10f
-crblb rblb 0 10f
-
-* start from a stored 0 in the written cell, and a 1 0 1 pattern across the half-selected ones
-.ic v(xcol0.xc0.bitb)={vdd} v(xcol0.xc0.bit)=0
-.ic v(xcol1.xc0.bitb)=0 v(xcol1.xc0.bit)={vdd}
-.ic v(xcol2.xc0.bitb)={vdd} v(xcol2.xc0.bit)=0
-.ic v(xcol3.xc0.bitb)=0 v(xcol3.xc0.bit)={vdd}
-
-* figures
-.meas tran write1_time trig v(wl0) val='0.5*vdd' rise=1 targ v(xcol0.xc0.bitb) val='0.5*vdd' fall=1
-.meas tran write1_slack trig v(xcol0.xc0.bitb) val='0.5*vdd' fall=1 targ v(wl0) val='0.5*vdd' fall=1
-.meas tran write1_bitb find v(xcol0.xc0.bitb) at=9.5n
-.meas tran write0_time trig v(wl0) val='0.5*vdd' rise=2 targ v(xcol0.xc0.bitb) val='0.5*vdd' rise=1
-.meas tran write0_slack trig v(xcol0.xc0.bitb) val='0.5*vdd' rise=1 targ v(wl0) val='0.5*vdd' fall=2
-.meas tran write0_bitb find v(xcol0.xc0.bitb) at=19.5n
-.meas tran bl_after_write1 find v(bl0) at=9.9n
-.meas tran blb_after_write1 find v(blb0) at=9.9n
-.meas tran bl_after_write0 find v(bl0) at=19.9n
-.meas tran blb_after_write0 find v(blb0) at=19.9n
-.meas tran bl_at_4ns find v(bl0) at=4n
-.meas tran blb_at_4ns find v(blb0) at=4n
-.meas tran dl_after_write0 find v(dl) at=19.9n
-.meas tran dl_min min v(dl) from=0.3n to=20n
-.meas tran vcl_rail find v(vcl) at=19.9n
-.meas tran half1_max max v(xcol1.xc0.bitb) from=0.5n to=20n
-.meas tran half2_min min v(xcol2.xc0.bitb) from=0.5n to=20n
-.meas tran half3_max max v(xcol3.xc0.bitb) from=0.5n to=20n
+* word 0 of slice 0 starts at 0; its row holds 1 0 1 in the half-selected columns, and rows 1 and 2
+* of the written column hold 0 and 1
+.ic v(xmacro.xslice0.xarray.xcell_0_0.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_0_0.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_0_1.bitb)=0 v(xmacro.xslice0.xarray.xcell_0_1.bit)={vdd}
+.ic v(xmacro.xslice0.xarray.xcell_0_2.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_0_2.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_0_3.bitb)=0 v(xmacro.xslice0.xarray.xcell_0_3.bit)={vdd}
+.ic v(xmacro.xslice0.xarray.xcell_1_0.bitb)={vdd} v(xmacro.xslice0.xarray.xcell_1_0.bit)=0
+.ic v(xmacro.xslice0.xarray.xcell_2_0.bitb)=0 v(xmacro.xslice0.xarray.xcell_2_0.bit)={vdd}
 
 .control
 set num_threads=1
-save wl0 dl dlb bl0 blb0 vcl xcol0.xc0.bitb xcol1.xc0.bitb xcol2.xc0.bitb xcol3.xc0.bitb
-tran 5p 20n
+save vdd q0 vcl xmacro.ren xmacro.sae xmacro.xslice0.xperiphery.dl xmacro.xslice0.xperiphery.out
++ xmacro.xslice0.xperiphery.outr xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb
++ xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
++ xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb xmacro.wl0
+tran 0.1n 50n 0 0.1n
+rusage totiter
+rusage time
+let half = v(vdd)[0]/2
+
+* writes and the read that follows
+meas tran write1_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=29.5n
+meas tran write0_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=39.5n
+meas tran q_read find v(q0) at=49.5n
+let write_errors = (write1_bitb gt half) + (write0_bitb lt half)
+let read_errors = q_read gt half
+meas tran write1_time trig v(xmacro.wl0) val=half rise=1 targ v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half fall=1
+meas tran write1_slack trig v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half fall=1 targ v(xmacro.wl0) val=half fall=1
+meas tran write0_time trig v(xmacro.wl0) val=half rise=2 targ v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half rise=1
+meas tran write0_slack trig v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half rise=1 targ v(xmacro.wl0) val=half fall=2
+
+* half-selected cells of row 0 and unselected cells of the written column, at the end
+meas tran half1_end find v(xmacro.xslice0.xarray.xcell_0_1.bitb) at=49.5n
+meas tran half2_end find v(xmacro.xslice0.xarray.xcell_0_2.bitb) at=49.5n
+meas tran half3_end find v(xmacro.xslice0.xarray.xcell_0_3.bitb) at=49.5n
+meas tran row1_end find v(xmacro.xslice0.xarray.xcell_1_0.bitb) at=49.5n
+meas tran row2_end find v(xmacro.xslice0.xarray.xcell_2_0.bitb) at=49.5n
+let cell_flips = (half1_end gt half) + (half2_end lt half) + (half3_end gt half) + (row1_end lt half) + (row2_end gt half)
+
+* data line below ground after the writes
+meas tran dl_low min v(xmacro.xslice0.xperiphery.dl) from=20n to=50n
+let dl_min_mv = dl_low * 1e3
+
+* Clamp rail and data line at REN of the read after the writes, and the latch signal at SAE. The
+* drop is taken against the rail just before the read, the sag against the rail after the idle
+* cycle before the writes, so a rail that the writes pull down shows in the sag. The rail starts
+* from an operating point here and has not settled by 20 ns, so these are printed for comparison
+* and the whole-macro checkerboard bounds the rail.
+meas tran vcl_idle find v(vcl) at=19.9n
+meas tran vcl_rest find v(vcl) at=40.1n
+meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=3
+meas tran dl_ren find v(xmacro.xslice0.xperiphery.dl) when v(xmacro.ren)=half rise=3
+meas tran signal_zero find v(xmacro.xslice0.xperiphery.out) when v(xmacro.sae)=half rise=3
+meas tran signal_zero_r find v(xmacro.xslice0.xperiphery.outr) when v(xmacro.sae)=half rise=3
+let vcl_drop_mv = abs(vcl_ren - vcl_rest) * 1e3
+let vcl_sag_mv = abs(vcl_ren - vcl_idle) * 1e3
+let dl_offset_mv = abs(dl_ren - vcl_ren) * 1e3
+let vcl_mv = vcl_idle * 1e3
+let sae_zero_mv = (signal_zero - signal_zero_r) * 1e3
+let write1_ns = write1_time * 1e9
+let write1_slack_ns = write1_slack * 1e9
+let write0_ns = write0_time * 1e9
+let write0_slack_ns = write0_slack * 1e9
+print write_errors read_errors cell_flips dl_min_mv vcl_mv vcl_drop_mv vcl_sag_mv dl_offset_mv sae_zero_mv
+print write1_ns write1_slack_ns write0_ns write0_slack_ns
 .endc
 .end
