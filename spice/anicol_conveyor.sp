@@ -9,9 +9,14 @@ xref OUTR VDDP RL VSS sg13_lv_nmos w=15u l=0.5u
 * loads with their headers, 0.19 V at a stored 1 at ff (I1 plus bleed near 90 uA)
 * The loads are enabled at their sources with their gates held at VSS. A load switched at its gate
 * dumps its channel charge into OUT when REN rises, just as the latch starts to precharge.
-xhead hd REN_N VDDP VDDP sg13_lv_pmos w=4u l=0.13u
-xheadr hdr REN_N VDDP VDDP sg13_lv_pmos w=4u l=0.13u
+* Headers at 8 um drop under 20 mV at ff, which keeps the conveyor saturated at a stored 1.
+xhead hd REN_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
+xheadr hdr REN_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 xload OUT VSS hd VDDP sg13_lv_pmos w=2.2u l=0.3u
 xloadr OUTR VSS hdr VDDP sg13_lv_pmos w=2.2u l=0.3u
+
+
+* DL dummy against the mux kick at the start of a read, off for the whole read window
+xc_dl DL REN_N DL VSS sg13_lv_nmos w=5u l=0.5u
 
 .ends anicol_conveyor

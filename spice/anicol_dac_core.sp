@@ -2,10 +2,10 @@
 
 .subckt anicol_dac_core CODE0 CODE1 CODE2 CODE3 REN REN_N VREFN VDDP VSS
 
-* unit stack, a copy of the cell read path
+* unit stack, a copy of the cell read path with the cell's own junctions
 * The access gate takes REN, which is at VDDP during the read, so the stack only draws current then.
-xaccess cl REN sx VSS sg13_lv_nmos w=0.20u l=0.13u
-xpulldown sx VDDP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+xaccess cl REN sx VSS sg13_lv_nmos w=0.20u l=0.13u as=0.030p ad=0.020p ps=0.7u pd=0.3u
+xpulldown sx VDDP VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.054p ad=0.060p ps=0.96u pd=1.0u
 xconvey pd0 VDDP cl VSS sg13_lv_nmos w=15u l=0.5u
 
 * PMOS mirror, 40 units in the diode

@@ -1,49 +1,71 @@
-readpath_latch: sense latch offset from a slow input ramp, mismatch samples with fixed seeds
-.lib cornerMOSlv.lib mos_tt_mismatch
+readpath_latch: input offset of one sense latch sample by bisection, and its decision time
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_latch.sp
 .param vdd=1.2
-.param vcm=1.1
-.options method=gear reltol=1e-4
+.param vdiff=0
+.param vcm={vdd-0.15}
 
-* supplies
+* The inputs come through the read loads' resistance and the conveyor drains' capacitance
+* (estimates). Common mode sits 0.15 V under VDD, where OUT and OUTR sit at SAE.
+vinp inps 0 {vcm+vdiff/2}
+vinn inns 0 {vcm-vdiff/2}
+rinp inps inp 2k
+rinn inns inn 2k
+cinp inp 0 15f
+cinn inn 0 15f
+
+* SAE from a driver of the control's size, rising at 1 ns
+vsae_in sae_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+xsae sae_in sae vdd 0 anicol_inv wn=0.8u wp=1.6u
+csae sae 0 16f
+
 vdd vdd 0 {vdd}
-
-* differential input ramps from -30 mV to +30 mV in 120 ns, 1 kohm sources like the read loads
-vinp inps 0 pwl(0 {vcm-0.015} 120n {vcm+0.015})
-vinn inns 0 pwl(0 {vcm+0.015} 120n {vcm-0.015})
-rinp inps inp 1k
-rinn inns inn 1k
-
-* one compare every 3 ns
-vsae saes 0 pulse(0 {vdd} 1.5n 50p 50p 1.45n 3n)
-rsae saes sae 100
-
 xlatch inp inn sae q vdd 0 anicol_latch
 cq q 0 20f
 
 .control
 set num_threads=1
-save q inp inn
-let offsets = vector(20)
-let k = 0
-while k < 20
-  let seed = k + 11
-  set rndseed = $&seed
+save sae inp inn xlatch.s1 xlatch.s2 q vdd
+
+* bisection on the input difference; s2 rising means INP was read below INN
+let low = -0.03
+let high = 0.03
+let step = 0
+while step < 9
+  let mid = (low + high)/2
+  alterparam vdiff = $&mid
   reset
-  tran 5p 120n
-  * a sample that never flips reads as -30 mV, the end of the ramp
-  let tflip = 1e-9
-  meas tran tflip when q=0.6 fall=last
-  let vos = (0.03*(tflip - 1e-9)/120e-9 - 0.015)*2e3
-  echo "offset_sample$&k = $&vos mV"
-  let offsets[k] = vos
-  let k = k + 1
+  tran 5p 3n
+  meas tran s2end find xlatch.s2 at=2.9n
+  meas tran s1end find xlatch.s1 at=2.9n
+  if s2end > s1end
+    let low = mid
+  else
+    let high = mid
+  end
+  let step = step + 1
 end
-let mean = mean(offsets)
-let sigma = sqrt(mean((offsets - mean)^2)*20/19)
-echo "latch_offset_mean = $&mean mV"
-echo "latch_offset_sigma = $&sigma mV"
+let offset = (low + high)/2*1e3
+echo "latch_offset_mv = $&offset"
+
+* decision time for 10 mV either way from the offset
+foreach sign 1 -1
+  let input = (low + high)/2 + $sign*0.01
+  alterparam vdiff = $&input
+  reset
+  tran 5p 3n
+  let half = v(vdd)[0]/2
+  meas tran tsae when sae=$&half rise=1
+  if $sign = 1
+    meas tran ts1 when xlatch.s1=$&half rise=1
+    let decide = (ts1 - tsae)*1e9
+    echo "latch_decision_ns_high = $&decide"
+  else
+    meas tran ts2 when xlatch.s2=$&half rise=1
+    let decide = (ts2 - tsae)*1e9
+    echo "latch_decision_ns_low = $&decide"
+  end
+end
 .endc
 .end

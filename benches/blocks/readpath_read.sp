@@ -1,170 +1,293 @@
-readpath_read: reads of a stored 1 and a stored 0 through one slice of the read path
-.lib cornerMOSlv.lib mos_tt
+readpath_read: reads after writes through the four slices' read path, real DAC core, clamp rail and header
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
 .include ../../spice/anicol_colmux.sp
-.include ../../spice/anicol_restore.sp
-.include ../../spice/anicol_wdrv.sp
 .include ../../spice/anicol_conveyor.sp
-.include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_dac_out.sp
-.include ../../spice/anicol_vcl_gen.sp
+.include ../../spice/anicol_pwr.sp
 .include ../../spice/anicol_latch.sp
+.include ../../spice/anicol_wdrv.sp
+.include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_hold.sp
+.include ../../spice/anicol_dac_core.sp
+.include ../../spice/anicol_vcl_gen.sp
+.include ../../spice/anicol_periphery.sp
 .param vdd=1.2
-.temp 27
-.options method=gear reltol=2e-4 abstol=1e-10 vntol=1e-5 xtrtol=7
 
-* control timing after the rising edge, from the control block at tt
-.param tren=0.63n tfren=2.54n tcsel=0.66n tfcsel=2.58n twl=1.05n tfwl=2.6n
-.param tsae=2.16n trst=0.64n tfrst=3.25n tvcl=0.1n tfvcl=6n
-.param edge=50p period=10n
+* Four cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
+* 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and CSEL end 3.0, write
+* wordline end 2.9, RESTORE back 3.9. Cycle 0 writes 0 over a 1 at row 1, cycle 1 reads it,
+* cycle 2 writes 1 over a 0 at row 0 and cycle 3 reads it, all in column 0 of every slice.
 
-* supplies, one source per block for the charge count
+* selected column: 16 cells, rows 0 and 1 on their wordlines
+.subckt column16 BL BLB WLA WLB VDD VSS vdd=1.2 sa=0 sb=1
+xc0 BL BLB WLA VDD VSS anicol_cell
+xc1 BL BLB WLB VDD VSS anicol_cell
+xc2 BL BLB VSS VDD VSS anicol_cell
+xc3 BL BLB VSS VDD VSS anicol_cell
+xc4 BL BLB VSS VDD VSS anicol_cell
+xc5 BL BLB VSS VDD VSS anicol_cell
+xc6 BL BLB VSS VDD VSS anicol_cell
+xc7 BL BLB VSS VDD VSS anicol_cell
+xc8 BL BLB VSS VDD VSS anicol_cell
+xc9 BL BLB VSS VDD VSS anicol_cell
+xc10 BL BLB VSS VDD VSS anicol_cell
+xc11 BL BLB VSS VDD VSS anicol_cell
+xc12 BL BLB VSS VDD VSS anicol_cell
+xc13 BL BLB VSS VDD VSS anicol_cell
+xc14 BL BLB VSS VDD VSS anicol_cell
+xc15 BL BLB VSS VDD VSS anicol_cell
+cw_bl BL VSS 6f
+cw_blb BLB VSS 6f
+.ic v(xc0.bit)={vdd*sa} v(xc0.bitb)={vdd*(1-sa)} v(xc1.bit)={vdd*sb} v(xc1.bitb)={vdd*(1-sb)}
+.ic v(xc2.bit)={vdd} v(xc2.bitb)=0 v(xc3.bit)=0 v(xc3.bitb)={vdd} v(xc4.bit)={vdd} v(xc4.bitb)=0
+.ic v(xc5.bit)=0 v(xc5.bitb)={vdd} v(xc6.bit)={vdd} v(xc6.bitb)=0 v(xc7.bit)=0 v(xc7.bitb)={vdd}
+.ic v(xc8.bit)={vdd} v(xc8.bitb)=0 v(xc9.bit)=0 v(xc9.bitb)={vdd} v(xc10.bit)={vdd} v(xc10.bitb)=0
+.ic v(xc11.bit)=0 v(xc11.bitb)={vdd} v(xc12.bit)={vdd} v(xc12.bitb)=0 v(xc13.bit)=0 v(xc13.bitb)={vdd}
+.ic v(xc14.bit)={vdd} v(xc14.bitb)=0 v(xc15.bit)=0 v(xc15.bitb)={vdd}
+.ends column16
+
+* other columns: the two cells on the driven rows, the 14 idle cells as their junctions (estimate)
+.subckt column2 BL BLB WLA WLB VDD VSS vdd=1.2 sa=0 sb=1
+xc0 BL BLB WLA VDD VSS anicol_cell
+xc1 BL BLB WLB VDD VSS anicol_cell
+cw_bl BL VSS 8f
+cw_blb BLB VSS 8f
+.ic v(xc0.bit)={vdd*sa} v(xc0.bitb)={vdd*(1-sa)} v(xc1.bit)={vdd*sb} v(xc1.bitb)={vdd*(1-sb)}
+.ends column2
+
+* one slice: columns, replica bitline load, idle-column hold and periphery
+.subckt slice WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
++ VDD VDDP VSS VDDH vdd=1.2
+xcol0 BL0 BLB0 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+crbl RBL VSS 9f
+crblb RBLB VSS 9f
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ CSEL_N0 VDDP VDDP VDDP EQ_N VDDH VSS anicol_hold
+xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
++ CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
++ D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
+.ends slice
+
+.subckt slice0 WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
++ VDD VDDP VSS VDDH vdd=1.2
+xcol0 BL0 BLB0 WLA WLB VDD VSS column16 vdd={vdd} sa=0 sb=1
+xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+crbl RBL VSS 9f
+crblb RBLB VSS 9f
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ CSEL_N0 VDDP VDDP VDDP EQ_N VDDH VSS anicol_hold
+xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
++ CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
++ D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
+.ends slice0
+
+* supply and header; each block's share of VDDP goes through its own meter
 vdd vdd 0 {vdd}
-vddconv vdd_conv 0 {vdd}
-vddcore vdd_core 0 {vdd}
-vddlatch vdd_latch 0 {vdd}
-vddvcl vdd_vcl 0 {vdd}
-vddp vddp 0 {vdd}
 vss vss 0 0
+vpd pd 0 0
+xpwr pd pd_n vddp vdd vss anicol_pwr
+vmslices vddp vddp_slices 0
+vmhold vddp vddp_hold 0
+vmcore vddp vddp_core 0
+vmrail vddp vddp_rail 0
 
-* controls, 100 ohm sources with 50 ps edges
-* SAE stays high until the next REN rises, so the first cycle starts in evaluation.
-vren rens 0 pulse(0 {vdd} {tren-edge/2} {edge} {edge} {tfren-tren-edge} {period})
-rren rens ren 100
-vrenn renns 0 pulse({vdd} 0 {tren-edge/2} {edge} {edge} {tfren-tren-edge} {period})
-rrenn renns ren_n 100
-vcsel cselS 0 pulse(0 {vdd} {tcsel-edge/2} {edge} {edge} {tfcsel-tcsel-edge} {period})
-rcsel cselS csel0 100
-vcseln cselnS 0 pulse({vdd} 0 {tcsel-edge/2} {edge} {edge} {tfcsel-tcsel-edge} {period})
-rcseln cselnS csel_n0 100
-vsae saes 0 pulse({vdd} 0 {tren-edge/2} {edge} {edge} {tsae-tren-edge} {period})
-rsae saes sae 100
-vrestore restores 0 pulse({vdd} 0 {trst-edge/2} {edge} {edge} {tfrst-trst-edge} {period})
-rrestore restores restore 100
-vvclen vclens 0 pulse(0 {vdd} {tvcl-edge/2} {edge} {edge} {tfvcl-tvcl-edge} {period})
-rvclen vclens vcl_en 100
-vwl0 wl0s 0 pulse(0 {vdd} {twl-edge/2} {edge} {edge} {tfwl-twl-edge} {2*period})
-rwl0 wl0s wl0 100
-vwl1 wl1s 0 pulse(0 {vdd} {period+twl-edge/2} {edge} {edge} {tfwl-twl-edge} {2*period})
-rwl1 wl1s wl1 100
-vhigh high 0 {vdd}
-vpdn pd_n 0 {vdd}
-vcalleg calleg 0 0
-vc0 code0 0 0
-vc1 code1 0 0
-vc2 code2 0 0
-vc3 code3 0 {vdd}
+* control stand-ins: each signal comes from a driver of the control's size, fed with 100 ps edges
+vren_in ren_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 3.0n 0 3.1n {vdd} 20.7n {vdd} 20.8n 0 23n 0 23.1n {vdd}
++ 40.7n {vdd} 40.8n 0 43n 0 43.1n {vdd})
+xren ren_in ren vddp vss anicol_inv wn=0.8u wp=1.6u
+vrenn_in renn_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.0n {vdd} 3.1n 0 20.7n 0 20.8n {vdd} 23n {vdd} 23.1n 0
++ 40.7n 0 40.8n {vdd} 43n {vdd} 43.1n 0)
+xrenn renn_in ren_n vddp vss anicol_inv wn=3u wp=6u
+vcsel_in csel_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 2.9n 0 3.0n {vdd} 10.7n {vdd} 10.8n 0 13n 0 13.1n {vdd}
++ 20.7n {vdd} 20.8n 0 22.9n 0 23n {vdd} 30.7n {vdd} 30.8n 0 33n 0 33.1n {vdd} 40.7n {vdd} 40.8n 0 42.9n
++ 0 43n {vdd})
+xcsel csel_in csel0 vddp vss anicol_inv wn=1.5u wp=3u
+vcseln_in cseln_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.9n {vdd} 3.0n 0 10.7n 0 10.8n {vdd} 13n {vdd} 13.1n 0
++ 20.7n 0 20.8n {vdd} 22.9n {vdd} 23n 0 30.7n 0 30.8n {vdd} 33n {vdd} 33.1n 0 40.7n 0 40.8n {vdd} 42.9n
++ {vdd} 43n 0)
+xcseln cseln_in csel_n0 vddp vss anicol_inv wn=1.5u wp=3u
+vrestore_in restore_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.9n {vdd} 4.0n 0 10.7n 0 10.8n {vdd} 13.9n {vdd} 14n
++ 0 20.7n 0 20.8n {vdd} 23.9n {vdd} 24n 0 30.7n 0 30.8n {vdd} 33.9n {vdd} 34n 0 40.7n 0 40.8n {vdd}
++ 43.9n {vdd} 44n 0)
+xrestore restore_in restore vddp vss anicol_inv wn=0.8u wp=1.6u
+vsae_in sae_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.7n {vdd} 2.8n 0 10.7n 0 10.8n {vdd} 22.7n {vdd} 22.8n 0
++ 30.7n 0 30.8n {vdd} 42.7n {vdd} 42.8n 0)
+xsae sae_in sae vddp vss anicol_inv wn=0.8u wp=1.6u
+vwden_in wden_in 0 pwl(0 {vdd} 10.7n {vdd} 10.8n 0 13.1n 0 13.2n {vdd} 30.7n {vdd} 30.8n 0 33.1n 0 33.2n
++ {vdd})
+xwden wden_in wden vddp vss anicol_inv wn=0.8u wp=1.6u
+veqn_in eqn_in 0 pwl(0 0 13.2n 0 13.3n {vdd} 13.8n {vdd} 13.9n 0 33.2n 0 33.3n {vdd} 33.8n {vdd} 33.9n 0)
+xeqn eqn_in eq_n vddp vss anicol_inv wn=0.8u wp=1.6u
+vd_in d_in 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+xd d_in d vddp vss anicol_inv wn=0.6u wp=1.2u
+vvclen_in vclen_in 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.0n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20n {vdd} 20.1n 0
++ 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0 45.5n 0 45.6n {vdd})
+xvclen vclen_in vcl_en vddp vss anicol_inv wn=1.2u wp=1.6u
+vwla_in wla_in 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 2.7n 0 2.8n {vdd} 31.5n {vdd} 31.6n 0 32.9n 0 33n {vdd}
++ 41.5n {vdd} 41.6n 0 42.7n 0 42.8n {vdd})
+xwla wla_in wla vddp vss anicol_inv wn=1u wp=2.5u
+vwlb_in wlb_in 0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0 12.9n 0 13n {vdd} 21.5n {vdd} 21.6n 0 22.7n 0 22.8n {vdd})
+xwlb wlb_in wlb vddp vss anicol_inv wn=1u wp=2.5u
+vcode3 code3 0 {vdd}
 
-* column 0, 16 cells, word 0 holds 1 and word 1 holds 0
-xc0 bl0 blb0 wl0 vdd vss anicol_cell
-xc1 bl0 blb0 wl1 vdd vss anicol_cell
-xc2 bl0 blb0 vss vdd vss anicol_cell
-xc3 bl0 blb0 vss vdd vss anicol_cell
-xc4 bl0 blb0 vss vdd vss anicol_cell
-xc5 bl0 blb0 vss vdd vss anicol_cell
-xc6 bl0 blb0 vss vdd vss anicol_cell
-xc7 bl0 blb0 vss vdd vss anicol_cell
-xc8 bl0 blb0 vss vdd vss anicol_cell
-xc9 bl0 blb0 vss vdd vss anicol_cell
-xc10 bl0 blb0 vss vdd vss anicol_cell
-xc11 bl0 blb0 vss vdd vss anicol_cell
-xc12 bl0 blb0 vss vdd vss anicol_cell
-xc13 bl0 blb0 vss vdd vss anicol_cell
-xc14 bl0 blb0 vss vdd vss anicol_cell
-xc15 bl0 blb0 vss vdd vss anicol_cell
-cbl0 bl0 vss 30f $ wire estimate
-cblb0 blb0 vss 30f $ wire estimate
-.ic v(xc0.bitb)=0 v(xc0.bit)={vdd} v(xc1.bitb)={vdd} v(xc1.bit)=0 v(xc2.bitb)=0 v(xc2.bit)={vdd} v(xc3.bitb)={vdd} v(xc3.bit)=0 v(xc4.bitb)=0 v(xc4.bit)={vdd} v(xc5.bitb)={vdd} v(xc5.bit)=0 v(xc6.bitb)=0 v(xc6.bit)={vdd} v(xc7.bitb)={vdd} v(xc7.bit)=0
-.ic v(xc8.bitb)=0 v(xc8.bit)={vdd} v(xc9.bitb)={vdd} v(xc9.bit)=0 v(xc10.bitb)=0 v(xc10.bit)={vdd} v(xc11.bitb)={vdd} v(xc11.bit)=0 v(xc12.bitb)=0 v(xc12.bit)={vdd} v(xc13.bitb)={vdd} v(xc13.bit)=0 v(xc14.bitb)=0 v(xc14.bit)={vdd} v(xc15.bitb)={vdd} v(xc15.bit)=0
+* wire estimates of the lines that cross the slices, as in the macro
+cw_ren ren vss 16f
+cw_ren_n ren_n vss 16f
+cw_sae sae vss 16f
+cw_wden wden vss 16f
+cw_eq_n eq_n vss 16f
+cw_restore restore vss 16f
+cw_csel0 csel0 vss 16f
+cw_csel_n0 csel_n0 vss 16f
+cw_vrefn vrefn vss 16f
+cw_vcl vcl vss 16f
+cw_wla wla vss 30f
+cw_wlb wlb vss 30f
 
-* unselected columns and the replica bitline, wire and junction estimates
-cbl1 bl1 vss 35f
-cblb1 blb1 vss 35f
-cbl2 bl2 vss 35f
-cblb2 blb2 vss 35f
-cbl3 bl3 vss 35f
-cblb3 blb3 vss 35f
-crbl rbl vss 35f
-crblb rblb vss 35f
+* reference and rail, shared by the slices
+xdac vss vss vss code3 ren ren_n vrefn vddp_core vss anicol_dac_core
+xvcl vcl vrefn vcl_en pd_n vddp_rail vss anicol_vcl_gen
 
-* column access and restore, the slice's own blocks
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl dl dlb csel0 vss vss vss
-+ csel_n0 high high high vss high vddp vss anicol_colmux
-xrestore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb dl dlb rl vcl
-+ csel0 vss vss vss csel_n0 high high high vss high restore high vddp vss anicol_restore
-xwdrv dl dlb vss vss vddp vss anicol_wdrv
-cdl dl vss 8f $ wire estimate
-cdlb dlb vss 8f $ wire estimate
-crl rl vss 8f $ wire estimate
-
-* read path, slices 1 to 3 present only as VREFN load
-xconv dl rl out outr ren_n vdd_conv vss anicol_conveyor
-xcore code0 code1 code2 code3 ren ren_n vrefn vdd_core vss anicol_dac_core
-xout vrefn rl dl ren calleg vdd_conv vss anicol_dac_out
-xout1 vrefn rl1 dl1 vss vss vddp vss anicol_dac_out
-xout2 vrefn rl2 dl2 vss vss vddp vss anicol_dac_out
-xout3 vrefn rl3 dl3 vss vss vddp vss anicol_dac_out
-xvcl vcl vrefn vcl_en pd_n vdd_vcl vss anicol_vcl_gen
-cvcl vcl vss 100f $ wire estimate, rail across the slices
-xlatch out outr sae q vdd_latch vss anicol_latch
-cq q vss 20f
+* slices
+xs0 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q0 vrefn vcl vdd vddp_slices vss vddp_hold slice0 vdd={vdd}
+xs1 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q1 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+xs2 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q2 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+xs3 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q3 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+cq0 q0 vss 20f
+cq1 q1 vss 20f
+cq2 q2 vss 20f
+cq3 q3 vss 20f
 
 .control
 set num_threads=1
-save bl0 dl rl out outr q sae ren wl0 wl1 vrefn vcl vddp i(vddconv) i(vddcore) i(vddlatch) i(vddvcl)
-tran 2p 40n
-let sig = out - outr
+save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.xlatch.s1 xs0.xperiphery.xlatch.s2
++ xs0.bl0 xs0.blb0 xs0.bl1 xs0.blb1 xs0.xperiphery.dl xs0.xperiphery.dlb xs0.xperiphery.rl
++ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.hd
++ i(vmslices) i(vmhold) i(vmcore) i(vmrail)
++ xs0.xcol0.xc0.bit xs0.xcol0.xc0.bitb xs0.xcol0.xc1.bit xs0.xcol0.xc1.bitb
++ xs0.xcol1.xc0.bit xs0.xcol1.xc0.bitb xs0.xcol1.xc1.bit xs0.xcol1.xc1.bitb
++ xs0.xcol2.xc0.bit xs0.xcol2.xc0.bitb xs0.xcol2.xc1.bit xs0.xcol2.xc1.bitb
++ xs0.xcol3.xc0.bit xs0.xcol3.xc0.bitb xs0.xcol3.xc1.bit xs0.xcol3.xc1.bitb
++ xs3.xcol1.xc0.bit xs3.xcol1.xc0.bitb xs3.xcol2.xc0.bit xs3.xcol2.xc0.bitb xs3.xcol3.xc0.bit xs3.xcol3.xc0.bitb
++ @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] @n.xs0.xperiphery.xconveyor.xload.nsg13_lv_pmos[vdss]
+tran 5p 50n
+rusage totiter
+
 let half = vddp[0]/2
-foreach k 2 3
+let dl = xs0.xperiphery.dl
+let sig = xs0.xperiphery.out - xs0.xperiphery.outr
+meas tran vcl_level find vcl at=9.9n
+
+* reads in cycles 1 and 3
+foreach k 2 4
   let t0 = $k*10e-9
-  meas tran tren50 when ren=$&half rise=1 from=$&t0
-  meas tran tsae50 when sae=$&half rise=1 from=$&tren50
   let tend = t0 + 10e-9
-  meas tran dlmax max dl from=$&tren50 to=$&tsae50
-  meas tran dlmin min dl from=$&tren50 to=$&tsae50
-  meas tran dlstart find dl at=$&tren50
-  meas tran vclstart find vcl at=$&tren50
-  meas tran rlstart find rl at=$&tren50
-  meas tran blmax max bl0 from=$&tren50 to=$&tsae50
-  meas tran blmin min bl0 from=$&tren50 to=$&tsae50
-  meas tran vsig find sig at=$&tsae50
-  meas tran vcm find out at=$&tsae50
-  let bit = 3 - $k
+  meas tran tren when ren=$&half rise=1 from=$&t0
+  meas tran tsae when sae=$&half rise=1 from=$&t0
+  meas tran tren_off when ren=$&half fall=1 from=$&tren
+  meas tran vcl_ren find vcl at=$&tren
+  meas tran dl_ren find dl at=$&tren
+  meas tran vcl_min min vcl from=$&tren to=$&tend
+  meas tran dlmax max dl from=$&tren to=$&tsae
+  meas tran dlmin min dl from=$&tren to=$&tsae
+  meas tran blmax max xs0.bl0 from=$&tren to=$&tsae
+  meas tran blmin min xs0.bl0 from=$&tren to=$&tsae
+  meas tran vsig find sig at=$&tsae
+  meas tran vout find xs0.xperiphery.out at=$&tsae
+  meas tran vdsat_conv find @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] at=$&tsae
+  meas tran vdsat_load find @n.xs0.xperiphery.xconveyor.xload.nsg13_lv_pmos[vdss] at=$&tsae
+  meas tran vhd find xs0.xperiphery.xconveyor.hd at=$&tsae
+  meas tran vdl_sae find dl at=$&tsae
+  meas tran qend find q0 at=$&tend
+  meas tran qslices integ i(vmslices) from=$&t0 to=$&tend
+  meas tran qhold integ i(vmhold) from=$&t0 to=$&tend
+  meas tran qcore integ i(vmcore) from=$&t0 to=$&tend
+  meas tran qrail integ i(vmrail) from=$&t0 to=$&tend
   if $k = 2
-    meas tran tq when q=$&half rise=1 from=$&tsae50
+    set bit = 0
+    meas tran tq when xs0.xperiphery.xlatch.s1=$&half rise=1 from=$&tsae
   else
-    meas tran tq when q=$&half fall=1 from=$&tsae50
+    set bit = 1
+    meas tran tq when xs0.xperiphery.xlatch.s2=$&half rise=1 from=$&tsae
   end
-  meas tran qend find q at=$&tend
-  meas tran qconv integ i(vddconv) from=$&t0 to=$&tend
-  meas tran qcore integ i(vddcore) from=$&t0 to=$&tend
-  meas tran qlatch integ i(vddlatch) from=$&t0 to=$&tend
-  meas tran qvcl integ i(vddvcl) from=$&t0 to=$&tend
+  let vcl_dev = (vcl_ren - vcl_level)*1e3
+  let dl_dev = (dl_ren - vcl_ren)*1e3
+  let sag = (vcl_level - vcl_min)*1e3
   let exc = (dlmax - dlmin)*1e3
   let swing = (blmax - blmin)*1e3
-  let rest = (dlstart - vclstart)*1e3
   let sigmv = vsig*1e3
-  let decide = (tq - tsae50)*1e9
-  let cconv = -qconv*1e15
-  let ccore = -qcore*1e15
-  let clatch = -qlatch*1e15
-  let cvcl = -qvcl*1e15
-  echo "stored$&bit dl_excursion_mv = $&exc"
-  echo "stored$&bit dl_max_min_v = $&dlmax $&dlmin"
-  echo "stored$&bit dl_at_ren_minus_vcl_mv = $&rest"
-  echo "stored$&bit vcl_rl_at_ren_v = $&vclstart $&rlstart"
-  echo "stored$&bit bl_swing_mv = $&swing"
-  echo "stored$&bit signal_at_sae_mv = $&sigmv"
-  echo "stored$&bit out_at_sae_v = $&vcm"
-  echo "stored$&bit latch_decision_ns = $&decide"
-  echo "stored$&bit q = $&qend"
-  echo "stored$&bit charge_conveyor_loads_legs_bleeds_fc = $&cconv"
-  echo "stored$&bit charge_dac_core_fc = $&ccore"
-  echo "stored$&bit charge_latch_fc = $&clatch"
-  echo "stored$&bit charge_vcl_gen_fc = $&cvcl"
+  let decide = (tq - tsae)*1e9
+  let conv_margin = (vout - vdl_sae - vdsat_conv)*1e3
+  let load_margin = (vhd - vout - abs(vdsat_load))*1e3
+  let e_slices = qslices*1e12*vddp[0]
+  let e_hold = qhold*1e12*vddp[0]
+  let e_core = qcore*1e12*vddp[0]
+  let e_rail = qrail*1e12*vddp[0]
+  echo "vcl_at_ren_mv_stored$bit = $&vcl_dev"
+  echo "dl_minus_vcl_at_ren_mv_stored$bit = $&dl_dev"
+  echo "vcl_sag_mv_stored$bit = $&sag"
+  echo "dl_excursion_mv_stored$bit = $&exc"
+  echo "bl_swing_mv_stored$bit = $&swing"
+  echo "signal_at_sae_mv_stored$bit = $&sigmv"
+  echo "out_at_sae_v_stored$bit = $&vout"
+  echo "conveyor_sat_margin_mv_stored$bit = $&conv_margin"
+  echo "load_sat_margin_mv_stored$bit = $&load_margin"
+  echo "latch_decision_ns_stored$bit = $&decide"
+  echo "q_stored$bit = $&qend"
+  echo "energy_slices_pj_stored$bit = $&e_slices"
+  echo "energy_hold_pj_stored$bit = $&e_hold"
+  echo "energy_dac_core_pj_stored$bit = $&e_core"
+  echo "energy_rail_pj_stored$bit = $&e_rail"
 end
+
+* smallest swing of every half-selected cell and of the written cells, signed so that a flip is negative
+let held = vecmin(v(xs0.xcol1.xc0.bit) - v(xs0.xcol1.xc0.bitb))
+let swing = vecmin(v(xs0.xcol3.xc0.bit) - v(xs0.xcol3.xc0.bitb))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs0.xcol2.xc1.bit) - v(xs0.xcol2.xc1.bitb))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs3.xcol1.xc0.bit) - v(xs3.xcol1.xc0.bitb))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs3.xcol3.xc0.bit) - v(xs3.xcol3.xc0.bitb))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs0.xcol2.xc0.bitb) - v(xs0.xcol2.xc0.bit))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs0.xcol1.xc1.bitb) - v(xs0.xcol1.xc1.bit))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs0.xcol3.xc1.bitb) - v(xs0.xcol3.xc1.bit))
+if swing < held
+  let held = swing
+end
+let swing = vecmin(v(xs3.xcol2.xc0.bitb) - v(xs3.xcol2.xc0.bit))
+if swing < held
+  let held = swing
+end
+echo "half_selected_swing_min_v = $&held"
+let written0 = v(xs0.xcol0.xc1.bitb)[length(time)-1] - v(xs0.xcol0.xc1.bit)[length(time)-1]
+let written1 = v(xs0.xcol0.xc0.bit)[length(time)-1] - v(xs0.xcol0.xc0.bitb)[length(time)-1]
+echo "written0_swing_end_v = $&written0"
+echo "written1_swing_end_v = $&written1"
+let dlmin_all = vecmin(dl)
+echo "dl_min_v = $&dlmin_all"
 .endc
 .end
