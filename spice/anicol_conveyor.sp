@@ -3,8 +3,14 @@
 .subckt anicol_conveyor DL RL OUT OUTR REN_N VDDP VSS
 
 * common-gate conveyors, long channel for a low threshold
-xcell OUT VDDP DL VSS sg13_lv_nmos w=15u l=0.5u
-xref OUTR VDDP RL VSS sg13_lv_nmos w=15u l=0.5u
+xcell cd VDDP DL VSS sg13_lv_nmos w=15u l=0.5u
+xref cdr VDDP RL VSS sg13_lv_nmos w=15u l=0.5u
+
+* Drain switches, off between reads. Without them OUT, OUTR and the latch input gates hang on
+* DL and RL through the conveyors: OUT drains into DL after each read, and a write that takes
+* DL to VDD charges OUT, which then drains into DL and the clamp rail after the write.
+xsw OUT REN_N cd VDDP sg13_lv_pmos w=6u l=0.13u ng=2
+xswr OUTR REN_N cdr VDDP sg13_lv_pmos w=6u l=0.13u ng=2
 
 * loads with their headers, 0.19 V at a stored 1 at ff (I1 plus bleed near 90 uA)
 * The loads are enabled at their sources with their gates held at VSS. A load switched at its gate

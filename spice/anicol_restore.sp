@@ -45,6 +45,14 @@ xeq0 BL0 EQ_N BLB0 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq1 BL1 EQ_N BLB1 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq2 BL2 EQ_N BLB2 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq3 BL3 EQ_N BLB3 VDDP sg13_lv_pmos w=1u l=0.13u
-xeq_dl DL EQ_N DLB VDDP sg13_lv_pmos w=4u l=0.13u
+xeq_dl DL EQ_N DLB VDDP sg13_lv_pmos w=8u l=0.13u ng=2
+
+
+* DL and DLB followers in the equalize window after a write, which lift the equalized pair back
+* to the clamp level. The DL one is half size, to keep the capacitance on DL low.
+xhd_dlb fd_dlb EQ_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xf_dlb fd_dlb VDDP DLB VSS sg13_lv_nmos w=16u l=0.5u ng=2
+xhd_dl fd_dl EQ_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xf_dl fd_dl VDDP DL VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
 .ends anicol_restore
