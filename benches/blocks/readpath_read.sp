@@ -170,14 +170,14 @@ cq3 q3 vss 20f
 set num_threads=1
 save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.xlatch.s1 xs0.xperiphery.xlatch.s2
 + xs0.bl0 xs0.blb0 xs0.bl1 xs0.blb1 xs0.xperiphery.dl xs0.xperiphery.dlb xs0.xperiphery.rl
-+ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.hd
++ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd
 + i(vmslices) i(vmhold) i(vmcore) i(vmrail)
 + xs0.xcol0.xc0.bit xs0.xcol0.xc0.bitb xs0.xcol0.xc1.bit xs0.xcol0.xc1.bitb
 + xs0.xcol1.xc0.bit xs0.xcol1.xc0.bitb xs0.xcol1.xc1.bit xs0.xcol1.xc1.bitb
 + xs0.xcol2.xc0.bit xs0.xcol2.xc0.bitb xs0.xcol2.xc1.bit xs0.xcol2.xc1.bitb
 + xs0.xcol3.xc0.bit xs0.xcol3.xc0.bitb xs0.xcol3.xc1.bit xs0.xcol3.xc1.bitb
 + xs3.xcol1.xc0.bit xs3.xcol1.xc0.bitb xs3.xcol2.xc0.bit xs3.xcol2.xc0.bitb xs3.xcol3.xc0.bit xs3.xcol3.xc0.bitb
-+ @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] @n.xs0.xperiphery.xconveyor.xload.nsg13_lv_pmos[vdss]
++ @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss]
 tran 5p 50n
 rusage totiter
 
@@ -186,7 +186,10 @@ let dl = xs0.xperiphery.dl
 let sig = xs0.xperiphery.out - xs0.xperiphery.outr
 meas tran vcl_level find vcl at=9.9n
 
-* reads in cycles 1 and 3
+* reads after the writes, in cycles 2 and 4
+let vcl_error = 0
+let dl_error = 0
+let read_errors = 0
 foreach k 2 4
   let t0 = $k*10e-9
   let tend = t0 + 10e-9
@@ -203,8 +206,8 @@ foreach k 2 4
   meas tran vsig find sig at=$&tsae
   meas tran vout find xs0.xperiphery.out at=$&tsae
   meas tran vdsat_conv find @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] at=$&tsae
-  meas tran vdsat_load find @n.xs0.xperiphery.xconveyor.xload.nsg13_lv_pmos[vdss] at=$&tsae
-  meas tran vhd find xs0.xperiphery.xconveyor.hd at=$&tsae
+  meas tran vdsat_load find at=$&tsae
+  meas tran vcd find xs0.xperiphery.xconveyor.cd at=$&tsae
   meas tran vdl_sae find dl at=$&tsae
   meas tran qend find q0 at=$&tend
   meas tran qslices integ i(vmslices) from=$&t0 to=$&tend
@@ -225,12 +228,26 @@ foreach k 2 4
   let swing = (blmax - blmin)*1e3
   let sigmv = vsig*1e3
   let decide = (tq - tsae)*1e9
-  let conv_margin = (vout - vdl_sae - vdsat_conv)*1e3
-  let load_margin = (vhd - vout - abs(vdsat_load))*1e3
+  let conv_margin = (vcd - vdl_sae - vdsat_conv)*1e3
   let e_slices = qslices*1e12*vddp[0]
   let e_hold = qhold*1e12*vddp[0]
   let e_core = qcore*1e12*vddp[0]
   let e_rail = qrail*1e12*vddp[0]
+  if abs(vcl_dev) > vcl_error
+    let vcl_error = abs(vcl_dev)
+  end
+  if abs(dl_dev) > dl_error
+    let dl_error = abs(dl_dev)
+  end
+  if $bit = 1
+    if qend < half
+      let read_errors = read_errors + 1
+    end
+  else
+    if qend > half
+      let read_errors = read_errors + 1
+    end
+  end
   echo "vcl_at_ren_mv_stored$bit = $&vcl_dev"
   echo "dl_minus_vcl_at_ren_mv_stored$bit = $&dl_dev"
   echo "vcl_sag_mv_stored$bit = $&sag"
@@ -239,7 +256,6 @@ foreach k 2 4
   echo "signal_at_sae_mv_stored$bit = $&sigmv"
   echo "out_at_sae_v_stored$bit = $&vout"
   echo "conveyor_sat_margin_mv_stored$bit = $&conv_margin"
-  echo "load_sat_margin_mv_stored$bit = $&load_margin"
   echo "latch_decision_ns_stored$bit = $&decide"
   echo "q_stored$bit = $&qend"
   echo "energy_slices_pj_stored$bit = $&e_slices"
@@ -248,45 +264,97 @@ foreach k 2 4
   echo "energy_rail_pj_stored$bit = $&e_rail"
 end
 
-* smallest swing of every half-selected cell and of the written cells, signed so that a flip is negative
-let held = vecmin(v(xs0.xcol1.xc0.bit) - v(xs0.xcol1.xc0.bitb))
+echo "vcl_at_ren_error_mv = $&vcl_error"
+echo "dl_at_ren_error_mv = $&dl_error"
+echo "read_errors = $&read_errors"
+
+* half-selected cells and the two written cells: smallest swing over the run, signed so that a
+* flip is negative, and the cells that end in the wrong state
+let held = 10
+let lost = 0
+let last = length(time) - 1
+let swing = vecmin(v(xs0.xcol1.xc0.bit) - v(xs0.xcol1.xc0.bitb))
+if swing < held
+  let held = swing
+end
+let swing = (v(xs0.xcol1.xc0.bit) - v(xs0.xcol1.xc0.bitb))[last]
+if swing < 0
+  let lost = lost + 1
+end
 let swing = vecmin(v(xs0.xcol3.xc0.bit) - v(xs0.xcol3.xc0.bitb))
 if swing < held
   let held = swing
+end
+let swing = (v(xs0.xcol3.xc0.bit) - v(xs0.xcol3.xc0.bitb))[last]
+if swing < 0
+  let lost = lost + 1
 end
 let swing = vecmin(v(xs0.xcol2.xc1.bit) - v(xs0.xcol2.xc1.bitb))
 if swing < held
   let held = swing
 end
+let swing = (v(xs0.xcol2.xc1.bit) - v(xs0.xcol2.xc1.bitb))[last]
+if swing < 0
+  let lost = lost + 1
+end
 let swing = vecmin(v(xs3.xcol1.xc0.bit) - v(xs3.xcol1.xc0.bitb))
 if swing < held
   let held = swing
+end
+let swing = (v(xs3.xcol1.xc0.bit) - v(xs3.xcol1.xc0.bitb))[last]
+if swing < 0
+  let lost = lost + 1
 end
 let swing = vecmin(v(xs3.xcol3.xc0.bit) - v(xs3.xcol3.xc0.bitb))
 if swing < held
   let held = swing
 end
+let swing = (v(xs3.xcol3.xc0.bit) - v(xs3.xcol3.xc0.bitb))[last]
+if swing < 0
+  let lost = lost + 1
+end
+let swing = (v(xs0.xcol0.xc0.bit) - v(xs0.xcol0.xc0.bitb))[last]
+if swing < 0
+  let lost = lost + 1
+end
 let swing = vecmin(v(xs0.xcol2.xc0.bitb) - v(xs0.xcol2.xc0.bit))
 if swing < held
   let held = swing
+end
+let swing = (v(xs0.xcol2.xc0.bitb) - v(xs0.xcol2.xc0.bit))[last]
+if swing < 0
+  let lost = lost + 1
 end
 let swing = vecmin(v(xs0.xcol1.xc1.bitb) - v(xs0.xcol1.xc1.bit))
 if swing < held
   let held = swing
 end
+let swing = (v(xs0.xcol1.xc1.bitb) - v(xs0.xcol1.xc1.bit))[last]
+if swing < 0
+  let lost = lost + 1
+end
 let swing = vecmin(v(xs0.xcol3.xc1.bitb) - v(xs0.xcol3.xc1.bit))
 if swing < held
   let held = swing
+end
+let swing = (v(xs0.xcol3.xc1.bitb) - v(xs0.xcol3.xc1.bit))[last]
+if swing < 0
+  let lost = lost + 1
 end
 let swing = vecmin(v(xs3.xcol2.xc0.bitb) - v(xs3.xcol2.xc0.bit))
 if swing < held
   let held = swing
 end
+let swing = (v(xs3.xcol2.xc0.bitb) - v(xs3.xcol2.xc0.bit))[last]
+if swing < 0
+  let lost = lost + 1
+end
+let swing = (v(xs0.xcol0.xc1.bitb) - v(xs0.xcol0.xc1.bit))[last]
+if swing < 0
+  let lost = lost + 1
+end
 echo "half_selected_swing_min_v = $&held"
-let written0 = v(xs0.xcol0.xc1.bitb)[length(time)-1] - v(xs0.xcol0.xc1.bit)[length(time)-1]
-let written1 = v(xs0.xcol0.xc0.bit)[length(time)-1] - v(xs0.xcol0.xc0.bitb)[length(time)-1]
-echo "written0_swing_end_v = $&written0"
-echo "written1_swing_end_v = $&written1"
+echo "cells_lost = $&lost"
 let dlmin_all = vecmin(dl)
 echo "dl_min_v = $&dlmin_all"
 .endc
