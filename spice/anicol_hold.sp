@@ -103,14 +103,14 @@ xen3_n4 e3 written3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * Every follower has its own header. Two followers on one drain node would join BL and BLB
 * through their channels whenever the headers are off, and fight the write driver.
-xhd_bl0 fd_bl0 en0 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_blb0 fd_blb0 en0 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_bl1 fd_bl1 en1 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_blb1 fd_blb1 en1 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_bl2 fd_bl2 en2 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_blb2 fd_blb2 en2 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_bl3 fd_bl3 en3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xhd_blb3 fd_blb3 en3 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xhd_bl0 fd_bl0 en0 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_blb0 fd_blb0 en0 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_bl1 fd_bl1 en1 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_blb1 fd_blb1 en1 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_bl2 fd_bl2 en2 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_blb2 fd_blb2 en2 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_bl3 fd_bl3 en3 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
+xhd_blb3 fd_blb3 en3 VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 
 * Followers are conveyor copies with their gates at VDDP, so a line carrying a cell's current
 * sits near the conveyor's own level. Each takes about half a cell current at VCL, so the

@@ -59,9 +59,9 @@ xeqn_dl DL eq DLB VSS sg13_lv_nmos w=4u l=0.13u
 
 * DL and DLB followers in the equalize window after a write, which lift the equalized pair back
 * to the clamp level
-xhd_dlb fd_dlb EQ_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xhd_dlb fd_dlb EQ_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 xf_dlb fd_dlb VDDP DLB VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xhd_dl fd_dl EQ_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xhd_dl fd_dl EQ_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 xf_dl fd_dl VDDP DL VSS sg13_lv_nmos w=16u l=0.5u ng=2
 
 .ends anicol_restore

@@ -1,5 +1,4 @@
 readpath_dac: reference current against code, and VREFN settling
-.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_cell.sp
@@ -7,14 +6,12 @@ readpath_dac: reference current against code, and VREFN settling
 .include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_dac_out.sp
 .param vdd=1.2
-.temp 27
 .param code=8
 .param ren0=0
 .param bit0='code-2*floor(code/2)'
 .param bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)'
 .param bit3='floor(code/8)'
-.options method=gear reltol=1e-4
 
 * supplies
 vdd vdd 0 {vdd}

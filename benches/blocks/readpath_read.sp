@@ -206,7 +206,6 @@ foreach k 2 4
   meas tran vsig find sig at=$&tsae
   meas tran vout find xs0.xperiphery.out at=$&tsae
   meas tran vdsat_conv find @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] at=$&tsae
-  meas tran vdsat_load find at=$&tsae
   meas tran vcd find xs0.xperiphery.xconveyor.cd at=$&tsae
   meas tran vdl_sae find dl at=$&tsae
   meas tran qend find q0 at=$&tend
