@@ -6,46 +6,46 @@
 * any wordline up, static OR of the slice's own wordlines
 * The followers must carry current only while a cell on the row conducts. On with no load they
 * would lift the idle lines above VCL and push their current into the clamp rail.
-xnor_a_p1 na1 WL0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_a_p2 na2 WL1 na1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_a_p3 na3 WL2 na2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_a_p4 none_a WL3 na3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_a_n1 none_a WL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_a_n2 none_a WL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_a_n3 none_a WL2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_a_n4 none_a WL3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_b_p1 nb1 WL4 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_b_p2 nb2 WL5 nb1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_b_p3 nb3 WL6 nb2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_b_p4 none_b WL7 nb3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_b_n1 none_b WL4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_b_n2 none_b WL5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_b_n3 none_b WL6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_b_n4 none_b WL7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_c_p1 nc1 WL8 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_c_p2 nc2 WL9 nc1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_c_p3 nc3 WL10 nc2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_c_p4 none_c WL11 nc3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_c_n1 none_c WL8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_c_n2 none_c WL9 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_c_n3 none_c WL10 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_c_n4 none_c WL11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_d_p1 nd1 WL12 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_d_p2 nd2 WL13 nd1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_d_p3 nd3 WL14 nd2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_d_p4 none_d WL15 nd3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xnor_d_n1 none_d WL12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_d_n2 none_d WL13 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_d_n3 none_d WL14 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnor_d_n4 none_d WL15 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xany_p1 wl_up none_a VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xany_p2 wl_up none_b VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xany_p3 wl_up none_c VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xany_p4 wl_up none_d VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xany_n1 wl_up none_a ma1 VSS sg13_lv_nmos w=1.2u l=0.13u
-xany_n2 ma1 none_b ma2 VSS sg13_lv_nmos w=1.2u l=0.13u
-xany_n3 ma2 none_c ma3 VSS sg13_lv_nmos w=1.2u l=0.13u
-xany_n4 ma3 none_d VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xnor_a_p1 na1 WL0 VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_a_p2 na2 WL1 na1 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_a_p3 na3 WL2 na2 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_a_p4 none_a WL3 na3 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_a_n1 none_a WL0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_a_n2 none_a WL1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_a_n3 none_a WL2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_a_n4 none_a WL3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_b_p1 nb1 WL4 VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_b_p2 nb2 WL5 nb1 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_b_p3 nb3 WL6 nb2 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_b_p4 none_b WL7 nb3 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_b_n1 none_b WL4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_b_n2 none_b WL5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_b_n3 none_b WL6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_b_n4 none_b WL7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_c_p1 nc1 WL8 VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_c_p2 nc2 WL9 nc1 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_c_p3 nc3 WL10 nc2 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_c_p4 none_c WL11 nc3 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_c_n1 none_c WL8 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_c_n2 none_c WL9 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_c_n3 none_c WL10 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_c_n4 none_c WL11 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_d_p1 nd1 WL12 VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_d_p2 nd2 WL13 nd1 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_d_p3 nd3 WL14 nd2 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_d_p4 none_d WL15 nd3 VDDP sg13_lv_pmos w=2.4u l=0.13u
+xnor_d_n1 none_d WL12 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_d_n2 none_d WL13 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_d_n3 none_d WL14 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xnor_d_n4 none_d WL15 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xany_p1 wl_up none_a VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xany_p2 wl_up none_b VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xany_p3 wl_up none_c VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xany_p4 wl_up none_d VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xany_n1 wl_up none_a ma1 VSS sg13_lv_nmos w=2.4u l=0.13u
+xany_n2 ma1 none_b ma2 VSS sg13_lv_nmos w=2.4u l=0.13u
+xany_n3 ma2 none_c ma3 VSS sg13_lv_nmos w=2.4u l=0.13u
+xany_n4 ma3 none_d VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
 * follower supply, on while a wordline is up and the column idle, and in the equalize window
 * after a write for the column just written, where the followers lift the equalized pair back to
@@ -56,50 +56,50 @@ xeq_n eq EQ_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * column 0: written flag, set while the column is selected, cleared by RESTORE between accesses
 xw0_p written0 CSEL_N0 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xw0_n written0 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen0_p1 en0 wl_up m0 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen0_p2 en0 CSEL_N0 m0 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen0_p3 m0 eq VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen0_p4 m0 written0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen0_n1 en0 wl_up n0 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen0_n2 n0 CSEL_N0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xen0_n3 en0 eq e0 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen0_n4 e0 written0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xen0_p1 en0 wl_up m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_p2 en0 CSEL_N0 m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_p3 m0 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_p4 m0 written0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_n1 en0 wl_up n0 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_n2 n0 CSEL_N0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_n3 en0 eq e0 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_n4 e0 written0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * column 1: written flag, set while the column is selected, cleared by RESTORE between accesses
 xw1_p written1 CSEL_N1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xw1_n written1 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen1_p1 en1 wl_up m1 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen1_p2 en1 CSEL_N1 m1 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen1_p3 m1 eq VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen1_p4 m1 written1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen1_n1 en1 wl_up n1 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen1_n2 n1 CSEL_N1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xen1_n3 en1 eq e1 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen1_n4 e1 written1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xen1_p1 en1 wl_up m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_p2 en1 CSEL_N1 m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_p3 m1 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_p4 m1 written1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_n1 en1 wl_up n1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_n2 n1 CSEL_N1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_n3 en1 eq e1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_n4 e1 written1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * column 2: written flag, set while the column is selected, cleared by RESTORE between accesses
 xw2_p written2 CSEL_N2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xw2_n written2 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen2_p1 en2 wl_up m2 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen2_p2 en2 CSEL_N2 m2 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen2_p3 m2 eq VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen2_p4 m2 written2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen2_n1 en2 wl_up n2 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen2_n2 n2 CSEL_N2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xen2_n3 en2 eq e2 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen2_n4 e2 written2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xen2_p1 en2 wl_up m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_p2 en2 CSEL_N2 m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_p3 m2 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_p4 m2 written2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_n1 en2 wl_up n2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_n2 n2 CSEL_N2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_n3 en2 eq e2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_n4 e2 written2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * column 3: written flag, set while the column is selected, cleared by RESTORE between accesses
 xw3_p written3 CSEL_N3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xw3_n written3 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen3_p1 en3 wl_up m3 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen3_p2 en3 CSEL_N3 m3 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen3_p3 m3 eq VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen3_p4 m3 written3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xen3_n1 en3 wl_up n3 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen3_n2 n3 CSEL_N3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xen3_n3 en3 eq e3 VSS sg13_lv_nmos w=0.4u l=0.13u
-xen3_n4 e3 written3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xen3_p1 en3 wl_up m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_p2 en3 CSEL_N3 m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_p3 m3 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_p4 m3 written3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_n1 en3 wl_up n3 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_n2 n3 CSEL_N3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_n3 en3 eq e3 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_n4 e3 written3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * Every follower has its own header. Two followers on one drain node would join BL and BLB
 * through their channels whenever the headers are off, and fight the write driver.

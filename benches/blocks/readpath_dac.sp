@@ -7,7 +7,7 @@ readpath_dac: reference current against code, and VREFN settling
 .include ../../spice/anicol_dac_out.sp
 .param vdd=1.2
 .param code=8
-.param ren0=0
+.param renon=0
 .param bit0='code-2*floor(code/2)'
 .param bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)'
@@ -26,8 +26,8 @@ rc0 c0s code0 100
 rc1 c1s code1 100
 rc2 c2s code2 100
 rc3 c3s code3 100
-vren rens 0 pwl(0 {ren0} 0.605n {ren0} 0.655n {vdd} 2.515n {vdd} 2.565n 0 10.605n 0 10.655n {vdd} 12.515n {vdd} 12.565n 0 20.605n 0 20.655n {vdd} 22.515n {vdd} 22.565n 0 30.605n 0 30.655n {vdd} 32.515n {vdd} 32.565n 0)
-vrenn renns 0 pwl(0 {vdd-ren0} 0.605n {vdd-ren0} 0.655n 0 2.515n 0 2.565n {vdd} 10.605n {vdd} 10.655n 0 12.515n 0 12.565n {vdd} 20.605n {vdd} 20.655n 0 22.515n 0 22.565n {vdd} 30.605n {vdd} 30.655n 0 32.515n 0 32.565n {vdd})
+vren rens 0 pwl(0 {vdd*renon} 0.605n {vdd*renon} 0.655n {vdd} 2.515n {vdd} 2.565n 0 10.605n 0 10.655n {vdd} 12.515n {vdd} 12.565n 0 20.605n 0 20.655n {vdd} 22.515n {vdd} 22.565n 0 30.605n 0 30.655n {vdd} 32.515n {vdd} 32.565n 0)
+vrenn renns 0 pwl(0 {vdd*(1-renon)} 0.605n {vdd*(1-renon)} 0.655n 0 2.515n 0 2.565n {vdd} 10.605n {vdd} 10.655n 0 12.515n 0 12.565n {vdd} 20.605n {vdd} 20.655n 0 22.515n 0 22.565n {vdd} 30.605n {vdd} 30.655n 0 32.515n 0 32.565n {vdd})
 rren rens ren 100
 rrenn renns ren_n 100
 vwl wls 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.575n {vdd} 2.625n 0)
@@ -57,7 +57,7 @@ set num_threads=1
 save vrefn i(vsrl) i(vsdl) i(vsbl) i(vdd)
 
 * settled reference at every code, read window held open
-alterparam ren0 = {vdd}
+alterparam renon = 1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
@@ -73,7 +73,7 @@ end
 
 * four reads at code 8, the first from VREFN and PBIAS discharged
 alterparam code = 8
-alterparam ren0 = 0
+alterparam renon = 0
 reset
 tran 5p 34n
 meas tran i1n avg i(vsbl) from=2.0n to=2.2n
