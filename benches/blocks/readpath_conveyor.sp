@@ -1,4 +1,5 @@
 readpath_conveyor: saturation margin of the conveyors and the reference leg in a settled read, real DAC core
+.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_cell.sp

@@ -1,4 +1,5 @@
 readpath_dac: reference current against code, and VREFN settling
+.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_cell.sp

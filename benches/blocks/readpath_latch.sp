@@ -1,4 +1,5 @@
 readpath_latch: input offset of one sense latch sample by bisection, and its decision time
+.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_latch.sp

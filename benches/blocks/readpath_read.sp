@@ -1,4 +1,5 @@
 readpath_read: reads after writes through the four slices' read path, real DAC core, clamp rail and header
+.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_nor2.sp

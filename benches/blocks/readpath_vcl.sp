@@ -1,4 +1,5 @@
 readpath_vcl: clamp rail level with the window on and with the keeper alone, against the reference conveyor
+.lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_cell.sp
