@@ -23,13 +23,6 @@ xload OUT VSS hd VDDP sg13_lv_pmos w=2.6u l=0.3u
 xloadr OUTR VSS hdr VDDP sg13_lv_pmos w=2.6u l=0.3u
 
 
-* OUT and OUTR held at VDDP between reads. Floating, they were kicked to about 1.4 V by the latch
-* precharge and took most of the next read's window to come down.
-xren_nmos ren REN_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xren_pmos ren REN_N VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xclamp OUT ren VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-xclampr OUTR ren VDDP VDDP sg13_lv_pmos w=1u l=0.13u
-
 * DL dummy against the mux kick at the start of a read, off for the whole read window
 xc_dl DL REN_N DL VSS sg13_lv_nmos w=5u l=0.5u
 
