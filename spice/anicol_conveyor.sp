@@ -22,7 +22,6 @@ xheadr hdr REN_N VDDP VDDP sg13_lv_pmos w=12u l=0.13u ng=2
 xload OUT VSS hd VDDP sg13_lv_pmos w=2.6u l=0.3u
 xloadr OUTR VSS hdr VDDP sg13_lv_pmos w=2.6u l=0.3u
 
-
 * DL dummy against the mux kick at the start of a read, off for the whole read window
 xc_dl DL REN_N DL VSS sg13_lv_nmos w=5u l=0.5u
 
