@@ -1,7 +1,7 @@
 * Anicol idle-column hold: bitline followers for the half-selected cells of an access
 
 .subckt anicol_hold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
-+ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RESTORE EQ_N VDDP VSS
++ WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RESTORE WDEN VDDP VSS
 
 * any wordline up, static OR of the slice's own wordlines
 * The followers must carry current only while a cell on the row conducts. On with no load they
@@ -47,59 +47,71 @@ xany_n2 ma1 none_b ma2 VSS sg13_lv_nmos w=2.4u l=0.13u
 xany_n3 ma2 none_c ma3 VSS sg13_lv_nmos w=2.4u l=0.13u
 xany_n4 ma3 none_d VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
-* follower supply, on while a wordline is up and the column idle, and in the equalize window
-* after a write for the column just written, where the followers lift the equalized pair back to
-* the clamp level so that the rail does not have to
-xeq_p eq EQ_N VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xeq_n eq EQ_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* follower supply, on while a wordline is up and the column idle, and for the column just written
+* from the fall of its CSEL to RESTORE, where the followers and a local equalizer bring the pair
+* back to the clamp level so that the rail does not have to
+xwden_p wden_n WDEN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+xwden_n wden_n WDEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* column 0: written flag, set while the column is selected, cleared by RESTORE between accesses
-xw0_p written0 CSEL_N0 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+* column 0: written flag, set while the column is selected with WDEN high, cleared by RESTORE
+xw0_p1 written0 CSEL_N0 w0 VDDP sg13_lv_pmos w=0.6u l=0.13u
+xw0_p2 w0 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw0_n written0 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen0_p1 en0 wl_up m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen0_p2 en0 CSEL_N0 m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen0_p3 m0 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen0_p4 m0 written0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen0_n1 en0 wl_up n0 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen0_n2 n0 CSEL_N0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xen0_n3 en0 eq e0 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen0_n4 e0 written0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_p1 en0 CSEL_N0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_p2 en0 wl_up m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_p3 m0 written0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen0_n1 en0 CSEL_N0 n0 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_n2 n0 wl_up VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen0_n3 n0 written0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xon0_p on0 en0 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+xon0_n on0 en0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xeq0_p BL0 en0 BLB0 VDDP sg13_lv_pmos w=1u l=0.13u
+xeq0_n BL0 on0 BLB0 VSS sg13_lv_nmos w=1u l=0.13u
 
-* column 1: written flag, set while the column is selected, cleared by RESTORE between accesses
-xw1_p written1 CSEL_N1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+* column 1: written flag, set while the column is selected with WDEN high, cleared by RESTORE
+xw1_p1 written1 CSEL_N1 w1 VDDP sg13_lv_pmos w=0.6u l=0.13u
+xw1_p2 w1 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw1_n written1 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen1_p1 en1 wl_up m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen1_p2 en1 CSEL_N1 m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen1_p3 m1 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen1_p4 m1 written1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen1_n1 en1 wl_up n1 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen1_n2 n1 CSEL_N1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xen1_n3 en1 eq e1 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen1_n4 e1 written1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_p1 en1 CSEL_N1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_p2 en1 wl_up m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_p3 m1 written1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen1_n1 en1 CSEL_N1 n1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_n2 n1 wl_up VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen1_n3 n1 written1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xon1_p on1 en1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+xon1_n on1 en1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xeq1_p BL1 en1 BLB1 VDDP sg13_lv_pmos w=1u l=0.13u
+xeq1_n BL1 on1 BLB1 VSS sg13_lv_nmos w=1u l=0.13u
 
-* column 2: written flag, set while the column is selected, cleared by RESTORE between accesses
-xw2_p written2 CSEL_N2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+* column 2: written flag, set while the column is selected with WDEN high, cleared by RESTORE
+xw2_p1 written2 CSEL_N2 w2 VDDP sg13_lv_pmos w=0.6u l=0.13u
+xw2_p2 w2 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw2_n written2 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen2_p1 en2 wl_up m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen2_p2 en2 CSEL_N2 m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen2_p3 m2 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen2_p4 m2 written2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen2_n1 en2 wl_up n2 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen2_n2 n2 CSEL_N2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xen2_n3 en2 eq e2 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen2_n4 e2 written2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_p1 en2 CSEL_N2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_p2 en2 wl_up m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_p3 m2 written2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen2_n1 en2 CSEL_N2 n2 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_n2 n2 wl_up VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen2_n3 n2 written2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xon2_p on2 en2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+xon2_n on2 en2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xeq2_p BL2 en2 BLB2 VDDP sg13_lv_pmos w=1u l=0.13u
+xeq2_n BL2 on2 BLB2 VSS sg13_lv_nmos w=1u l=0.13u
 
-* column 3: written flag, set while the column is selected, cleared by RESTORE between accesses
-xw3_p written3 CSEL_N3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+* column 3: written flag, set while the column is selected with WDEN high, cleared by RESTORE
+xw3_p1 written3 CSEL_N3 w3 VDDP sg13_lv_pmos w=0.6u l=0.13u
+xw3_p2 w3 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw3_n written3 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xen3_p1 en3 wl_up m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen3_p2 en3 CSEL_N3 m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen3_p3 m3 eq VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen3_p4 m3 written3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
-xen3_n1 en3 wl_up n3 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen3_n2 n3 CSEL_N3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xen3_n3 en3 eq e3 VSS sg13_lv_nmos w=0.8u l=0.13u
-xen3_n4 e3 written3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_p1 en3 CSEL_N3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_p2 en3 wl_up m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_p3 m3 written3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
+xen3_n1 en3 CSEL_N3 n3 VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_n2 n3 wl_up VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xen3_n3 n3 written3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xon3_p on3 en3 VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
+xon3_n on3 en3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xeq3_p BL3 en3 BLB3 VDDP sg13_lv_pmos w=1u l=0.13u
+xeq3_n BL3 on3 BLB3 VSS sg13_lv_nmos w=1u l=0.13u
 
 * Every follower has its own header. Two followers on one drain node would join BL and BLB
 * through their channels whenever the headers are off, and fight the write driver.

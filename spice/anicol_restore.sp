@@ -47,7 +47,6 @@ xeq2 BL2 EQ_N BLB2 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq3 BL3 EQ_N BLB3 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq_dl DL EQ_N DLB VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 
-
 * The lines end a write at VSS and VDD, where a PMOS alone stops equalizing near 0.6 V, so the
 * equalizers are transmission gates.
 xinv_eq EQ_N eq VDDP VSS anicol_inv
@@ -56,12 +55,5 @@ xeqn1 BL1 eq BLB1 VSS sg13_lv_nmos w=1u l=0.13u
 xeqn2 BL2 eq BLB2 VSS sg13_lv_nmos w=1u l=0.13u
 xeqn3 BL3 eq BLB3 VSS sg13_lv_nmos w=1u l=0.13u
 xeqn_dl DL eq DLB VSS sg13_lv_nmos w=4u l=0.13u
-
-* DL and DLB followers in the equalize window after a write, which lift the equalized pair back
-* to the clamp level
-xhd_dlb fd_dlb EQ_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
-xf_dlb fd_dlb VDDP DLB VSS sg13_lv_nmos w=16u l=0.5u ng=2
-xhd_dl fd_dl EQ_N VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
-xf_dl fd_dl VDDP DL VSS sg13_lv_nmos w=16u l=0.5u ng=2
 
 .ends anicol_restore

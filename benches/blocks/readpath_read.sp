@@ -69,7 +69,7 @@ xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
 xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ CSEL_N0 VDDP VDDP VDDP RESTORE EQ_N VDDH VSS anicol_hold
++ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
@@ -84,7 +84,7 @@ xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
 xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ CSEL_N0 VDDP VDDP VDDP RESTORE EQ_N VDDH VSS anicol_hold
++ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
