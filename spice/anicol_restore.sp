@@ -45,6 +45,15 @@ xeq0 BL0 EQ_N BLB0 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq1 BL1 EQ_N BLB1 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq2 BL2 EQ_N BLB2 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq3 BL3 EQ_N BLB3 VDDP sg13_lv_pmos w=1u l=0.13u
-xeq_dl DL EQ_N DLB VDDP sg13_lv_pmos w=4u l=0.13u
+xeq_dl DL EQ_N DLB VDDP sg13_lv_pmos w=8u l=0.13u ng=2
+
+* The lines end a write at VSS and VDD, where a PMOS alone stops equalizing near 0.6 V, so the
+* equalizers are transmission gates.
+xinv_eq EQ_N eq VDDP VSS anicol_inv
+xeqn0 BL0 eq BLB0 VSS sg13_lv_nmos w=1u l=0.13u
+xeqn1 BL1 eq BLB1 VSS sg13_lv_nmos w=1u l=0.13u
+xeqn2 BL2 eq BLB2 VSS sg13_lv_nmos w=1u l=0.13u
+xeqn3 BL3 eq BLB3 VSS sg13_lv_nmos w=1u l=0.13u
+xeqn_dl DL eq DLB VSS sg13_lv_nmos w=4u l=0.13u
 
 .ends anicol_restore
