@@ -34,8 +34,21 @@ ccode3 CODE3 0 20f
 .meas tran read_pj param='-read_charge * vdd / 8 * 1e12'
 .meas tran q_last find v(q0) at={tread + 79n}
 
+* split by block: the header's output meters, in pJ per read, and the always-on rest
+.meas tran control_charge integ i(v.xdut.vmeter_control) from={tread} to={tread + 80n}
+.meas tran fsm_charge integ i(v.xdut.vmeter_fsm) from={tread} to={tread + 80n}
+.meas tran rows_charge integ i(v.xdut.vmeter_rows) from={tread} to={tread + 80n}
+.meas tran reference_charge integ i(v.xdut.vmeter_reference) from={tread} to={tread + 80n}
+.meas tran slices_charge integ i(v.xdut.vmeter_slices) from={tread} to={tread + 80n}
+.meas tran control_pj param='control_charge * vdd / 8 * 1e12'
+.meas tran fsm_pj param='fsm_charge * vdd / 8 * 1e12'
+.meas tran rows_pj param='rows_charge * vdd / 8 * 1e12'
+.meas tran reference_pj param='reference_charge * vdd / 8 * 1e12'
+.meas tran slices_pj param='slices_charge * vdd / 8 * 1e12'
+.meas tran rest_pj param='read_pj - control_pj - fsm_pj - rows_pj - reference_pj - slices_pj'
+
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done)
+save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
 run
 set wr_singlescale
 set wr_vecnames

@@ -117,3 +117,102 @@ Second review
        written word, and every cell is compared after each pattern. The full 64-word march is a
        longer recorded run.
      - ``checkerboard.cell_errors`` (row ``array_contents``); the march is pending (``march``)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms after it landed, with block benches, a shortened
+whole-macro run at ss 85 C and sf 0 C and a study of simulation settings. Its findings and the
+repairs are below. A covering figure named here is bounded by the row given in brackets, or the
+entry says that it is printed and not bounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The clamp rail cannot carry the half-selected cells. Twelve of them each sink about 30 uA
+       through the restore switches in a read, VCL falls from 0.73 V to 0.42 to 0.60 V at REN at
+       ss 85 C, DL moves 99 to 331 mV, and at tt 85 C the three half-selected cells of row 11
+       flip in every slice.
+     - blocker
+     - Each bitline has a follower (16/0.5 um, gate at VDDP) behind its own header, on while a
+       wordline of the slice is up and the column is idle (``anicol_hold``), so the half-selected
+       cells draw from VDDP and not from the rail. After a write the written column's followers,
+       a DL follower and transmission-gate equalizers return the lines. The wordline ends at SAE.
+     - ``readpath_read.cells_lost`` (``half_selected_cells``, ``half_selected_cells_hot``),
+       ``checkerboard.cell_errors`` (``array_contents``) at every corner; the rail at REN on the
+       read after a write, ``readpath_read.vcl_at_ren_error_mv`` and ``dl_at_ren_error_mv``
+       (``rail_level``, ``data_line_at_ren`` and their hot rows) and ``checkerboard.vcl_drop_mv``
+       and ``dl_offset_mv`` (``vcl_drop``, ``dl_offset`` and their hot rows). The rail rows are
+       not met yet and stand in ``signoff/pending``.
+   * - R2
+     - DL carries 250 to 340 fF, 60 % of it from the five 20/0.5 um mux NMOS and their 7 um
+       dummies, and CSEL_N leads CSEL by 0.17 ns, so the dummies do not cancel.
+     - serious
+     - Mux NMOS 10/0.5 um in two fingers, the DL dummies removed (one 5/0.5 um dummy gated by
+       REN_N, off through the read), BL dummies of half the mux gate. CSEL and CSEL_N come from
+       matched drivers in the control. A PMOS-led mux passes 0.16 to 0.36 uA/um at ss 0 C against
+       4.2 uA/um for the NMOS, so it was not taken.
+     - ``checkerboard.excursion_mv`` (``bitline_excursion``) and ``access_ns`` (``read_access``,
+       ``read_access_hot``)
+   * - R3
+     - The 0-read time constant is 1.6 to 2.0 ns at ss, set by the I_ref/2 bleed alone.
+     - serious
+     - Bleeds of 0.8 I_ref on DL and RL. A full I_ref took the conveyor out of saturation at ff.
+     - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``)
+   * - R4
+     - With the rail right, the conveyor leaves saturation at a stored 1 at ff and fs, 1.32 V,
+       85 C (-14 and -16 mV).
+     - serious
+     - Load headers 12 um, loads 2.6/0.3 um, PMOS drain switches between the conveyors and OUT,
+       OUTR gated by REN_N.
+     - ``readpath_conveyor.conveyor_margin_mv`` at every corner (``conveyor_saturation``)
+   * - R5
+     - Access is 5.07 to 5.32 ns at ss 85 C, with the 1/0.13 um latch tail starving the input
+       pair.
+     - serious
+     - Latch tail 6/0.13 um in two fingers, regenerative NMOS 8/0.25 um and PMOS 4/0.25 um, a
+       shorter clock-to-wordline path in the control.
+     - ``checkerboard.access_ns`` (``read_access``, ``read_access_hot``)
+   * - R6
+     - The 0-read signal at SAE is -3 to +20 mV at ss 85 C against a latch offset sigma of 5.2
+       to 5.8 mV.
+     - serious
+     - Input pair 40/0.5 um in four fingers. At 0.13 um a fixed 2 nm length mismatch kept sigma
+       at 4.3 to 5.1 mV whatever the width.
+     - ``readpath_latch.latch_offset_mv``, sigma over 8 samples at every corner
+       (``latch_offset``); OUT - OUTR at SAE is printed by the checkerboard and the margin bench
+       (``sae_one_mv``, ``sae_zero_mv``), not bounded
+   * - R7
+     - Whole-macro runs stop with "timestep too small", mid-run across the self-timed delay chain
+       and at the ``uic`` start, and the control holds 868 of 3590 MOSFETs.
+     - blocker
+     - Trapezoidal integration at reltol 5e-4 with a 0.1 ns step limit, a start from initial
+       conditions on the periphery's latches, a leaner control with its flops on the pins, and
+       the long idle moved out of the checkerboard into a bench of its own.
+     - every row of every whole-macro bench, since a run that stops gives no figure and fails
+       its rows; CPU of each bench in the README
+   * - R8
+     - The margin bench forces bitlines through resistors switched by time and holds BLB too,
+       which flips cells at sf.
+     - serious
+     - Calibration and reads run in the transient untouched, and the cell currents are operating
+       points after it, with BL at the clamp level and BLB floating.
+     - ``margin.calibrated_pct`` (``sense_margin``, 8 samples at every corner)
+   * - R9
+     - The figure code returned defaults, and four deliberate slips in it passed every test.
+     - serious
+     - Missing data, an empty read list, a Q that never settles and a NaN raise. Each slip is a
+       patch under ``tests/cases/`` that the tests apply to a copy of the project.
+     - ``tests/test_planted.py`` and ``tests/test_post.py``
+   * - R10
+     - DL undershoots to -0.32 V when CSEL falls after a write.
+     - minor
+     - WDEN stays on until CSEL has fallen, so the write driver takes the mux charge.
+     - ``array_write.dl_min_mv`` at every corner (``write_dl_undershoot``, at least -100 mV)

@@ -19,6 +19,7 @@ Anicol write of 1 and 0 into slice 0 among the macro's drivers and clamp rail, t
 .include ../../spice/anicol_rowdec.sp
 .include ../../spice/anicol_array.sp
 .include ../../spice/anicol_periphery.sp
+.include ../../spice/anicol_hold.sp
 .include ../../spice/anicol_slice.sp
 
 * A column of a neighbouring slice: the cell on WL0 and one unselected cell, with the other 14
@@ -43,6 +44,8 @@ crblb RBLB VSS 12f
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RESTORE WDEN VDDP VSS anicol_hold
 .ends array_light_slice
 
 * One control line: a gate-sized stage, then the control's own output driver.
