@@ -8,7 +8,7 @@ xinv_ra1 RA1 RA1_N VDDP VSS anicol_inv wn=0.3u wp=0.6u
 xinv_ra2 RA2 RA2_N VDDP VSS anicol_inv wn=0.3u wp=0.6u
 xinv_ra3 RA3 RA3_N VDDP VSS anicol_inv wn=0.3u wp=0.6u
 
-* predecode RA1 RA0
+* static predecode, settled before WL_EN rises
 xnand_lo0 RA0_N RA1_N lo_n0 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_lo0 lo_n0 lo0 VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xnand_lo1 RA0 RA1_N lo_n1 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
@@ -17,49 +17,47 @@ xnand_lo2 RA0_N RA1 lo_n2 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_lo2 lo_n2 lo2 VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xnand_lo3 RA0 RA1 lo_n3 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_lo3 lo_n3 lo3 VDDP VSS anicol_inv wn=0.6u wp=1.2u
-
-* predecode RA3 RA2, gated by WL_EN
-xnand_hi0 WL_EN RA2_N RA3_N hi_n0 VDDP VSS anicol_nand3 wn=0.9u wp=0.6u
+xnand_hi0 RA2_N RA3_N hi_n0 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_hi0 hi_n0 hi0 VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xnand_hi1 WL_EN RA2 RA3_N hi_n1 VDDP VSS anicol_nand3 wn=0.9u wp=0.6u
+xnand_hi1 RA2 RA3_N hi_n1 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_hi1 hi_n1 hi1 VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xnand_hi2 WL_EN RA2_N RA3 hi_n2 VDDP VSS anicol_nand3 wn=0.9u wp=0.6u
+xnand_hi2 RA2_N RA3 hi_n2 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_hi2 hi_n2 hi2 VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xnand_hi3 WL_EN RA2 RA3 hi_n3 VDDP VSS anicol_nand3 wn=0.9u wp=0.6u
+xnand_hi3 RA2 RA3 hi_n3 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xinv_hi3 hi_n3 hi3 VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
-* final decode and wordline drivers
-xnand_wl0 hi0 lo0 wl_n0 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+* Final decode gated by WL_EN, so that only two stages lie between WL_EN and a wordline.
+xnand_wl0 WL_EN hi0 lo0 wl_n0 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl0 wl_n0 WL0 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl1 hi0 lo1 wl_n1 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl1 WL_EN hi0 lo1 wl_n1 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl1 wl_n1 WL1 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl2 hi0 lo2 wl_n2 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl2 WL_EN hi0 lo2 wl_n2 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl2 wl_n2 WL2 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl3 hi0 lo3 wl_n3 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl3 WL_EN hi0 lo3 wl_n3 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl3 wl_n3 WL3 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl4 hi1 lo0 wl_n4 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl4 WL_EN hi1 lo0 wl_n4 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl4 wl_n4 WL4 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl5 hi1 lo1 wl_n5 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl5 WL_EN hi1 lo1 wl_n5 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl5 wl_n5 WL5 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl6 hi1 lo2 wl_n6 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl6 WL_EN hi1 lo2 wl_n6 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl6 wl_n6 WL6 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl7 hi1 lo3 wl_n7 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl7 WL_EN hi1 lo3 wl_n7 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl7 wl_n7 WL7 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl8 hi2 lo0 wl_n8 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl8 WL_EN hi2 lo0 wl_n8 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl8 wl_n8 WL8 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl9 hi2 lo1 wl_n9 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl9 WL_EN hi2 lo1 wl_n9 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl9 wl_n9 WL9 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl10 hi2 lo2 wl_n10 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl10 WL_EN hi2 lo2 wl_n10 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl10 wl_n10 WL10 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl11 hi2 lo3 wl_n11 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl11 WL_EN hi2 lo3 wl_n11 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl11 wl_n11 WL11 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl12 hi3 lo0 wl_n12 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl12 WL_EN hi3 lo0 wl_n12 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl12 wl_n12 WL12 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl13 hi3 lo1 wl_n13 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl13 WL_EN hi3 lo1 wl_n13 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl13 wl_n13 WL13 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl14 hi3 lo2 wl_n14 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl14 WL_EN hi3 lo2 wl_n14 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl14 wl_n14 WL14 VDDP VSS anicol_inv wn=1u wp=2.5u
-xnand_wl15 hi3 lo3 wl_n15 VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
+xnand_wl15 WL_EN hi3 lo3 wl_n15 VDDP VSS anicol_nand3 wn=1.2u wp=0.8u
 xdrv_wl15 wl_n15 WL15 VDDP VSS anicol_inv wn=1u wp=2.5u
 
 * wordline clamps on the always-on side

@@ -1,4 +1,4 @@
-Anicol access control: output edges for a read, a write and a calibration compare
+Anicol access control with the row decoder: output edges for a read, a write and a calibration compare
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
@@ -7,9 +7,10 @@ Anicol access control: output edges for a read, a write and a calibration compar
 .include ../../spice/anicol_dff.sp
 .include ../../spice/anicol_delay.sp
 .include ../../spice/anicol_control.sp
+.include ../../spice/anicol_rowdec.sp
 
 .param vdd=1.2
-.options method=gear reltol=1e-4
+.options method=trap reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * supply
 vvddp vddp_src 0 {vdd}
@@ -56,16 +57,23 @@ xdut CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
 + CALLEG VDDP VSS anicol_control
 
-* loads, wire and gate estimates
+* row decoder, clamps released
+xrowdec RA0 RA1 RA2 RA3 WL_EN VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
++ WL13 WL14 WL15 VDDP VDDP VSS anicol_rowdec
+
+* loads of the four slices, gate and wire estimates: eight 20/0.5 um mux gates on each CSEL, the
+* dummies, PMOS halves and restore switches on each CSEL_N, 16 access gates on each wordline
 cren_n REN_N 0 200f
-ccsel0 CSEL0 0 100f
-ccsel1 CSEL1 0 100f
-ccsel2 CSEL2 0 100f
-ccsel3 CSEL3 0 100f
-ccsel_n0 CSEL_N0 0 100f
-ccsel_n1 CSEL_N1 0 100f
-ccsel_n2 CSEL_N2 0 100f
-ccsel_n3 CSEL_N3 0 100f
+ccsel0 CSEL0 0 800f
+ccsel1 CSEL1 0 800f
+ccsel2 CSEL2 0 800f
+ccsel3 CSEL3 0 800f
+ccsel_n0 CSEL_N0 0 150f
+ccsel_n1 CSEL_N1 0 150f
+ccsel_n2 CSEL_N2 0 150f
+ccsel_n3 CSEL_N3 0 150f
+cwl1 WL1 0 30f
+cwl0 WL0 0 30f
 cren REN 0 50f
 cwl_en WL_EN 0 50f
 csae SAE 0 50f
@@ -73,18 +81,18 @@ cwden WDEN 0 50f
 ceq_n EQ_N 0 50f
 crestore RESTORE 0 50f
 cvcl_en VCL_EN 0 50f
-crsel RSEL 0 50f
-crsel_n RSEL_N 0 50f
+crsel RSEL 0 200f
+crsel_n RSEL_N 0 40f
 crwl1_0 RWL1_0 0 50f
 crwl1_1 RWL1_1 0 50f
 crwl1_2 RWL1_2 0 50f
 crwl1_3 RWL1_3 0 50f
 crwl0 RWL0 0 50f
 ccalleg CALLEG 0 50f
-cra0 RA0 0 50f
-cra1 RA1 0 50f
-cra2 RA2 0 50f
-cra3 RA3 0 50f
+cra0 RA0 0 20f
+cra1 RA1 0 20f
+cra2 RA2 0 20f
+cra3 RA3 0 20f
 cwd0 WD0 0 50f
 cwd1 WD1 0 50f
 cwd2 WD2 0 50f
@@ -123,6 +131,14 @@ cwd3 WD3 0 50f
 .meas tran read_vcl_en_rise param='(read_vcl_en_rise_at - 20n) * 1e9'
 .meas tran read_vcl_en_fall_at when v(VCL_EN)={vdd/2} fall=1 td=20n
 .meas tran read_vcl_en_fall param='(read_vcl_en_fall_at - 20n) * 1e9'
+.meas tran read_wl1_rise_at when v(WL1)={vdd/2} rise=1 td=20n
+.meas tran read_wl1_fall_at when v(WL1)={vdd/2} fall=1 td=20n
+.meas tran clk_to_wl_ns param='(read_wl1_rise_at - 20n) * 1e9'
+.meas tran wl_to_sae_ns param='(read_sae_rise_at - read_wl1_rise_at) * 1e9'
+.meas tran wl_after_sae_ns param='(read_wl1_fall_at - read_sae_rise_at) * 1e9'
+.meas tran csel_skew_rise_ps param='(read_csel_n1_fall_at - read_csel1_rise_at) * 1e12'
+.meas tran csel_skew_fall_ps param='(read_csel_n1_rise_at - read_csel1_fall_at) * 1e12'
+.meas tran read_wl2_max max v(WL2) from=20n to=29.9n
 .meas tran read_wden_max max v(WDEN) from=20n to=29.9n
 .meas tran read_rsel_max max v(RSEL) from=20n to=29.9n
 .meas tran read_rwl0_max max v(RWL0) from=20n to=29.9n
@@ -153,6 +169,10 @@ cwd3 WD3 0 50f
 .meas tran write_restore_fall param='(write_restore_fall_at - 30n) * 1e9'
 .meas tran write_restore_rise_at when v(RESTORE)={vdd/2} rise=1 td=30n
 .meas tran write_restore_rise param='(write_restore_rise_at - 30n) * 1e9'
+.meas tran write_wl0_fall_at when v(WL0)={vdd/2} fall=1 td=30n
+.meas tran write_csel2_low_at when v(CSEL2)={vdd/10} fall=1 td=30n
+.meas tran write_wl_to_csel_ns param='(write_csel2_fall_at - write_wl0_fall_at) * 1e9'
+.meas tran write_csel_to_wden_ns param='(write_wden_fall_at - write_csel2_low_at) * 1e9'
 .meas tran write_ren_max max v(REN) from=30n to=39.9n
 .meas tran write_sae_max max v(SAE) from=30n to=39.9n
 .meas tran write_csel1_max max v(CSEL1) from=30n to=39.9n
@@ -214,7 +234,7 @@ cwd3 WD3 0 50f
 
 .control
 set num_threads=1
-tran 10p 70n
+tran 10p 70n 0 50p
 quit
 .endc
 .end
