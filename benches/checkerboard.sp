@@ -32,6 +32,7 @@ ccode3 CODE3 0 20f
 .control
 save $probes $cells
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata checkerboard.dat $probes
