@@ -5,7 +5,7 @@
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
 + CALLEG VDDP VSS sense_l=1u sense_wc=2.2u
 
-* clock buffer for the flops and the timing chain
+* clock buffer; clock_n carries the thirteen flops' phase gates (about 30 fF)
 xclka CLK clock_n VDDP VSS anicol_inv wn=2u wp=4u
 xclkb clock_n clock VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
@@ -83,7 +83,7 @@ xrelease_n release release_n VDDP VSS anicol_inv
 xdfinish release finish VDDP VSS anicol_delay l=0.5u wc=0.15u
 xfinish_n finish finish_n VDDP VSS anicol_inv
 
-* wordline window, ending at SAE
+* wordline window, ending at SAE; WL_EN carries the row decoder's 16 last-stage gates
 xwl_x memory start sense_t_n wl_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
 xwl_en wl_x WL_EN VDDP VSS anicol_inv wn=2u wp=4u
 xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3
@@ -98,8 +98,10 @@ xrwl1_2 rwl1_2x RWL1_2 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xrwl1_3 rwl1_3x RWL1_3 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
 * Column selects. CSEL carries the mux gates (about 0.8 pF) and CSEL_N the dummies and restore
-* switches (about 0.15 pF). Both phases take the same two stages from the decode, CSEL through
-* a pass gate that is always on, so their edges cross together and the dummies cancel the mux.
+* switches (about 0.15 pF), and their drivers are sized in that ratio. Both phases take the same
+* two stages from the decode, CSEL through a pass gate that is always on, so that their edges
+* cross together and the dummies cancel the mux. The NAND3's wide pull-up ends CSEL quickly,
+* ahead of WDEN.
 xsel0_x col0 start close_n sel0_x VDDP VSS anicol_nand3 wn=3u wp=3u
 xsel1_x col1 start close_n sel1_x VDDP VSS anicol_nand3 wn=3u wp=3u
 xsel2_x col2 start close_n sel2_x VDDP VSS anicol_nand3 wn=3u wp=3u
@@ -163,7 +165,7 @@ xrestore_x access start finish_n restore_x VDDP VSS anicol_nand3
 xrestore_a restore_x restore_a VDDP VSS anicol_inv
 xrestore restore_a RESTORE VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
-* rail generator window after every edge, idle cycles included
+* rail generator window from every rising edge to the sense tap after the falling edge
 xvcl_en clock_n sense_t_n VCL_EN VDDP VSS anicol_nand2 wn=1.2u wp=1.6u
 
 * calibration legs
