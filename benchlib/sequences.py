@@ -128,6 +128,34 @@ def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
     return lines
 
 
+PIN_FLOPS = {"cs": 1, "we": 0, "cal": 0, "a0": 0, "a1": 0, "a2": 0, "a3": 0, "a4": 0, "a5": 0,
+             "d0": 0, "d1": 0, "d2": 0, "d3": 0}
+
+
+def periphery_ic_lines(instance="xdut"):
+    """Initial conditions that put the periphery's latches and the wordlines in the state that the
+    pins give at time 0: clock low, every pin low, reset held, the CS flop holding its inverted
+    request high. A latch left at 0 V on both sides sits on its metastable point."""
+    control = f"{instance}.xcontrol"
+    levels = {f"{instance}.vddp": 1, f"{control}.clock_n": 1, f"{control}.clock": 0,
+              f"{control}.sae_hold": 0, f"{control}.sae_hold_n": 1,
+              f"{instance}.rst_s": 1, f"{instance}.wl_clamp": 1, f"{instance}.xsync.first": 1,
+              f"{instance}.xsync.second": 1, f"{instance}.wl_en": 0}
+    # Every wordline driver starts with its input high, or all 16 rows open for the first
+    # picoseconds onto bitlines at 0 V and pull stored cells to mid-rail.
+    for row in range(ROWS):
+        levels.update({f"{instance}.xrowdec.wl_n{row}": 1, f"{instance}.wl{row}": 0})
+    for name, bit in PIN_FLOPS.items():
+        flop = f"{control}.xf{name}"
+        levels.update({f"{flop}.clkp": 0, f"{flop}.m1": bit, f"{flop}.m2": 1 - bit,
+                       f"{flop}.mfb": bit, f"{flop}.s1": 1 - bit})
+    for bit in range(SLICES):
+        periphery = f"{instance}.xslice{bit}.xperiphery"
+        levels.update({f"{periphery}.xlatch.held": 0, f"{periphery}.xlatch.held_n": 1,
+                       f"{periphery}.xwdrv.wden_n": 1})
+    return [f".ic v({node})=" + ("{vdd}" if high else "0") for node, high in levels.items()]
+
+
 def cell_nodes(instance="xdut"):
     """The bitb node of every array cell, word by word and bit by bit."""
     nodes = []
@@ -262,7 +290,7 @@ def write_all(folder):
         HEADER.format("checkerboard") + "\n".join(pwl_sources(program)) + "\n"
         + tran_line(program.end) + "\n")
     (folder / "checkerboard_ic.sp").write_text(
-        HEADER.format("checkerboard") + "\n".join(cell_ic_lines(memory)) + "\n")
+        HEADER.format("checkerboard") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
     (folder / "checkerboard.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "cell_nodes.txt").write_text("\n".join(cell_nodes()) + "\n")
     (folder / "checkerboard_probes.sp").write_text(

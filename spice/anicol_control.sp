@@ -3,7 +3,7 @@
 .subckt anicol_control CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 + RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
-+ CALLEG VDDP VSS sense_l=1u sense_wc=2.2u
++ CALLEG VDDP VSS sense_l=1u sense_wc=1.82u
 
 * clock buffer; clock_n carries the thirteen flops' phase gates (about 30 fF)
 xclka CLK clock_n VDDP VSS anicol_inv wn=2u wp=4u
@@ -68,7 +68,8 @@ xdstart clock start_d VDDP VSS anicol_delay l=0.4u wc=0.15u
 xstart_a start_d enable start_a VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xstart start_a start VDDP VSS anicol_inv wn=1.5u wp=3u
 
-* WL-to-SAE delay setting, 2.0 ns at ss and 1.08 V from the wordline's rise to SAE
+* WL-to-SAE delay setting (sense_l, sense_wc): 2.0 ns at ss, 1.08 V and 0 C, 2.4 ns at 85 C, from
+* the wordline's rise to SAE in the macro
 xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
@@ -118,14 +119,14 @@ xcsel0 sel0_p CSEL0 VDDP VSS anicol_inv wn=10u wp=16u
 xcsel1 sel1_p CSEL1 VDDP VSS anicol_inv wn=10u wp=16u
 xcsel2 sel2_p CSEL2 VDDP VSS anicol_inv wn=10u wp=16u
 xcsel3 sel3_p CSEL3 VDDP VSS anicol_inv wn=10u wp=16u
-xsel0_a sel0_x sel0_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xsel1_a sel1_x sel1_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xsel2_a sel2_x sel2_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xsel3_a sel3_x sel3_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xcsel_n0 sel0_a CSEL_N0 VDDP VSS anicol_inv wn=2u wp=3.2u
-xcsel_n1 sel1_a CSEL_N1 VDDP VSS anicol_inv wn=2u wp=3.2u
-xcsel_n2 sel2_a CSEL_N2 VDDP VSS anicol_inv wn=2u wp=3.2u
-xcsel_n3 sel3_a CSEL_N3 VDDP VSS anicol_inv wn=2u wp=3.2u
+xsel0_a sel0_x sel0_a VDDP VSS anicol_inv wn=1u wp=2u
+xsel1_a sel1_x sel1_a VDDP VSS anicol_inv wn=1u wp=2u
+xsel2_a sel2_x sel2_a VDDP VSS anicol_inv wn=1u wp=2u
+xsel3_a sel3_x sel3_a VDDP VSS anicol_inv wn=1u wp=2u
+xcsel_n0 sel0_a CSEL_N0 VDDP VSS anicol_inv wn=2.5u wp=5u
+xcsel_n1 sel1_a CSEL_N1 VDDP VSS anicol_inv wn=2.5u wp=5u
+xcsel_n2 sel2_a CSEL_N2 VDDP VSS anicol_inv wn=2.5u wp=5u
+xcsel_n3 sel3_a CSEL_N3 VDDP VSS anicol_inv wn=2.5u wp=5u
 
 * replica column select, compares only, the same two phases as a column
 xrsel_x compare start close_n rsel_x VDDP VSS anicol_nand3

@@ -14,7 +14,8 @@
 
 * Thresholds are equal, so a slow edge never reaches the model as X (1 to X counts as a negedge).
 .model anicol_fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model anicol_fsm_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+* An output that the model has not yet set reads as low, so the buffers never start at mid-rail.
+.model anicol_fsm_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
 * inputs
 ain [CLK RST_S Q0 TRIM_OVR TRIM3 TRIM2 TRIM1 TRIM0]
