@@ -31,8 +31,8 @@ xmemory_n cs_q enable memory_n VDDP VSS anicol_nand2
 xread_n cs_q we_n enable read_n VDDP VSS anicol_nand3
 xwrite_n cs_q we_q enable write_n VDDP VSS anicol_nand3
 xcompare_n cal_q enable compare_n VDDP VSS anicol_nand2
-xmemory memory_n memory VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xwrite write_n write VDDP VSS anicol_inv
+xread read_n read VDDP VSS anicol_inv
 xcompare compare_n compare VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xsense read_n compare_n sense VDDP VSS anicol_nand2
 xaccess memory_n compare_n access VDDP VSS anicol_nand2
@@ -74,6 +74,12 @@ xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
+* A write's wordline ends at wend, about 1 ns after it rises at ss. Every half-selected cell sinks
+* its read current from the clamp rail while its row is open, and the rail then starts the
+* following read low.
+xdwend start wend VDDP VSS anicol_delay l=1u wc=0.5u
+xwend_n wend wend_n VDDP VSS anicol_inv
+
 * close ends CSEL, RSEL and REN after the latch has taken its inputs and the wordline is down;
 * release ends WDEN once CSEL is down, so the driver holds DL while the mux closes; finish ends
 * the equalizer and the restore gap
@@ -84,9 +90,11 @@ xrelease_n release release_n VDDP VSS anicol_inv
 xdfinish release finish VDDP VSS anicol_delay l=0.5u wc=0.15u
 xfinish_n finish finish_n VDDP VSS anicol_inv
 
-* wordline window, ending at SAE; WL_EN carries the row decoder's 16 last-stage gates
-xwl_x memory start sense_t_n wl_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
-xwl_en wl_x WL_EN VDDP VSS anicol_inv wn=2u wp=4u
+* wordline window, ending at SAE for a read and at wend for a write; WL_EN carries the row
+* decoder's 16 last-stage gates
+xwlr_x read start sense_t_n wlr_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
+xwlw_x write start wend_n wlw_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
+xwl_en wlr_x wlw_x WL_EN VDDP VSS anicol_nand2 wn=3u wp=4u
 xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3
 xrwl1_0x rep0 start sense_t_n rwl1_0x VDDP VSS anicol_nand3
 xrwl1_1x rep1 start sense_t_n rwl1_1x VDDP VSS anicol_nand3

@@ -208,8 +208,8 @@ cwd3 WD3 0 50f
 .meas tran compare_rwl0_fall param='(compare_rwl0_fall_at - 40n) * 1e9'
 .meas tran compare_sae_rise_at when v(SAE)={vdd/2} rise=1 td=40n
 .meas tran compare_sae_rise param='(compare_sae_rise_at - 40n) * 1e9'
-.meas tran compare_sae_fall_at when v(SAE)={vdd/2} fall=1 td=40n
-.meas tran compare_sae_fall param='(compare_sae_fall_at - 40n) * 1e9'
+* SAE stays high after the compare, since no access follows to reset it
+.meas tran compare_sae_held find v(SAE) at=49n
 .meas tran compare_restore_fall_at when v(RESTORE)={vdd/2} fall=1 td=40n
 .meas tran compare_restore_fall param='(compare_restore_fall_at - 40n) * 1e9'
 .meas tran compare_restore_rise_at when v(RESTORE)={vdd/2} rise=1 td=40n
