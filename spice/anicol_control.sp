@@ -5,11 +5,11 @@
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
 + CALLEG VDDP VSS sense_l=1u sense_wc=1.82u
 
-* clock buffer; clock_n carries the thirteen flops' phase gates (about 30 fF)
+* clock buffer, clock_n carrying the phase gates of thirteen flops (about 30 fF)
 xclka CLK clock_n VDDP VSS anicol_inv wn=2u wp=4u
 xclkb clock_n clock VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
-* pin flops; CS is taken only once calibration is done
+* pin flops, CS taken only once calibration is done
 xcs_ok CS DONE cs_ok_n VDDP VSS anicol_nand2 wn=0.6u wp=0.6u
 xfcs cs_ok_n clock_n cs_n cs_q VDDP VSS anicol_dff
 xfwe WE clock_n we_q we_n VDDP VSS anicol_dff
@@ -80,9 +80,10 @@ xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xdwend start wend VDDP VSS anicol_delay l=1u wc=0.5u
 xwend_n wend wend_n VDDP VSS anicol_inv
 
-* close ends CSEL, RSEL and REN after the latch has taken its inputs and the wordline is down;
-* release ends WDEN once CSEL is down, so the driver holds DL while the mux closes; finish ends
-* the equalizer and the restore gap
+* The close tap ends CSEL, RSEL and REN after the latch has taken its inputs and the wordline is
+* down. The release tap ends WDEN once CSEL is down, so that the driver holds DL while the mux
+* closes and its channel charge cannot pull DL below ground. The finish tap ends the equalizer and
+* the restore gap.
 xdclose sense_d close VDDP VSS anicol_delay l=0.8u wc=0.15u
 xclose_n close close_n VDDP VSS anicol_inv wn=1.5u wp=3u
 xdrelease close release VDDP VSS anicol_delay l=1.2u wc=0.15u
@@ -90,7 +91,7 @@ xrelease_n release release_n VDDP VSS anicol_inv
 xdfinish release finish VDDP VSS anicol_delay l=0.5u wc=0.15u
 xfinish_n finish finish_n VDDP VSS anicol_inv
 
-* wordline window, ending at SAE for a read and at wend for a write; WL_EN carries the row
+* wordline window, ending at SAE for a read and at wend for a write, WL_EN carrying the row
 * decoder's 16 last-stage gates
 xwlr_x read start sense_t_n wlr_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
 xwlw_x write start wend_n wlw_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
