@@ -23,14 +23,20 @@ def test_every_q_bit_toggles_on_every_read():
         assert before ^ after == 0xF
 
 
-def test_clock_stops_before_each_pattern_read():
+def test_checkerboard_clock_never_stops():
     program, _ = sequences.checkerboard()
     edges = [cycle.edge for cycle in program.cycles]
+    assert all(b - a <= 2 * PERIOD for a, b in zip(edges, edges[1:]))
+
+
+def test_idle_bench_reads_after_a_stopped_clock():
+    program = sequences.idle()
+    edges = [cycle.edge for cycle in program.cycles]
     gaps = [(b - a, cycle) for a, b, cycle in zip(edges, edges[1:], program.cycles[1:]) if b - a > 2 * PERIOD]
-    assert len(gaps) == 2
-    for gap, cycle in gaps:
-        assert gap >= 1e-6
-        assert cycle.op == "read"
+    assert len(gaps) == 1
+    gap, cycle = gaps[0]
+    assert gap >= 1e-6
+    assert cycle.op == "read"
 
 
 def test_initial_contents_differ_from_the_first_pattern():
