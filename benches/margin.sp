@@ -5,20 +5,23 @@
 .include generated/margin_probes.sp
 
 * cut = 0 is the slice as in the macro, for the transient. cut = 1 keeps the array alone, with its
-* wordlines and bitlines on the sources below, for the current points after it. The reset that
-* switches between them draws the mismatch again, so the current points see a new sample of the
-* 64 cells, not the two cells that the transient read. The reference comes from the transient.
+* wordlines and bitlines on the sources below, for the current points after it.
+* The array is placed ahead of the .if so that it draws its mismatch first in either netlist. ngspice
+* draws agauss for the devices of both branches of a .if, the branch not taken included, and the
+* reset after alterparam seeds again from the deck's seed, so an array inside the branches would
+* see another sample in the current points than in the transient.
 .param cut=0 vbl=0
 
 .subckt anicol_margin CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 DONE CODE0 CODE1 CODE2 CODE3
 + AWL0 AWL1 AWL2 AWL3 AWL4 AWL5 AWL6 AWL7 AWL8 AWL9 AWL10 AWL11 AWL12 AWL13 AWL14 AWL15
 + ABL0 ABL1 ABL2 ABL3 VDD VSS
-.if (cut == 0)
-
-* slice 0 with the blocks that serve it, wired as in the macro
 xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RBL RBLB RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 VDD VSS anicol_array
+
+.if (cut == 0)
+
+* the blocks that serve slice 0, wired as in the macro
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RESTORE EQ_N REN REN_N WDEN
 + WD0 SAE Q0 VREFN CALLEG VCL VDDP VSS anicol_periphery
@@ -69,10 +72,32 @@ cl_wl15 WL15 VSS 12f
 
 .else
 
-* the array alone; BLB and the replica column float, the pins that only carry loads are tied
-xarray ABL0 ABLB0 ABL1 ABLB1 ABL2 ABLB2 ABL3 ABLB3
-+ AWL0 AWL1 AWL2 AWL3 AWL4 AWL5 AWL6 AWL7 AWL8 AWL9 AWL10 AWL11 AWL12 AWL13 AWL14 AWL15
-+ RBL RBLB VSS VSS VSS VSS VSS VDD VSS anicol_array
+* the array alone: BL and WL on the pins, the replica rows off, BLB and the replica column floating
+vpin_bl0 BL0 ABL0 0
+vpin_bl1 BL1 ABL1 0
+vpin_bl2 BL2 ABL2 0
+vpin_bl3 BL3 ABL3 0
+vpin_wl0 WL0 AWL0 0
+vpin_wl1 WL1 AWL1 0
+vpin_wl2 WL2 AWL2 0
+vpin_wl3 WL3 AWL3 0
+vpin_wl4 WL4 AWL4 0
+vpin_wl5 WL5 AWL5 0
+vpin_wl6 WL6 AWL6 0
+vpin_wl7 WL7 AWL7 0
+vpin_wl8 WL8 AWL8 0
+vpin_wl9 WL9 AWL9 0
+vpin_wl10 WL10 AWL10 0
+vpin_wl11 WL11 AWL11 0
+vpin_wl12 WL12 AWL12 0
+vpin_wl13 WL13 AWL13 0
+vpin_wl14 WL14 AWL14 0
+vpin_wl15 WL15 AWL15 0
+vpin_rwl1_0 RWL1_0 VSS 0
+vpin_rwl1_1 RWL1_1 VSS 0
+vpin_rwl1_2 RWL1_2 VSS 0
+vpin_rwl1_3 RWL1_3 VSS 0
+vpin_rwl0 RWL0 VSS 0
 rtie_q0 Q0 VSS 1meg
 rtie_done DONE VSS 1meg
 rtie_code0 CODE0 VSS 1meg
