@@ -100,8 +100,20 @@ def test_margin_deck_switches_nothing_inside_the_transient():
     assert "time" not in re.sub(r"(?m)^\*.*$", "", circuit).lower()
     # the current points hold BL only; BLB of every column floats
     assert re.findall(r"(?m)^vforce_bl\d", deck) == [f"vforce_bl{c}" for c in range(4)]
-    floating = [line for line in deck.replace("\n+", " ").split("\n") if "ablb" in line.lower()]
-    assert len(floating) == 1 and floating[0].startswith("xarray ABL0 ABLB0")
+    array_alone = circuit[circuit.index(".else"):circuit.index(".endif")]
+    assert "blb" not in re.sub(r"(?m)^\*.*$", "", array_alone).lower()
+
+
+def test_margin_array_draws_its_mismatch_ahead_of_the_branches():
+    # ngspice draws agauss for both branches of a .if, so an array inside them would be drawn
+    # anew for the current points
+    deck = (ROOT / "benches" / "margin.sp").read_text().replace("\n+", " ")
+    body = deck[deck.index(".subckt anicol_margin"):deck.index(".ends anicol_margin")]
+    lines = [line for line in body.split("\n")[1:] if line.strip() and not line.startswith("*")]
+    assert lines[0].startswith("xarray BL0 BLB0 ") and lines[0].endswith(" anicol_array")
+    assert lines[1] == ".if (cut == 0)"
+    assert sum(line.startswith("xarray") for line in lines) == 1
+    assert sum(line.startswith("x") for line in lines[:lines.index(".if (cut == 0)")]) == 1
 
 
 def test_margin_nodesets_match_the_initial_conditions():
