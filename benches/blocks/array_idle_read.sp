@@ -182,12 +182,12 @@ cq3 q3 0 20f
 .ic v(xmacro.xslice3.bl0)=0 v(xmacro.xslice3.bl1)=0 v(xmacro.xslice3.bl2)=0 v(xmacro.xslice3.bl3)=0
 .ic v(xmacro.xslice3.blb0)=0 v(xmacro.xslice3.blb1)=0 v(xmacro.xslice3.blb2)=0 v(xmacro.xslice3.blb3)=0
 
-* The rail has leaked as well (lost = 1), and the held VREFN too (cold = 1).
-.param lost=0 cold=0
-.if (lost == 1)
+* The rail has leaked as well (leak = 2), and the held VREFN too (leak = 3).
+.param leak=1
+.if (leak >= 2)
 .ic v(vcl)=0
 .endif
-.if (cold == 1)
+.if (leak == 3)
 .ic v(xmacro.vrefn)=0
 .endif
 
@@ -195,19 +195,11 @@ cq3 q3 0 20f
 .control
 set num_threads=1
 set cases = ( kept lost cold )
-foreach case $cases
-  if $case eq lost
-    alterparam lost = 1
-    reset
-  end
-  if $case eq cold
-    alterparam cold = 1
-    reset
-  end
-  save vdd vcl q0 xmacro.ren xmacro.sae xmacro.wl0 xmacro.xslice0.bl0 xmacro.xslice0.bl1 xmacro.xslice0.blb0
-  + xmacro.xslice0.xperiphery.dl xmacro.xslice0.xperiphery.out xmacro.xslice0.xperiphery.outr
-  + xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb
-  + xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
+foreach leak 1 2 3
+  set case = $cases[$leak]
+  alterparam leak = $leak
+  reset
+  save vdd vcl q0 xmacro.ren xmacro.sae xmacro.wl0 xmacro.xslice0.bl0 xmacro.xslice0.bl1 xmacro.xslice0.blb0 xmacro.xslice0.xperiphery.dl xmacro.xslice0.xperiphery.out xmacro.xslice0.xperiphery.outr xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
   tran 0.1n 9n 0 0.1n
   rusage totiter
   let half = v(vdd)[0]/2
