@@ -182,7 +182,9 @@ set num_threads=1
 save vdd vcl xmacro.wl0 xmacro.xslice0.bl1 xmacro.xslice0.xarray.xcell_0_0.bitb
 + xmacro.xslice0.xarray.xcell_0_1.bitb xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
 + xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb
-tran 0.1n 21n 0 0.1n
+* A 0.1 ns step limit stopped at 0.62 ns at ss, 1.32 V, 0 C under trapezoidal integration
+* ("timestep too small"), while REN fell after the operating point; 50 ps carries it.
+tran 0.05n 21n 0 0.05n
 rusage totiter
 rusage time
 let half = v(vdd)[0]/2
