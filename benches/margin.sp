@@ -25,6 +25,8 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RESTORE EQ_N REN REN_N WDEN
 + WD0 SAE Q0 VREFN CALLEG VCL VDDP VSS anicol_periphery
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
++ WL12 WL13 WL14 WL15 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RESTORE WDEN VDDP VSS anicol_hold
 xpwr VSS PD_N VDDP VDD VSS anicol_pwr
 xsync CLK RST_N VSS DONE_RAW RST_S WL_CLAMP DONE VDD VSS anicol_sync
 xfsm CLK RST_S Q0 VSS VSS VSS VSS VSS CODE0 CODE1 CODE2 CODE3 CAL RCELL0 RCELL1
