@@ -5,7 +5,7 @@ CONFIG := signoff/anicol.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin blocks clean
+.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle blocks clean
 
 all: fsm stimulus
 
@@ -35,7 +35,7 @@ TEMP_ff := 85
 TEMP_sf := 0
 TEMP_fs := 85
 TEMP ?= $(TEMP_$(CORNER))
-checkerboard energy retention margin: fsm
+checkerboard energy retention margin idle: fsm
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks

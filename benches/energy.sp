@@ -50,6 +50,7 @@ ccode3 CODE3 0 20f
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata energy.dat v(clk) v(q0) v(q1) v(q2) v(q3)

@@ -40,6 +40,7 @@ ccode3 CODE3 0 20f
 .control
 save v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae) i(vdd)
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata retention.dat v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae)
