@@ -1,6 +1,7 @@
 * Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set
 .include ../spice/anicol_levels.sp
 .include generated/energy_stim.sp
+.include generated/energy_ic.sp
 
 vdd VDD 0 {vdd}
 

@@ -319,8 +319,10 @@ def write_all(folder):
     program = energy()
     (folder / "energy_stim.sp").write_text(
         HEADER.format("energy") + "\n".join(pwl_sources(program)) + "\n"
-        + tran_line(program.end, uic=False) + "\n"
+        + tran_line(program.end) + "\n"
         + f".param tread={program.cycles[-9].edge:.4e}\n")
+    (folder / "energy_ic.sp").write_text(
+        HEADER.format("energy") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
     (folder / "energy.json").write_text(json.dumps(schedule(program), indent=1) + "\n")
 
     write_idle(folder, memory)

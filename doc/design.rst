@@ -1,7 +1,7 @@
 Anicol design notes
 ===================
 
-These notes describe the macro as it is built now, in first-cut transistors. Figures quoted here
+These notes describe the macro as it is built now, on the schematic. Figures quoted here
 come from the block benches under ``benches/blocks/`` at the corner named, on the schematic.
 
 Array
@@ -21,39 +21,53 @@ Read
 ----
 
 The column mux joins the selected BL to the slice's data line DL. DL is the source of an NMOS
-common-gate conveyor (15/0.5 um, gate at VDDP) whose drain OUT sits on a PMOS load; a second
-conveyor carries the reference current from RL into an identical load at OUTR. The cell current
-flows from the load through the conveyor into the bitline, so the bitline moves only by about
-I/(gm + gmb). When SAE rises, a StrongARM latch compares OUT with OUTR and a set-reset latch holds
-Q until the next read. A 1 pulls OUT below OUTR and reads as 1.
+common-gate conveyor (15/0.5 um, gate at VDDP) whose drain reaches OUT through a PMOS switch that
+is on only while REN is high, and OUT sits on a PMOS load (2.6/0.3 um, gate at VSS, 12 um header).
+A second conveyor carries the reference current from RL into an identical load at OUTR. The cell
+current flows from the load through the conveyor into the bitline, so the bitline moves only by
+about I/(gm + gmb). When SAE rises, a StrongARM latch compares OUT with OUTR and a set-reset latch
+holds Q until the next read. A 1 pulls OUT below OUTR and reads as 1.
 
-Every line that must pass the clamp level uses the conveyor's 0.5 um channel, because the LV NMOS
-threshold falls with length: the mux NMOS is 20/0.5 um (W/L 40). The mux NMOS couples its gate edge
-into BL and DL, so each has a 7/0.13 um dummy on the opposite phase. Restore switches, transmission
-gates of a 1/0.5 um NMOS and a 1/0.13 um PMOS, tie every idle line to the clamp rail VCL. The rail
-comes from a half-scale copy of the conveyor that sinks I_ref/2, so VCL sits at the level that the
-conveyor takes at the reference current (0.81 V at tt), and a keeper of about 0.1 uA holds it
-while the clock is stopped.
+Every device that must pass the clamp level uses the conveyor's 0.5 um channel, because the LV
+NMOS threshold falls with length. The mux NMOS is 10/0.5 um in two fingers. A PMOS-led mux was
+considered and dropped, because at ss and 0 C a PMOS passes 0.16 to 0.36 uA/um at the clamp level
+against 4.2 uA/um for the NMOS. Each BL has a 5/0.5 um dummy on the opposite phase, and DL one
+5/0.5 um dummy gated by REN_N. Restore switches, transmission gates, tie every idle line to the
+clamp rail VCL, which a half-scale copy of the conveyor holds at the conveyor's own level.
 
-The loads, the reference legs and the bleeds (I_ref/2 on DL and on RL) draw current only while REN
-is high. SAE stays high from its rise until the start of the next access, so the latch's
-precharge happens while the loads hold OUT and OUTR.
+The half-selected cells of a read must not draw their current from that rail. Each bitline has a
+follower of its own (``anicol_hold``, a 16/0.5 um copy of the conveyor with its gate at VDDP)
+behind a header that is on while a wordline of the slice is up and the column is idle. A loaded
+line then sits near the conveyor's level and takes its current from VDDP. After a write, the
+written column's followers, a DL follower and transmission-gate equalizers bring the lines back to
+the clamp level before RESTORE, so the rail sees little of the write either.
 
-Access timing at tt and ss, in ns after the rising clock edge (``logic_control.sp``):
+The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while
+REN is high. The bleeds keep the conveyor's time constant short for a stored 0, where only they
+flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
+happens while OUT and OUTR are cut from the conveyors.
 
-========== =========== ===========
-Signal     tt          ss
-========== =========== ===========
-REN        0.63-2.54   0.97-3.71
-CSEL       0.66-2.58   1.03-3.76
-WL_EN      0.85-2.42   1.27-3.51
-SAE rises  2.16        3.12
-WDEN       0.61-2.88   0.94-4.16
-RESTORE    low 0.64-3.25 low 0.99-4.66
-========== =========== ===========
+The latch has a 6/0.13 um tail in two fingers, an input pair of 40/0.5 um in four fingers and
+regenerative devices of 8/0.25 um (NMOS) and 4/0.25 um (PMOS). The pair is long because the kit's
+mismatch gives every device a fixed length error of about 2 nm, which dominates at 0.13 um.
 
-The clock must stay high for at least 3.5 ns, because the self-timed pulses end a fixed delay
-after the falling clock edge.
+The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
+pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 588
+MOSFETs of the macro's 3334 without the hold cells. The access is timed by a self-timed chain from the clock. The wordline window ends at SAE, and a
+write's wordline closes about 1 ns after it opens, so the half-selected cells of a write draw for
+a shorter time. Times after the rising clock edge, from ``logic_control.sp`` at tt and ss (1.08 V,
+27 C) on the schematic:
+
+========== ======= =======
+Signal     tt      ss
+========== ======= =======
+WL_EN      0.70    1.04
+SAE rises  2.21    3.10
+========== ======= =======
+
+The wordline-to-SAE delay is one setting of the control (``sense_wc``), chosen at ss and 0 C,
+where a shorter one lost reads. The clock must stay high for at least 3.5 ns, because the
+self-timed pulses end a fixed delay after the falling clock edge.
 
 Reference and calibration
 -------------------------
@@ -92,8 +106,9 @@ Departures from the plan
 
 * The clamp rail generator is a half-scale replica with an I_ref/2 sink rather than a tenth-scale
   one, because a tenth of I_ref could not take back the charge that each read leaves on the lines.
-* The bleeds are I_ref/2 rather than I_ref/3, which holds a 0 read about 12 mV lower at ff.
-* The restore switches are transmission gates, and the mux has charge-compensation dummies (see
-  ``doc/failures.rst``).
+* The half-selected columns are held by bitline followers from VDDP, which the plan did not have.
+* The bleeds are 0.8 I_ref rather than I_ref/3, which shortens the time constant of a 0 read.
+* The restore switches and equalizers are transmission gates, and the mux has charge-compensation
+  dummies (see ``doc/failures.rst``).
 * The FSM acts on the falling clock edge, so that each compare's result is taken and the next code
   set between two accesses, one compare a cycle.

@@ -12,10 +12,11 @@ DL slow to restore at ss
    DL and DLB restore switches were widened to 2 um and the DL equalizer to 4 um, which leaves
    0.1 mV.
 
-DL undershoot after a write (open)
-   DL goes to -0.32 V when CSEL falls after a write (``array_write.sp``, tt and ss). The channel
-   charge of the 20/0.5 um mux NMOS is dumped onto DL. Letting CSEL fall 0.2 ns before WDEN gives
-   -0.26 V and a 200 ps CSEL edge -0.22 V. It is not fixed yet.
+DL undershoot after a write
+   DL went to -0.32 V when CSEL fell after a write (first-cut ``array_write.sp``, tt and ss). The
+   channel charge of the 20/0.5 um mux NMOS was dumped onto DL while the write driver was already
+   off. WDEN now falls 0.18 to 0.21 ns after CSEL is down, so the driver takes the charge, and the
+   mux NMOS is half as wide. The lowest DL is now -8 mV at ss (``array_write``, ``dl_min_mv``).
 
 Half-selected cell flips after a long idle
    With the bitlines and the clamp rail both at 0 V when a wordline rises, one of three
@@ -57,6 +58,52 @@ Latch offset and speed
    set-reset latch: sigma 5.2 mV at tt, 4.5 mV at ss and 5.8 mV at ff over 20 samples
    (``readpath_latch.sp``), still above 5 mV at tt and ff.
 
+Half-selected cells drew their current through the clamp rail
+   Twelve half-selected cells each sink about 30 uA through the restore switches in a read, which
+   the half-scale rail generator could not return. VCL fell to 0.42 to 0.60 V at REN at ss 85 C
+   and half-selected cells flipped at tt 85 C. Each bitline now has a follower behind its own
+   header (``anicol_hold``), on while a wordline of the slice is up and the column is idle.
+
+Hold followers on between accesses
+   The first hold cell's wordline OR had one inverter too many, so the followers ran whenever no
+   wordline was up (1.3 mA, VCL at 0.94 V, ``readpath_read``, tt). The inverter was removed.
+
+Hold followers joined BL and BLB
+   With one drain node for the two followers of a column, BL and BLB were joined through their
+   channels whenever the header was off, and a written 0 left DL at 0.27 V (``readpath_read``, tt).
+   Every follower has its own header.
+
+Rail lifted after a write
+   Enabling every column's followers in the equalize window lifted VCL by 158 mV, because the idle
+   columns had no load. A flag set when a column is selected with WDEN high marks the written
+   column, and only its followers run in the recovery.
+
+OUT drained into the data line between reads
+   OUT and the latch's input gates exchanged charge with DL through the conveyor, and after a
+   written 0 OUT drained into the rail (VCL +112 mV, ``readpath_read``, tt). PMOS drain switches
+   gated by REN_N now cut the conveyors from OUT and OUTR between reads.
+
+Conveyor out of saturation at ff
+   The larger bleed and the new drain switch left the cell conveyor at -56 mV of Vds - Vdsat at ff
+   for a stored 1 (``readpath_conveyor``). Load headers of 12 um, drain switches 12/0.13 um in four
+   fingers, loads 2.6/0.3 um and bleeds of 0.8 I_ref give +15 mV. A bleed of a full I_ref did not
+   fit.
+
+Slow recovery of DL after a written 1
+   The PMOS equalizer is weak between 0.3 and 0.7 V, and VCL sat 65 mV low after a write of 1
+   (``readpath_read``, tt). The equalizers are transmission gates and DL has a follower in the
+   recovery window.
+
+Latch offset held up by length mismatch
+   At 0.13 um a wider input pair did not lower the offset (sigma 4.3 to 5.1 mV at 48/0.13 um),
+   because the kit's mismatch gives every device a fixed 2 nm length error. The pair is 40/0.5 um
+   in four fingers, and sigma is 2.5 to 3.4 mV at every corner (``readpath_latch``, 8 samples).
+
+Conveyor bench read the wrong cell state
+   Started from an operating point with node sets, the cells of ``readpath_conveyor`` settled in
+   the wrong state at three corners. The bench starts from initial conditions, and a flipped cell
+   leaves its figure unprinted, so the row fails.
+
 Reference gate drifting between reads
    With the DAC core's legs switched at their drains, the PMOS mirror gate drifted between reads and
    the reference reached 52 % of its value 1.5 ns after REN at tt. Every PMOS is switched at its
@@ -89,6 +136,48 @@ Clock edge read as X
    With ``in_low`` below ``in_high`` in the FSM's input bridge, a slow CLK edge reached Verilog as 1
    to X, which counts as a falling edge. Both thresholds are at VDD/2.
 
+Control nets named like the pins
+   ngspice ignores case, so control nets named ``cs``, ``we``, ``cal``, ``a0`` and ``a1`` were the
+   pins CS, WE, CAL, A0 and A1, and the new flops' outputs drove the pins (``logic_control.sp``, tt
+   and ss). Internal names end in ``_q``.
+
+Decode settled after the start tap at ss
+   With the flops on the pins, the access enable dipped on a write-to-compare cycle and WL0
+   glitched while WL1 was read, because clock-to-Q was 0.46 to 0.57 ns and the decode four gates
+   deep. The flops take the inverted clock, the decode is flatter, and the start tap is later.
+
+Write enable released before the column select
+   In the first sizing WDEN fell 0.45 ns before CSEL was down at ss, because a weak NAND3 and pass
+   gate drove 0.8 pF. The gate, pass gate and driver are stronger and the release tap is later.
+
+First read after a burst of writes
+   Without the clock stops, the first read after writes failed (2 bits at tt, 4 at ss 0 C), because
+   VCL fell from 0.71 V to 0.33 V during each write wordline and had not recovered by the read. A
+   write's wordline now closes about 1 ns after it opens.
+
+Benches
+-------
+
+Margin current points on another mismatch draw
+   After the transient the margin bench rebuilds its netlist as the array alone through ``.if``
+   and a reset. ngspice draws mismatch for the devices of both branches of a ``.if``, so the
+   reset gave every one of the 438 array devices new values. The array now comes before the
+   ``.if`` and takes the first draws in either netlist, and all 1752 values match after the reset.
+
+Margin links stopped the transient
+   One-ohm links between the array and the slice stopped a margin run at 126.85 ns (tt, seed 2)
+   under trapezoidal integration. The links are gone and the current points use the rebuilt
+   netlist.
+
+Figure code returned defaults
+   An empty read list gave 0 errors, a Q that never settled 0 ns, and a NaN passed. Each now raises,
+   and four deliberate slips in the figure code are applied by the tests to a copy of the project,
+   where the suite must fail.
+
+Half-select bench stopped at ss, 1.32 V, 0 C
+   ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck
+   holds its steps to 50 ps.
+
 Whole macro
 -----------
 
@@ -98,11 +187,11 @@ Bitline excursion in the whole macro (open)
    rail; in the macro the lines carry what the previous access, the restore switches and the rail
    generator left. Not yet traced.
 
-Cells flip during the margin bench's current points at sf (open)
-   The margin bench holds BL and BLB of every column at the rail while one wordline at a time is
-   high. At sf three of eight samples came out at -100 to -231 %, because cells flipped: with both
-   bitlines held, both sides of the cell see a read disturb at once, which a read never does (BLB
-   floats during a read). The bench should hold BLB apart from BL, or let it float.
+Cells flipped during the margin bench's current points at sf
+   The first margin bench held BL and BLB of every column at the rail while one wordline at a time
+   was high, so both sides of a cell saw a read disturb at once, which a read never does. At sf
+   three of eight samples came out at -100 to -231 %. The current points are now operating points
+   after the transient, on the array alone, with BL at the clamp level and BLB floating.
 
 Read access at ss and 85 C (open)
    The worst read takes 5.23 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns). SAE comes
@@ -111,14 +200,15 @@ Read access at ss and 85 C (open)
 Simulation
 ----------
 
-Runs that stop with "timestep too small" (open)
-   About half of the whole-macro runs still stop with "timestep too small" and no recorded cause:
-   the tt checkerboard at 2.98 us of 3.02 us, ss at 1.54 us, ff at 0.34 us, fs at 1.63 us, the ff
-   retention run at 0.40 us and about a quarter of the margin runs. Each failure repeats exactly
-   on a rerun. Backward Euler (``maxord=1``), ``reltol=1e-4``, the default XSPICE ``trtol`` and a
-   0.2 ns step limit each carried the ff retention run past its stopping point in short trial runs.
-   Backward Euler over the whole retention bench ran past signoff's 30-minute limit, and the others
-   have not been run over a whole bench yet.
+Runs that stopped with "timestep too small"
+   About half of the first cut's whole-macro runs stopped: mid-run, where one long step crossed the
+   control's delay chain while it switched, and at the ``uic`` start. With trapezoidal integration,
+   reltol 5e-4 and a 0.1 ns step limit the mid-run stops went, but the start still stopped at ss
+   0 C at 1.37 to 1.54 ns. At t = 0 every wordline driver had its input at 0 V, so all 16 rows
+   opened onto bitlines at 0 V and pulled stored cells to mid-rail, and the FSM's output bridges
+   drove mid-rail levels. The initial conditions now also set the periphery (wordline drivers,
+   reset and clamps, the synchroniser, every control flop, the SAE latch and the write enables),
+   and the FSM's bridges read low until the model sets them.
 
 Whole-macro run far slower than planned
    A five-cycle run of the whole macro took 736 s of CPU at tt, about 100 s a cycle against the
