@@ -2,20 +2,22 @@
 
 .subckt anicol_latch INP INN SAE Q VDDP VSS
 
-* clocked tail, wide enough not to starve the input pair
-xtail tail SAE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* clocked tail
+xtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* input pair
-* The kit's mismatch gives every device a length error of a fixed 2 nm whatever its area, and the
-* threshold moves steeply with length near 0.13 um, so the pair takes 0.5 um rather than more width.
-xinp x1 INP tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
-xinn x2 INN tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
+* input pair, minimum length for its higher threshold
+* With the inputs near 1.1 V a long-channel pair leaves saturation as soon as the drains fall by
+* about 0.35 V, and the regenerative pairs then set the offset. 3.1 um2 each.
+xinp x1 INP tail VSS sg13_lv_nmos w=24u l=0.13u
+xinn x2 INN tail VSS sg13_lv_nmos w=24u l=0.13u
 
-* regenerative pairs, short for speed once the input pair has set the imbalance
-xnp o1 o2 x1 VSS sg13_lv_nmos w=8u l=0.25u ng=2
-xnn o2 o1 x2 VSS sg13_lv_nmos w=8u l=0.25u ng=2
-xpp o1 o2 VDDP VDDP sg13_lv_pmos w=4u l=0.25u
-xpn o2 o1 VDDP VDDP sg13_lv_pmos w=4u l=0.25u
+* regenerative pairs
+* The NMOS pair sits in series with the inputs and sets most of the offset, so it keeps 4 um2, but
+* at half the length of a first cut (4u/1u) it regenerates about 1.4 times faster with less offset.
+xnp o1 o2 x1 VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xnn o2 o1 x2 VSS sg13_lv_nmos w=8u l=0.5u ng=2
+xpp o1 o2 VDDP VDDP sg13_lv_pmos w=3u l=0.5u
+xpn o2 o1 VDDP VDDP sg13_lv_pmos w=3u l=0.5u
 
 * precharge while SAE is low
 xpre1 o1 SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u

@@ -9,9 +9,9 @@ retention current below a microamp with the periphery powered down.
 
 The whole macro is hand-written SPICE on the kit's transistors (the regular 16 x 4 array of each
 slice is typed out by `spice/make_array.py`). The calibration state machine is SystemVerilog, run
-inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs. This is a first
-cut: no block is drawn yet, and several rows of the specification are still open (see below and
-`signoff/pending`). `doc/design.rst` describes the circuits, `doc/design_review.rst` the review
+inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs. No block is drawn
+yet, so every figure comes from the schematic, and several rows of the specification are still
+open (see below and `signoff/pending`). `doc/design.rst` describes the circuits, `doc/design_review.rst` the review
 faults and their coverage, and `doc/failures.rst` the design failures met so far.
 
 ## Block diagram
@@ -27,8 +27,9 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
  row decoder 4:16    |             DAC core (replica read stack, binary legs) -> VREFN
  WL drivers, clamps  |             clamp rail generator (half-scale conveyor, keeper) -> VCL
    |                 v                        v
-   +----> bit slice x4: 16 x 4 cells + replica column | 4:1 mux | restore, equalize |
-                        write driver | conveyor pair, PMOS loads | reference legs | latch -> Q
+   +----> bit slice x4: 16 x 4 cells + replica column | bitline hold followers | 4:1 mux |
+                        restore, equalize, write recovery | write driver | conveyor pair, PMOS loads |
+                        reference legs | latch -> Q
  power switch: PMOS header VDD -> VDDP, PD buffer on VDD
 ```
 
@@ -76,13 +77,17 @@ is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signof
 On a fresh machine:
 
 ```
-make checkerboard CORNER=tt     # the main job: the whole-macro checkerboard at the typical corner
+make checkerboard               # the main job: one whole-macro checkerboard run at tt, 27 C
 make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
 ```
 
-`bash .ci/run` installs pytest and NumPy and then runs `make test`. Other targets: `make energy`,
-`make retention CORNER=ff`, `make margin`, and `make blocks`, which runs every block bench under
-`benches/blocks/` at the typical corner with plain ngspice.
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `bash .ci/run` installs pytest and NumPy
+and then runs `make test`. Each bench target runs one corner at that corner's own temperature
+(`CORNER=ss TEMP=85` for the slow corner at 85 C): `make energy`, `make retention CORNER=ff`,
+`make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
+block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
+also run at any corner through signoff, for example
+`signoff sim signoff/anicol.toml readpath_latch --corner ss`.
 
 ## Layout of the repository
 
