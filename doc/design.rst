@@ -47,9 +47,10 @@ REN is high. The bleeds keep the conveyor's time constant short for a stored 0, 
 flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
 happens while OUT and OUTR are cut from the conveyors.
 
-The latch has a 6/0.13 um tail in two fingers, an input pair of 40/0.5 um in four fingers and
-regenerative devices of 8/0.25 um (NMOS) and 4/0.25 um (PMOS). The pair is long because the kit's
-mismatch gives every device a fixed length error of about 2 nm, which dominates at 0.13 um.
+The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
+(NMOS, two fingers) and 3/0.5 um (PMOS). A larger, longer input pair lowers the offset, but its
+channel charge kicks OUT and OUTR by about 0.5 V at each SAE edge, and in the whole macro that
+kick lost reads (see ``doc/failures.rst``).
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
 pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 588

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the macro was reviewed against the specification before any circuit was drawn, and a
-second review of the plan followed. Each fault below comes with the case that shows it, its
+The plan of the macro was reviewed against the specification before any circuit was drawn, a
+second review of the plan followed, and the first cut was reviewed once it ran. Each fault below comes with the case that shows it, its
 severity, the fix that the design carries and the test or run that covers it. Where the covering
 run is later work, the row says so and the item stands in ``signoff/pending``.
 
@@ -25,40 +25,45 @@ First review
      - Long-channel NMOS restore switches tie every line to the clamp rail VCL, which a
        half-scale replica conveyor holds at the read level (the plan had a tenth-scale one; see the
        design notes). Idle lines can only leak downwards.
-     - ``checkerboard.excursion_mv`` at every corner, with a stopped clock of 1.05 us before the
-       first read of each pattern
+     - ``checkerboard.excursion_mv`` at every corner (``bitline_excursion``), and the first reads
+       after a 1 us stopped clock in the ``idle`` bench (``idle_read``, ff and fs)
    * - 2
      - A minimum-length NMOS or a PMOS in the column mux is off at V_CL at ss, 1.08 V, 0 C, so the
        bitline swings behind a quiet DL.
      - serious
      - The NMOS half of the mux, the restore switches and the replica switch use the conveyor's
        0.5 um channel, the mux at W/L 40 against the conveyor's 30.
-     - ``checkerboard`` at ss, with ``bl_swing_mv`` printed beside ``excursion_mv``
+     - ``checkerboard.excursion_mv`` at ss (``bitline_excursion``); ``bl_swing_mv`` is printed
+       beside it, not bounded
    * - 3
      - A load sized at ss drops 0.4 to 0.7 V at ff and fs and pushes the conveyor into triode.
      - serious
      - Loads sized at ff and fs for at most 0.25 V; latch offset sigma 5 mV or less.
-     - ``checkerboard.excursion_mv`` at ff and fs; the latch offset from its block bench
+     - ``checkerboard.excursion_mv`` at ff and fs (``bitline_excursion``), the conveyor's
+       saturation margin (``conveyor_saturation``) and the latch offset (``latch_offset``)
    * - 4
      - A reference at half of one replica cell leaves the weakest of 64 cells short of the margin
        at ss and sf.
      - blocker
      - The search targets 0.4 (I1 + I0): slice 0's reference side carries 2.5 legs against one
        replica 1 and the replica 0 cell; four passes, codes averaged with rounding.
-     - ``margin.calibrated_pct`` with 8 samples at every corner, ``margin.uncalibrated_pct`` beside it
+     - ``margin.calibrated_pct`` with 8 samples at every corner (``sense_margin``);
+       ``margin.uncalibrated_pct`` beside it is a stretch row, printed and gating nothing
    * - 5
      - The reference gate VREFN starts from 0 V at every read and is not settled at SAE.
      - serious
      - The DAC core's diode and legs are cut at their drains while REN is low, so VREFN is held;
        one settling compare runs after every reset, also under the trim override.
-     - ``margin.reference_first_read_pct``; ``checkerboard.access_ns`` at ss
+     - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``);
+       ``margin.reference_first_read_pct`` is printed, not bounded
    * - 6
      - Leaving power-down releases the FSM and the wordline clamps while VDDP is still rising.
      - serious
      - A two-flop synchroniser on VDD, set by PD or RST_N, releases control and FSM two clock
        edges later; wordline clamps and DONE are held from the VDD side until then.
      - ``retention`` bench: ``done_pd_mv`` during power-down, then wake-up, recalibration
-       (``wake_cal_cycles``) and ``wake_errors``
+       (``wake_cal_cycles``) and ``wake_errors``, all printed and not bounded; the row on that
+       bench is ``retention_current``
    * - 7
      - With the trim override released, DONE stays high on an uncalibrated code, and a change of
        TRIM_OVR inside an access switches the code mid-compare.
@@ -71,7 +76,7 @@ First review
      - blocker
      - Restore switches 1 um wide; conveyor gates tied to VDDP, the conveyor enabled through its
        load and legs.
-     - ``energy.read_pj`` at tt
+     - ``energy.read_pj`` at tt (``read_energy``), with its reads judged (``read_energy_errors``)
    * - 9
      - The whole-macro runs take 15 to 30 s of CPU a cycle, so the benches exceed the CI budget.
      - serious
@@ -98,8 +103,9 @@ Second review
      - A keeper in the clamp rail generator holds VCL near the read level whenever PD is low, so the
        restore switches keep every idle line near V_CL with the clock stopped. This holds while
        VREFN is held (case 2 below).
-     - ``checkerboard``: 1.05 us stops before each pattern's reads, and ``cell_errors`` compares
-       all 256 stored cells after each pattern
+     - ``idle``: reads after a 1 us stopped clock at ff and fs (``idle_read``), which also prints
+       how far VREFN and VCL moved; ``checkerboard.cell_errors`` compares all 256 stored cells
+       after each pattern (``array_contents``)
    * - 2
      - The held VREFN leaks away during a long idle, and the first read after it has too little
        reference current at SAE.
@@ -177,15 +183,18 @@ entry says that it is printed and not bounded.
      - Access is 5.07 to 5.32 ns at ss 85 C, with the 1/0.13 um latch tail starving the input
        pair.
      - serious
-     - Latch tail 6/0.13 um in two fingers, regenerative NMOS 8/0.25 um and PMOS 4/0.25 um, a
-       shorter clock-to-wordline path in the control.
+     - A shorter clock-to-wordline path in the control (1.22 to 1.25 ns at ss) and the rail
+       repair. A stronger latch (6/0.13 um tail, 0.25 um regenerative devices, 40/0.5 um input
+       pair) decided in 0.63 ns at ss in its block bench but lost reads at tt in the whole macro
+       (see the design failures), so the first cut's latch stands and R5 stays open.
      - ``checkerboard.access_ns`` (``read_access``, ``read_access_hot``)
    * - R6
      - The 0-read signal at SAE is -3 to +20 mV at ss 85 C against a latch offset sigma of 5.2
        to 5.8 mV.
      - serious
-     - Input pair 40/0.5 um in four fingers. At 0.13 um a fixed 2 nm length mismatch kept sigma
-       at 4.3 to 5.1 mV whatever the width.
+     - Not repaired. The first cut's latch gives 4.65 mV at tt and 4.85 mV at ff over 8 samples.
+       Larger input pairs lowered the offset but their kickback on OUT and OUTR cost more than
+       they gained.
      - ``readpath_latch.latch_offset_mv``, sigma over 8 samples at every corner
        (``latch_offset``); OUT - OUTR at SAE is printed by the checkerboard and the margin bench
        (``sae_one_mv``, ``sae_zero_mv``), not bounded

@@ -94,10 +94,17 @@ Slow recovery of DL after a written 1
    (``readpath_read``, tt). The equalizers are transmission gates and DL has a follower in the
    recovery window.
 
-Latch offset held up by length mismatch
-   At 0.13 um a wider input pair did not lower the offset (sigma 4.3 to 5.1 mV at 48/0.13 um),
-   because the kit's mismatch gives every device a fixed 2 nm length error. The pair is 40/0.5 um
-   in four fingers, and sigma is 2.5 to 3.4 mV at every corner (``readpath_latch``, 8 samples).
+Latch kickback lost reads at tt
+   A latch with a 40/0.5 um input pair in four fingers, a 6/0.13 um tail and 0.25 um regenerative
+   devices reached an offset sigma of 2.5 to 3.4 mV at every corner (``readpath_latch``, 8
+   samples) and decided in 0.63 ns at ss. In the whole macro the pair's channel charge moved OUT
+   and OUTR by about 0.5 V at each SAE edge, up when the latch precharged and down when it fired,
+   and the lines started every read from a level that the previous read left. The 0-read signal
+   at SAE fell to +1.3 mV and the tt checkerboard read 60 of 128 bits wrong (0 cells lost). A
+   16/0.25 um pair still read 2 bits wrong and gave a sigma of 5.4 mV at ff. The first cut's
+   latch (24/0.13 um pair, 1/0.13 um tail) reads the tt checkerboard with no error, at a sigma of
+   4.65 mV (tt) and 4.85 mV (ff). At 0.13 um a wider pair does not lower the offset, because the
+   kit's mismatch gives every device a fixed length error of about 2 nm.
 
 Conveyor bench read the wrong cell state
    Started from an operating point with node sets, the cells of ``readpath_conveyor`` settled in
