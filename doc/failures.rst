@@ -162,6 +162,14 @@ First read after a burst of writes
    VCL fell from 0.71 V to 0.33 V during each write wordline and had not recovered by the read. A
    write's wordline now closes about 1 ns after it opens.
 
+Writes lost at sf and ss 0 C (open)
+   With the write wordline closed about 1 ns after it opens, the checkerboard loses 64 written
+   cells at sf and 4 at ss 0 C (CI run): the cells keep their old value, so the next reads of them
+   are wrong and the runs give no figures. sf (slow NMOS, fast PMOS, 1.08 V, 0 C) is the weakest
+   write corner, and the shortened window was only run at tt, ss and ff. The block write bench
+   (``array_write``) writes at every corner with its own, longer window. The write window must be
+   lengthened at sf while the rail is held by the followers rather than by the clamp rail.
+
 Benches
 -------
 

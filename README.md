@@ -36,36 +36,43 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
 ## Results
 
 The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
-`signoff/pending` with their figures. All figures come from the schematic (no layout is drawn yet) in one run of `make test` on a clean
-clone of commit 3534ab0 ("CI run" below), except where a row names a block bench. That run was
-stopped after every checkerboard, energy and retention run and 24 of the 40 margin runs (tt, ss
-and ff) had ended, so the sf and fs margin samples are not in it. A dash means that the run at
-that corner stopped with ngspice's "timestep too small" before the figure, which
-is the main open problem of this first cut.
+`signoff/pending` with their figures. Every figure below comes from the schematic (no block is
+drawn yet) in one run of `bash .ci/run` on a clean clone of commit 629a32c (the "CI run"), in which
+every whole-macro run reached its end at every corner.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| pattern_typical: bits read wrong | 0 | - (run stopped at 2.98 of 3.02 us) | tt | open |
-| pattern_corners: bits read wrong | 0 | 0 / 0; - at tt, ss, ss 0 C, ff, fs | sf / ss 85 C | open |
-| array_contents: stored cells wrong after each pattern | 0 | 0 / 0 | sf / ss 85 C | open |
-| read_access | 5 ns | 5.23 (3.89 at sf); - at ss 0 C | ss 85 C | open |
-| read_energy | 5 pJ | 4.81 | tt | met |
-| retention_current | 1 uA | - (run stopped at 0.40 us, in the wake-up) | ff | open |
-| bitline_excursion | 80 mV | 160 / 225 | sf / ss 85 C | open |
-| sense_margin, calibrated | at least 25 % | 32.1 to 41.0 in the samples that ran; three sf samples -100 to -231 (bench fault, below) | tt, ss, ff, sf | open (a quarter of the runs stopped) |
-| sense_margin_uncalibrated (printed only) | 25 % | 35.0 to 38.7 (current figure code on that run's waveforms) | tt (samples 1, 2, 5) | stretch |
-| calibration_cycles | 64 | 19 / 19 | sf / ss 85 C | open |
+| pattern_typical: bits read wrong | 0 | 0 | tt | met |
+| pattern_corners: bits read wrong | 0 | 0 at tt, ff, fs, ss 85 C; void at sf and ss 0 C (writes lost) | all | open |
+| array_contents: stored cells wrong after each pattern | 0 | 0 at tt, ff, fs, ss 85 C; 64 at sf, 4 at ss 0 C | all | open |
+| read_access | 5 ns | no figure (run void, as above) | ss 0 C | open |
+| read_access_hot | 5 ns | 5.35 | ss 85 C | open |
+| read_energy | 5 pJ | 6.03 | tt | open |
+| retention_current | 1 uA | 0.622 | ff | met |
+| bitline_excursion | 80 mV | 91 to 124 | tt, ff, fs, ss 85 C | open |
+| sense_margin, calibrated | at least 25 % | 21.7 to 39.0 (4 of 40 samples below 25) | every corner, 8 samples | open |
+| calibration_cycles | 64 | 19 | tt, ff, fs, ss 85 C | open (sf, ss 0 C void) |
 | model_access, logic rows | | not built yet | | open |
 
-Other figures of the same run: the selected bitline swings 216 mV at sf and 314 mV at ss 85 C;
-the calibrated codes are 7 to 9 at tt. The read path alone (`benches/blocks/readpath_read.sp`, one
-slice at code 8) moves DL by 58 and 59 mV at tt, 52 and 30 mV at ss and 72 and 85 mV at ff for a
-stored 1 and a stored 0, so the whole macro adds to the excursion something that the block bench
-does not have; that is open. The sf and fs margin samples were run afterwards on their own
-(`signoff sim ... margin --corner sf,fs`): five sf samples give 34.6 to 39.0 %, three give -100 to
--231 % because cells flip while the bench holds BL and BLB at the rail for the cell-current points,
-which is harsher than a read (their two real reads were right), and half of the fs runs stop with
-"timestep too small".
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| conveyor_saturation (Vds - Vdsat, worst of the two conveyors and the leg) | at least 0 mV | 15.0 (ff) to 218 (ss) | met |
+| latch_offset (sigma, 8 samples) | 5 mV | 4.65 (tt) | met |
+| half_selected_cells (read-path bench) | 0 | 0 at sf, ff, ss 85 C | met |
+| array_write_errors, array_read_after_write, array_write_disturb | 0 | 0 at every corner | met |
+| write_dl_undershoot | at least -100 mV | -16 to -18 | met |
+| rail_level (VCL at REN after a write) | 10 mV | 17.0 (sf), 60.6 (ff), 15.3 (ss 85 C) | open |
+| data_line_at_ren (DL against VCL at REN) | 5 mV | 6.4 (sf), 10.6 (ff), 9.5 (ss 85 C) | open |
+| vcl_drop, dl_offset (whole macro) | 10 and 5 mV | 14.5 to 31.6 and 11.3 to 30.4 | open |
+| read_energy_errors | 0 | 2 | open |
+
+The read energy splits as control 2.21 pJ, slices (mux, conveyors, latch, hold followers) 3.45 pJ,
+DAC core and clamp rail 0.20 pJ and row decoder 0.15 pJ a read, from the supply meters of the
+energy run. The latch offset row is held at the typical corner only; the same bench gave 4.85 mV
+at ff outside CI. At sf and ss 0 C the 1 ns write wordline of this control is too short for the
+weak writes, which is the main open fault (see `doc/failures.rst`).
 
 ## Running it
 
@@ -119,19 +126,21 @@ also run at any corner through signoff, for example
 
 ## Simulation cost
 
-One-thread wall time of each run, measured in the "CI run" named under Results (eight runs side by
-side on an 8-core machine, so close to CPU time):
+One-thread CPU of each run in the CI run (ngspice's own analysis time, eight runs side by side on
+an 8-core machine), with the whole-macro settings: trapezoidal integration, reltol 5e-4, the KLU
+solver, `xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
+periphery's latches.
 
-| Bench | Circuit | Runs | Time of one run |
-|---|---|---|---|
-| checkerboard | whole macro, 3.0 us, 89 clock cycles | 7 (tt, ss, ff, sf, fs, ss at 0 C and at 85 C) | 54 to 57 min |
-| energy | whole macro, 0.23 us | 1 (tt) | 11.6 min |
-| retention | whole macro, 0.6 us | 1 (ff) | 6.3 min to where it stopped (0.40 us) |
-| margin | slice 0 with its periphery, 0.34 us | 40 (5 corners, 8 samples) | 8.1 to 9.2 min |
+| Bench | Circuit | Runs | CPU of one run | Newton iterations |
+|---|---|---|---|---|
+| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1376 to 1713 s | 60,475 to 75,115 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | about 800 s (an earlier netlist) | about 43,000 |
+| energy | whole macro, 225 ns | 1 (tt) | 311 s | |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 216 s | about 20,000 |
+| readpath_read | four slices' read path with the DAC core and rail | 3 | | 26,024 to 27,498 |
+| array_write, readpath_latch, readpath_conveyor | blocks | 5, 8 and 5 | 46 to 73 s, and a few seconds | |
 
-A five-cycle run of the whole macro at tt took 736 s of CPU with ngspice's defaults for XSPICE
-(about 100 s a cycle, against the plan's 15 to 30 s); with the KLU solver and `xtrtol=7` a cycle
-takes about 35 s. One checkerboard run therefore exceeds the 30 minutes that the plan allowed, at
-54 to 57 minutes. From these times the whole of `make test` takes an estimated 80 to 90 minutes on
-8 cores (`signoff run -j 8`); the CI run above was stopped before its end, so no full wall time has
-been recorded yet.
+The whole of `bash .ci/run` took WALLTIME on 8 cores. The first cut's checkerboard took 54 to 57
+minutes a run and about half of its runs stopped; the leaner control (588 MOSFETs against 868) and
+the settings above bring a run to 23 to 29 minutes with no stop.
