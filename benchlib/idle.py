@@ -9,16 +9,19 @@ from . import figures
 from .post import GENERATED, named_waves
 from .waves import WaveError
 
+PROBES = {name: name for name in ("clk", "rst_n", "done", "q0", "q1", "q2", "q3")}
+PROBES.update({"ren": "xdut.ren", "sae": "xdut.sae"})
+
 
 def idle(folder, vdd):
     schedule = json.loads((GENERATED / "idle.json").read_text())
-    waves = named_waves(folder / "idle.dat")
+    waves = named_waves(folder / "idle.dat", PROBES)
     results = figures.read_results(waves, schedule, vdd)
     if len(results) != len(schedule["reads"]):
         raise WaveError("the idle bench lost a read")
     return {
         "errors": figures.error_count(results),
-        "access_ns": figures.worst_access(results, schedule["period"]) * 1e9,
+        "access_ns": figures.worst_access(results) * 1e9,
         "cal_cycles": figures.calibration_cycles(waves, vdd),
     }
 

@@ -67,12 +67,15 @@ The project's own rows, from the same run:
 | data_line_at_ren (DL against VCL at REN) | 5 mV | 6.4 (sf), 10.6 (ff), 9.5 (ss 85 C) | open |
 | vcl_drop, dl_offset (whole macro) | 10 and 5 mV | 14.5 to 31.6 and 11.3 to 30.4 | open |
 | read_energy_errors | 0 | 2 | open |
+| idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs, VREFN moved 35 mV and VCL 49 mV at ff | met (figures from the CI run's waveforms, see below) |
 
 The read energy splits as control 2.21 pJ, slices (mux, conveyors, latch, hold followers) 3.45 pJ,
 DAC core and clamp rail 0.20 pJ and row decoder 0.15 pJ a read, from the supply meters of the
 energy run. The latch offset row is held at the typical corner only; the same bench gave 4.85 mV
 at ff outside CI. At sf and ss 0 C the 1 ns write wordline of this control is too short for the
-weak writes, which is the main open fault (see `doc/failures.rst`).
+weak writes, which is the main open fault (see `doc/failures.rst`). In the CI run the idle bench's
+post stopped on a call that did not match the figure code; it was mended afterwards and run again
+on that run's own waveforms, which gave the idle_read figures above.
 
 ## Running it
 
@@ -134,7 +137,7 @@ periphery's latches.
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
 | checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1376 to 1713 s | 60,475 to 75,115 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | about 800 s (an earlier netlist) | about 43,000 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 974 and 986 s | |
 | energy | whole macro, 225 ns | 1 (tt) | 311 s | |
 | retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s | |
 | margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 216 s | about 20,000 |
