@@ -59,7 +59,7 @@ The project's own rows, from the same run:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | conveyor_saturation (Vds - Vdsat, worst of the two conveyors and the leg) | at least 0 mV | 15.0 (ff) to 218 (ss) | met |
-| latch_offset (sigma, 8 samples) | 5 mV | 4.65 (tt) | met |
+| latch_offset (sigma, 8 samples) | 5 mV | 4.65 (tt), 4.69 (ss), 4.85 (ff), 4.69 (sf), 4.80 (fs) | met |
 | half_selected_cells (read-path bench) | 0 | 0 at sf, ff, ss 85 C | met |
 | array_write_errors, array_read_after_write, array_write_disturb | 0 | 0 at every corner | met |
 | write_dl_undershoot | at least -100 mV | -16 to -18 | met |
@@ -71,8 +71,9 @@ The project's own rows, from the same run:
 
 The read energy splits as control 2.21 pJ, slices (mux, conveyors, latch, hold followers) 3.45 pJ,
 DAC core and clamp rail 0.20 pJ and row decoder 0.15 pJ a read, from the supply meters of the
-energy run. The latch offset row is held at the typical corner only; the same bench gave 4.85 mV
-at ff outside CI. At sf and ss 0 C the 1 ns write wordline of this control is too short for the
+energy run. The latch offset row was held at the typical corner only in the CI run; it now holds every
+corner, and `signoff sim signoff/anicol.toml readpath_latch` after the CI run gave the figures in
+the table. At sf and ss 0 C the 1 ns write wordline of this control is too short for the
 weak writes, which is the main open fault (see `doc/failures.rst`). In the CI run the idle bench's
 post stopped on a call that did not match the figure code; it was mended afterwards and run again
 on that run's own waveforms, which gave the idle_read figures above.
