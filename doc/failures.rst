@@ -241,6 +241,11 @@ Timestep too small after a quiet stretch
    runs hold their steps to 1 ns. The energy run, which has no cell conditions, starts from its
    operating point, because a cold start from 0 V everywhere failed at 0.24 ns.
 
+Cell snapshot file grows with the output step (open)
+   The checkerboard resamples every cell node with ``linearize``, which uses the transient's output
+   step. With that step at 10 ps for the start-up, ``cells.dat`` is 423 MB a run and 2.5 GB over
+   the six runs (CI run). The snapshots should be written at their own times only.
+
 Time reversal in the FSM model
    ngspice sometimes steps back a few picoseconds after it has handed the FSM model a clock edge,
    and Icarus, which cannot go back, reported a time-reversal error that voids the run. The model's
