@@ -36,8 +36,15 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata checkerboard.dat $probes
-linearize $cells
-wrdata cells.dat $cells
+* every cell at each snapshot time only; a measurement that fails leaves its line without a value
+echo "time node value" > cells.dat
+foreach when $snapshot_times
+  foreach node $cells
+    unlet snap
+    meas tran snap find v($node) at=$when
+    echo "$when $node $&snap" >> cells.dat
+  end
+end
 quit
 .endc
 .end

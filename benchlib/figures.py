@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waves import WaveError, crossings, settle_time, value_at
+from .waves import WaveError, crossings, settle_time, value_at, value_at_sample
 
 DATA_BITS = 4
 COLUMNS = 4
@@ -138,6 +138,7 @@ def stored_errors(cells, nodes, snapshots, vdd):
     """Cells whose stored bit differs from the expected memory at each snapshot.
 
     nodes lists the bitb node of each cell, word by word and bit by bit; a stored 1 holds bitb low.
+    cells holds a sample of every node at each snapshot's own time.
     """
     if not snapshots or not nodes:
         raise WaveError("no snapshots or no cells to compare")
@@ -147,7 +148,7 @@ def stored_errors(cells, nodes, snapshots, vdd):
         memory = {int(k): v for k, v in snapshot["memory"].items()}
         for index, node in enumerate(nodes):
             word, bit = divmod(index, DATA_BITS)
-            one = value_at(time, _vector(cells, node), snapshot["time"]) < vdd / 2
+            one = value_at_sample(time, _vector(cells, node), snapshot["time"]) < vdd / 2
             if one != bool((memory[word] >> bit) & 1):
                 errors += 1
     return errors

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import figures, margin as margin_figures
 from .sequences import REFERENCE_LEG, probe_names, read_path_probes
-from .waves import WaveError, read_wrdata
+from .waves import WaveError, read_snapshots, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATED = ROOT / "benches" / "generated"
@@ -50,7 +50,7 @@ def checkerboard(folder, vdd, generated=GENERATED):
     period = schedule["period"]
     results = figures.read_results(waves, schedule, vdd)
     yield "errors", figures.error_count(results)
-    cells = read_wrdata(folder / "cells.dat")
+    cells = read_snapshots(folder / "cells.dat")
     yield "cell_errors", figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
     yield "cal_cycles", figures.calibration_cycles(waves, vdd)
     yield "excursion_mv", figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3

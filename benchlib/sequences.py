@@ -187,12 +187,14 @@ def read_path_probes(instance="xdut"):
     return probes
 
 
-def probe_control_lines(instance="xdut"):
-    """A .control block that names the nodes the checkerboard deck saves and writes out."""
+def probe_control_lines(snapshot_times, instance="xdut"):
+    """A .control block that names the nodes the checkerboard deck saves and writes out, and
+    the times at which it samples every cell."""
     nodes = list(probe_names(instance).values()) + list(read_path_probes(instance).values())
     probes = " ".join(f"v({node})" for node in nodes)
+    times = " ".join(f"{when:.6e}" for when in snapshot_times)
     return [".control", "set cells = ( " + " ".join(cell_nodes(instance)) + " )",
-            f"set probes = ( {probes} )", ".endc"]
+            f"set probes = ( {probes} )", f"set snapshot_times = ( {times} )", ".endc"]
 
 
 def margin_memory():
@@ -299,7 +301,8 @@ def write_all(folder):
     (folder / "checkerboard.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "cell_nodes.txt").write_text("\n".join(cell_nodes()) + "\n")
     (folder / "checkerboard_probes.sp").write_text(
-        HEADER.format("checkerboard") + "\n".join(probe_control_lines()) + "\n")
+        HEADER.format("checkerboard")
+        + "\n".join(probe_control_lines([s["time"] for s in data["snapshots"]])) + "\n")
 
     program = margin()
     memory = margin_memory()

@@ -37,6 +37,55 @@ def read_wrdata(path):
     return {_bare(name): data[:, index] for index, name in enumerate(header)}
 
 
+def read_snapshots(path):
+    """Read the cell snapshot file that the checkerboard deck writes: a header line, then one
+    "time node value" line for every saved node at every snapshot time.
+
+    Returns a dict of name -> numpy array over the snapshot times, with "time" for the scale,
+    the same form as read_wrdata. Every node must have a value at every time.
+    """
+    values = {}
+    with open(path) as handle:
+        if handle.readline().split() != ["time", "node", "value"]:
+            raise WaveError(f"{path}: the first line is not 'time node value'")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise WaveError(f"{path}:{number}: {len(fields)} fields, not time, node and value")
+            try:
+                when, value = float(fields[0]), float(fields[2])
+            except ValueError as error:
+                raise WaveError(f"{path}:{number}: {error}") from None
+            if not (np.isfinite(when) and np.isfinite(value)):
+                raise WaveError(f"{path}:{number}: a value is not a finite number")
+            key = (when, _bare(fields[1]))
+            if key in values:
+                raise WaveError(f"{path}:{number}: {fields[1]} twice at {when:.4g} s")
+            values[key] = value
+    if not values:
+        raise WaveError(f"{path}: no snapshot values")
+    times = sorted({when for when, _ in values})
+    nodes = sorted({node for _, node in values})
+    missing = [(when, node) for when in times for node in nodes if (when, node) not in values]
+    if missing:
+        when, node = missing[0]
+        raise WaveError(f"{path}: {node} has no value at {when:.4g} s ({len(missing)} missing)")
+    table = {"time": np.array(times)}
+    for node in nodes:
+        table[node] = np.array([values[(when, node)] for when in times])
+    return table
+
+
+def value_at_sample(time, signal, when, tolerance=1e-12):
+    """The sample taken at time `when` (within a picosecond); a time with no sample is an error."""
+    index = np.nonzero(np.abs(np.asarray(time) - when) <= tolerance)[0]
+    if len(index) != 1:
+        raise WaveError(f"no single sample at {when:.6g} s")
+    return float(signal[index[0]])
+
+
 def _bare(name):
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):

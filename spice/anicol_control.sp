@@ -74,12 +74,6 @@ xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
-* A write's wordline ends at wend, about 1 ns after it rises at ss. Every half-selected cell sinks
-* its read current from the clamp rail while its row is open, and the rail then starts the
-* following read low.
-xdwend start wend VDDP VSS anicol_delay l=1u wc=0.5u
-xwend_n wend wend_n VDDP VSS anicol_inv
-
 * The close tap ends CSEL, RSEL and REN after the latch has taken its inputs and the wordline is
 * down. The release tap ends WDEN once CSEL is down, so that the driver holds DL while the mux
 * closes and its channel charge cannot pull DL below ground. The finish tap ends the equalizer and
@@ -91,10 +85,13 @@ xrelease_n release release_n VDDP VSS anicol_inv
 xdfinish release finish VDDP VSS anicol_delay l=0.5u wc=0.15u
 xfinish_n finish finish_n VDDP VSS anicol_inv
 
-* wordline window, ending at SAE for a read and at wend for a write, WL_EN carrying the row
-* decoder's 16 last-stage gates
+* wordline window, ending at the sense tap for a read and a write alike, WL_EN carrying the row
+* decoder's 16 last-stage gates. A write needs the long window: at sf, 0 C the driver takes about
+* 1.1 ns to pull BL from the clamp level to ground, and a window ending 1 ns after the wordline
+* rose lost every written 1 there. The half-selected cells of a write draw from the idle-column
+* followers, not from the clamp rail.
 xwlr_x read start sense_t_n wlr_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
-xwlw_x write start wend_n wlw_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
+xwlw_x write start sense_t_n wlw_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
 xwl_en wlr_x wlw_x WL_EN VDDP VSS anicol_nand2 wn=3u wp=4u
 xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3
 xrwl1_0x rep0 start sense_t_n rwl1_0x VDDP VSS anicol_nand3

@@ -25,6 +25,17 @@ CELL_NODES = [f"xdut.xslice{bit}.xarray.xcell_0_{word}.bitb" for word in range(2
 MEMORY = {"0": 0x3, "1": 0x8}
 
 
+def write_snapshots(path, when, nodes, memory, missing=None):
+    """Write the deck's cell snapshot file: one "time node value" line per node, a stored 1 as
+    bitb low; the node named by missing gets its line without a value, as a failed measurement."""
+    lines = ["time node value"]
+    for index, node in enumerate(nodes):
+        word, bit = divmod(index, 4)
+        value = 0.0 if (memory[str(word)] >> bit) & 1 else VDD
+        lines.append(f"{when:.6E} {node} " + ("" if node == missing else f"{value:g}"))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def checkerboard_files(tmp_path, got=None, drop=0.008, delays=2.2e-9):
     generated, run = tmp_path / "generated", tmp_path / "run"
     generated.mkdir()
@@ -40,12 +51,7 @@ def checkerboard_files(tmp_path, got=None, drop=0.008, delays=2.2e-9):
     (generated / "cell_nodes.txt").write_text("\n".join(CELL_NODES) + "\n")
     write_wrdata(run / "checkerboard.dat", waves, {**probe_names(), **read_path_probes()})
 
-    cells = {"time": np.array([0.0, 20e-9, 40e-9])}
-    for index, node in enumerate(CELL_NODES):
-        word, bit = divmod(index, 4)
-        cells[node] = np.full(3, 0.0 if (MEMORY[str(word)] >> bit) & 1 else VDD)
-    names = {node: node for node in CELL_NODES}
-    write_wrdata(run / "cells.dat", cells, names)
+    write_snapshots(run / "cells.dat", 30e-9, CELL_NODES, MEMORY)
     return run, generated
 
 
@@ -79,6 +85,31 @@ def test_checkerboard_stored_cell_that_differs(tmp_path):
     schedule["snapshots"][0]["memory"] = {"0": 0x3, "1": 0x9}
     (generated / "checkerboard.json").write_text(json.dumps(schedule))
     assert dict(post.checkerboard(run, VDD, generated))["cell_errors"] == 1
+
+
+def test_checkerboard_snapshot_without_a_value_is_an_error(tmp_path):
+    run, generated = checkerboard_files(tmp_path)
+    write_snapshots(run / "cells.dat", 30e-9, CELL_NODES, MEMORY, missing=CELL_NODES[5])
+    with pytest.raises(WaveError, match="fields"):
+        dict(post.checkerboard(run, VDD, generated))
+
+
+def test_checkerboard_snapshot_at_another_time_is_an_error(tmp_path):
+    # the cells were sampled at 30 ns; a snapshot expected at 31 ns has no sample to read
+    run, generated = checkerboard_files(tmp_path)
+    schedule = json.loads((generated / "checkerboard.json").read_text())
+    schedule["snapshots"][0]["time"] = 31e-9
+    (generated / "checkerboard.json").write_text(json.dumps(schedule))
+    with pytest.raises(WaveError, match="no single sample"):
+        dict(post.checkerboard(run, VDD, generated))
+
+
+def test_checkerboard_snapshot_missing_a_node_is_an_error(tmp_path):
+    run, generated = checkerboard_files(tmp_path)
+    lines = (run / "cells.dat").read_text().splitlines()
+    (run / "cells.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(WaveError):
+        dict(post.checkerboard(run, VDD, generated))
 
 
 def test_main_prints_each_figure_and_stops_at_the_first_failure(tmp_path, monkeypatch):

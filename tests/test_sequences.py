@@ -130,7 +130,8 @@ def test_margin_nodesets_match_the_initial_conditions():
 
 
 def test_checkerboard_saves_the_rail_and_latch_nodes():
-    text = "\n".join(sequences.probe_control_lines())
+    text = "\n".join(sequences.probe_control_lines([5.75e-7]))
+    assert "set snapshot_times = ( 5.750000e-07 )" in text
     assert "v(xdut.vcl)" in text
     for bit in range(4):
         assert f"v(xdut.xslice{bit}.xperiphery.out)" in text
