@@ -5,7 +5,7 @@ CONFIG := signoff/anicol.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle blocks clean
+.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle blocks crossings clean
 
 all: fsm stimulus
 
@@ -37,6 +37,22 @@ TEMP_fs := 85
 TEMP ?= $(TEMP_$(CORNER))
 checkerboard energy retention margin idle: fsm
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI:
+# slow at 85 C, fast at 0 C, fast at 1.08 V and 85 C, slow at 1.32 V and 0 C. One thread a run.
+CROSSING_BENCHES := logic_control logic_sync logic_fsm array_rowdec array_cell_read array_write \
+  array_halfsel array_pwr readpath_conveyor readpath_dac readpath_vcl readpath_latch readpath_read
+CROSSINGS := ss:temp=85 ff:temp=0 ff:vdd=1.08:temp=85 ss:vdd=1.32:temp=0
+
+crossings: fsm
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'name=$$0_$$(echo $$1 | tr ":=." "___"); \
+	    corner=$${1%%:*}; at=$$(echo $${1#*:} | sed "s/:/ --at /g"); \
+	    if $(SIGNOFF) sim $(CONFIG) $$0 --corner $$corner --at $$at --out build/crossings/$$name -j 1 \
+	      > build/crossings/$$name.txt 2>&1; then echo "$$name: ran"; else echo "$$name: FAILED"; fi'
+	@grep -h "^[a-z_]* [a-z]* " build/crossings/*.txt > build/crossings/summary.txt
+	@echo "figures in build/crossings/summary.txt"
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)

@@ -41,7 +41,7 @@ echo "time node value" > cells.dat
 foreach when $snapshot_times
   foreach node $cells
     unlet snap
-    meas tran snap find v($node) at=$when
+    meas tran snap find v($node) at=$when > /dev/null
     echo "$when $node $&snap" >> cells.dat
   end
 end

@@ -159,16 +159,19 @@ Write enable released before the column select
 
 First read after a burst of writes
    Without the clock stops, the first read after writes failed (2 bits at tt, 4 at ss 0 C), because
-   VCL fell from 0.71 V to 0.33 V during each write wordline and had not recovered by the read. A
-   write's wordline now closes about 1 ns after it opens.
+   VCL fell from 0.71 V to 0.33 V during each write wordline and had not recovered by the read. The
+   write wordline was then closed about 1 ns after it opened. Since the idle-column followers carry
+   the half-selected cells' current, the rail no longer sags during a write wordline, and the short
+   window was dropped again (next entry).
 
-Writes lost at sf and ss 0 C (open)
-   With the write wordline closed about 1 ns after it opens, the checkerboard loses 64 written
-   cells at sf and 4 at ss 0 C (CI run): the cells keep their old value, so the next reads of them
-   are wrong and the runs give no figures. sf (slow NMOS, fast PMOS, 1.08 V, 0 C) is the weakest
-   write corner, and the shortened window was only run at tt, ss and ff. The block write bench
-   (``array_write``) writes at every corner with its own, longer window. The write window must be
-   lengthened at sf while the rail is held by the followers rather than by the clamp rail.
+Writes lost at sf and ss 0 C
+   With the write wordline closed about 1 ns after it opened, the checkerboard lost 64 written cells
+   at sf and 4 at ss 0 C (CI run): every lost cell was a written 1, whose bitline the driver had
+   taken from the clamp level only to about 0.2 V when the wordline closed (sf, 1.1 ns to reach
+   0.1 V). The block write bench (``array_write``) had passed at every corner with its own, longer
+   window. A write's wordline now ends at the sense tap, as a read's does, and both runs read the
+   pattern with no error and no lost cell (checkerboard, sf and ss at 0 C, schematic, 1474 s and
+   1405 s of one-thread CPU).
 
 Benches
 -------
@@ -241,10 +244,11 @@ Timestep too small after a quiet stretch
    runs hold their steps to 1 ns. The energy run, which has no cell conditions, starts from its
    operating point, because a cold start from 0 V everywhere failed at 0.24 ns.
 
-Cell snapshot file grows with the output step (open)
-   The checkerboard resamples every cell node with ``linearize``, which uses the transient's output
-   step. With that step at 10 ps for the start-up, ``cells.dat`` is 423 MB a run and 2.5 GB over
-   the six runs (CI run). The snapshots should be written at their own times only.
+Cell snapshot file grew with the output step
+   The checkerboard resampled every cell node with ``linearize``, which uses the transient's output
+   step. With that step at 10 ps for the start-up, ``cells.dat`` was 423 MB a run and 2.5 GB over
+   the six runs (CI run). The deck now measures each cell at the snapshot times alone (27 kB a run),
+   and a measurement that fails leaves a line without a value, which the figure code refuses.
 
 Time reversal in the FSM model
    ngspice sometimes steps back a few picoseconds after it has handed the FSM model a clock edge,
