@@ -3,7 +3,9 @@
 .subckt anicol_latch INP INN SAE Q VDDP VSS
 
 * clocked tail
-xtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
+* Four times the first cut's width. At ss 85 C the 1 um tail starved the pair, and the pair's
+* gate area is kept because a larger pair kicked DL hard enough to misread.
+xtail tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * input pair, minimum length for its higher threshold
 * With the inputs near 1.1 V a long-channel pair leaves saturation as soon as the drains fall by
@@ -12,12 +14,12 @@ xinp x1 INP tail VSS sg13_lv_nmos w=24u l=0.13u
 xinn x2 INN tail VSS sg13_lv_nmos w=24u l=0.13u
 
 * regenerative pairs
-* The NMOS pair sits in series with the inputs and sets most of the offset, so it keeps 4 um2, but
-* at half the length of a first cut (4u/1u) it regenerates about 1.4 times faster with less offset.
-xnp o1 o2 x1 VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xnn o2 o1 x2 VSS sg13_lv_nmos w=8u l=0.5u ng=2
-xpp o1 o2 VDDP VDDP sg13_lv_pmos w=3u l=0.5u
-xpn o2 o1 VDDP VDDP sg13_lv_pmos w=3u l=0.5u
+* The NMOS pair sits in series with the inputs and sets much of the offset, so it keeps its 4 um2,
+* now at 0.25 um length for about twice the regeneration speed of 8u/0.5u.
+xnp o1 o2 x1 VSS sg13_lv_nmos w=16u l=0.25u ng=4
+xnn o2 o1 x2 VSS sg13_lv_nmos w=16u l=0.25u ng=4
+xpp o1 o2 VDDP VDDP sg13_lv_pmos w=3u l=0.25u
+xpn o2 o1 VDDP VDDP sg13_lv_pmos w=3u l=0.25u
 
 * precharge while SAE is low
 xpre1 o1 SAE VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u

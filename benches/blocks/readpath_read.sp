@@ -170,6 +170,7 @@ cq3 q3 vss 20f
 .control
 set num_threads=1
 save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.xlatch.s1 xs0.xperiphery.xlatch.s2
++ xs0.xperiphery.xlatch.o1 xs0.xperiphery.xlatch.o2
 + xs0.bl0 xs0.blb0 xs0.bl1 xs0.blb1 xs0.xperiphery.dl xs0.xperiphery.dlb xs0.xperiphery.rl
 + xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd
 + i(vmslices) i(vmhold) i(vmcore) i(vmrail)
@@ -185,6 +186,8 @@ rusage totiter
 let half = vddp[0]/2
 let dl = xs0.xperiphery.dl
 let sig = xs0.xperiphery.out - xs0.xperiphery.outr
+let split = abs(xs0.xperiphery.xlatch.o1 - xs0.xperiphery.xlatch.o2)
+let outcm = (xs0.xperiphery.out + xs0.xperiphery.outr)/2
 meas tran vcl_level find vcl at=9.9n
 
 * reads after the writes, in cycles 2 and 4
@@ -210,6 +213,17 @@ foreach k 2 4
   meas tran vcd find xs0.xperiphery.xconveyor.cd at=$&tsae
   meas tran vdl_sae find dl at=$&tsae
   meas tran qend find q0 at=$&tend
+
+  * Kickback of the latch onto DL and OUT, from SAE until REN falls and the drain switches
+  * cut DL off. DL's own drift is taken out as the slope over the 0.2 ns before SAE.
+  let tpre = tsae - 0.2e-9
+  meas tran dl_pre find dl at=$&tpre
+  meas tran outcm_pre find outcm at=$&tpre
+  meas tran outcm_sae find outcm at=$&tsae
+  let kwin = (time gt tsae) * (time lt tren_off)
+  let dl_wave = (dl - vdl_sae - (vdl_sae - dl_pre)*(time - tsae)/0.2e-9) * kwin
+  let out_wave = (outcm - outcm_sae - (outcm_sae - outcm_pre)*(time - tsae)/0.2e-9) * kwin
+  meas tran tsplit when split=$&half rise=1 from=$&tsae
   meas tran qslices integ i(vmslices) from=$&t0 to=$&tend
   meas tran qhold integ i(vmhold) from=$&t0 to=$&tend
   meas tran qcore integ i(vmcore) from=$&t0 to=$&tend
@@ -228,6 +242,17 @@ foreach k 2 4
   let swing = (blmax - blmin)*1e3
   let sigmv = vsig*1e3
   let decide = (tq - tsae)*1e9
+  let split_ns = (tsplit - tsae)*1e9
+  let dl_kick = vecmin(dl_wave)*1e3
+  if vecmax(dl_wave) > abs(vecmin(dl_wave))
+    let dl_kick = vecmax(dl_wave)*1e3
+  end
+  let out_kick = vecmin(out_wave)*1e3
+
+  * Q settles at the last sample on the wrong side of VDD/2; a Q that does not change shows no time
+  let window = (time gt tsae) * (time lt tend)
+  let wrong = (((q0 - half)*(qend - half)) lt 0) * window
+  let qlast = vecmax(time*wrong)
   let conv_margin = (vcd - vdl_sae - vdsat_conv)*1e3
   let e_slices = qslices*1e12*vddp[0]
   let e_hold = qhold*1e12*vddp[0]
@@ -257,6 +282,15 @@ foreach k 2 4
   echo "out_at_sae_v_stored$bit = $&vout"
   echo "conveyor_sat_margin_mv_stored$bit = $&conv_margin"
   echo "latch_decision_ns_stored$bit = $&decide"
+  echo "latch_split_ns_stored$bit = $&split_ns"
+  echo "dl_kick_mv_stored$bit = $&dl_kick"
+  echo "out_kick_mv_stored$bit = $&out_kick"
+  if qlast > 0
+    let sae_q = (qlast - tsae)*1e9
+    echo "sae_to_q_ns_stored$bit = $&sae_q"
+  else
+    echo "Q did not change on the read of $bit"
+  end
   echo "q_stored$bit = $&qend"
   echo "energy_slices_pj_stored$bit = $&e_slices"
   echo "energy_hold_pj_stored$bit = $&e_hold"
