@@ -6,15 +6,22 @@
 xnand VCL_EN PD_N en_n VDDP VSS anicol_nand2
 xinv en_n en VDDP VSS anicol_inv
 
-* half-scale load and conveyor
-* The sink is I_ref/2 rather than I_ref/10 because the rail must take back the charge that the
-* conveyor drains and the restore switches push into the lines after every read.
+* bias chain: tenth-scale conveyor, PMOS diode, one DAC unit
+* The chain runs whenever the periphery is up, so PBIAS is settled when the window opens. It
+* costs I_ref/10, against the I_ref/2 of the output stage that runs only in the window.
+xrload rr VSS VDDP VDDP sg13_lv_pmos w=0.22u l=0.3u
+xrep rr VDDP top VSS sg13_lv_nmos w=1.5u l=0.5u
+xpdiode pbias pbias top top sg13_lv_pmos w=2u l=0.5u
+xbswitch pbias PD_N bs VSS sg13_lv_nmos w=0.3u l=0.13u
+xbsink bs VREFN VSS VSS sg13_lv_nmos w=0.3u l=0.6u
+
+* push-pull output at five times the chain's current
+* The NMOS follower is the half-scale conveyor and sources; the PMOS follower sinks. Both carry
+* I_ref/2 when VCL sits at the chain's level, and either turns hard on as VCL leaves it.
 xload rd en_n VDDP VDDP sg13_lv_pmos w=1.1u l=0.3u
 xconvey rd VDDP VCL VSS sg13_lv_nmos w=7.5u l=0.5u
-
-* sink of I_ref/2, five DAC units
-xsink ls VREFN VSS VSS sg13_lv_nmos w=1.5u l=0.6u ng=5
-xssink VCL en ls VSS sg13_lv_nmos w=1u l=0.13u
+xsink sd pbias VCL VCL sg13_lv_pmos w=10u l=0.5u ng=5
+xssink sd en VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * keeper at the conveyor's current density, I_ref/240
 * Its gates take PD_N, so it holds VCL whenever the periphery is up, clock or no clock.
