@@ -15,7 +15,7 @@ xpdiode pbias pbias top top sg13_lv_pmos w=8u l=0.5u ng=2
 xbswitch pbias PD_N bs VSS sg13_lv_nmos w=0.3u l=0.13u
 xbsink bs VREFN VSS VSS sg13_lv_nmos w=0.3u l=0.6u
 
-* PBIAS decoupling, about ten times the sink's gate
+* PBIAS decoupling, about three times the sink's gate
 * Without it PBIAS follows VCL through the sink's gate-source capacitance, and the sink never
 * turns on. A PMOS to VDDP stays in inversion down to the ss level of PBIAS.
 xpcap VDDP pbias VDDP VDDP sg13_lv_pmos w=16u l=4u ng=2
@@ -27,11 +27,6 @@ xload rd en_n VDDP VDDP sg13_lv_pmos w=1.1u l=0.3u
 xconvey rd VDDP VCL VSS sg13_lv_nmos w=7.5u l=0.5u
 xsink sd pbias VCL VCL sg13_lv_pmos w=40u l=0.5u ng=10
 xssink sd en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
-
-* rail decoupling, about 8 pF
-* At REN the bleeds and the restore switches take about 45 fC from VCL within 0.1 ns, faster than
-* any follower here can answer, so the charge comes from this capacitor. VCL stays in inversion.
-xdecap VSS VCL VSS VSS sg13_lv_nmos w=128u l=4u ng=16
 
 * keeper at the conveyor's current density, I_ref/240
 * Its gates take PD_N, so it holds VCL whenever the periphery is up, clock or no clock.

@@ -16,7 +16,7 @@ vren ren 0 {vdd}
 vren_n ren_n 0 0
 vcode3 code3 0 {vdd}
 xcore 0 0 0 code3 ren ren_n vrefn vdd 0 anicol_dac_core
-ven_in en_in 0 pulse({vdd} 0 5.5n 0.1n 0.1n 4.4n 10n)
+ven_in en_in 0 pulse(0 {vdd} 5.5n 0.1n 0.1n 4.4n 10n)
 xen en_in vcl_en vdd 0 anicol_inv wn=1.2u wp=1.6u
 xrail vcl vrefn vcl_en pd_n vdd_rail 0 anicol_vcl_gen
 
