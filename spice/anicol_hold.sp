@@ -50,9 +50,9 @@ xany_n4 ma3 none_d VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 * follower supply, on while a wordline is up and the column idle, and for the column just written
 * for a short self-timed pulse after its CSEL falls, where the followers and a local equalizer bring
 * the pair back to the clamp level so that the rail does not have to
-* With no cell load the followers lift the pair above VCL and push their current into the rail
-* through the restore switches, about 250 uA at ff. The pulse ends the lift 0.32 ns after CSEL
-* falls at ff and 0.37 ns at sf 0 C (readpath_read).
+* With no cell load the followers lift the pair above VCL and push their current, about 30 uA a
+* line at ff (estimate), into the rail through the restore switches. The pulse ends the lift
+* 0.32 ns after CSEL falls at ff and 0.37 ns after at sf 0 C (readpath_read).
 xwden_p wden_n WDEN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xwden_n wden_n WDEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
