@@ -78,11 +78,14 @@ xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
 * down. The release tap ends WDEN once CSEL is down, so that the driver holds DL while the mux
 * closes and its channel charge cannot pull DL below ground. The finish tap ends the equalizer and
 * the restore gap.
+* The equalizer window lets the recovery followers lift DL and DLB from the rails to near the clamp
+* level before RESTORE, about 0.6 ns at tt. A 0.15 ns window left DL at 50 mV when RESTORE joined
+* it to the rail, and each write pulled VCL about 100 mV down.
 xdclose sense_d close VDDP VSS anicol_delay l=0.8u wc=0.15u
 xclose_n close close_n VDDP VSS anicol_inv wn=1.5u wp=3u
 xdrelease close release VDDP VSS anicol_delay l=1.2u wc=0.15u
 xrelease_n release release_n VDDP VSS anicol_inv
-xdfinish release finish VDDP VSS anicol_delay l=0.5u wc=0.15u
+xdfinish release finish VDDP VSS anicol_delay l=1.5u wc=0.15u
 xfinish_n finish finish_n VDDP VSS anicol_inv
 
 * wordline window, ending at the sense tap for a read and a write alike, WL_EN carrying the row
