@@ -107,27 +107,27 @@ xrwl1_1 rwl1_1x RWL1_1 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xrwl1_2 rwl1_2x RWL1_2 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xrwl1_3 rwl1_3x RWL1_3 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
-* Column selects. CSEL carries the mux gates (about 0.8 pF) and CSEL_N the dummies and restore
-* switches (about 0.15 pF), and their drivers are sized in that ratio. Both phases take the same
-* two stages from the decode, CSEL through a pass gate that is always on, so that their edges
-* cross together and the dummies cancel the mux. The NAND3's wide pull-up ends CSEL quickly,
-* ahead of WDEN.
-xsel0_x col0 start close_n sel0_x VDDP VSS anicol_nand3 wn=3u wp=3u
-xsel1_x col1 start close_n sel1_x VDDP VSS anicol_nand3 wn=3u wp=3u
-xsel2_x col2 start close_n sel2_x VDDP VSS anicol_nand3 wn=3u wp=3u
-xsel3_x col3 start close_n sel3_x VDDP VSS anicol_nand3 wn=3u wp=3u
-xsel0_tp sel0_x VSS sel0_p VDDP sg13_lv_pmos w=6u l=0.13u
-xsel0_tn sel0_x VDDP sel0_p VSS sg13_lv_nmos w=3u l=0.13u
-xsel1_tp sel1_x VSS sel1_p VDDP sg13_lv_pmos w=6u l=0.13u
-xsel1_tn sel1_x VDDP sel1_p VSS sg13_lv_nmos w=3u l=0.13u
-xsel2_tp sel2_x VSS sel2_p VDDP sg13_lv_pmos w=6u l=0.13u
-xsel2_tn sel2_x VDDP sel2_p VSS sg13_lv_nmos w=3u l=0.13u
-xsel3_tp sel3_x VSS sel3_p VDDP sg13_lv_pmos w=6u l=0.13u
-xsel3_tn sel3_x VDDP sel3_p VSS sg13_lv_nmos w=3u l=0.13u
-xcsel0 sel0_p CSEL0 VDDP VSS anicol_inv wn=10u wp=16u
-xcsel1 sel1_p CSEL1 VDDP VSS anicol_inv wn=10u wp=16u
-xcsel2 sel2_p CSEL2 VDDP VSS anicol_inv wn=10u wp=16u
-xcsel3 sel3_p CSEL3 VDDP VSS anicol_inv wn=10u wp=16u
+* Column selects. CSEL carries the mux gates and CSEL_N the dummies and restore switches. The mux
+* gates sit near threshold at the clamp level, so CSEL switches only about 0.2 pF. Both phases take
+* the same two stages from the decode, CSEL through a pass gate that is always on, so that their
+* edges cross together and the dummies cancel the mux. The pass gate's size trims that match. The
+* NAND3's wide pull-up ends CSEL quickly, ahead of WDEN.
+xsel0_x col0 start close_n sel0_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel1_x col1 start close_n sel1_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel2_x col2 start close_n sel2_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel3_x col3 start close_n sel3_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel0_tp sel0_x VSS sel0_p VDDP sg13_lv_pmos w=4u l=0.13u
+xsel0_tn sel0_x VDDP sel0_p VSS sg13_lv_nmos w=2u l=0.13u
+xsel1_tp sel1_x VSS sel1_p VDDP sg13_lv_pmos w=4u l=0.13u
+xsel1_tn sel1_x VDDP sel1_p VSS sg13_lv_nmos w=2u l=0.13u
+xsel2_tp sel2_x VSS sel2_p VDDP sg13_lv_pmos w=4u l=0.13u
+xsel2_tn sel2_x VDDP sel2_p VSS sg13_lv_nmos w=2u l=0.13u
+xsel3_tp sel3_x VSS sel3_p VDDP sg13_lv_pmos w=4u l=0.13u
+xsel3_tn sel3_x VDDP sel3_p VSS sg13_lv_nmos w=2u l=0.13u
+xcsel0 sel0_p CSEL0 VDDP VSS anicol_inv wn=7u wp=11u
+xcsel1 sel1_p CSEL1 VDDP VSS anicol_inv wn=7u wp=11u
+xcsel2 sel2_p CSEL2 VDDP VSS anicol_inv wn=7u wp=11u
+xcsel3 sel3_p CSEL3 VDDP VSS anicol_inv wn=7u wp=11u
 xsel0_a sel0_x sel0_a VDDP VSS anicol_inv wn=1u wp=2u
 xsel1_a sel1_x sel1_a VDDP VSS anicol_inv wn=1u wp=2u
 xsel2_a sel2_x sel2_a VDDP VSS anicol_inv wn=1u wp=2u
