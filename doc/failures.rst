@@ -118,6 +118,66 @@ Reference gate drifting between reads
    73 % at ss. Switching the NMOS legs at their sources was tried and dropped, because VREFN then
    moved by about 60 mV on every read.
 
+Clamp rail level at REN (open, three attempts and more)
+   The rail rows (VCL within 10 mV of its level and DL within 5 mV of VCL at REN, on the read after
+   a write) were missed at every corner with the half-scale follower and its I_ref/2 sink:
+   ``readpath_read`` gave 60.6 mV at ff 85 C, 17.0 mV at sf 0 C and 15.3 mV at ss 85 C for VCL,
+   and 10.6, 6.4 and 9.5 mV for DL. Attempts, each in ``readpath_read`` (VCL and DL error at
+   ff 85 C, then at sf 0 C where run):
+
+   1. A class-AB sink (10/0.5 um PMOS follower) biased from a tenth-scale chain: 50.3 and
+      9.2 mV, 20.9 and 5.8 mV. Its gate bias followed VCL through the gate capacitance and the
+      sink hardly turned on; an 8/4 um capacitor on the bias gave 49.8 and 9.6, 14.9 and 6.0 mV.
+   2. The sink four times wider (40/0.5 um), toward weak inversion: 38.9 and 8.9 mV. The sink is
+      still too weak to return the 100 to 300 fC that a write or a read leaves within one window.
+   3. 8 pF of decoupling on VCL took the kick at REN (4.6 mV at ff) but left DL 30 mV from VCL
+      and the rail needed more than 90 ns to start, against calibration at 45 ns. Removed.
+   4. The written column's followers, left on until RESTORE, pushed about 30 uA a line into the
+      rail (VCL 40 to 80 mV high at ff); without them the rail could not lift the equalized pair
+      (41 mV low at ff). They now run for a self-timed pulse of about 0.3 ns after CSEL falls.
+
+   The design kept (class-AB output with the 40/0.5 um sink and the lift pulse) gives 34.0 and
+   9.05 mV at ff 85 C, 17.8 and 5.74 mV at sf 0 C and 13.7 and 6.34 mV at ss 85 C (schematic), and
+   the rows stay pending. With VCL an ideal source, DL still stood 31 mV below it at REN at ff
+   85 C, so the data-line rows are out of reach of the rail: the read's start kicks DL (the DL
+   dummy turning off with REN_N, and the restore switches' channel charge as RESTORE falls) while
+   the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
+   stability bench) and a read start that leaves DL alone are the next steps.
+
+Rail bias chain slow to start
+   The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
+   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In the energy run at
+   tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
+   settled. The bench is kept without rows, and the start-up stays open.
+
+Read access at ss and 85 C, latch attempts
+   The first cut's latch took 1.79 ns from SAE to Q for a stored 1 at ss 85 C (``readpath_read``).
+   Attempts, each judged by SAE to Q, DL's step at SAE and the rail error at REN in
+   ``readpath_read`` at ss 85 C:
+
+   1. A 4 um tail with 0.25 um regenerative pairs: 1.20 ns, but 70 % more DL kick, 2.3 times the
+      OUT kick and 12 mV more rail error, because the pair draws its gate charge while the drain
+      switches still join OUT to DL. Rejected.
+   2. A 1.5 um tail and short regenerative pairs without the precharge of the pair's inner nodes:
+      one stored 1 misread, because the inner nodes followed the previous read's signal.
+   3. As 2 with the inner nodes precharged: 1.43 ns, 0 errors.
+   4. As 3 with a 2 um tail and Q driven from the sense inverters: 1.14 ns, rail error 25.0 mV
+      (10 mV more). Rejected.
+   5. As 3 with Q driven from the sense inverters: 1.24 ns, DL kick -12.1 and +7.0 mV, rail
+      error 18.6 mV, 0 errors at tt, ss 85 C, ff 85 C, sf 0 C and sf 85 C. Kept.
+
+   With attempt 5 the access at ss 85 C comes to about 4.8 ns by difference from the CI run, which
+   is judged in the whole-macro run. The plan's 4 ns needs a shorter clock-to-SAE path as well,
+   since CLK to SAE alone is 3.6 to 4.0 ns there.
+
+Conveyor widened against the bitline excursion
+   A stored 1 moves DL by the conveyor's own change of gate-source voltage from the bleed to the
+   bleed plus the cell current, 60 to 90 mV in moderate inversion. Doubling both conveyors
+   (30/0.5 um) with the rail's replica doubled to keep its density (energy sequence at tt,
+   whole macro) cut the 1-read peak-to-peak from 49 to 53 mV to 39 to 45 mV but raised the
+   0-read's from 39 to 40 mV to 52 to 54 mV, because the 0-level moved up against VCL. The worst
+   read did not improve, and the change was not kept.
+
 Tenth-scale clamp rail too weak
    A sink of I_ref/10 could not take back the charge that each read leaves on the lines. The rail
    generator is a half-scale copy of the conveyor with a sink of I_ref/2.
@@ -172,6 +232,38 @@ Writes lost at sf and ss 0 C
    window. A write's wordline now ends at the sense tap, as a read's does, and both runs read the
    pattern with no error and no lost cell (checkerboard, sf and ss at 0 C, schematic, 1474 s and
    1405 s of one-thread CPU).
+
+Equalizer pulse too short after a write
+   After a write EQ_N dipped only to 0.50 V for about 0.15 ns, and RESTORE then joined DL, still
+   near 50 mV, to the clamp rail. Each write pulled VCL down by about 100 mV (0.874 to 0.768 V at
+   tt), and the first read after two writes read two bits of a stored 0 as 1 (energy run, tt). The
+   finish delay is three times longer, EQ_N now reaches 0 V, and the energy run reads every bit
+   right at tt.
+
+Reference not settled under the trim override (open)
+   With TRIM_OVR high the FSM runs one settling compare before DONE, which lifts VREFN from
+   0.04 V only to 0.25 V at tt against 0.41 V settled. VREFN at the SAE of the first four reads is
+   0.340, 0.383, 0.399 and 0.404 V (energy sequence, tt). At tt the first read is still right, but
+   at ss 0 C (a copy of the energy deck) the first read of a 0 gives -3 mV at SAE and reads wrong.
+   About four settling compares, or a faster-settling DAC core, are needed. Not fixed.
+
+Read energy over its limit (open, five attempts)
+   The read costs 6.01 pJ at tt against 5 pJ (energy run on the design before these changes). The
+   hold followers take 1.7 pJ (0.28 pC a slice while the wordline is up, 0.08 pC after it, because
+   the any-wordline gate falls about 0.5 ns late), the control 2.2 pJ (CSEL drivers 0.61, the
+   REN_N driver with its 0.32 pF of drain switches and headers 0.46, the timing chain 0.40), the
+   latch 1.05 pJ and the conveyor current 0.64 pJ. Attempts, energy run at tt unless said:
+
+   1. The longer equalizer window (above): 5.999 pJ, 0 errors.
+   2. The BLB mux halves, which serve writes only, at 4/0.13 um: 5.929 pJ with attempt 1.
+   3. A 7/11 um CSEL inverter: CSEL led CSEL_N by 37 to 40 ps at ss 0 C and DL stood 6.1 mV
+      from VCL at REN. Rejected.
+   4. A 4/2 um pass gate with the 10/16 um inverter: CSEL lagged by 8 to 12 ps at ss 0 C.
+   5. NAND3 2/2 um, pass gate 4/2 um and inverter 7/11 um, with 1 and 2: 5.805 pJ, 0 errors, and
+      CSEL and CSEL_N within 5 ps at ss 0 C. Kept.
+
+   The control alone cannot reach 5 pJ. The next targets are the hold's tail after the wordline,
+   the latch and the conveyor switches' REN_N load.
 
 Benches
 -------
