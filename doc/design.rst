@@ -64,10 +64,12 @@ about 35 fC from each input per decision, and the earlier that charge comes the 
 and the clamp rail while REN is still up (see ``doc/failures.rst``).
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
-pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 588
-MOSFETs of the macro's 3334 without the hold cells. The access is timed by a self-timed chain from the clock. The wordline window ends at SAE, and a
-write's wordline closes about 1 ns after it opens, so the half-selected cells of a write draw for
-a shorter time. Times after the rising clock edge, from ``logic_control.sp`` at tt and ss (1.08 V,
+pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 581
+MOSFETs of the macro's 3969 (3457 without the hold cells). The access is timed by a self-timed chain from the clock. The wordline window ends at SAE for a read and a write
+alike, because at sf and 0 C a write needs about 1.1 ns to take BL from the clamp level to ground.
+CSEL and CSEL_N come from matched drivers sized to their measured loads (within 5 ps of each other
+at ss 0 C), WDEN falls after CSEL, and the equalizer window after a write is long enough for EQ_N
+to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` at tt and ss (1.08 V,
 27 C) on the schematic:
 
 ========== ======= =======
