@@ -50,7 +50,8 @@ crossings: fsm
 	  xargs -P $(JOBS) -L 1 sh -c 'name=$$0_$$(echo $$1 | tr ":=." "___"); \
 	    corner=$${1%%:*}; at=$$(echo $${1#*:} | sed "s/:/ --at /g"); \
 	    if $(SIGNOFF) sim $(CONFIG) $$0 --corner $$corner --at $$at --out build/crossings/$$name -j 1 \
-	      > build/crossings/$$name.txt 2>&1; then echo "$$name: ran"; else echo "$$name: FAILED"; fi'
+	      > build/crossings/$$name.txt 2>&1; then echo "$$name: rows met"; \
+	    else echo "$$name: exit $$?, a row missed or the run failed, see build/crossings/$$name.txt"; fi'
 	@grep -h "^[a-z_]* [a-z]* " build/crossings/*.txt > build/crossings/summary.txt
 	@echo "figures in build/crossings/summary.txt"
 
