@@ -17,6 +17,10 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 .include ../../spice/anicol_periphery.sp
 .param vdd=1.2
 
+* The operating point under the cells' conditions failed at ss, 1.32 V, 0 C (node pd_n) until
+* every node had a 1 Tohm shunt, which gmin stepping then carries.
+.option rshunt=1e12
+
 * Four cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
 * 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and CSEL end 3.0, write
 * wordline end 2.9, RESTORE back 3.9. Cycle 0 writes 0 over a 1 at row 1, cycle 1 reads it,
