@@ -284,6 +284,12 @@ Figure code returned defaults
    and four deliberate slips in the figure code are applied by the tests to a copy of the project,
    where the suite must fail.
 
+Read-path bench operating point at ss, 1.32 V, 0 C
+   In the crossing runs ``readpath_read`` failed its operating point at ss, 1.32 V, 0 C (gmin and
+   source stepping failed, then "timestep too small" at node pd_n), so no figure came out. With
+   a 1 Tohm shunt on every node (``rshunt``) dynamic gmin stepping carries it, and the run reads
+   both cells right with no cell lost.
+
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck
    holds its steps to 50 ps.
