@@ -52,8 +52,8 @@ crossings: fsm
 	    if $(SIGNOFF) sim $(CONFIG) $$0 --corner $$corner --at $$at --out build/crossings/$$name -j 1 \
 	      > build/crossings/$$name.txt 2>&1; then echo "$$name: rows met"; \
 	    else echo "$$name: exit $$?, a row missed or the run failed, see build/crossings/$$name.txt"; fi'
-	@grep -h "^[a-z_]* [a-z]* " build/crossings/*.txt > build/crossings/summary.txt
-	@echo "figures in build/crossings/summary.txt"
+	@grep -h "^[a-z_]* [a-z]* " build/crossings/*.txt > build/crossings/figures.log
+	@echo "figures in build/crossings/figures.log"
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)

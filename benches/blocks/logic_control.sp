@@ -61,25 +61,24 @@ xdut CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 xrowdec RA0 RA1 RA2 RA3 WL_EN VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 VDDP VDDP VSS anicol_rowdec
 
-* loads of the four slices, gate and wire estimates: eight 20/0.5 um mux gates on each CSEL, the
-* dummies, PMOS halves and restore switches on each CSEL_N, 16 access gates on each wordline
-cren_n REN_N 0 200f
-ccsel0 CSEL0 0 800f
-ccsel1 CSEL1 0 800f
-ccsel2 CSEL2 0 800f
-ccsel3 CSEL3 0 800f
-ccsel_n0 CSEL_N0 0 150f
-ccsel_n1 CSEL_N1 0 150f
-ccsel_n2 CSEL_N2 0 150f
-ccsel_n3 CSEL_N3 0 150f
+* loads of the four slices
+* The column selects drive the real mux, restore and hold gates of four slices, with every line
+* held at the clamp level. REN_N carries the conveyors' drain switches and load headers.
+.include ../../spice/anicol_colmux.sp
+.include ../../spice/anicol_restore.sp
+vline line 0 {vdd*0.6}
+xmux0 line line line line line line line line line line line CSEL0 CSEL1 CSEL2 CSEL3
++ CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N VDDP VSS anicol_colmux m=4
+xrestore0 line line line line line line line line line line line line line line
++ CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RESTORE EQ_N VDDP VSS
++ anicol_restore m=4
+cren_n REN_N 0 320f
 cwl1 WL1 0 30f
 cwl0 WL0 0 30f
 cren REN 0 50f
 cwl_en WL_EN 0 50f
 csae SAE 0 50f
 cwden WDEN 0 50f
-ceq_n EQ_N 0 50f
-crestore RESTORE 0 50f
 cvcl_en VCL_EN 0 50f
 crsel RSEL 0 200f
 crsel_n RSEL_N 0 40f
