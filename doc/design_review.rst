@@ -150,7 +150,10 @@ entry says that it is printed and not bounded.
      - Each bitline has a follower (16/0.5 um, gate at VDDP) behind its own header, on while a
        wordline of the slice is up and the column is idle (``anicol_hold``), so the half-selected
        cells draw from VDDP and not from the rail. After a write the written column's followers,
-       a DL follower and transmission-gate equalizers return the lines. The wordline ends at SAE.
+       a DL follower and transmission-gate equalizers return the lines, the written column's
+       followers only for a self-timed pulse after CSEL falls. The wordline ends at SAE for reads
+       and writes alike. The rail generator has a class-AB output (half-scale conveyor up, PMOS
+       follower down) biased from a tenth-scale chain.
      - ``readpath_read.cells_lost`` (``half_selected_cells``, ``half_selected_cells_hot``),
        ``checkerboard.cell_errors`` (``array_contents``) at every corner; the rail at REN on the
        read after a write, ``readpath_read.vcl_at_ren_error_mv`` and ``dl_at_ren_error_mv``
@@ -192,8 +195,9 @@ entry says that it is printed and not bounded.
      - The 0-read signal at SAE is -3 to +20 mV at ss 85 C against a latch offset sigma of 5.2
        to 5.8 mV.
      - serious
-     - Not repaired. The first cut's latch gives 4.65 mV at tt and 4.85 mV at ff over 8 samples.
-       Larger input pairs lowered the offset but their kickback on OUT and OUTR cost more than
+     - The latch keeps its 24/0.13 um pair and takes 0.25 um regenerative pairs with the pair's
+       inner nodes precharged: sigma 4.18 to 4.30 mV at the five corners over 8 samples. Larger
+       input pairs lowered the offset further but their kickback on OUT and OUTR cost more than
        they gained.
      - ``readpath_latch.latch_offset_mv``, sigma over 8 samples at every corner
        (``latch_offset``); OUT - OUTR at SAE is printed by the checkerboard and the margin bench
