@@ -53,15 +53,12 @@ REN is high. The bleeds keep the conveyor's time constant short for a stored 0, 
 flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
 happens while OUT and OUTR are cut from the conveyors.
 
-The latch has a 1.5/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of
-16/0.25 um (NMOS, four fingers) and 3/0.25 um (PMOS). The internal nodes of the pair are
-precharged with the outputs. Its sense inverters drive Q directly through a 3 um PMOS and a
-1.5 um NMOS, and a small inverter from the set-reset latch holds Q between decisions. At ss and
-85 C SAE to Q is 1.24 ns for a stored 1 against 1.79 ns with the first cut's latch
-(``readpath_read``), and the offset sigma is 4.18 to 4.30 mV at the five corners
-(``readpath_latch``, 8 samples). A wider tail or a larger pair decides sooner, but the pair draws
-about 35 fC from each input per decision, and the earlier that charge comes the more it kicks DL
-and the clamp rail while REN is still up (see ``doc/failures.rst``).
+The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
+(NMOS, two fingers) and 3/0.5 um (PMOS); the internal nodes of the pair are precharged with the
+outputs. A larger, longer input pair lowers the offset, but its channel charge kicks OUT and OUTR
+at each SAE edge, and a faster core with 0.25 um regenerative devices and Q driven from the
+sense inverters read every 0 after a 1 wrong at ss and 0 C in the whole macro. Both are recorded
+in ``doc/failures.rst``.
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
 pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 581

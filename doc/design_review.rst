@@ -195,10 +195,10 @@ entry says that it is printed and not bounded.
      - The 0-read signal at SAE is -3 to +20 mV at ss 85 C against a latch offset sigma of 5.2
        to 5.8 mV.
      - serious
-     - The latch keeps its 24/0.13 um pair and takes 0.25 um regenerative pairs with the pair's
-       inner nodes precharged: sigma 4.18 to 4.30 mV at the five corners over 8 samples. Larger
-       input pairs lowered the offset further but their kickback on OUT and OUTR cost more than
-       they gained.
+     - Not repaired. The first cut's latch stands (sigma 4.65 to 4.85 mV over 8 samples in the
+       last CI run before these changes). A latch with 0.25 um regenerative pairs gave 4.18 to
+       4.30 mV but misread in the whole macro at ss 0 C, and larger input pairs kicked OUT and
+       OUTR too hard (see the design failures).
      - ``readpath_latch.latch_offset_mv``, sigma over 8 samples at every corner
        (``latch_offset``); OUT - OUTR at SAE is printed by the checkerboard and the margin bench
        (``sae_one_mv``, ``sae_zero_mv``), not bounded

@@ -166,9 +166,14 @@ Read access at ss and 85 C, latch attempts
    5. As 3 with Q driven from the sense inverters: 1.24 ns, DL kick -12.1 and +7.0 mV, rail
       error 18.6 mV, 0 errors at tt, ss 85 C, ff 85 C, sf 0 C and sf 85 C. Kept.
 
-   With attempt 5 the access at ss 85 C comes to about 4.8 ns by difference from the CI run, which
-   is judged in the whole-macro run. The plan's 4 ns needs a shorter clock-to-SAE path as well,
-   since CLK to SAE alone is 3.6 to 4.0 ns there.
+   With attempt 5 (and the new clamp rail) the whole-macro checkerboard read the pattern at ss
+   85 C in 4.81 ns, and at tt, sf 0 C and fs with no error. At ss 0 C it read 60 bits wrong
+   (first CI run of this change): every stored 0 read after a 1 came out as 1, although OUT - OUTR
+   was +13 to +14 mV at SAE, so the decision or the new output stage failed to pull Q down there.
+   ``readpath_read`` at ss 0 C also misread its stored 0 (signal -0.6 mV at SAE), and two of the
+   first four margin samples at fs gave a read error. Attempt 5 was withdrawn and the first cut's
+   latch restored, so read_access_hot stays pending. The plan's 4 ns needs a shorter
+   clock-to-SAE path as well, since CLK to SAE alone is 3.6 to 4.0 ns at ss 85 C.
 
 Conveyor widened against the bitline excursion
    A stored 1 moves DL by the conveyor's own change of gate-source voltage from the bleed to the
