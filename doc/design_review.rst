@@ -189,7 +189,9 @@ entry says that it is printed and not bounded.
      - A shorter clock-to-wordline path in the control (1.22 to 1.25 ns at ss) and the rail
        repair. A stronger latch (6/0.13 um tail, 0.25 um regenerative devices, 40/0.5 um input
        pair) decided in 0.63 ns at ss in its block bench but lost reads at tt in the whole macro
-       (see the design failures), so the first cut's latch stands and R5 stays open.
+       (see the design failures). A second one (1.5/0.13 um tail, 0.25 um regenerative pairs,
+       Q driven from the sense inverters) read the ss 85 C pattern in 4.81 ns but misread at
+       ss 0 C. The first cut's latch stands and R5 stays open.
      - ``checkerboard.access_ns`` (``read_access``, ``read_access_hot``)
    * - R6
      - The 0-read signal at SAE is -3 to +20 mV at ss 85 C against a latch offset sigma of 5.2
