@@ -98,7 +98,8 @@ and then runs `make test`. Each bench target runs one corner at that corner's ow
 `make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
 block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
 also run at any corner through signoff, for example
-`signoff sim signoff/anicol.toml readpath_latch --corner ss`.
+`signoff sim signoff/anicol.toml readpath_latch --corner ss`, and `make crossings` runs each
+block's shortest bench at the four crossings of the specification's ranges (see below).
 
 ## Layout of the repository
 
@@ -148,3 +149,40 @@ periphery's latches.
 The whole of `bash .ci/run` took 66 minutes of wall time on 8 cores (5.5 cores busy on average), well inside CI's 120 minutes but over the 45 aimed at; the six checkerboard runs set the pace, and the planted fault's retention run (647 s) comes after them. The first cut's checkerboard took 54 to 57
 minutes a run and about half of its runs stopped; the leaner control (581 MOSFETs against 868) and
 the settings above bring a run to 23 to 29 minutes with no stop.
+
+## Runs at the crossings
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges,
+with `make crossings` (schematic, one thread a run). The design has no resistors or capacitors
+from the kit, so there is no passives-against-transistors case. The logic, row decoder, cell,
+power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
+apart from the column mux's write-only BLB halves; the control, write, half-select, rail, latch
+and read benches ran on the merged design of commit d26b988, and ``logic_control`` again on
+its real mux and restore loads.
+
+| Bench | slow, 1.08 V, 85 C | fast, 1.32 V, 0 C | fast, 1.08 V, 85 C | slow, 1.32 V, 0 C |
+|---|---|---|---|---|
+| logic_control: CLK to WL, WL to SAE (ns) | 1.30, 2.12 | 0.59, 0.97 | 0.85, 1.43 | 0.82, 1.38 |
+| logic_control: CSEL_N after CSEL, rise and fall (ps) | 25, 37 | 21, 13 | 28, 21 | 23, 21 |
+| logic_sync: reset release after the second edge (ps) | 548 | 241 | 349 | 344 |
+| logic_fsm: code and cycles to DONE after the search | 10, 18.9 | 10, 18.9 | 10, 18.9 | 10, 18.9 |
+| array_rowdec: wordline rise delay (ps), unselected peak (mV) | 149, 3.2 | 70, 5.6 | 102, 3.5 | 93, 4.9 |
+| array_cell_read: stored-1 current at BL 0.70 V (uA) | 26.4 | 75.3 | 42.4 | 53.1 |
+| array_write: errors, lowest DL (mV) | 0, -24 | 0, -30 | 0, -22 | 0, -32 |
+| array_halfsel: flips, lowest half-selected BL (V) | 0, 0.63 | 0, 0.83 | 0, 0.70 | 0, 0.76 |
+| array_pwr: wake-up (ns), VDDP drop at full load (mV) | 2.40, 49 | 1.13, 39 | 1.72, 43 | 1.49, 42 |
+| readpath_conveyor: saturation margin (mV), cells flipped | 132, 0 | 88, 0 | 31, 0 | 202, 0 |
+| readpath_dac: reference at code 8 (uA), held reference against its DC value | 10.8, 46 % | 35.0, 97 % | 18.6, 84 % | 22.8, 86 % |
+| readpath_vcl: window level against RL (mV) | -2.5 | 3.1 | 4.7 | -4.0 |
+| readpath_latch: offset sigma, 8 samples (mV) | 4.38 | 4.21 | 4.31 | 4.12 |
+| readpath_read: read errors, cells lost | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| readpath_read: VCL and DL error at REN (mV) | 17.1, 2.9 | 42.9, 7.1 | 27.3, 3.4 | 51.3, 7.7 |
+| readpath_read: DL excursion, stored 1 (mV) | 41.7 | 106.3 | 59.0 | 108.8 |
+
+Every run ended and every DAC code rose monotonically. Three findings stand. The read bench's
+operating point failed at slow, 1.32 V, 0 C until its nodes had 1 Tohm shunts (see the design
+failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
+their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
+reference stands at 46 % of its DC value. The calibration searches with the same held
+reference, but the low value belongs with the open reference items in `signoff/pending`
+(`vrefn_idle`, `override_settling`).
