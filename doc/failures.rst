@@ -289,11 +289,13 @@ Figure code returned defaults
    and four deliberate slips in the figure code are applied by the tests to a copy of the project,
    where the suite must fail.
 
-Read-path bench operating point at ss, 1.32 V, 0 C
+Block benches stopped at the crossings (pd_n)
    In the crossing runs ``readpath_read`` failed its operating point at ss, 1.32 V, 0 C (gmin and
    source stepping failed, then "timestep too small" at node pd_n), so no figure came out. With
    a 1 Tohm shunt on every node (``rshunt``) dynamic gmin stepping carries it, and the run reads
-   both cells right with no cell lost.
+   both cells right with no cell lost. ``array_write`` stopped the same way at 0.62 ns at ff,
+   1.08 V, 85 C (node pd_n) in a second crossing run, after an earlier one at the same crossing
+   had ended. With the same shunts it ends there and at the five corners with no write error.
 
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck

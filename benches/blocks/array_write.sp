@@ -147,6 +147,10 @@ cw_vcl VCL VSS 16f
 .ends array_macro
 
 .param vdd=1.2
+
+* The start stopped at 0.62 ns with "timestep too small" at ff, 1.08 V, 85 C (node pd_n) until
+* every node had a 1 Tohm shunt.
+.option rshunt=1e12
 vdd vdd 0 {vdd}
 
 * Cycles of 10 ns: two reads with no wordline that set the reference and the rail, a write of 1
