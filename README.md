@@ -156,9 +156,10 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
 with `make crossings` (schematic, one thread a run). The design has no resistors or capacitors
 from the kit, so there is no passives-against-transistors case. The logic, row decoder, cell,
 power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
-apart from the column mux's write-only BLB halves; the control, write, half-select, rail, latch
-and read benches ran on the merged design of commit d26b988, and ``logic_control`` again on
-its real mux and restore loads.
+apart from the column mux's write-only BLB halves. The control, half-select and rail benches ran
+on commit d26b988, and ``logic_control`` again on its real mux and restore loads. The latch, read
+and write benches ran on commit aecd230 (the first cut's latch), the read and write benches with
+their node shunts (see the design failures).
 
 | Bench | slow, 1.08 V, 85 C | fast, 1.32 V, 0 C | fast, 1.08 V, 85 C | slow, 1.32 V, 0 C |
 |---|---|---|---|---|
@@ -174,14 +175,14 @@ its real mux and restore loads.
 | readpath_conveyor: saturation margin (mV), cells flipped | 132, 0 | 88, 0 | 31, 0 | 202, 0 |
 | readpath_dac: reference at code 8 (uA), held reference against its DC value | 10.8, 46 % | 35.0, 97 % | 18.6, 84 % | 22.8, 86 % |
 | readpath_vcl: window level against RL (mV) | -2.5 | 3.1 | 4.7 | -4.0 |
-| readpath_latch: offset sigma, 8 samples (mV) | 4.38 | 4.21 | 4.31 | 4.12 |
+| readpath_latch: offset sigma, 8 samples (mV) | 4.88 | 4.69 | 4.81 | 4.54 |
 | readpath_read: read errors, cells lost | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| readpath_read: VCL and DL error at REN (mV) | 17.1, 2.9 | 42.9, 7.1 | 27.3, 3.4 | 51.3, 7.7 |
-| readpath_read: DL excursion, stored 1 (mV) | 41.7 | 106.3 | 59.0 | 108.8 |
+| readpath_read: VCL and DL error at REN (mV) | 14.6, 3.1 | 41.8, 7.0 | 25.1, 3.5 | 59.7, 8.0 |
+| readpath_read: DL excursion, stored 1 (mV) | 41.2 | 103.8 | 58.5 | 104.6 |
 
 Every run ended and every DAC code rose monotonically. Three findings stand. The read bench's
-operating point failed at slow, 1.32 V, 0 C until its nodes had 1 Tohm shunts (see the design
-failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
+operating point failed at slow, 1.32 V, 0 C, and the write bench stopped at fast, 1.08 V, 85 C,
+until their nodes had 1 Tohm shunts (see the design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
 their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
 reference stands at 46 % of its DC value. The calibration searches with the same held
 reference, but the low value belongs with the open reference items in `signoff/pending`
