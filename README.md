@@ -180,7 +180,7 @@ their node shunts (see the design failures).
 | readpath_read: VCL and DL error at REN (mV) | 14.6, 3.1 | 41.8, 7.0 | 25.1, 3.5 | 59.7, 8.0 |
 | readpath_read: DL excursion, stored 1 (mV) | 41.2 | 103.8 | 58.5 | 104.6 |
 
-Every run ended and every DAC code rose monotonically. Three findings stand. The read bench's
+Every DAC code rose monotonically, and three findings stand. The read bench's
 operating point failed at slow, 1.32 V, 0 C, and the write bench stopped at fast, 1.08 V, 85 C,
 until their nodes had 1 Tohm shunts (see the design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
 their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
