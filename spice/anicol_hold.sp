@@ -48,36 +48,15 @@ xany_n3 ma2 none_c ma3 VSS sg13_lv_nmos w=2.4u l=0.13u
 xany_n4 ma3 none_d VSS VSS sg13_lv_nmos w=2.4u l=0.13u
 
 * follower supply, on while a wordline is up and the column idle, and for the column just written
-* for a short self-timed pulse after its CSEL falls, where the followers and a local equalizer bring
-* the pair back to the clamp level so that the rail does not have to
-* With no cell load the followers lift the pair above VCL and push their current, about 30 uA a
-* line at ff (estimate), into the rail through the restore switches. The pulse ends the lift
-* 0.32 ns after CSEL falls at ff and 0.37 ns after at sf 0 C (readpath_read).
+* from the fall of its CSEL to RESTORE, where the followers and a local equalizer bring the pair
+* back to the clamp level so that the rail does not have to
 xwden_p wden_n WDEN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xwden_n wden_n WDEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* write pulse end: every column idle, delayed through long-channel inverters
-xidle_p0 idle_n CSEL_N0 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xidle_p1 idle_n CSEL_N1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xidle_p2 idle_n CSEL_N2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xidle_p3 idle_n CSEL_N3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xidle_n0 idle_n CSEL_N0 i1 VSS sg13_lv_nmos w=0.6u l=0.13u
-xidle_n1 i1 CSEL_N1 i2 VSS sg13_lv_nmos w=0.6u l=0.13u
-xidle_n2 i2 CSEL_N2 i3 VSS sg13_lv_nmos w=0.6u l=0.13u
-xidle_n3 i3 CSEL_N3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xdly1_p d1 idle_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.5u
-xdly1_n d1 idle_n VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xdly2_p d2 d1 VDDP VDDP sg13_lv_pmos w=0.6u l=0.5u
-xdly2_n d2 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xdly3_p lift_end d2 VDDP VDDP sg13_lv_pmos w=0.6u l=0.5u
-xdly3_n lift_end d2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-
 * column 0: written flag, set while the column is selected with WDEN high, cleared by RESTORE
-* and by the end of the lift pulse
 xw0_p1 written0 CSEL_N0 w0 VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw0_p2 w0 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw0_n written0 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw0_e written0 lift_end VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xen0_p1 en0 CSEL_N0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen0_p2 en0 wl_up m0 VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen0_p3 m0 written0 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
@@ -90,11 +69,9 @@ xeq0_p BL0 en0 BLB0 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq0_n BL0 on0 BLB0 VSS sg13_lv_nmos w=1u l=0.13u
 
 * column 1: written flag, set while the column is selected with WDEN high, cleared by RESTORE
-* and by the end of the lift pulse
 xw1_p1 written1 CSEL_N1 w1 VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw1_p2 w1 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw1_n written1 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw1_e written1 lift_end VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xen1_p1 en1 CSEL_N1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen1_p2 en1 wl_up m1 VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen1_p3 m1 written1 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
@@ -107,11 +84,9 @@ xeq1_p BL1 en1 BLB1 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq1_n BL1 on1 BLB1 VSS sg13_lv_nmos w=1u l=0.13u
 
 * column 2: written flag, set while the column is selected with WDEN high, cleared by RESTORE
-* and by the end of the lift pulse
 xw2_p1 written2 CSEL_N2 w2 VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw2_p2 w2 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw2_n written2 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw2_e written2 lift_end VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xen2_p1 en2 CSEL_N2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen2_p2 en2 wl_up m2 VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen2_p3 m2 written2 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
@@ -124,11 +99,9 @@ xeq2_p BL2 en2 BLB2 VDDP sg13_lv_pmos w=1u l=0.13u
 xeq2_n BL2 on2 BLB2 VSS sg13_lv_nmos w=1u l=0.13u
 
 * column 3: written flag, set while the column is selected with WDEN high, cleared by RESTORE
-* and by the end of the lift pulse
 xw3_p1 written3 CSEL_N3 w3 VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw3_p2 w3 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xw3_n written3 RESTORE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw3_e written3 lift_end VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xen3_p1 en3 CSEL_N3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen3_p2 en3 wl_up m3 VDDP sg13_lv_pmos w=1.2u l=0.13u
 xen3_p3 m3 written3 VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u

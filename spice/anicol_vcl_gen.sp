@@ -6,27 +6,15 @@
 xnand VCL_EN PD_N en_n VDDP VSS anicol_nand2
 xinv en_n en VDDP VSS anicol_inv
 
-* bias chain: tenth-scale conveyor, PMOS diode, one DAC unit
-* The chain runs whenever the periphery is up, so PBIAS is settled when the window opens. It
-* costs I_ref/10, against the I_ref/2 of the output stage that runs only in the window.
-xrload rr VSS VDDP VDDP sg13_lv_pmos w=0.22u l=0.3u
-xrep rr VDDP top VSS sg13_lv_nmos w=1.5u l=0.5u
-xpdiode pbias pbias top top sg13_lv_pmos w=8u l=0.5u ng=2
-xbswitch pbias PD_N bs VSS sg13_lv_nmos w=0.3u l=0.13u
-xbsink bs VREFN VSS VSS sg13_lv_nmos w=0.3u l=0.6u
-
-* PBIAS decoupling, about three times the sink's gate
-* Without it PBIAS follows VCL through the sink's gate-source capacitance, and the sink never
-* turns on. A PMOS to VDDP stays in inversion down to the ss level of PBIAS.
-xpcap VDDP pbias VDDP VDDP sg13_lv_pmos w=16u l=4u ng=2
-
-* push-pull output at five times the chain's current
-* The NMOS follower is the half-scale conveyor and sources; the PMOS follower sinks. Both carry
-* I_ref/2 when VCL sits at the chain's level, and either turns hard on as VCL leaves it.
+* half-scale load and conveyor
+* The sink is I_ref/2 rather than I_ref/10 because the rail must take back the charge that the
+* conveyor drains and the restore switches push into the lines after every read.
 xload rd en_n VDDP VDDP sg13_lv_pmos w=1.1u l=0.3u
 xconvey rd VDDP VCL VSS sg13_lv_nmos w=7.5u l=0.5u
-xsink sd pbias VCL VCL sg13_lv_pmos w=40u l=0.5u ng=10
-xssink sd en VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
+
+* sink of I_ref/2, five DAC units
+xsink ls VREFN VSS VSS sg13_lv_nmos w=1.5u l=0.6u ng=5
+xssink VCL en ls VSS sg13_lv_nmos w=1u l=0.13u
 
 * keeper at the conveyor's current density, I_ref/240
 * Its gates take PD_N, so it holds VCL whenever the periphery is up, clock or no clock.
