@@ -33,20 +33,14 @@ NMOS threshold falls with length. The mux NMOS is 10/0.5 um in two fingers. A PM
 considered and dropped, because at ss and 0 C a PMOS passes 0.16 to 0.36 uA/um at the clamp level
 against 4.2 uA/um for the NMOS. Each BL has a 5/0.5 um dummy on the opposite phase, and DL one
 5/0.5 um dummy gated by REN_N. Restore switches, transmission gates, tie every idle line to the
-clamp rail VCL. The rail generator sets VCL at the conveyor's own level with a class-AB output,
-run only in the access window: a half-scale copy of the conveyor (7.5/0.5 um) pushes the rail
-up, and a 40/0.5 um PMOS follower pulls it down. Both take their bias from a tenth-scale chain
-(a 1.5/0.5 um conveyor copy, a PMOS diode and one DAC unit), which runs whenever the periphery is
-powered, and a keeper holds the rail between accesses.
+clamp rail VCL, which a half-scale copy of the conveyor holds at the conveyor's own level.
 
 The half-selected cells of a read must not draw their current from that rail. Each bitline has a
 follower of its own (``anicol_hold``, a 16/0.5 um copy of the conveyor with its gate at VDDP)
 behind a header that is on while a wordline of the slice is up and the column is idle. A loaded
 line then sits near the conveyor's level and takes its current from VDDP. After a write, the
-written column's followers lift the equalized pair for a self-timed pulse of about 0.3 ns after
-CSEL falls, and a DL follower and transmission-gate equalizers bring the lines back to the clamp
-level before RESTORE. Left on until RESTORE, the followers pushed their unloaded current into the
-rail.
+written column's followers, a DL follower and transmission-gate equalizers bring the lines back to
+the clamp level before RESTORE, so the rail sees little of the write either.
 
 The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while
 REN is high. The bleeds keep the conveyor's time constant short for a stored 0, where only they
@@ -115,9 +109,8 @@ DONE is held low from the VDD side.
 Departures from the plan
 ------------------------
 
-* The clamp rail generator is a class-AB output stage biased from a tenth-scale chain rather than
-  a tenth-scale replica alone, because a tenth of I_ref could not take back the charge that each
-  read and write leaves on the lines.
+* The clamp rail generator is a half-scale replica with an I_ref/2 sink rather than a tenth-scale
+  one, because a tenth of I_ref could not take back the charge that each read leaves on the lines.
 * The half-selected columns are held by bitline followers from VDDP, which the plan did not have.
 * The bleeds are 0.8 I_ref rather than I_ref/3, which shortens the time constant of a 0 read.
 * The restore switches and equalizers are transmission gates, and the mux has charge-compensation

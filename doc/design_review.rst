@@ -150,10 +150,9 @@ entry says that it is printed and not bounded.
      - Each bitline has a follower (16/0.5 um, gate at VDDP) behind its own header, on while a
        wordline of the slice is up and the column is idle (``anicol_hold``), so the half-selected
        cells draw from VDDP and not from the rail. After a write the written column's followers,
-       a DL follower and transmission-gate equalizers return the lines, the written column's
-       followers only for a self-timed pulse after CSEL falls. The wordline ends at SAE for reads
-       and writes alike. The rail generator has a class-AB output (half-scale conveyor up, PMOS
-       follower down) biased from a tenth-scale chain.
+       a DL follower and transmission-gate equalizers return the lines. The wordline ends at SAE
+       for reads and writes alike. A class-AB rail generator was tried and withdrawn (see the
+       design failures).
      - ``readpath_read.cells_lost`` (``half_selected_cells``, ``half_selected_cells_hot``),
        ``checkerboard.cell_errors`` (``array_contents``) at every corner; the rail at REN on the
        read after a write, ``readpath_read.vcl_at_ren_error_mv`` and ``dl_at_ren_error_mv``

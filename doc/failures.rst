@@ -136,19 +136,22 @@ Clamp rail level at REN (open, three attempts and more)
       rail (VCL 40 to 80 mV high at ff); without them the rail could not lift the equalized pair
       (41 mV low at ff). They now run for a self-timed pulse of about 0.3 ns after CSEL falls.
 
-   The design kept (class-AB output with the 40/0.5 um sink and the lift pulse) gives 34.0 and
-   9.05 mV at ff 85 C, 17.8 and 5.74 mV at sf 0 C and 13.7 and 6.34 mV at ss 85 C (schematic), and
-   the rows stay pending. With VCL an ideal source, DL still stood 31 mV below it at REN at ff
+   The best of these (class-AB output with the 40/0.5 um sink and the lift pulse) gave 34.0 and
+   9.05 mV at ff 85 C, 17.8 and 5.74 mV at sf 0 C and 13.7 and 6.34 mV at ss 85 C (schematic). In
+   the whole macro, with the control's longer equalizer window, it read the checkerboard with no
+   error at tt, ss 0 C, ss 85 C, sf 0 C and fs, but the ff 85 C run stopped at 291 ns with
+   "timestep too small" during a write (second CI run of this change). It was withdrawn, the
+   half-scale rail with its I_ref/2 sink stands, and the rows stay pending. With VCL an ideal source, DL still stood 31 mV below it at REN at ff
    85 C, so the data-line rows are out of reach of the rail: the read's start kicks DL (the DL
    dummy turning off with REN_N, and the restore switches' channel charge as RESTORE falls) while
    the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
    stability bench) and a read start that leaves DL alone are the next steps.
 
-Rail bias chain slow to start
+Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
    I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In the energy run at
    tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
-   settled. The bench is kept without rows, and the start-up stays open.
+   settled. The design was withdrawn (previous entry), and its step bench with it.
 
 Read access at ss and 85 C, latch attempts
    The first cut's latch took 1.79 ns from SAE to Q for a stored 1 at ss 85 C (``readpath_read``).
