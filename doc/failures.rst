@@ -299,6 +299,10 @@ Block benches stopped at the crossings (pd_n)
    both cells right with no cell lost. ``array_write`` stopped the same way at 0.62 ns at ff,
    1.08 V, 85 C (node pd_n) in a second crossing run, after an earlier one at the same crossing
    had ended. With the same shunts it ends there and at the five corners with no write error.
+   On the design as committed (half-scale rail) ``array_write`` still stopped at 0.68 ns at slow,
+   1.32 V, 0 C and ``array_halfsel`` at 0.38 ns at fast, 1.08 V, 85 C, both at pd_n. Both benches
+   start their first access 0.3 ns after the power switch starts from its initial conditions, and
+   a later first access is the likely repair. Open.
 
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck

@@ -154,10 +154,9 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
 with `make crossings` (schematic, one thread a run). The design has no resistors or capacitors
 from the kit, so there is no passives-against-transistors case. The logic, row decoder, cell,
 power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
-apart from the column mux's write-only BLB halves. The control, half-select and rail benches ran
-on commit d26b988, and ``logic_control`` again on its real mux and restore loads. The latch, read
-and write benches ran on commit aecd230 (the first cut's latch), the read and write benches with
-their node shunts (see the design failures).
+apart from the column mux's write-only BLB halves, and ``logic_control`` on commit d26b988 with
+its real mux and restore loads. The latch bench ran on commit aecd230, and the rail, half-select,
+write and read benches on commit 4b06f8e, the design as committed.
 
 | Bench | slow, 1.08 V, 85 C | fast, 1.32 V, 0 C | fast, 1.08 V, 85 C | slow, 1.32 V, 0 C |
 |---|---|---|---|---|
@@ -167,20 +166,23 @@ their node shunts (see the design failures).
 | logic_fsm: code and cycles to DONE after the search | 10, 18.9 | 10, 18.9 | 10, 18.9 | 10, 18.9 |
 | array_rowdec: wordline rise delay (ps), unselected peak (mV) | 149, 3.2 | 70, 5.6 | 102, 3.5 | 93, 4.9 |
 | array_cell_read: stored-1 current at BL 0.70 V (uA) | 26.4 | 75.3 | 42.4 | 53.1 |
-| array_write: errors, lowest DL (mV) | 0, -24 | 0, -30 | 0, -22 | 0, -32 |
-| array_halfsel: flips, lowest half-selected BL (V) | 0, 0.63 | 0, 0.83 | 0, 0.70 | 0, 0.76 |
+| array_write: errors, lowest DL (mV) | 0, -24 | 0, -30 | 0, -22 | stopped at 0.68 ns |
+| array_halfsel: flips, lowest half-selected BL (V) | 0, 0.64 | 0, 0.84 | stopped at 0.38 ns | 0, 0.78 |
 | array_pwr: wake-up (ns), VDDP drop at full load (mV) | 2.40, 49 | 1.13, 39 | 1.72, 43 | 1.49, 42 |
 | readpath_conveyor: saturation margin (mV), cells flipped | 132, 0 | 88, 0 | 31, 0 | 202, 0 |
 | readpath_dac: reference at code 8 (uA), held reference against its DC value | 10.8, 46 % | 35.0, 97 % | 18.6, 84 % | 22.8, 86 % |
-| readpath_vcl: window level against RL (mV) | -2.5 | 3.1 | 4.7 | -4.0 |
+| readpath_vcl: window level against RL (mV) | 10.4 | 15.6 | 16.5 | 9.9 |
 | readpath_latch: offset sigma, 8 samples (mV) | 4.88 | 4.69 | 4.81 | 4.54 |
 | readpath_read: read errors, cells lost | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | readpath_read: VCL and DL error at REN (mV) | 14.6, 3.1 | 41.8, 7.0 | 25.1, 3.5 | 59.7, 8.0 |
 | readpath_read: DL excursion, stored 1 (mV) | 41.2 | 103.8 | 58.5 | 104.6 |
 
-Every DAC code rose monotonically, and three findings stand. The read bench's
-operating point failed at slow, 1.32 V, 0 C, and the write bench stopped at fast, 1.08 V, 85 C,
-until their nodes had 1 Tohm shunts (see the design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
+Every DAC code rose monotonically, and three findings stand. Two block benches stopped at their
+start with "timestep too small" at node pd_n, where their first access comes 0.3 ns after the
+power switch starts from its initial conditions: ``array_write`` at slow, 1.32 V, 0 C and
+``array_halfsel`` at fast, 1.08 V, 85 C. 1 Tohm node shunts carried the read bench and an
+earlier write run past the same start, but not these two, so both stay listed in
+`signoff/pending` (see the design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
 their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
 reference stands at 46 % of its DC value. The calibration searches with the same held
 reference, but the low value belongs with the open reference items in `signoff/pending`
