@@ -64,9 +64,9 @@ The project's own rows:
 |---|---|---|---|
 | latch_offset (sigma, 8 samples) | 5 mV | 4.54 to 4.88 at the crossings (`make crossings`); 4.65 to 4.85 at the corners in the last CI run | met |
 | vcl_drop, dl_offset (whole macro) | 10 and 5 mV | @VCLDROP@ and @DLOFF@ | open |
-| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | @RAIL@ | open |
-| data_line_at_ren (DL against VCL at REN) | 5 mV | @DLREN@ | @DLREN_STATUS@ |
-| half_selected_cells | 0 | @HALF@ | met |
+| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 29.8 (sf 0 C), 70.2 (ff 85 C), 27.7 (ss 85 C), final runs; 17.0, 60.6 and 15.3 before the longer equalizer window | open |
+| data_line_at_ren (DL against VCL at REN) | 5 mV | 2.6 (sf 0 C), 6.8 (ff 85 C), 5.9 (ss 85 C), final runs | open |
+| half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C, final runs | met |
 | conveyor_saturation, array_write rows, write_dl_undershoot, idle_read | | met in the last CI run; the blocks they run are unchanged apart from the control and the BLB mux halves | met |
 
 The read energy splits as control 2.03 pJ, slices (mux, conveyors, latch, hold followers)
@@ -174,8 +174,8 @@ write and read benches on commit 4b06f8e, the design as committed.
 | readpath_vcl: window level against RL (mV) | 10.4 | 15.6 | 16.5 | 9.9 |
 | readpath_latch: offset sigma, 8 samples (mV) | 4.88 | 4.69 | 4.81 | 4.54 |
 | readpath_read: read errors, cells lost | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| readpath_read: VCL and DL error at REN (mV) | 14.6, 3.1 | 41.8, 7.0 | 25.1, 3.5 | 59.7, 8.0 |
-| readpath_read: DL excursion, stored 1 (mV) | 41.2 | 103.8 | 58.5 | 104.6 |
+| readpath_read: VCL and DL error at REN (mV) | 27.7, 5.9 | 63.1, 7.5 | 52.7, 5.6 | 60.3, 7.4 |
+| readpath_read: DL excursion, stored 1 (mV) | 53.3 | 123.4 | 83.2 | 105.6 |
 
 Every DAC code rose monotonically, and three findings stand. Two block benches stopped at their
 start with "timestep too small" at node pd_n, where their first access comes 0.3 ns after the
