@@ -312,10 +312,12 @@ Whole macro
 -----------
 
 Bitline excursion in the whole macro (open)
-   The whole-macro checkerboard moves DL by 160 mV at sf and 225 mV at ss and 85 C (CI run), against
-   58 to 85 mV in the read path's block bench. The block bench starts every read from lines at the
-   rail; in the macro the lines carry what the previous access, the restore switches and the rail
-   generator left. Not yet traced.
+   The checkerboard moves DL by 97 to 124 mV between REN and SAE (helper and final runs of this
+   design). Traced in the energy sequence at tt: a stored 1 takes DL 70 to 90 mV below VCL, the
+   conveyor's own change of gate-source voltage from the bleed to the bleed plus a cell current of
+   2.3 I_ref in moderate inversion, and the first read after writes adds the rail's dip. The
+   block bench gives 35 to 60 mV because its rail and lines start settled. A doubled conveyor
+   moved the 0-level instead (see the latch and rail entries above). Not fixed.
 
 Cells flipped during the margin bench's current points at sf
    The first margin bench held BL and BLB of every column at the rail while one wordline at a time
@@ -324,8 +326,9 @@ Cells flipped during the margin bench's current points at sf
    after the transient, on the array alone, with BL at the clamp level and BLB floating.
 
 Read access at ss and 85 C (open)
-   The worst read takes 5.23 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns). SAE comes
-   at about 3.1 ns there and the latch decides in about 1.2 ns (block bench, ss). Not yet fixed.
+   The worst read takes 5.22 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns, final
+   run). CLK to SAE is 3.6 to 4.0 ns there and the first cut's latch decides in about 1.2 ns. The
+   latch attempts are recorded above.
 
 Simulation
 ----------

@@ -49,11 +49,11 @@ the next CI's. Every whole-macro run named here reached its end.
 | pattern_corners: bits read wrong | 0 | 0 at every corner | tt, ss 0 C, sf, ff, fs, ss 85 C | met |
 | array_contents: stored cells wrong after each pattern | 0 | 0 at every corner | all | met |
 | read_access | 5 ns | 4.81 | ss 0 C | met |
-| read_access_hot | 5 ns | @SS85_ACCESS@ | ss 85 C | @SS85_STATUS@ |
+| read_access_hot | 5 ns | 5.22 | ss 85 C | open |
 | read_energy | 5 pJ | 5.81 | tt | open |
 | read_energy_errors | 0 | 0 | tt | met |
 | retention_current | 1 uA | 0.622 (last CI run, 629a32c; the power-down path is unchanged) | ff | met |
-| bitline_excursion | 80 mV | 97 to 122 | every corner | open |
+| bitline_excursion | 80 mV | 97 to 124 | every corner | open |
 | sense_margin, calibrated | at least 25 % | 21.7 to 39.0 (last CI run, 629a32c; 4 of 40 samples below 25) | every corner, 8 samples | open |
 | calibration_cycles | 64 | 19 | every corner | met |
 | model_access, logic rows | | not built yet | | open |
@@ -63,11 +63,12 @@ The project's own rows:
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | latch_offset (sigma, 8 samples) | 5 mV | 4.54 to 4.88 at the crossings (`make crossings`); 4.65 to 4.85 at the corners in the last CI run | met |
-| vcl_drop, dl_offset (whole macro) | 10 and 5 mV | @VCLDROP@ and @DLOFF@ | open |
+| vcl_drop, dl_offset (whole macro) | 10 and 5 mV | 12.0 to 29.1 and 5.1 to 8.9 at the six checkerboard corners | open |
 | rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 29.8 (sf 0 C), 70.2 (ff 85 C), 27.7 (ss 85 C), final runs; 17.0, 60.6 and 15.3 before the longer equalizer window | open |
 | data_line_at_ren (DL against VCL at REN) | 5 mV | 2.6 (sf 0 C), 6.8 (ff 85 C), 5.9 (ss 85 C), final runs | open |
 | half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C, final runs | met |
-| conveyor_saturation, array_write rows, write_dl_undershoot, idle_read | | met in the last CI run; the blocks they run are unchanged apart from the control and the BLB mux halves | met |
+| conveyor_saturation, array_write rows, write_dl_undershoot | | met at the five corners (final runs); conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -32 mV | met |
+| idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs (final runs), VREFN moved 35 mV and VCL 16 mV at ff | met |
 
 The read energy splits as control 2.03 pJ, slices (mux, conveyors, latch, hold followers)
 3.42 pJ, DAC core and clamp rail 0.19 pJ and row decoder 0.15 pJ a read (helper run). A faster
@@ -135,7 +136,7 @@ periphery's latches.
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1486 (ss 0 C) to 1814 s (ff), helper runs | 62,936 to 75,789 |
+| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1419 (ss 85 C) to 1814 s (ff), helper and final runs | 60,131 to 75,789 |
 | idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 974 and 986 s | |
 | energy | whole macro, 225 ns | 1 (tt) | 328 s, helper run | 14,444 |
 | retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s | |
