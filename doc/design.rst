@@ -59,15 +59,16 @@ pins, clocked from the inverted clock, and decodes after them in one flat level.
 MOSFETs of the macro's 3969 (3457 without the hold cells). The access is timed by a self-timed chain from the clock. The wordline window ends at SAE for a read and a write
 alike, because at sf and 0 C a write needs about 1.1 ns to take BL from the clamp level to ground.
 CSEL and CSEL_N come from matched drivers sized to their measured loads (within 5 ps of each other
-at ss 0 C), WDEN falls after CSEL, and the equalizer window after a write is long enough for EQ_N
-to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` at tt and ss (1.08 V,
-27 C) on the schematic:
+at ss 0 C in a copy of the energy deck; 15 to 37 ps apart in ``logic_control.sp``, which has no
+hold gates on CSEL_N), WDEN falls after CSEL, and the equalizer window after a write is long enough for EQ_N
+to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` with the real mux and restore loads
+at tt and at ss (1.08 V, 0 C) on the schematic:
 
 ========== ======= =======
-Signal     tt      ss
+Signal     tt      ss 0 C
 ========== ======= =======
-WL_EN      0.70    1.04
-SAE rises  2.21    3.10
+WL_EN      0.67    1.01
+SAE rises  2.18    3.07
 ========== ======= =======
 
 The wordline-to-SAE delay is one setting of the control (``sense_wc``), chosen at ss and 0 C,

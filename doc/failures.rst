@@ -141,16 +141,17 @@ Clamp rail level at REN (open, three attempts and more)
    the whole macro, with the control's longer equalizer window, it read the checkerboard with no
    error at tt, ss 0 C, ss 85 C, sf 0 C and fs, but the ff 85 C run stopped at 291 ns with
    "timestep too small" during a write (second CI run of this change). It was withdrawn, the
-   half-scale rail with its I_ref/2 sink stands, and the rows stay pending. With VCL an ideal source, DL still stood 31 mV below it at REN at ff
-   85 C, so the data-line rows are out of reach of the rail: the read's start kicks DL (the DL
+   half-scale rail with its I_ref/2 sink stands, and the rows stay pending. With VCL an ideal
+   source, DL still stood 31 mV below it at REN at ff 85 C, so the data-line rows are out of
+   reach of the rail: the read's start kicks DL (the DL
    dummy turning off with REN_N, and the restore switches' channel charge as RESTORE falls) while
    the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
    stability bench) and a read start that leaves DL alone are the next steps.
 
 Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
-   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In the energy run at
-   tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
+   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In a copy of the energy deck
+   at tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
    settled. The design was withdrawn (previous entry), and its step bench with it.
 
 Read access at ss and 85 C, latch attempts
@@ -317,7 +318,7 @@ Bitline excursion in the whole macro (open)
    conveyor's own change of gate-source voltage from the bleed to the bleed plus a cell current of
    2.3 I_ref in moderate inversion, and the first read after writes adds the rail's dip. The
    block bench gives 35 to 60 mV because its rail and lines start settled. A doubled conveyor
-   moved the 0-level instead (see the latch and rail entries above). Not fixed.
+   moved the 0-level instead (see "Conveyor widened against the bitline excursion"). Not fixed.
 
 Cells flipped during the margin bench's current points at sf
    The first margin bench held BL and BLB of every column at the rail while one wordline at a time

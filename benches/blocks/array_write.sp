@@ -148,8 +148,8 @@ cw_vcl VCL VSS 16f
 
 .param vdd=1.2
 
-* The start stopped at 0.62 ns with "timestep too small" at ff, 1.08 V, 85 C (node pd_n) until
-* every node had a 1 Tohm shunt.
+* A 1 Tohm shunt on every node carried the start at ff, 1.08 V, 85 C, which stopped at 0.62 ns
+* with "timestep too small" at pd_n. The start still stops at ss, 1.32 V, 0 C.
 .option rshunt=1e12
 vdd vdd 0 {vdd}
 

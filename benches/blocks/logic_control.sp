@@ -62,8 +62,9 @@ xrowdec RA0 RA1 RA2 RA3 WL_EN VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 W
 + WL13 WL14 WL15 VDDP VDDP VSS anicol_rowdec
 
 * loads of the four slices
-* The column selects drive the real mux, restore and hold gates of four slices, with every line
-* held at the clamp level. REN_N carries the conveyors' drain switches and load headers.
+* The column selects drive the real mux and restore gates of four slices, with every line held
+* near the clamp level. The hold cells' CSEL_N gates are left out. REN_N carries the conveyors'
+* drain switches and load headers.
 .include ../../spice/anicol_colmux.sp
 .include ../../spice/anicol_restore.sp
 vline line 0 {vdd*0.6}

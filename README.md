@@ -41,7 +41,7 @@ drawn yet) and from one-thread `signoff sim` runs of the design as committed her
 equal those of the control branch's runs named "helper runs" (checkerboard at tt, ss 0 C, sf and
 ff; energy at tt). The fs and ss 85 C checkerboards and the read-path runs are "final runs" of
 this commit. The full CI run on this commit was not made before it landed, so its figures are
-the next CI's. Every whole-macro run named here reached its end.
+the next CI's. Every whole-macro run of the committed design named here reached its end.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ the next CI's. Every whole-macro run named here reached its end.
 | read_access_hot | 5 ns | 5.22 | ss 85 C | open |
 | read_energy | 5 pJ | 5.81 | tt | open |
 | read_energy_errors | 0 | 0 | tt | met |
-| retention_current | 1 uA | 0.622 (last CI run, 629a32c; the power-down path is unchanged) | ff | met |
+| retention_current | 1 uA | 0.622 (last CI run, 629a32c; not rerun, the power switch and PD buffer are unchanged) | ff | met |
 | bitline_excursion | 80 mV | 97 to 124 | every corner | open |
 | sense_margin, calibrated | at least 25 % | 21.7 to 39.0 (last CI run, 629a32c; 4 of 40 samples below 25) | every corner, 8 samples | open |
 | calibration_cycles | 64 | 19 | every corner | met |
@@ -67,7 +67,7 @@ The project's own rows:
 | rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 29.8 (sf 0 C), 70.2 (ff 85 C), 27.7 (ss 85 C), final runs; 17.0, 60.6 and 15.3 before the longer equalizer window | open |
 | data_line_at_ren (DL against VCL at REN) | 5 mV | 2.6 (sf 0 C), 6.8 (ff 85 C), 5.9 (ss 85 C), final runs | open |
 | half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C, final runs | met |
-| conveyor_saturation, array_write rows, write_dl_undershoot | | met at the five corners (final runs); conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -32 mV | met |
+| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners (final runs); conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -32 mV | met |
 | idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs (final runs), VREFN moved 35 mV and VCL 16 mV at ff | met |
 
 The read energy splits as control 2.03 pJ, slices (mux, conveyors, latch, hold followers)
