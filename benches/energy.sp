@@ -35,6 +35,14 @@ ccode3 CODE3 0 20f
 .meas tran read_pj param='-read_charge * vdd / 8 * 1e12'
 .meas tran q_last find v(q0) at={tread + 79n}
 
+* reference at SAE of the first and last reads, and slice 1's signal for the first read (a 0)
+.meas tran vrefn_first find v(xdut.vrefn) when v(xdut.sae)={vdd/2} rise=1 td={tread}
+.meas tran vrefn_last find v(xdut.vrefn) when v(xdut.sae)={vdd/2} rise=8 td={tread}
+.meas tran vrefn_first_pct param='100 * vrefn_first / vrefn_last'
+.meas tran out_first find v(xdut.xslice1.xperiphery.out) when v(xdut.sae)={vdd/2} rise=1 td={tread}
+.meas tran outr_first find v(xdut.xslice1.xperiphery.outr) when v(xdut.sae)={vdd/2} rise=1 td={tread}
+.meas tran sae_first_zero_mv param='(out_first - outr_first) * 1e3'
+
 * split by block: the header's output meters, in pJ per read, and the always-on rest
 .meas tran control_charge integ i(v.xdut.vmeter_control) from={tread} to={tread + 80n}
 .meas tran fsm_charge integ i(v.xdut.vmeter_fsm) from={tread} to={tread + 80n}
@@ -49,7 +57,8 @@ ccode3 CODE3 0 20f
 .meas tran rest_pj param='read_pj - control_pj - fsm_pj - rows_pj - reference_pj - slices_pj'
 
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
+save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) v(xdut.sae) v(xdut.vrefn)
++ v(xdut.xslice1.xperiphery.out) v(xdut.xslice1.xperiphery.outr) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
 run
 rusage all
 set wr_singlescale

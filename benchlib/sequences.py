@@ -10,6 +10,7 @@ from pathlib import Path
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
 CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
+OVERRIDE_WAIT = 7       # the same with TRIM_OVR high (DONE comes after 6)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch
 SLICES = 4
@@ -59,7 +60,7 @@ def checkerboard():
 
 def energy():
     program = Program()
-    program.idle(6)
+    program.idle(OVERRIDE_WAIT)
     program.write(address(0, 0), 0x5)
     program.write(address(5, 1), 0xA)
     for index in range(8):

@@ -89,7 +89,10 @@ compare and then four successive-approximation passes of four compares, one for 
 cell. In a compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5
 reference legs, so the search lands at I_ref = 0.4 (I1 + I0). The four codes are averaged with
 rounding and DONE rises 19 clock edges after the release. With TRIM_OVR high the search is skipped
-and DONE rises after one settling compare.
+and DONE rises after four settling compares on TRIM, 6 clock edges after the release. A change of
+TRIM under the override, or TRIM_OVR rising after calibration, drops DONE and runs the four
+compares again. The DAC core
+drives VREFN only while REN is high, and a single compare left it well short of its level.
 
 Write
 -----

@@ -249,12 +249,28 @@ Equalizer pulse too short after a write
    finish delay is three times longer, EQ_N now reaches 0 V, and the energy run reads every bit
    right at tt.
 
-Reference not settled under the trim override (open)
-   With TRIM_OVR high the FSM runs one settling compare before DONE, which lifts VREFN from
-   0.04 V only to 0.25 V at tt against 0.41 V settled. VREFN at the SAE of the first four reads is
-   0.340, 0.383, 0.399 and 0.404 V (energy sequence, tt). At tt the first read is still right, but
-   at ss 0 C (a copy of the energy deck) the first read of a 0 gives -3 mV at SAE and reads wrong.
-   About four settling compares, or a faster-settling DAC core, are needed. Not fixed.
+Reference not settled under the trim override
+   With TRIM_OVR high the FSM ran one settling compare before DONE. The DAC core drives VREFN
+   only while REN is high, so that compare lifted VREFN from 0.04 V only to 0.25 V at tt against
+   0.41 V settled, and VREFN at the SAE of the first four reads was 0.340, 0.383, 0.399 and
+   0.404 V (energy sequence, tt). At ss 0 C the first read of a 0 read wrong. The FSM now runs four
+   settling compares under the override before DONE_RAW rises, after reset release and after
+   every change of TRIM or TRIM_OVR seen in READY. DONE comes 6 clock edges after the release
+   instead of 3 (``logic_fsm``, tt), the search without the override still takes 19, and the
+   energy sequence now waits 7 cycles before its first access. In the energy bench, with VREFN
+   taken at the SAE of the first and the eighth read and slice 1's OUT - OUTR for the first read
+   (a stored 0):
+
+   ========== ============ ============ ============ ========= ====== ===================
+   Corner     FSM          VREFN first  VREFN eighth Signal    Errors Run
+   ========== ============ ============ ============ ========= ====== ===================
+   ss 0 C     one compare  0.324 V      0.442 V      -2.8 mV   2      ``energy_base_ss0``
+   ss 0 C     four         0.436 V      0.442 V      +20.2 mV  0      ``energy_fix3_ss0``
+   tt 27 C    four         0.403 V      0.406 V                0      ``energy_fix2_tt27``
+   ========== ============ ============ ============ ========= ====== ===================
+
+   The runs are in ``/work/runs/c``. The three extra compares cost 4 % more Newton iterations at
+   ss (13930 against 13363).
 
 Read energy over its limit (open, five attempts)
    The read costs 6.01 pJ at tt against 5 pJ (energy run on the design before these changes). The

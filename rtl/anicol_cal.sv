@@ -3,7 +3,8 @@
 // control started at the previous rising edge, and sets CODE, CAL and RCELL for the next one.
 // After reset release one settling compare runs, then four successive-approximation passes (one per
 // replica 1 cell) whose codes are averaged with rounding, and DONE_RAW rises. With TRIM_OVR set the
-// search is skipped and TRIM is used after a single settling compare.
+// search is skipped and TRIM is used after four settling compares, because a single compare left
+// VREFN well short of its settled level and the first read could fail.
 
 // The precision is coarse on purpose. Under d_cosim, ngspice can step back a few picoseconds after
 // it has handed the model an edge; inside one time step of the model that is harmless, while a 1 ps
@@ -34,6 +35,7 @@ module anicol_cal (
   logic [1:0] trial;
   logic [1:0] pass;
   logic [5:0] sum;
+  logic [1:0] settled;
 
   logic [3:0] trial_mask;
   logic [3:0] decided;
@@ -54,6 +56,7 @@ module anicol_cal (
       trial <= 2'd3;
       pass <= 2'd0;
       sum <= 6'd0;
+      settled <= 2'd0;
     end else begin
       case (state)
 
@@ -62,14 +65,18 @@ module anicol_cal (
           override <= trim_ovr;
           code <= trim_ovr ? trim : 4'd8;
           cal <= 1'b1;
+          settled <= 2'd0;
           state <= SETTLE;
         end
 
         // settling compare done, result ignored
         SETTLE: begin
-          if (trim_ovr != override) begin
+          if (trim_ovr != override || (override && trim != code)) begin
             override <= trim_ovr;
             code <= trim_ovr ? trim : 4'd8;
+            settled <= 2'd0;
+          end else if (override && settled != 2'd3) begin
+            settled <= settled + 2'd1;
           end else if (override) begin
             cal <= 1'b0;
             done_raw <= 1'b1;
@@ -88,6 +95,7 @@ module anicol_cal (
           if (trim_ovr) begin
             override <= 1'b1;
             code <= trim;
+            settled <= 2'd0;
             state <= SETTLE;
           end else if (trial != 2'd0) begin
             code <= decided | (trial_mask >> 1);
@@ -114,6 +122,7 @@ module anicol_cal (
             cal <= 1'b1;
             done_raw <= 1'b0;
             pass <= 2'd0;
+            settled <= 2'd0;
             state <= SETTLE;
           end
         end

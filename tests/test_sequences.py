@@ -39,6 +39,13 @@ def test_idle_bench_reads_after_a_stopped_clock():
     assert cycle.op == "read"
 
 
+def test_energy_waits_for_done_under_the_override():
+    # DONE rises after the falling edge that ends the fourth settling compare, 6.5 cycles after release
+    program = sequences.energy()
+    first = next(cycle for cycle in program.cycles if cycle.op != "nop")
+    assert first.edge > program.release + 6.5 * PERIOD
+
+
 def test_initial_contents_differ_from_the_first_pattern():
     memory = sequences.initial_memory()
     for row, column in sequences.pattern_words():

@@ -22,12 +22,12 @@ vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clk_src CLK 1k
 
 * Reset released at 12 ns for a search. Reset again from 260 ns with TRIM_OVR high and TRIM = 5,
-* released at 282 ns. TRIM_OVR falls at 332 ns, while DONE is high, so a new search must run.
+* released at 282 ns. TRIM_OVR falls at 362 ns, while DONE is high, so a new search must run.
 vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd} 260n {vdd} 260.1n 0 282n 0 282.1n {vdd})
 rrst rst_src RST_N 1k
 vpd pd_src 0 0
 rpd pd_src PD 1k
-vovr ovr_src 0 pwl(0 0 255n 0 255.1n {vdd} 332n {vdd} 332.1n 0)
+vovr ovr_src 0 pwl(0 0 255n 0 255.1n {vdd} 362n {vdd} 362.1n 0)
 rovr ovr_src TRIM_OVR 1k
 vtrim0 trim0_src 0 pwl(0 0 255n 0 255.1n {vdd})
 rtrim0 trim0_src TRIM0 1k
@@ -95,23 +95,25 @@ bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(
 .meas tran done_search when v(DONE)={vdd/2} rise=1
 .meas tran cycles_to_done param='(done_search - 12.05n) / 10n'
 
-* trim override at release
+* trim override at release, four settling compares
 .meas tran done_in_reset max v(DONE) from=262n to=295n
+.meas tran cal_override_settling find v(CAL) at=335n
 .meas tran done_override when v(DONE)={vdd/2} rise=2
 .meas tran override_cycles param='(done_override - 282.05n) / 10n'
-.meas tran code_override find v(code) at=325n
+.meas tran code_override find v(code) at=355n
 
 * override removed while done
 .meas tran done_drop when v(DONE)={vdd/2} fall=2
-.meas tran done_drop_ns param='(done_drop - 332.05n) * 1e9'
+.meas tran done_drop_ns param='(done_drop - 362.05n) * 1e9'
 .meas tran done_research when v(DONE)={vdd/2} rise=3
-.meas tran research_cycles param='(done_research - 332.05n) / 10n'
-.meas tran code_research find v(code) at=540n
+.meas tran research_cycles param='(done_research - 362.05n) / 10n'
+.meas tran code_research find v(code) at=590n
 
 .control
 set num_threads=1
 save CLK DONE CAL code
-tran 20p 550n
+tran 20p 600n
+rusage all
 quit
 .endc
 .end
