@@ -317,9 +317,38 @@ Block benches stopped at the crossings (pd_n)
    1.08 V, 85 C (node pd_n) in a second crossing run, after an earlier one at the same crossing
    had ended. With the same shunts it ends there and at the five corners with no write error.
    On the design as committed (half-scale rail) ``array_write`` still stopped at 0.68 ns at slow,
-   1.32 V, 0 C and ``array_halfsel`` at 0.38 ns at fast, 1.08 V, 85 C, both at pd_n. Both benches
-   start their first access 0.3 ns after the power switch starts from its initial conditions, and
-   a later first access is the likely repair. Open.
+   1.32 V, 0 C and ``array_halfsel`` at 0.38 ns at fast, 1.08 V, 85 C, both at pd_n, each within
+   0.4 ns of its first switching event after the operating point (``aw_base_ss132_0`` and
+   ``hs_base_ff108_85`` in ``/work/runs/c``). The first read of ``array_write`` now starts at
+   2.3 ns instead of 0.3 ns, and REN in ``array_halfsel`` falls at 0.9 ns instead of 0.2 ns, still
+   ahead of its first write at 1.3 ns. Both crossing runs now end, as do ``array_write`` at ff,
+   1.08 V, 85 C and ``array_halfsel`` at ss, 1.32 V, 0 C:
+
+   ============================ ====== ====== ===== ========== ===========
+   Run                          Writes Reads  Flips DL min     Iterations
+   ============================ ====== ====== ===== ========== ===========
+   array_write ss 1.32 V 0 C    0      0      0     -31.1 mV   4468
+   array_write ff 1.08 V 85 C   0      0      0     -22.2 mV   3999
+   array_write tt 27 C          0      0      0     -28.3 mV   4119
+   array_write ss 0 C           0      0      0     -31.7 mV   3394
+   array_write ff 85 C          0      0      0     -26.9 mV   4201
+   array_write sf 0 C           0      0      0     -26.3 mV   4105
+   array_write fs 85 C          0      0      0     -28.7 mV   4237
+   array_halfsel ff 1.08 V 85 C 0             0                2714
+   array_halfsel ss 1.32 V 0 C  0             0                2825
+   array_halfsel tt 27 C        0             0                3019
+   array_halfsel ss 0 C         0             0                2756
+   array_halfsel ff 85 C        0             0                2709
+   array_halfsel sf 0 C         0             0                2491
+   array_halfsel fs 85 C        0             0                2772
+   ============================ ====== ====== ===== ========== ===========
+
+   The runs are the ``aw_`` and ``hs_`` folders under ``/work/runs/c``, and every row of
+   ``array_write`` is met in them. At tt, the old and new ``array_write``
+   decks give the same figures (write times, DL minimum, rail and read signal within 1 mV) in
+   4152 and 4119 iterations. In ``array_halfsel`` at tt the rail at the first wordline is 18 mV
+   lower with the later REN (823 against 841 mV) and the half-selected bitline dips 10 mV further
+   (722 against 732 mV), so the check is no weaker (2971 and 3019 iterations).
 
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck

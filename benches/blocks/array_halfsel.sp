@@ -147,15 +147,17 @@ cw_vcl VCL VSS 16f
 vdd vdd 0 {vdd}
 
 * The run starts from an operating point at the end of a read, with REN high, so that the DAC has
-* set VREFN and the rail is at its level. Writes of 1 at 1 ns and of 0 at 11 ns into word 0 (0x5
-* and 0xA on the four slices), each with its wordline held 2 ns. Edges are 100 ps at the inputs of
-* the control's output stages.
+* set VREFN and the rail is at its level. REN falls at 0.9 ns, then come writes of 1 at 1 ns and
+* of 0 at 11 ns into word 0 (0x5 and 0xA on the four slices), each with its wordline held 2 ns.
+* Edges are 100 ps at the inputs of the control's output stages. With REN falling at 0.2 ns, right
+* after the operating point, the run stopped at 0.38 ns at ff, 1.08 V, 85 C ("timestep too small"
+* at pd_n).
 vsel0 sel0 0 pwl(0 0 1.3n 0 1.40n {vdd} 4.3n {vdd} 4.40n 0 11.3n 0 11.40n {vdd} 14.3n {vdd} 14.40n 0)
 vwlon wlon 0 pwl(0 0 1.9n 0 2.00n {vdd} 3.9n {vdd} 4.00n 0 11.9n 0 12.00n {vdd} 13.9n {vdd} 14.00n 0)
 vwrite write 0 pwl(0 0 1.3n 0 1.40n {vdd} 4.3n {vdd} 4.40n 0 11.3n 0 11.40n {vdd} 14.3n {vdd} 14.40n 0)
 veq eq 0 pwl(0 0 4.3n 0 4.40n {vdd} 4.8n {vdd} 4.90n 0 14.3n 0 14.40n {vdd} 14.8n {vdd} 14.90n 0)
 vrestore restore 0 pwl(0 {vdd} 1.3n {vdd} 1.40n 0 4.8n 0 4.90n {vdd} 11.3n {vdd} 11.40n 0 14.8n 0 14.90n {vdd})
-vread read 0 pwl(0 {vdd} 0.2n {vdd} 0.30n 0)
+vread read 0 pwl(0 {vdd} 0.9n {vdd} 1.00n 0)
 vd0 d0 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vd1 d1 0 pwl(0 0 10n 0 10.1n {vdd})
 vidle idle 0 0

@@ -149,20 +149,22 @@ cw_vcl VCL VSS 16f
 .param vdd=1.2
 
 * A 1 Tohm shunt on every node carried the start at ff, 1.08 V, 85 C, which stopped at 0.62 ns
-* with "timestep too small" at pd_n. The start still stops at ss, 1.32 V, 0 C.
+* with "timestep too small" at pd_n.
 .option rshunt=1e12
 vdd vdd 0 {vdd}
 
 * Cycles of 10 ns: two reads with no wordline that set the reference and the rail, a write of 1
 * to word 0 at 20 ns (0x5 on the four slices), a write of 0 at 30 ns (0xA) and a read at 40 ns.
-* Edges are 100 ps at the inputs of the control's output stages.
+* Edges are 100 ps at the inputs of the control's output stages. The first read starts at 2.3 ns:
+* started at 0.3 ns, right after the operating point, it stopped the run at 0.68 ns at ss, 1.32 V,
+* 0 C ("timestep too small" at pd_n).
 vsel0 sel0 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0 40.3n 0 40.40n {vdd} 42.5n {vdd} 42.60n 0)
 vwlon wlon 0 pwl(0 0 21.0n 0 21.10n {vdd} 22.5n {vdd} 22.60n 0 31.0n 0 31.10n {vdd} 32.5n {vdd} 32.60n 0 40.8n 0 40.90n {vdd} 42.2n {vdd} 42.30n 0)
 vwrite write 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0)
 veq eq 0 pwl(0 0 22.8n 0 22.90n {vdd} 23.3n {vdd} 23.40n 0 32.8n 0 32.90n {vdd} 33.3n {vdd} 33.40n 0)
-vrestore restore 0 pwl(0 {vdd} 0.3n {vdd} 0.40n 0 3.3n 0 3.40n {vdd} 10.3n {vdd} 10.40n 0 13.3n 0 13.40n {vdd} 20.3n {vdd} 20.40n 0 23.3n 0 23.40n {vdd} 30.3n {vdd} 30.40n 0 33.3n 0 33.40n {vdd} 40.3n {vdd} 40.40n 0 43.3n 0 43.40n {vdd})
-vread read 0 pwl(0 0 0.3n 0 0.40n {vdd} 2.6n {vdd} 2.70n 0 10.3n 0 10.40n {vdd} 12.6n {vdd} 12.70n 0 40.3n 0 40.40n {vdd} 42.6n {vdd} 42.70n 0)
-vsense sense 0 pwl(0 0 2.2n 0 2.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {vdd} 20.3n {vdd} 20.40n 0 42.2n 0 42.30n {vdd} 50.0n {vdd} 50.10n 0)
+vrestore restore 0 pwl(0 {vdd} 2.3n {vdd} 2.40n 0 5.3n 0 5.40n {vdd} 10.3n {vdd} 10.40n 0 13.3n 0 13.40n {vdd} 20.3n {vdd} 20.40n 0 23.3n 0 23.40n {vdd} 30.3n {vdd} 30.40n 0 33.3n 0 33.40n {vdd} 40.3n {vdd} 40.40n 0 43.3n 0 43.40n {vdd})
+vread read 0 pwl(0 0 2.3n 0 2.40n {vdd} 4.6n {vdd} 4.70n 0 10.3n 0 10.40n {vdd} 12.6n {vdd} 12.70n 0 40.3n 0 40.40n {vdd} 42.6n {vdd} 42.70n 0)
+vsense sense 0 pwl(0 0 4.2n 0 4.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {vdd} 20.3n {vdd} 20.40n 0 42.2n 0 42.30n {vdd} 50.0n {vdd} 50.10n 0)
 vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
 vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
 vidle idle 0 0
