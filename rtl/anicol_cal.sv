@@ -65,7 +65,6 @@ module anicol_cal (
           override <= trim_ovr;
           code <= trim_ovr ? trim : 4'd8;
           cal <= 1'b1;
-          settled <= 2'd0;
           state <= SETTLE;
         end
 

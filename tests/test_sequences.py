@@ -40,7 +40,8 @@ def test_idle_bench_reads_after_a_stopped_clock():
 
 
 def test_energy_waits_for_done_under_the_override():
-    # DONE rises after the falling edge that ends the fourth settling compare, 6.5 cycles after release
+    # DONE rises just after the falling edge that ends the fourth settling compare, 6 cycles after
+    # release, and the first access leaves it at least half a cycle
     program = sequences.energy()
     first = next(cycle for cycle in program.cycles if cycle.op != "nop")
     assert first.edge > program.release + 6.5 * PERIOD
