@@ -55,21 +55,24 @@ sense inverters read every 0 after a 1 wrong at ss and 0 C in the whole macro. B
 in ``doc/failures.rst``.
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
-pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 581
-MOSFETs of the macro's 3969 (3457 without the hold cells). The access is timed by a self-timed chain from the clock. The wordline window ends at SAE for a read and a write
+pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 583
+MOSFETs of the macro's 3971 (3459 without the hold cells). The access is timed by a self-timed chain from the clock. The wordline window ends at SAE for a read and a write
 alike, because at sf and 0 C a write needs about 1.1 ns to take BL from the clamp level to ground.
 CSEL and CSEL_N come from matched drivers sized to their measured loads (within 5 ps of each other
 at ss 0 C in a copy of the energy deck; 15 to 37 ps apart in ``logic_control.sp``, which has no
-hold gates on CSEL_N), WDEN falls after CSEL, and the equalizer window after a write is long enough for EQ_N
-to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` with the real mux and restore loads
+hold gates on CSEL_N), WDEN falls after CSEL, EQ_N falls after WDEN, and the equalizer window after a
+write is long enough for EQ_N to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` with the real mux and restore loads
 at tt and at ss (1.08 V, 0 C) on the schematic:
 
-========== ======= =======
-Signal     tt      ss 0 C
-========== ======= =======
-WL_EN      0.67    1.01
-SAE rises  2.18    3.07
-========== ======= =======
+=========== ======= =======
+Signal      tt      ss 0 C
+=========== ======= =======
+WL_EN       0.67    1.01
+SAE rises   2.18    3.07
+WDEN falls  2.97    4.10
+EQ_N falls  3.16    4.41
+EQ_N rises  3.66    5.01
+=========== ======= =======
 
 The wordline-to-SAE delay is one setting of the control (``sense_wc``), chosen at ss and 0 C,
 where a shorter one lost reads. The clock must stay high for at least 3.5 ns, because the
@@ -100,6 +103,8 @@ Write
 The cross-coupled write driver pulls DL (to write a 1) or DLB low while its PMOS pair pulls the
 other line to VDDP through the mux. The column's restore switches are off during the access; after
 the wordline falls, a PMOS equalizer joins BL and BLB and the restore switches return both to VCL.
+The equalizer pulse waits for WDEN to be low, so the equalizer never shorts the pair while the
+driver still holds it apart.
 
 Power-down and reset
 --------------------

@@ -249,6 +249,35 @@ Equalizer pulse too short after a write
    finish delay is three times longer, EQ_N now reaches 0 V, and the energy run reads every bit
    right at tt.
 
+Equalizer on before the write driver was off
+   The equalizer pulse started at the release tap, as the end of WDEN did, and its path was the
+   faster one. EQ_N fell 78 ps before WDEN at ss 0 C and 49 ps before it at tt (``logic_control``,
+   both at VDD/2), so on every write the equalizer briefly shorted DL to DLB while the driver still
+   held them apart. The equalizer's middle inverter is now a NOR of the pulse and WDEN, so EQ_N can
+   fall only once WDEN is low. The NOR has a wide PMOS (2.4 um) and the WDEN driver twice the
+   pull-down (1.6 um), so that the slow tail of WDEN does not eat the window. The finish tap is
+   unchanged, so the cycle is not longer. In ``logic_control``, with the gap from WDEN's fall to
+   EQ_N's fall and the equalizer window (EQ_N below VDD/2):
+
+   ========== ========== ========== ============== ============== ===========
+   Corner     Gap before Gap after  Window before  Window after   Iterations
+   ========== ========== ========== ============== ============== ===========
+   tt 27 C    -49 ps     +188 ps    0.66 ns        0.50 ns        5571, 5581
+   ss 0 C     -78 ps     +304 ps    0.86 ns        0.60 ns        5542, 5449
+   ff 85 C    not run    +135 ps                   0.51 ns        5533
+   ========== ========== ========== ============== ============== ===========
+
+   EQ_N starts to fall (90 %) 26, 61 and 1 ps after WDEN is down to 10 % at tt, ss and ff. WDEN
+   still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are
+   ``control_base_tt27``, ``control_base_ss0`` and ``control_eq2_*`` under ``/work/runs/c`` (the
+   earlier iterations from copies of the first two with ``rusage``). The
+   window is shorter than before, but the DL recovery followers of each slice start at WDEN's own
+   fall and do not depend on it. The whole-macro checkerboard at ss 0 C with the new control read
+   every bit right with no cell lost (19 calibration cycles, access 4.81 ns, excursion 104.3 mV,
+   VCL drop 13.0 mV, DL offset 7.6 mV, 63179 iterations, ``cb_eq_ss0``), against 103, 13.1 and
+   7.2 mV in the last helper run of the old control. The energy bench also reads every bit right
+   with it at tt (5.879 pJ a read, as without the change) and at ss 0 C (``energy_final_*``).
+
 Reference not settled under the trim override
    With TRIM_OVR high the FSM ran one settling compare before DONE. The DAC core drives VREFN
    only while REN is high, so that compare lifted VREFN from 0.04 V only to 0.25 V at tt against
@@ -261,13 +290,16 @@ Reference not settled under the trim override
    taken at the SAE of the first and the eighth read and slice 1's OUT - OUTR for the first read
    (a stored 0):
 
-   ========== ============ ============ ============ ========= ====== ===================
+   ========== ============ ============ ============ ========= ====== =====================
    Corner     FSM          VREFN first  VREFN eighth Signal    Errors Run
-   ========== ============ ============ ============ ========= ====== ===================
+   ========== ============ ============ ============ ========= ====== =====================
    ss 0 C     one compare  0.324 V      0.442 V      -2.8 mV   2      ``energy_base_ss0``
    ss 0 C     four         0.436 V      0.442 V      +20.2 mV  0      ``energy_fix3_ss0``
-   tt 27 C    four         0.403 V      0.406 V                0      ``energy_fix2_tt27``
-   ========== ============ ============ ============ ========= ====== ===================
+   ss 0 C     four, EQ_N   0.436 V      0.442 V      +20.9 mV  0      ``energy_final_ss0``
+   tt 27 C    four, EQ_N   0.403 V      0.406 V      +33.9 mV  0      ``energy_final_tt27``
+   ========== ============ ============ ============ ========= ====== =====================
+
+   The last two runs also carry the equalizer change of the entry above (EQ_N).
 
    The runs are in ``/work/runs/c``. The three extra compares cost 4 % more Newton iterations at
    ss (13930 against 13363).
@@ -344,7 +376,8 @@ Block benches stopped at the crossings (pd_n)
    ============================ ====== ====== ===== ========== ===========
 
    The runs are the ``aw_`` and ``hs_`` folders under ``/work/runs/c``, and every row of
-   ``array_write`` is met in them. At tt, the old and new ``array_write``
+   ``array_write`` is met in them. Both benches also end at the other two crossings (ss 85 C and
+   ff 0 C) with no error or flip. At tt, the old and new ``array_write``
    decks give the same figures (write times, DL minimum, rail and read signal within 1 mV) in
    4152 and 4119 iterations. In ``array_halfsel`` at tt the rail at the first wordline is 18 mV
    lower with the later REN (823 against 841 mV) and the half-selected bitline dips 10 mV further

@@ -163,11 +163,13 @@ xsae sae_a SAE VDDP VSS anicol_inv wn=1.5u wp=3u
 
 * write driver enable, ending after CSEL is down
 xwden_x write start release_n wden_x VDDP VSS anicol_nand3
-xwden wden_x WDEN VDDP VSS anicol_inv wn=0.8u wp=1.6u
+xwden wden_x WDEN VDDP VSS anicol_inv wn=1.6u wp=1.6u
 
-* equalizer after a write
+* Equalizer after a write. Started from the release tap alone, EQ_N fell up to 0.1 ns ahead of
+* WDEN and the equalizer shorted DL to DLB against the driver, so the pulse also waits for WDEN to
+* be low. The strong WDEN pull-down and the NOR's wide PMOS keep that wait short.
 xeq_x write release finish_n eq_x VDDP VSS anicol_nand3
-xeq_a eq_x eq_a VDDP VSS anicol_inv
+xeq_a eq_x WDEN eq_a VDDP VSS anicol_nor2 wn=0.6u wp=2.4u
 xeq_n eq_a EQ_N VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
 * restore switches off during every access

@@ -173,6 +173,11 @@ cwd3 WD3 0 50f
 .meas tran write_csel2_low_at when v(CSEL2)={vdd/10} fall=1 td=30n
 .meas tran write_wl_to_csel_ns param='(write_csel2_fall_at - write_wl0_fall_at) * 1e9'
 .meas tran write_csel_to_wden_ns param='(write_wden_fall_at - write_csel2_low_at) * 1e9'
+.meas tran write_wden_to_eq_n_ps param='(write_eq_n_fall_at - write_wden_fall_at) * 1e12'
+.meas tran write_wden_low_at when v(WDEN)={vdd/10} fall=1 td=30n
+.meas tran write_eq_n_start_at when v(EQ_N)={vdd*0.9} fall=1 td=30n
+.meas tran write_wden_low_to_eq_n_ps param='(write_eq_n_start_at - write_wden_low_at) * 1e12'
+.meas tran write_eq_n_width_ns param='(write_eq_n_rise_at - write_eq_n_fall_at) * 1e9'
 .meas tran write_ren_max max v(REN) from=30n to=39.9n
 .meas tran write_sae_max max v(SAE) from=30n to=39.9n
 .meas tran write_csel1_max max v(CSEL1) from=30n to=39.9n
@@ -235,6 +240,7 @@ cwd3 WD3 0 50f
 .control
 set num_threads=1
 tran 10p 70n 0 50p
+rusage all
 quit
 .endc
 .end
