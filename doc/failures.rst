@@ -251,8 +251,8 @@ Equalizer pulse too short after a write
 
 Equalizer on before the write driver was off
    The equalizer pulse started at the release tap, as the end of WDEN did, and its path was the
-   faster one. EQ_N fell 78 ps before WDEN at ss 0 C and 49 ps before it at tt (``logic_control``,
-   both at VDD/2), so on every write the equalizer briefly shorted DL to DLB while the driver still
+   faster one. EQ_N fell 78 ps before WDEN at ss 0 C, 49 ps at tt and 37 ps at ff 85 C
+   (``logic_control``, both at VDD/2), so on every write the equalizer briefly shorted DL to DLB while the driver still
    held them apart. The equalizer's middle inverter is now a NOR of the pulse and WDEN, so EQ_N can
    fall only once WDEN is low. The NOR has a wide PMOS (2.4 um) and the WDEN driver twice the
    pull-down (1.6 um), so that the slow tail of WDEN does not eat the window. The finish tap is
@@ -264,13 +264,14 @@ Equalizer on before the write driver was off
    ========== ========== ========== ============== ============== ===========
    tt 27 C    -49 ps     +188 ps    0.66 ns        0.50 ns        5571, 5581
    ss 0 C     -78 ps     +304 ps    0.86 ns        0.60 ns        5542, 5449
-   ff 85 C    not run    +135 ps                   0.51 ns        5533
+   ff 85 C    -37 ps     +135 ps    0.61 ns        0.51 ns        5506, 5533
    ========== ========== ========== ============== ============== ===========
 
    EQ_N starts to fall (90 %) 26, 61 and 1 ps after WDEN is down to 10 % at tt, ss and ff. WDEN
    still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are
    ``control_base_tt27``, ``control_base_ss0`` and ``control_eq2_*`` under ``/work/runs/c`` (the
-   earlier iterations from copies of the first two with ``rusage``). The
+   earlier iterations from copies of the first two with ``rusage``, and ff 85 C before the change
+   from such a copy, ``scratch_ctl_base_ff85``). The
    window is shorter than before, but the DL recovery followers of each slice start at WDEN's own
    fall and do not depend on it. The whole-macro checkerboard at ss 0 C with the new control read
    every bit right with no cell lost (19 calibration cycles, access 4.81 ns, excursion 104.3 mV,
