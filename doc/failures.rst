@@ -252,12 +252,12 @@ Equalizer pulse too short after a write
 Equalizer on before the write driver was off
    The equalizer pulse started at the release tap, as the end of WDEN did, and its path was the
    faster one. EQ_N fell 78 ps before WDEN at ss 0 C, 49 ps at tt and 37 ps at ff 85 C
-   (``logic_control``, both at VDD/2), so on every write the equalizer briefly shorted DL to DLB while the driver still
-   held them apart. The equalizer's middle inverter is now a NOR of the pulse and WDEN, so EQ_N can
-   fall only once WDEN is low. The NOR has a wide PMOS (2.4 um) and the WDEN driver twice the
-   pull-down (1.6 um), so that the slow tail of WDEN does not eat the window. The finish tap is
-   unchanged, so the cycle is not longer. In ``logic_control``, with the gap from WDEN's fall to
-   EQ_N's fall and the equalizer window (EQ_N below VDD/2):
+   (``logic_control``, both at VDD/2), so on every write the equalizer briefly shorted DL to DLB
+   while the driver still held them apart. The equalizer's middle inverter is now a NOR of the pulse
+   and WDEN, so EQ_N can fall only once WDEN is low. The NOR has a wide PMOS (2.4 um) and the WDEN
+   driver twice the pull-down (1.6 um), so that the slow tail of WDEN does not eat the window. The
+   finish tap is unchanged, so the cycle is not longer. In ``logic_control``, with the gap from
+   WDEN's fall to EQ_N's fall and the equalizer window (EQ_N below VDD/2):
 
    ========== ========== ========== ============== ============== ===========
    Corner     Gap before Gap after  Window before  Window after   Iterations
@@ -268,16 +268,16 @@ Equalizer on before the write driver was off
    ========== ========== ========== ============== ============== ===========
 
    EQ_N starts to fall (90 %) 26, 61 and 1 ps after WDEN is down to 10 % at tt, ss and ff. WDEN
-   still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are
-   ``control_base_tt27``, ``control_base_ss0`` and ``control_eq2_*`` under ``/work/runs/c`` (the
-   earlier iterations from copies of the first two with ``rusage``, and ff 85 C before the change
-   from such a copy, ``scratch_ctl_base_ff85``). The
-   window is shorter than before, but the DL recovery followers of each slice start at WDEN's own
-   fall and do not depend on it. The whole-macro checkerboard at ss 0 C with the new control read
-   every bit right with no cell lost (19 calibration cycles, access 4.81 ns, excursion 104.3 mV,
-   VCL drop 13.0 mV, DL offset 7.6 mV, 63179 iterations, ``cb_eq_ss0``), against 103, 13.1 and
-   7.2 mV in the last helper run of the old control. The energy bench also reads every bit right
-   with it at tt (5.879 pJ a read, as without the change) and at ss 0 C (``energy_final_*``).
+   still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are ``control_base_tt27``,
+   ``control_base_ss0`` and ``control_eq2_*`` under ``/work/runs/c`` (the earlier iterations from
+   copies of the first two with ``rusage``, and ff 85 C before the change from such a copy,
+   ``scratch_ctl_base_ff85``). The window is shorter than before, but the DL recovery followers of
+   each slice start at WDEN's own fall and do not depend on it. The whole-macro checkerboard at
+   ss 0 C with the new control read every bit right with no cell lost (19 calibration cycles, access
+   4.81 ns, excursion 104.3 mV, VCL drop 13.0 mV, DL offset 7.6 mV, 63179 iterations,
+   ``cb_eq_ss0``), against 103, 13.1 and 7.2 mV in the last helper run of the old control. The
+   energy bench also reads every bit right with it at tt (5.879 pJ a read, as without the change)
+   and at ss 0 C (``energy_final_*``).
 
 Reference not settled under the trim override
    With TRIM_OVR high the FSM ran one settling compare before DONE. The DAC core drives VREFN
