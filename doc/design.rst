@@ -56,13 +56,14 @@ in ``doc/failures.rst``.
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
 pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 583
-MOSFETs of the macro's 3971 (3459 without the hold cells). The access is timed by a self-timed chain from the clock. The wordline window ends at SAE for a read and a write
-alike, because at sf and 0 C a write needs about 1.1 ns to take BL from the clamp level to ground.
-CSEL and CSEL_N come from matched drivers sized to their measured loads (within 5 ps of each other
-at ss 0 C in a copy of the energy deck; 15 to 37 ps apart in ``logic_control.sp``, which has no
-hold gates on CSEL_N), WDEN falls after CSEL, EQ_N falls after WDEN, and the equalizer window after a
-write is long enough for EQ_N to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` with the real mux and restore loads
-at tt and at ss (1.08 V, 0 C) on the schematic:
+MOSFETs of the macro's 3971 (3459 without the hold cells). The access is timed by a self-timed chain
+from the clock. The wordline window ends at SAE for a read and a write alike, because at sf and 0 C
+a write needs about 1.1 ns to take BL from the clamp level to ground. CSEL and CSEL_N come from
+matched drivers sized to their measured loads (within 5 ps of each other at ss 0 C in a copy of the
+energy deck; 15 to 37 ps apart in ``logic_control.sp``, which has no hold gates on CSEL_N), WDEN
+falls after CSEL, EQ_N falls after WDEN, and the equalizer window after a write is long enough for
+EQ_N to reach 0 V. Times after the rising clock edge, from ``logic_control.sp`` with the real mux
+and restore loads at tt and at ss (1.08 V, 0 C) on the schematic:
 
 =========== ======= =======
 Signal      tt      ss 0 C
