@@ -146,7 +146,7 @@ periphery's latches.
 
 The whole of `bash .ci/run` took 66 minutes of wall time on 8 cores at 629a32c (5.5 cores busy on
 average), well inside CI's 120 minutes but over the 45 aimed at; the six checkerboard runs set the pace, and the planted fault's retention run (647 s) comes after them. The first cut's checkerboard took 54 to 57
-minutes a run and about half of its runs stopped; the leaner control (581 MOSFETs against 868) and
+minutes a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and
 the settings above bring a run to 23 to 29 minutes with no stop.
 
 ## Runs at the crossings
