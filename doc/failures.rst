@@ -148,6 +148,66 @@ Clamp rail level at REN (open, three attempts and more)
    the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
    stability bench) and a read start that leaves DL alone are the next steps.
 
+   A trace of the committed design at ff 85 C (a copy of ``readpath_read`` with a meter on the
+   rail's output, run folder ``runs/a/diag_base_ff85``) showed where the charge comes from. After
+   a write, the written column's followers and the DL and DLB followers run with no load from the
+   fall of CSEL and WDEN until RESTORE, while the restore switches join the column to the rail, and
+   each pushes about 30 uA into VCL. When their headers open, the followers' drain nodes are still
+   near VDDP and drain through the followers into the lines for about another nanosecond (5 to
+   10 fC a follower). RL floats through the write, is lifted 0.16 V by the reference conveyor's
+   drain and joins the rail at RESTORE. In all, about 200 fC land on the rail's 2.2 pF, and VCL
+   went from 0.983 to 1.078 V. The rail gives the charge back slowly. Its sink is I_ref/2 at the
+   held VREFN (12.5 uA at 0.345 V), its own conveyor still gives 2 to 3 uA at that level, and only
+   the keeper runs in the second half of each cycle. The keeper and the active rail agree within
+   1 mV, and the equalizers only join the pair. With a read in place of the first write
+   (``diag_check_ff85``), VCL stood at its level just before that read and 40 mV above it after
+   the read, so a read leaves charge too, and the level the rows compare with (9.9 ns) already
+   carries the first read's. Two more parts of the error showed once the write's charge was gone.
+   The read's start pulls VCL down by 15 to 25 mV within 0.1 ns of REN at ff, because the column
+   and DL dummies turn off at once while the mux NMOS turns on only near the top of CSEL, and the
+   reference leg and bleeds started their current while RESTORE still joined DL and RL to the
+   rail. And the held VREFN moves from one read to the next while the DAC core settles (0.345 V
+   after the first read and 0.377 V after the third at sf 0 C), and the rail's level with it.
+
+   Attempts of this round, each in ``readpath_read`` with VCL and DL error at REN, run folders under
+   ``runs/a`` and Newton iterations in brackets (25815 for the committed design at ff 85 C,
+   ``base_ff85``; 26992 at sf 0 C and 26655 at ss 85 C, where it gave 29.8 and 2.6 mV and 27.7 and
+   5.9 mV):
+
+   5. Each followed line given a sink of 11 DAC units (a 16 um follower at the rail replica's
+      current density), DL and DLB behind the recovery enable and the written column's BL and BLB
+      behind a copy of the hold's written flag: 12.1 and 7.5 mV at ff 85 C (``a1_ff85``, 25568),
+      31.1 and 3.0 mV at sf 0 C, 43.9 and 6.3 mV at ss 85 C. Ten sinks a slice tripled the gate
+      load on VREFN, and the 0-read's signal at SAE fell from 23.6 to 5.6 mV at sf 0 C.
+   6. One sink pair a slice for the columns, steered by the flags, every sink held about 0.4 ns
+      past RESTORE to take the followers' drain tails, and RL joined to DL in the recovery: 30.1
+      and 8.3 mV (``a2_ff85``, 25349). VCL stood within 2 mV of its level just before the access,
+      and the read's start gave the rest.
+   7. As 6, with the reference leg and bleeds enabled only once RESTORE is low (a NOR of REN_N and
+      RESTORE): 12.7 and 4.6 mV at ff 85 C (``a3_ff85``, 25583), 34.6 and 0.5 mV at sf 0 C
+      (27028) and 39.0 and 2.6 mV at ss 85 C (27349).
+   8. As 7 with a 2/0.5 um PMOS dummy on VCL gated by REN: 3.8 and 17.2 mV (``a4_ff85``, 25733).
+      It lifted the rail and left DL behind, and its gate slowed REN by about 30 ps. Rejected.
+   9. As 7 with the column restore PMOS halves at 1.3/0.5 um in place of 1/0.13 um, so that their
+      holes go back into BL and VCL as CSEL rises: 13.8 and 12.8 mV (``a5_ff85``, 25376), too
+      much on the rail's side.
+   10. As 7 with those halves at 1/0.5 um and a 0.6/0.5 um PMOS dummy on DL gated by REN: 13.1
+       and 5.0 mV (``a6_ff85``, 25685).
+   11. As 10 with the halves at 1/0.3 um and the DL dummy at 0.6/0.25 um: 6.1 and 4.1 mV at
+       ff 85 C (``a7_ff85``, 25308), 27.5 and 1.2 mV at sf 0 C (``a7_sf0``, 27249) and 33.8 and
+       3.4 mV at ss 85 C (``a7_ss85``, 26669), with no read error and no cell lost. Kept.
+
+   With attempt 11 the data-line rows are met at the three corners and rail_level at ff 85 C.
+   The bench now also prints the rail just before the access and the held VREFN's move, which
+   split the remaining error. On the read after the first write the rail starts 13.9 mV high at
+   sf 0 C and 5.7 mV high at ss 85 C. On the read after the second write it starts 23.0 and
+   24.3 mV low, with VREFN held 32.4 and 8.4 mV higher than at the level, and there the active
+   rail does not source, so its own level has moved and not only its charge. The start of the
+   read itself now costs 3 to 9 mV. The recovery sinks' gates load VREFN, and the 0-read's
+   signal at SAE fell from 23.6 to 13.3 mV at sf 0 C and from 27.8 to 22.9 mV at ss 85 C (the
+   1-read's rose from 16.2 to 20.6 and from 3.8 to 7.5 mV). The slow corners' rail rows need a
+   held VREFN that does not move between reads, or a level taken against the same reference.
+
 Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
    I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In a copy of the energy deck

@@ -16,14 +16,16 @@ xr_bl2 BL2 CSEL_N2 VCL VSS sg13_lv_nmos w=1u l=0.5u
 xr_blb2 BLB2 CSEL_N2 VCL VSS sg13_lv_nmos w=1u l=0.5u
 xr_bl3 BL3 CSEL_N3 VCL VSS sg13_lv_nmos w=1u l=0.5u
 xr_blb3 BLB3 CSEL_N3 VCL VSS sg13_lv_nmos w=1u l=0.5u
-xp_bl0 BL0 CSEL0 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_blb0 BLB0 CSEL0 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_bl1 BL1 CSEL1 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_blb1 BLB1 CSEL1 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_bl2 BL2 CSEL2 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_blb2 BLB2 CSEL2 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_bl3 BL3 CSEL3 VCL VDDP sg13_lv_pmos w=1u l=0.13u
-xp_blb3 BLB3 CSEL3 VCL VDDP sg13_lv_pmos w=1u l=0.13u
+* The PMOS halves are 0.3 um long. As CSEL rises their channel charge goes back into BL and VCL,
+* which offsets the pull of the column dummies at the start of a read.
+xp_bl0 BL0 CSEL0 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_blb0 BLB0 CSEL0 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_bl1 BL1 CSEL1 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_blb1 BLB1 CSEL1 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_bl2 BL2 CSEL2 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_blb2 BLB2 CSEL2 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_bl3 BL3 CSEL3 VCL VDDP sg13_lv_pmos w=1u l=0.3u
+xp_blb3 BLB3 CSEL3 VCL VDDP sg13_lv_pmos w=1u l=0.3u
 
 * replica column restore
 xr_rbl RBL RSEL_N VCL VSS sg13_lv_nmos w=1u l=0.5u

@@ -193,6 +193,7 @@ let sig = xs0.xperiphery.out - xs0.xperiphery.outr
 let split = abs(xs0.xperiphery.xlatch.o1 - xs0.xperiphery.xlatch.o2)
 let outcm = (xs0.xperiphery.out + xs0.xperiphery.outr)/2
 meas tran vcl_level find vcl at=9.9n
+meas tran vrefn_level find vrefn at=9.9n
 
 * reads after the writes, in cycles 2 and 4
 let vcl_error = 0
@@ -205,6 +206,10 @@ foreach k 2 4
   meas tran tsae when sae=$&half rise=1 from=$&t0
   meas tran tren_off when ren=$&half fall=1 from=$&tren
   meas tran vcl_ren find vcl at=$&tren
+  * rail just before the access, to split its error from the read's own start
+  let tpre_access = t0 + 0.6e-9
+  meas tran vcl_pre find vcl at=$&tpre_access
+  meas tran vrefn_pre find vrefn at=$&tpre_access
   meas tran dl_ren find dl at=$&tren
   meas tran vcl_min min vcl from=$&tren to=$&tend
   meas tran dlmax max dl from=$&tren to=$&tsae
@@ -240,6 +245,9 @@ foreach k 2 4
     meas tran tq when xs0.xperiphery.xlatch.s2=$&half rise=1 from=$&tsae
   end
   let vcl_dev = (vcl_ren - vcl_level)*1e3
+  let vcl_before = (vcl_pre - vcl_level)*1e3
+  let vcl_start = (vcl_ren - vcl_pre)*1e3
+  let vrefn_shift = (vrefn_pre - vrefn_level)*1e3
   let dl_dev = (dl_ren - vcl_ren)*1e3
   let sag = (vcl_level - vcl_min)*1e3
   let exc = (dlmax - dlmin)*1e3
@@ -279,6 +287,9 @@ foreach k 2 4
   end
   echo "vcl_at_ren_mv_stored$bit = $&vcl_dev"
   echo "dl_minus_vcl_at_ren_mv_stored$bit = $&dl_dev"
+  echo "vcl_before_access_mv_stored$bit = $&vcl_before"
+  echo "vcl_read_start_mv_stored$bit = $&vcl_start"
+  echo "vrefn_held_shift_mv_stored$bit = $&vrefn_shift"
   echo "vcl_sag_mv_stored$bit = $&sag"
   echo "dl_excursion_mv_stored$bit = $&exc"
   echo "bl_swing_mv_stored$bit = $&swing"
