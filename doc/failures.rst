@@ -118,7 +118,7 @@ Reference gate drifting between reads
    73 % at ss. Switching the NMOS legs at their sources was tried and dropped, because VREFN then
    moved by about 60 mV on every read.
 
-Clamp rail level at REN (open, three attempts and more)
+Clamp rail level at REN (open at the slow corners)
    The rail rows (VCL within 10 mV of its level and DL within 5 mV of VCL at REN, on the read after
    a write) were missed at every corner with the half-scale follower and its I_ref/2 sink:
    ``readpath_read`` gave 60.6 mV at ff 85 C, 17.0 mV at sf 0 C and 15.3 mV at ss 85 C for VCL,
@@ -148,7 +148,7 @@ Clamp rail level at REN (open, three attempts and more)
    the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
    stability bench) and a read start that leaves DL alone are the next steps.
 
-   A trace of the committed design at ff 85 C (a copy of ``readpath_read`` with a meter on the
+   A trace of the design at 30d0410, ff 85 C (a copy of ``readpath_read`` with a meter on the
    rail's output, run folder ``runs/a/diag_base_ff85``) showed where the charge comes from. After
    a write, the written column's followers and the DL and DLB followers run with no load from the
    fall of CSEL and WDEN until RESTORE, while the restore switches join the column to the rail, and
@@ -170,7 +170,7 @@ Clamp rail level at REN (open, three attempts and more)
    after the first read and 0.377 V after the third at sf 0 C), and the rail's level with it.
 
    Attempts of this round, each in ``readpath_read`` with VCL and DL error at REN, run folders under
-   ``runs/a`` and Newton iterations in brackets (25815 for the committed design at ff 85 C,
+   ``runs/a`` and Newton iterations in brackets (25815 for the design at 30d0410 at ff 85 C,
    ``base_ff85``; 26992 at sf 0 C and 26655 at ss 85 C, where it gave 29.8 and 2.6 mV and 27.7 and
    5.9 mV):
 
@@ -195,18 +195,32 @@ Clamp rail level at REN (open, three attempts and more)
        and 5.0 mV (``a6_ff85``, 25685).
    11. As 10 with the halves at 1/0.3 um and the DL dummy at 0.6/0.25 um: 6.1 and 4.1 mV at
        ff 85 C (``a7_ff85``, 25308), 27.5 and 1.2 mV at sf 0 C (``a7_sf0``, 27249) and 33.8 and
-       3.4 mV at ss 85 C (``a7_ss85``, 26669), with no read error and no cell lost. Kept.
+       3.4 mV at ss 85 C (``a7_ss85``, 26669), with no read error and no cell lost. In the
+       whole macro the ff 85 C checkerboard (``cb_a7_ff85``) stopped at 631 ns with "timestep too
+       small", 1.1 ns into a write. The 16 reads before the stop were right, with an excursion of
+       96.3 mV, vcl_drop 21.8 mV, dl_offset 2.4 mV and 2.66 ns of access. In ``readpath_read`` at
+       ss 85 C the flags on the sink switches had gone 0.3 V above VDDP and 0.08 V below VSS.
+   12. As 11 with every flag buffered by two inverters before the sink switches: 6.2 and 4.2 mV
+       at ff 85 C (``a8_ff85``, 25288), 29.7 and 1.3 mV at sf 0 C (``a8_sf0``, 27057) and 37.4
+       and 3.5 mV at ss 85 C (``a8_ss85``, 26926), with no read error and no cell lost. The
+       ff 85 C checkerboard ran to its end (``cb_a8_ff85``, 76999 iterations) with no read error
+       and no cell lost: excursion 96.4 mV (122 mV before), vcl_drop 21.9 mV (27.8 mV before),
+       dl_offset 2.6 mV (8.1 mV before) and 2.65 ns of access. Kept.
 
-   With attempt 11 the data-line rows are met at the three corners and rail_level at ff 85 C.
+   With attempt 12 the data-line rows are met at the three corners and rail_level at ff 85 C,
+   and in the whole macro dl_offset is met at ff 85 C while vcl_drop, which is the read's start
+   alone, is not.
    The bench now also prints the rail just before the access and the held VREFN's move, which
-   split the remaining error. On the read after the first write the rail starts 13.9 mV high at
-   sf 0 C and 5.7 mV high at ss 85 C. On the read after the second write it starts 23.0 and
-   24.3 mV low, with VREFN held 32.4 and 8.4 mV higher than at the level, and there the active
-   rail does not source, so its own level has moved and not only its charge. The start of the
-   read itself now costs 3 to 9 mV. The recovery sinks' gates load VREFN, and the 0-read's
-   signal at SAE fell from 23.6 to 13.3 mV at sf 0 C and from 27.8 to 22.9 mV at ss 85 C (the
-   1-read's rose from 16.2 to 20.6 and from 3.8 to 7.5 mV). The slow corners' rail rows need a
-   held VREFN that does not move between reads, or a level taken against the same reference.
+   split the remaining error. At ff 85 C the rail starts 15.8 and 7.5 mV high and the read's
+   start takes 13.3 and 13.6 mV, so the row is met by two errors of opposite sign. On the read
+   after the first write the rail starts 13.1 mV high at sf 0 C and 2.4 mV high at ss 85 C. On
+   the read after the second write it starts 25.3 and 27.8 mV low, with VREFN held 32.4 and
+   8.4 mV higher than at the level, and there the active rail does not source (ss 85 C trace,
+   ``diag_a7_ss85``), so its own level has moved and not only its charge. The read's start takes
+   3 to 10 mV at the slow corners. The recovery sinks' gates load VREFN, and the 0-read's signal
+   at SAE fell from 23.6 to 13.2 mV at sf 0 C and from 27.8 to 22.4 mV at ss 85 C (the 1-read's
+   rose from 16.2 to 20.9 and from 3.8 to 8.3 mV). The slow corners' rail rows need a held VREFN
+   that does not move between reads, or a level taken against the same reference.
 
 Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
