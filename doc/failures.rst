@@ -465,13 +465,102 @@ Half-select bench stopped at ss, 1.32 V, 0 C
 Whole macro
 -----------
 
-Bitline excursion in the whole macro (open)
-   The checkerboard moves DL by 97 to 124 mV between REN and SAE (helper and final runs of this
-   design). Traced in the energy sequence at tt: a stored 1 takes DL 70 to 90 mV below VCL, the
-   conveyor's own change of gate-source voltage from the bleed to the bleed plus a cell current of
-   2.3 I_ref in moderate inversion, and the first read after writes adds the rail's dip. The
-   block bench gives 35 to 60 mV because its rail and lines start settled. A doubled conveyor
-   moved the 0-level instead (see "Conveyor widened against the bitline excursion"). Not fixed.
+Bitline excursion in the whole macro (open, six attempts)
+   With the clamp at the conveyor's I_ref level the checkerboard moved DL by 97 to 124 mV between
+   REN and SAE (helper and final runs). A stored 1 takes DL from VCL to the conveyor's level at the
+   bleed plus the cell current (about 3 I_ref), 60 to 90 mV in moderate inversion, while a stored 0
+   (the bleed alone, 0.8 I_ref) hardly moves it. The rail adds its own error on top, because it
+   rests high after writes and sags at the start of every read while DL is still joined to it.
+
+   Attempts, judged first in ``readpath_read`` at ff 85 C and ss 85 C and the best in the
+   checkerboard at fs 85 C (run folders under ``/work/runs/b``):
+
+   1. Both conveyors doubled (see "Conveyor widened against the bitline excursion"). Not kept.
+   2. The clamp at the decision level. The rail's sink is nine DAC units, so VCL sits where the
+      conveyor passes 1.8 I_ref, the current on RL, 36 mV below the old level at ff 85 C. The
+      keeper keeps the rail's density (I_ref/200 in a 0.15/1.8 um follower), and the hold
+      followers are 9 um wide, so they still take about half a cell current at VCL (35 uA at
+      ff 85 C). In ``readpath_vcl`` at tt the rail's level moved from 12 mV above RL at 1.8 I_ref
+      to 18 mV below it (``base_vcl_tt``, ``a9_vcl_tt``), and the keeper still holds VCL about
+      10 mV under the rail's level. It was the best attempt but was withdrawn, because the
+      ff 85 C checkerboard stopped (below).
+   3. The clamp at the geometric mean of the two final currents (eight units, followers 10 um).
+      VCL came out only 7 mV above attempt 2 and the excursion 1 to 5 mV larger. Not taken
+      further.
+   4. PMOS dummies of half the drain switches' gate area on the conveyors' drains, gated by a
+      local REN, against the drain switches' charge at REN (a copy of the ``readpath_read`` deck
+      with attempt 2, ``diag_cddummy_ff85``). The 0-read's dip did not change (lowest DL 0.986 V
+      against 0.987 V), and the excursion was 44.6 and 99.9 mV at ff 85 C. Removed. We also ran
+      the copy without the DL dummy that turns off with REN_N (``diag_nodummy_ff85``): DL started
+      7 mV above VCL and the excursion rose to 58.7 and 115.8 mV, so that dummy stays.
+   5. Bleeds of ten units (I_ref) with attempt 2, loads unchanged. The conveyor kept +3.4 mV of
+      saturation margin at ff 85 C (``b10_conv_ff85``), but the excursion grew to 59.0 and
+      103.9 mV (``b10_rr_ff85``). Withdrawn before resizing the loads.
+   6. A full-scale rail at the decision level (15/0.5 um replica, 2.2/0.3 um load, eighteen
+      units). It helped the block bench a little but gave 105.3 mV in the fs 85 C checkerboard,
+      against 102.5 mV for attempt 2, at twice the rail current. Withdrawn.
+
+   ``readpath_read`` gives the excursion and the signal at SAE for the stored 0 and the stored 1
+   of the reads after the writes:
+
+   ================  ========  =============  =============  ===============
+   Design            Corner    DL excursion   Signal at SAE  Run folder
+                               0 / 1 (mV)     0 / 1 (mV)
+   ================  ========  =============  =============  ===============
+   clamp at I_ref    ff 85 C   68.9 / 125.5   +59.8 / -48.4  ``base_rr_ff85``
+   clamp at I_ref    ss 85 C   36.0 / 53.3    +27.8 / -3.8   ``base_rr_ss85``
+   clamp at I_ref    ss 0 C    8.1 / 56.2     -0.7 / -15.3   ``base_rr_ss0``
+   attempt 2         ff 85 C   46.2 / 100.2   +57.4 / -57.4  ``a9_rr_ff85``
+   attempt 2         ss 85 C   23.8 / 43.1    +24.2 / -13.9  ``a9_rr_ss85``
+   attempt 2         ss 0 C    11.2 / 51.4    -1.1 / -25.7   ``a9_rr_ss0``
+   attempt 3         ff 85 C   50.9 / 102.6   +57.8 / -56.1  ``a8_rr_ff85``
+   attempt 3         ss 85 C   26.1 / 44.2    +24.6 / -12.3  ``a8_rr_ss85``
+   attempt 6         ff 85 C   36.7 / 98.1    +56.9 / -57.7  ``a18_rr_ff85``
+   attempt 6         ss 85 C   22.1 / 43.0    +24.0 / -13.8  ``a18_rr_ss85``
+   ================  ========  =============  =============  ===============
+
+   In this bench VCL stands 45 to 80 mV above its level at REN at ff 85 C in every design, which
+   sets most of the 1-read's figure there. Note that the stored 0 at ss 0 C reads wrong in this
+   bench with the old clamp as well as with attempt 2 (VCL 29 mV below its level at REN). Every
+   design read all bits right at ff and ss 85 C, with no cell lost. The conveyor's saturation
+   margin at ff 85 C is +15.0 mV (``readpath_conveyor``, ``a9_conv_ff85``), as before, since that
+   bench has no rail.
+
+   The checkerboard runs that ended, each with 0 read errors and 0 cells lost (the old clamp's run
+   in ``/work/runs/cb_fs85``, the others in ``a9_cb_fs85``, ``a9_cb_ss0``, ``a18_cb_fs85`` and
+   ``a18_cb_ss0``):
+
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+   Design, corner            Excursion  vcl_drop  dl_offset  0 at    1 at    Access  Newton
+                             (mV)       (mV)      (mV)       SAE     SAE     (ns)    iterations
+                                                             (mV)    (mV)
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+   clamp at I_ref, fs 85 C   123.7      29.1      8.88       +34.6   -74.1   3.086   74037
+   attempt 2, fs 85 C        102.5      29.8      9.36       +28.4   -85.9   3.098   74464
+   attempt 2, ss 0 C         84.7       15.8      7.71       +12.9   -37.1   4.818   62967
+   attempt 6, fs 85 C        105.3      31.3      9.16       +31.6   -82.6   3.085   75528
+   attempt 6, ss 0 C         88.0       16.1      7.19       +13.3   -37.0   4.818   63191
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+
+   With attempt 2 at fs 85 C (``a9_cb_fs85``) the steady reads move DL by 61 to 69 mV for a 1 and
+   63 to 67 mV for a 0, which first dips about 35 mV with the rail and then ends 25 to 30 mV above
+   its start. The worst reads are the first after each burst of writes (420 and 740 ns), 102 mV for
+   a stored 1. With the old clamp the same three figures were 90 to 97, 40 to 46 and 124 mV. During
+   the writes VCL rests at 1.013 V against 0.97 V between reads, and the rail's sink cannot bring
+   it down before the read. At the start of every read VCL also sags by 120 to 130 mV, while the
+   half-selected cells of the idle columns pull their bitlines, which the restore switches hold on
+   the rail, about 180 mV down. At ss 0 C (``a9_cb_ss0``) the pattern is the same: steady reads of
+   a 1 move DL by 64 to 70 mV and of a 0 by 32 to 34 mV, and the first 1-reads after the writes by
+   84 to 85 mV.
+
+   At ff 85 C the checkerboard with attempt 2 stopped at 651 ns with "timestep too small", about
+   1 ns after the clock edge of a write (``a9_cb_ff85``, 53992 Newton iterations). Two variants with
+   other keepers (the old 0.15/1.2 um follower over seven or twelve sink devices, ``k7_cb_ff85``
+   and ``ok_cb_ff85``) both stopped at 591 ns, again at the start of a write, so the keeper is not
+   the cause. The old clamp runs this corner to its end (122 mV in the helper runs). The rail and
+   the hold followers went back to the I_ref level and the row stays open. The nine-unit clamp is
+   worth taking up again once the ff 85 C run ends. What is left of the row beyond it is the rail's
+   rest level after writes and its sag at the start of a read.
 
 Cells flipped during the margin bench's current points at sf
    The first margin bench held BL and BLB of every column at the rail while one wordline at a time
