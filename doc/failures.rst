@@ -149,7 +149,7 @@ Clamp rail level at REN (open at the slow corners)
    stability bench) and a read start that leaves DL alone are the next steps.
 
    A trace of the design at 30d0410, ff 85 C (a copy of ``readpath_read`` with a meter on the
-   rail's output, run folder ``runs/a/diag_base_ff85``) showed where the charge comes from. After
+   rail's output, run ``diag_base_ff85``) showed where the charge comes from. After
    a write, the written column's followers and the DL and DLB followers run with no load from the
    fall of CSEL and WDEN until RESTORE, while the restore switches join the column to the rail, and
    each pushes about 30 uA into VCL. When their headers open, the followers' drain nodes are still
@@ -169,8 +169,8 @@ Clamp rail level at REN (open at the slow corners)
    rail. And the held VREFN moves from one read to the next while the DAC core settles (0.345 V
    after the first read and 0.377 V after the third at sf 0 C), and the rail's level with it.
 
-   Attempts of this round, each in ``readpath_read`` with VCL and DL error at REN, run folders under
-   ``runs/a`` and Newton iterations in brackets (25815 for the design at 30d0410 at ff 85 C,
+   Attempts of this round, each in ``readpath_read`` with VCL and DL error at REN, with the runs and
+   their Newton iterations in brackets (25815 for the design at 30d0410 at ff 85 C,
    ``base_ff85``; 26992 at sf 0 C and 26655 at ss 85 C, where it gave 29.8 and 2.6 mV and 27.7 and
    5.9 mV):
 
@@ -343,7 +343,7 @@ Equalizer on before the write driver was off
 
    EQ_N starts to fall (90 %) 26, 61 and 1 ps after WDEN is down to 10 % at tt, ss and ff. WDEN
    still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are ``control_base_tt27``,
-   ``control_base_ss0`` and ``control_eq2_*`` under ``/work/runs/c`` (the earlier iterations from
+   ``control_base_ss0`` and ``control_eq2_*`` (the earlier iterations from
    copies of the first two with ``rusage``, and ff 85 C before the change from such a copy,
    ``scratch_ctl_base_ff85``). The window is shorter than before, but the DL recovery followers of
    each slice start at WDEN's own fall and do not depend on it. The whole-macro checkerboard at
@@ -376,7 +376,7 @@ Reference not settled under the trim override
 
    The last two runs also carry the equalizer change of the entry above (EQ_N).
 
-   The runs are in ``/work/runs/c``. The three extra compares cost 4 % more Newton iterations at
+   The three extra compares cost 4 % more Newton iterations at
    ss (13930 against 13363).
 
 Read energy over its limit (open, five attempts)
@@ -426,7 +426,7 @@ Block benches stopped at the crossings (pd_n)
    On the design as committed (half-scale rail) ``array_write`` still stopped at 0.68 ns at slow,
    1.32 V, 0 C and ``array_halfsel`` at 0.38 ns at fast, 1.08 V, 85 C, both at pd_n, each within
    0.4 ns of its first switching event after the operating point (``aw_base_ss132_0`` and
-   ``hs_base_ff108_85`` in ``/work/runs/c``). The first read of ``array_write`` now starts at
+   ``hs_base_ff108_85``). The first read of ``array_write`` now starts at
    2.3 ns instead of 0.3 ns, and REN in ``array_halfsel`` falls at 0.9 ns instead of 0.2 ns, still
    ahead of its first write at 1.3 ns. Both crossing runs now end, as do ``array_write`` at ff,
    1.08 V, 85 C and ``array_halfsel`` at ss, 1.32 V, 0 C:
@@ -450,7 +450,7 @@ Block benches stopped at the crossings (pd_n)
    array_halfsel fs 85 C        0             0                2772
    ============================ ====== ====== ===== ========== ===========
 
-   The runs are the ``aw_`` and ``hs_`` folders under ``/work/runs/c``, and every row of
+   The runs are named ``aw_`` and ``hs_`` with their corner, and every row of
    ``array_write`` is met in them. Both benches also end at the other two crossings (ss 85 C and
    ff 0 C) with no error or flip. At tt, the old and new ``array_write``
    decks give the same figures (write times, DL minimum, rail and read signal within 1 mV) in
@@ -473,7 +473,7 @@ Bitline excursion in the whole macro (open, six attempts)
    rests high after writes and sags at the start of every read while DL is still joined to it.
 
    Attempts, judged first in ``readpath_read`` at ff 85 C and ss 85 C and the best in the
-   checkerboard at fs 85 C (run folders under ``/work/runs/b``):
+   checkerboard at fs 85 C (runs named by their folders):
 
    1. Both conveyors doubled (see "Conveyor widened against the bitline excursion"). Not kept.
    2. The clamp at the decision level. The rail's sink is nine DAC units, so VCL sits where the
@@ -527,7 +527,7 @@ Bitline excursion in the whole macro (open, six attempts)
    bench has no rail.
 
    The checkerboard runs that ended, each with 0 read errors and 0 cells lost (the old clamp's run
-   in ``/work/runs/cb_fs85``, the others in ``a9_cb_fs85``, ``a9_cb_ss0``, ``a18_cb_fs85`` and
+   ``cb_fs85``, the others in ``a9_cb_fs85``, ``a9_cb_ss0``, ``a18_cb_fs85`` and
    ``a18_cb_ss0``):
 
    ========================  =========  ========  =========  ======  ======  ======  ==========
