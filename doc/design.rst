@@ -40,10 +40,16 @@ follower of its own (``anicol_hold``, a 16/0.5 um copy of the conveyor with its 
 behind a header that is on while a wordline of the slice is up and the column is idle. A loaded
 line then sits near the conveyor's level and takes its current from VDDP. After a write, the
 written column's followers, a DL follower and transmission-gate equalizers bring the lines back to
-the clamp level before RESTORE, so the rail sees little of the write either.
+the clamp level before RESTORE. On its own a follower with no load would rise above VCL and push
+its current into the rail, which can sink only I_ref/2. Each followed line therefore has a sink of
+eleven DAC units during the recovery (one pair a slice for the bitlines, steered to the written
+column, and one on each of DL and DLB), so that follower and sink form a copy of the rail
+generator at its own current density. The sinks stay on about 0.4 ns past RESTORE, because the
+followers' drain nodes still drain into the lines once their headers open, and RL joins DL in the
+recovery, since it floats through a write.
 
 The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while
-REN is high. The bleeds keep the conveyor's time constant short for a stored 0, where only they
+REN is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds keep the conveyor's time constant short for a stored 0, where only they
 flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
 happens while OUT and OUTR are cut from the conveyors.
 
