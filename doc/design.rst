@@ -32,7 +32,7 @@ Every device that must pass the clamp level uses the conveyor's 0.5 um channel, 
 NMOS threshold falls with length. The mux NMOS is 10/0.5 um in two fingers. A PMOS-led mux was
 considered and dropped, because at ss and 0 C a PMOS passes 0.16 to 0.36 uA/um at the clamp level
 against 4.2 uA/um for the NMOS. Each BL has a 5/0.5 um dummy on the opposite phase, and DL one
-5/0.5 um dummy gated by REN_N. Restore switches, transmission gates, tie every idle line to the
+5/0.5 um dummy gated by REN_N, which a 0.6/0.25 um PMOS dummy gated by REN balances. Restore switches, transmission gates, tie every idle line to the
 clamp rail VCL, which a half-scale copy of the conveyor holds at the conveyor's own level.
 
 The half-selected cells of a read must not draw their current from that rail. Each bitline has a
