@@ -397,6 +397,11 @@ Read energy over its limit (open, five attempts)
    The control alone cannot reach 5 pJ. The next targets are the hold's tail after the wordline,
    the latch and the conveyor switches' REN_N load.
 
+   The equalizer's wait for WDEN and the FSM's settling compares left it at 5.88 pJ, and the write
+   recovery's sinks (see "Clamp rail level at REN") raised it to 6.08 pJ at tt with 0 errors
+   (energy run of the design as committed: control 2.10, slices 3.60, DAC and rail 0.21, rows
+   0.15 pJ).
+
 Benches
 -------
 
@@ -457,6 +462,19 @@ Block benches stopped at the crossings (pd_n)
    4152 and 4119 iterations. In ``array_halfsel`` at tt the rail at the first wordline is 18 mV
    lower with the later REN (823 against 841 mV) and the half-selected bitline dips 10 mV further
    (722 against 732 mV), so the check is no weaker (2971 and 3019 iterations).
+
+Reference still settling in the read-path bench
+   ``readpath_read`` read once before its first write, and took the rail's level at 9.9 ns. The
+   held VREFN settles only while REN is high, so the level came from a reference still 8 to 32 mV
+   from where the later reads held it, and at ss 0 C the stored 0 read right after its write came
+   out as 1 (-1.2 mV at SAE, found by a helper in the design before this change too). In the
+   macro, the calibration's compares settle VREFN before any read. The bench now reads four
+   times before the first write and takes the level after them. At ss 0 C the stored 0 then
+   gives +10.6 mV at SAE and reads right (``rr8_ss0``). The rail rows come out at 11.4 mV at
+   ff 85 C, 28.6 mV at sf 0 C and 48.1 mV at ss 85 C, with DL within 4.1, 1.4 and 3.5 mV of VCL
+   (``rr8_ff85``, ``rr8_sf0``, ``rr8_ss85``). At the slow corners VCL stands 24 to 41 mV under
+   its level before the read after the second write, a write of 1 over 0, and at ss 0 C VREFN is
+   held 31 mV higher there. Open, with the rail rows.
 
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck
@@ -561,6 +579,12 @@ Bitline excursion in the whole macro (open, six attempts)
    the hold followers went back to the I_ref level and the row stays open. The nine-unit clamp is
    worth taking up again once the ff 85 C run ends. What is left of the row beyond it is the rail's
    rest level after writes and its sag at the start of a read.
+
+   The write recovery's sinks (see "Clamp rail level at REN") took away most of the rail's rest
+   error after writes. With them and the clamp at the I_ref level, the checkerboards of the
+   design as committed give 85.3 mV at tt, 82.0 mV at ss 0 C, 81.4 mV at sf 0 C, 96.4 mV at
+   ff 85 C, 93.0 mV at fs 85 C and 81.0 mV at ss 85 C, each with no read error and no cell lost
+   (runs ``checkerboard_*`` of this design). The row stays open.
 
 Cells flipped during the margin bench's current points at sf
    The first margin bench held BL and BLB of every column at the rail while one wordline at a time

@@ -21,10 +21,14 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 * every node had a 1 Tohm shunt, which gmin stepping then carries.
 .option rshunt=1e12
 
-* Four cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
+* Eight cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
 * 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and CSEL end 3.0, write
-* wordline end 2.9, RESTORE back 3.9. Cycle 0 writes 0 over a 1 at row 1, cycle 1 reads it,
-* cycle 2 writes 1 over a 0 at row 0 and cycle 3 reads it, all in column 0 of every slice.
+* wordline end 2.9, RESTORE back 3.9. Cycles 0 to 3 read row 0. Cycle 4 writes 0 over a 1 at
+* row 1, cycle 5 reads it, cycle 6 writes 1 over a 0 at row 0 and cycle 7 reads it, all in
+* column 0 of every slice.
+* The held VREFN settles only while REN is high, so the four first reads settle it as the
+* calibration's compares do in the macro, and the rail's level is taken after them. With one
+* read the level came from a reference still 8 to 32 mV from where the later reads held it.
 
 * selected column: 16 cells, rows 0 and 1 on their wordlines
 .subckt column16 BL BLB WLA WLB VDD VSS vdd=1.2 sa=0 sb=1
@@ -105,41 +109,53 @@ vmcore vddp vddp_core 0
 vmrail vddp vddp_rail 0
 
 * control stand-ins: each signal comes from a driver of the control's size, fed with 100 ps edges
-vren_in ren_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 3.0n 0 3.1n {vdd} 20.7n {vdd} 20.8n 0 23n 0 23.1n {vdd}
-+ 40.7n {vdd} 40.8n 0 43n 0 43.1n {vdd})
+vren_in ren_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 3n 0 3.1n {vdd} 10n {vdd} 10.7n {vdd} 10.8n 0 13n 0
++ 13.1n {vdd} 20n {vdd} 20.7n {vdd} 20.8n 0 23n 0 23.1n {vdd} 30n {vdd} 30.7n {vdd} 30.8n 0 33n 0
++ 33.1n {vdd} 50.7n {vdd} 50.8n 0 53n 0 53.1n {vdd} 70.7n {vdd} 70.8n 0 73n 0 73.1n {vdd})
 xren ren_in ren vddp vss anicol_inv wn=0.8u wp=1.6u
-vrenn_in renn_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.0n {vdd} 3.1n 0 20.7n 0 20.8n {vdd} 23n {vdd} 23.1n 0
-+ 40.7n 0 40.8n {vdd} 43n {vdd} 43.1n 0)
+vrenn_in renn_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3n {vdd} 3.1n 0 10n 0 10.7n 0 10.8n {vdd} 13n {vdd}
++ 13.1n 0 20n 0 20.7n 0 20.8n {vdd} 23n {vdd} 23.1n 0 30n 0 30.7n 0 30.8n {vdd} 33n {vdd} 33.1n 0
++ 50.7n 0 50.8n {vdd} 53n {vdd} 53.1n 0 70.7n 0 70.8n {vdd} 73n {vdd} 73.1n 0)
 xrenn renn_in ren_n vddp vss anicol_inv wn=3u wp=6u
-vcsel_in csel_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 2.9n 0 3.0n {vdd} 10.7n {vdd} 10.8n 0 13n 0 13.1n {vdd}
-+ 20.7n {vdd} 20.8n 0 22.9n 0 23n {vdd} 30.7n {vdd} 30.8n 0 33n 0 33.1n {vdd} 40.7n {vdd} 40.8n 0 42.9n
-+ 0 43n {vdd})
+vcsel_in csel_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 2.9n 0 3n {vdd} 10n {vdd} 10.7n {vdd} 10.8n 0
++ 12.9n 0 13n {vdd} 20n {vdd} 20.7n {vdd} 20.8n 0 22.9n 0 23n {vdd} 30n {vdd} 30.7n {vdd} 30.8n 0
++ 32.9n 0 33n {vdd} 40.7n {vdd} 40.8n 0 43n 0 43.1n {vdd} 50.7n {vdd} 50.8n 0 52.9n 0 53n {vdd}
++ 60.7n {vdd} 60.8n 0 63n 0 63.1n {vdd} 70.7n {vdd} 70.8n 0 72.9n 0 73n {vdd})
 xcsel csel_in csel0 vddp vss anicol_inv wn=1.5u wp=3u
-vcseln_in cseln_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.9n {vdd} 3.0n 0 10.7n 0 10.8n {vdd} 13n {vdd} 13.1n 0
-+ 20.7n 0 20.8n {vdd} 22.9n {vdd} 23n 0 30.7n 0 30.8n {vdd} 33n {vdd} 33.1n 0 40.7n 0 40.8n {vdd} 42.9n
-+ {vdd} 43n 0)
+vcseln_in cseln_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.9n {vdd} 3n 0 10n 0 10.7n 0 10.8n {vdd}
++ 12.9n {vdd} 13n 0 20n 0 20.7n 0 20.8n {vdd} 22.9n {vdd} 23n 0 30n 0 30.7n 0 30.8n {vdd}
++ 32.9n {vdd} 33n 0 40.7n 0 40.8n {vdd} 43n {vdd} 43.1n 0 50.7n 0 50.8n {vdd} 52.9n {vdd} 53n 0
++ 60.7n 0 60.8n {vdd} 63n {vdd} 63.1n 0 70.7n 0 70.8n {vdd} 72.9n {vdd} 73n 0)
 xcseln cseln_in csel_n0 vddp vss anicol_inv wn=1.5u wp=3u
-vrestore_in restore_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.9n {vdd} 4.0n 0 10.7n 0 10.8n {vdd} 13.9n {vdd} 14n
-+ 0 20.7n 0 20.8n {vdd} 23.9n {vdd} 24n 0 30.7n 0 30.8n {vdd} 33.9n {vdd} 34n 0 40.7n 0 40.8n {vdd}
-+ 43.9n {vdd} 44n 0)
+vrestore_in restore_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.9n {vdd} 4n 0 10n 0 10.7n 0 10.8n {vdd}
++ 13.9n {vdd} 14n 0 20n 0 20.7n 0 20.8n {vdd} 23.9n {vdd} 24n 0 30n 0 30.7n 0 30.8n {vdd}
++ 33.9n {vdd} 34n 0 40.7n 0 40.8n {vdd} 43.9n {vdd} 44n 0 50.7n 0 50.8n {vdd} 53.9n {vdd} 54n 0
++ 60.7n 0 60.8n {vdd} 63.9n {vdd} 64n 0 70.7n 0 70.8n {vdd} 73.9n {vdd} 74n 0)
 xrestore restore_in restore vddp vss anicol_inv wn=0.8u wp=1.6u
-vsae_in sae_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.7n {vdd} 2.8n 0 10.7n 0 10.8n {vdd} 22.7n {vdd} 22.8n 0
-+ 30.7n 0 30.8n {vdd} 42.7n {vdd} 42.8n 0)
+vsae_in sae_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.7n {vdd} 2.8n 0 10n 0 10.7n 0 10.8n {vdd} 12.7n {vdd}
++ 12.8n 0 20n 0 20.7n 0 20.8n {vdd} 22.7n {vdd} 22.8n 0 30n 0 30.7n 0 30.8n {vdd} 32.7n {vdd}
++ 32.8n 0 40.7n 0 40.8n {vdd} 52.7n {vdd} 52.8n 0 60.7n 0 60.8n {vdd} 72.7n {vdd} 72.8n 0)
 xsae sae_in sae vddp vss anicol_inv wn=0.8u wp=1.6u
-vwden_in wden_in 0 pwl(0 {vdd} 10.7n {vdd} 10.8n 0 13.1n 0 13.2n {vdd} 30.7n {vdd} 30.8n 0 33.1n 0 33.2n
-+ {vdd})
+vwden_in wden_in 0 pwl(0 {vdd} 10n {vdd} 20n {vdd} 30n {vdd} 40.7n {vdd} 40.8n 0 43.1n 0
++ 43.2n {vdd} 60.7n {vdd} 60.8n 0 63.1n 0 63.2n {vdd})
 xwden wden_in wden vddp vss anicol_inv wn=0.8u wp=1.6u
-veqn_in eqn_in 0 pwl(0 0 13.2n 0 13.3n {vdd} 13.8n {vdd} 13.9n 0 33.2n 0 33.3n {vdd} 33.8n {vdd} 33.9n 0)
+veqn_in eqn_in 0 pwl(0 0 10n 0 20n 0 30n 0 43.2n 0 43.3n {vdd} 43.8n {vdd} 43.9n 0 63.2n 0
++ 63.3n {vdd} 63.8n {vdd} 63.9n 0)
 xeqn eqn_in eq_n vddp vss anicol_inv wn=0.8u wp=1.6u
-vd_in d_in 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+vd_in d_in 0 pwl(0 {vdd} 10n {vdd} 20n {vdd} 30n {vdd} 55n {vdd} 55.1n 0)
 xd d_in d vddp vss anicol_inv wn=0.6u wp=1.2u
-vvclen_in vclen_in 0 pwl(0 0 5.5n 0 5.6n {vdd} 10.0n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20n {vdd} 20.1n 0
-+ 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0 45.5n 0 45.6n {vdd})
+vvclen_in vclen_in 0 pwl(0 0 5.5n 0 5.6n {vdd} 10n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20n {vdd}
++ 20.1n 0 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0 45.5n 0
++ 45.6n {vdd} 50n {vdd} 50.1n 0 55.5n 0 55.6n {vdd} 60n {vdd} 60.1n 0 65.5n 0 65.6n {vdd}
++ 70n {vdd} 70.1n 0 75.5n 0 75.6n {vdd})
 xvclen vclen_in vcl_en vddp vss anicol_inv wn=1.2u wp=1.6u
-vwla_in wla_in 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 2.7n 0 2.8n {vdd} 31.5n {vdd} 31.6n 0 32.9n 0 33n {vdd}
-+ 41.5n {vdd} 41.6n 0 42.7n 0 42.8n {vdd})
+vwla_in wla_in 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 2.7n 0 2.8n {vdd} 10n {vdd} 11.5n {vdd} 11.6n 0
++ 12.7n 0 12.8n {vdd} 20n {vdd} 21.5n {vdd} 21.6n 0 22.7n 0 22.8n {vdd} 30n {vdd} 31.5n {vdd}
++ 31.6n 0 32.7n 0 32.8n {vdd} 61.5n {vdd} 61.6n 0 62.9n 0 63n {vdd} 71.5n {vdd} 71.6n 0 72.7n 0
++ 72.8n {vdd})
 xwla wla_in wla vddp vss anicol_inv wn=1u wp=2.5u
-vwlb_in wlb_in 0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0 12.9n 0 13n {vdd} 21.5n {vdd} 21.6n 0 22.7n 0 22.8n {vdd})
+vwlb_in wlb_in 0 pwl(0 {vdd} 10n {vdd} 20n {vdd} 30n {vdd} 41.5n {vdd} 41.6n 0 42.9n 0 43n {vdd}
++ 51.5n {vdd} 51.6n 0 52.7n 0 52.8n {vdd})
 xwlb wlb_in wlb vddp vss anicol_inv wn=1u wp=2.5u
 vcode3 code3 0 {vdd}
 
@@ -184,7 +200,7 @@ save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.x
 + xs0.xcol3.xc0.bit xs0.xcol3.xc0.bitb xs0.xcol3.xc1.bit xs0.xcol3.xc1.bitb
 + xs3.xcol1.xc0.bit xs3.xcol1.xc0.bitb xs3.xcol2.xc0.bit xs3.xcol2.xc0.bitb xs3.xcol3.xc0.bit xs3.xcol3.xc0.bitb
 + @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss]
-tran 5p 50n
+tran 5p 80n
 rusage totiter
 
 let half = vddp[0]/2
@@ -192,14 +208,14 @@ let dl = xs0.xperiphery.dl
 let sig = xs0.xperiphery.out - xs0.xperiphery.outr
 let split = abs(xs0.xperiphery.xlatch.o1 - xs0.xperiphery.xlatch.o2)
 let outcm = (xs0.xperiphery.out + xs0.xperiphery.outr)/2
-meas tran vcl_level find vcl at=9.9n
-meas tran vrefn_level find vrefn at=9.9n
+meas tran vcl_level find vcl at=39.9n
+meas tran vrefn_level find vrefn at=39.9n
 
 * reads after the writes, in cycles 2 and 4
 let vcl_error = 0
 let dl_error = 0
 let read_errors = 0
-foreach k 2 4
+foreach k 5 7
   let t0 = $k*10e-9
   let tend = t0 + 10e-9
   meas tran tren when ren=$&half rise=1 from=$&t0
@@ -237,7 +253,7 @@ foreach k 2 4
   meas tran qhold integ i(vmhold) from=$&t0 to=$&tend
   meas tran qcore integ i(vmcore) from=$&t0 to=$&tend
   meas tran qrail integ i(vmrail) from=$&t0 to=$&tend
-  if $k = 2
+  if $k = 5
     set bit = 0
     meas tran tq when xs0.xperiphery.xlatch.s1=$&half rise=1 from=$&tsae
   else
