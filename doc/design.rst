@@ -62,7 +62,7 @@ in ``doc/failures.rst``.
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
 pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 583
-MOSFETs of the macro's 3971 (3459 without the hold cells). The access is timed by a self-timed chain
+MOSFETs of the macro's 4247 (3735 without the hold cells). The access is timed by a self-timed chain
 from the clock. The wordline window ends at SAE for a read and a write alike, because at sf and 0 C
 a write needs about 1.1 ns to take BL from the clamp level to ground. CSEL and CSEL_N come from
 matched drivers sized to their measured loads (within 5 ps of each other at ss 0 C in a copy of the
