@@ -476,6 +476,15 @@ Reference still settling in the read-path bench
    its level before the read after the second write, a write of 1 over 0, and at ss 0 C VREFN is
    held 31 mV higher there. Open, with the rail rows.
 
+Reference still settling in the write bench
+   ``array_write`` set its reference and rail with two reads before its writes. In the CI run of
+   the change that added the write recovery's sinks, whose gates load VREFN, its read after the
+   writes at ss 0 C gave -5.7 mV at SAE for a stored 0 and read 1 (6.8 mV before that change),
+   with the rail 200 mV below its value at 20 ns. The bench now reads six times before the first
+   write, as the calibration's compares settle VREFN in the macro, and reads right at the five
+   corners: +12.4 mV at ss 0 C, +22.3 to +53.4 mV elsewhere (runs ``aw6_*``). The rail's start from
+   the operating point is still slow at ss 0 C (166 mV of sag, printed and not bounded).
+
 Half-select bench stopped at ss, 1.32 V, 0 C
    ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck
    holds its steps to 50 ps.

@@ -153,24 +153,42 @@ cw_vcl VCL VSS 16f
 .option rshunt=1e12
 vdd vdd 0 {vdd}
 
-* Cycles of 10 ns: two reads with no wordline that set the reference and the rail, a write of 1
-* to word 0 at 20 ns (0x5 on the four slices), a write of 0 at 30 ns (0xA) and a read at 40 ns.
+* Cycles of 10 ns: six reads with no wordline that set the reference and the rail, as the
+* calibration's compares do in the macro, a write of 1 to word 0 at 60 ns (0x5 on the four
+* slices), a write of 0 at 70 ns (0xA) and a read at 80 ns. With two such reads, the held VREFN
+* and the rail were still settling at the read, and at ss 0 C the 0 read gave 6.8 mV at SAE (-5.7
+* mV once the write recovery's sinks loaded VREFN) with the rail 200 mV below its value at 20 ns.
 * Edges are 100 ps at the inputs of the control's output stages. The first read starts at 2.3 ns:
 * started at 0.3 ns, right after the operating point, it stopped the run at 0.68 ns at ss, 1.32 V,
 * 0 C ("timestep too small" at pd_n).
-vsel0 sel0 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0 40.3n 0 40.40n {vdd} 42.5n {vdd} 42.60n 0)
-vwlon wlon 0 pwl(0 0 21.0n 0 21.10n {vdd} 22.5n {vdd} 22.60n 0 31.0n 0 31.10n {vdd} 32.5n {vdd} 32.60n 0 40.8n 0 40.90n {vdd} 42.2n {vdd} 42.30n 0)
-vwrite write 0 pwl(0 0 20.3n 0 20.40n {vdd} 22.8n {vdd} 22.90n 0 30.3n 0 30.40n {vdd} 32.8n {vdd} 32.90n 0)
-veq eq 0 pwl(0 0 22.8n 0 22.90n {vdd} 23.3n {vdd} 23.40n 0 32.8n 0 32.90n {vdd} 33.3n {vdd} 33.40n 0)
-vrestore restore 0 pwl(0 {vdd} 2.3n {vdd} 2.40n 0 5.3n 0 5.40n {vdd} 10.3n {vdd} 10.40n 0 13.3n 0 13.40n {vdd} 20.3n {vdd} 20.40n 0 23.3n 0 23.40n {vdd} 30.3n {vdd} 30.40n 0 33.3n 0 33.40n {vdd} 40.3n {vdd} 40.40n 0 43.3n 0 43.40n {vdd})
-vread read 0 pwl(0 0 2.3n 0 2.40n {vdd} 4.6n {vdd} 4.70n 0 10.3n 0 10.40n {vdd} 12.6n {vdd} 12.70n 0 40.3n 0 40.40n {vdd} 42.6n {vdd} 42.70n 0)
-vsense sense 0 pwl(0 0 4.2n 0 4.30n {vdd} 10.3n {vdd} 10.40n 0 12.2n 0 12.30n {vdd} 20.3n {vdd} 20.40n 0 42.2n 0 42.30n {vdd} 50.0n {vdd} 50.10n 0)
-vd0 d0 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
-vd1 d1 0 pwl(0 0 25n 0 25.1n {vdd})
+vsel0 sel0 0 pwl(0 0 60.3n 0 60.4n {vdd} 62.8n {vdd} 62.9n 0 70.3n 0 70.4n {vdd} 72.8n {vdd}
++ 72.9n 0 80.3n 0 80.4n {vdd} 82.5n {vdd} 82.6n 0)
+vwlon wlon 0 pwl(0 0 61n 0 61.1n {vdd} 62.5n {vdd} 62.6n 0 71n 0 71.1n {vdd} 72.5n {vdd} 72.6n 0
++ 80.8n 0 80.9n {vdd} 82.2n {vdd} 82.3n 0)
+vwrite write 0 pwl(0 0 60.3n 0 60.4n {vdd} 62.8n {vdd} 62.9n 0 70.3n 0 70.4n {vdd} 72.8n {vdd}
++ 72.9n 0)
+veq eq 0 pwl(0 0 62.8n 0 62.9n {vdd} 63.3n {vdd} 63.4n 0 72.8n 0 72.9n {vdd} 73.3n {vdd} 73.4n 0)
+vrestore restore 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0 5.3n 0 5.4n {vdd} 10.3n {vdd} 10.4n 0 13.3n 0
++ 13.4n {vdd} 20.3n {vdd} 20.4n 0 23.3n 0 23.4n {vdd} 30.3n {vdd} 30.4n 0 33.3n 0 33.4n {vdd}
++ 40.3n {vdd} 40.4n 0 43.3n 0 43.4n {vdd} 50.3n {vdd} 50.4n 0 53.3n 0 53.4n {vdd} 60.3n {vdd}
++ 60.4n 0 63.3n 0 63.4n {vdd} 70.3n {vdd} 70.4n 0 73.3n 0 73.4n {vdd} 80.3n {vdd} 80.4n 0 83.3n 0
++ 83.4n {vdd})
+vread read 0 pwl(0 0 2.3n 0 2.4n {vdd} 4.6n {vdd} 4.7n 0 10.3n 0 10.4n {vdd} 12.6n {vdd} 12.7n 0
++ 20.3n 0 20.4n {vdd} 22.6n {vdd} 22.7n 0 30.3n 0 30.4n {vdd} 32.6n {vdd} 32.7n 0 40.3n 0
++ 40.4n {vdd} 42.6n {vdd} 42.7n 0 50.3n 0 50.4n {vdd} 52.6n {vdd} 52.7n 0 80.3n 0 80.4n {vdd}
++ 82.6n {vdd} 82.7n 0)
+vsense sense 0 pwl(0 0 4.2n 0 4.3n {vdd} 10.3n {vdd} 10.4n 0 12.2n 0 12.3n {vdd} 20.3n {vdd}
++ 20.4n 0 22.2n 0 22.3n {vdd} 30.3n {vdd} 30.4n 0 32.2n 0 32.3n {vdd} 40.3n {vdd} 40.4n 0 42.2n 0
++ 42.3n {vdd} 50.3n {vdd} 50.4n 0 52.2n 0 52.3n {vdd} 60.3n {vdd} 60.4n 0 82.2n 0 82.3n {vdd}
++ 90n {vdd} 90.1n 0)
+vd0 d0 0 pwl(0 {vdd} 65n {vdd} 65.1n 0)
+vd1 d1 0 pwl(0 0 65n 0 65.1n {vdd})
 vidle idle 0 0
 * the rail's enable follows the clock, as VCL_EN does in the macro (CLK high or the access under way)
-vrail rail 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0 20.05n {vdd}
-+ 25n {vdd} 25.1n 0 29.95n 0 30.05n {vdd} 35n {vdd} 35.1n 0 39.95n 0 40.05n {vdd} 45n {vdd} 45.1n 0)
+vrail rail 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 9.95n 0 10.05n {vdd} 15n {vdd} 15.1n 0 19.95n 0
++ 20.05n {vdd} 25n {vdd} 25.1n 0 29.95n 0 30.05n {vdd} 35n {vdd} 35.1n 0 39.95n 0 40.05n {vdd}
++ 45n {vdd} 45.1n 0 49.95n 0 50.05n {vdd} 55n {vdd} 55.1n 0 59.95n 0 60.05n {vdd} 65n {vdd}
++ 65.1n 0 69.95n 0 70.05n {vdd} 75n {vdd} 75.1n 0 79.95n 0 80.05n {vdd} 85n {vdd} 85.1n 0)
 
 xmacro sel0 idle idle idle wlon restore eq write read sense rail d0 d1 d0 d1 q0 q1 q2 q3 vcl vdd 0
 + array_macro
@@ -194,15 +212,15 @@ save vdd q0 vcl xmacro.ren xmacro.sae xmacro.xslice0.xperiphery.dl xmacro.xslice
 + xmacro.xslice0.xperiphery.outr xmacro.xslice0.xarray.xcell_0_0.bitb xmacro.xslice0.xarray.xcell_0_1.bitb
 + xmacro.xslice0.xarray.xcell_0_2.bitb xmacro.xslice0.xarray.xcell_0_3.bitb
 + xmacro.xslice0.xarray.xcell_1_0.bitb xmacro.xslice0.xarray.xcell_2_0.bitb xmacro.wl0
-tran 0.1n 50n 0 0.1n
+tran 0.1n 90n 0 0.1n
 rusage totiter
 rusage time
 let half = v(vdd)[0]/2
 
 * writes and the read that follows
-meas tran write1_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=29.5n
-meas tran write0_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=39.5n
-meas tran q_read find v(q0) at=49.5n
+meas tran write1_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=69.5n
+meas tran write0_bitb find v(xmacro.xslice0.xarray.xcell_0_0.bitb) at=79.5n
+meas tran q_read find v(q0) at=89.5n
 let write_errors = (write1_bitb gt half) + (write0_bitb lt half)
 let read_errors = q_read gt half
 meas tran write1_time trig v(xmacro.wl0) val=half rise=1 targ v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half fall=1
@@ -211,28 +229,28 @@ meas tran write0_time trig v(xmacro.wl0) val=half rise=2 targ v(xmacro.xslice0.x
 meas tran write0_slack trig v(xmacro.xslice0.xarray.xcell_0_0.bitb) val=half rise=1 targ v(xmacro.wl0) val=half fall=2
 
 * half-selected cells of row 0 and unselected cells of the written column, at the end
-meas tran half1_end find v(xmacro.xslice0.xarray.xcell_0_1.bitb) at=49.5n
-meas tran half2_end find v(xmacro.xslice0.xarray.xcell_0_2.bitb) at=49.5n
-meas tran half3_end find v(xmacro.xslice0.xarray.xcell_0_3.bitb) at=49.5n
-meas tran row1_end find v(xmacro.xslice0.xarray.xcell_1_0.bitb) at=49.5n
-meas tran row2_end find v(xmacro.xslice0.xarray.xcell_2_0.bitb) at=49.5n
+meas tran half1_end find v(xmacro.xslice0.xarray.xcell_0_1.bitb) at=89.5n
+meas tran half2_end find v(xmacro.xslice0.xarray.xcell_0_2.bitb) at=89.5n
+meas tran half3_end find v(xmacro.xslice0.xarray.xcell_0_3.bitb) at=89.5n
+meas tran row1_end find v(xmacro.xslice0.xarray.xcell_1_0.bitb) at=89.5n
+meas tran row2_end find v(xmacro.xslice0.xarray.xcell_2_0.bitb) at=89.5n
 let cell_flips = (half1_end gt half) + (half2_end lt half) + (half3_end gt half) + (row1_end lt half) + (row2_end gt half)
 
 * data line below ground after the writes
-meas tran dl_low min v(xmacro.xslice0.xperiphery.dl) from=20n to=50n
+meas tran dl_low min v(xmacro.xslice0.xperiphery.dl) from=60n to=90n
 let dl_min_mv = dl_low * 1e3
 
 * Clamp rail and data line at REN of the read after the writes, and the latch signal at SAE. The
 * drop is taken against the rail just before the read, the sag against the rail after the idle
 * cycle before the writes, so a rail that the writes pull down shows in the sag. The rail starts
-* from an operating point here and has not settled by 20 ns, so these are printed for comparison
+* from an operating point here and may still be settling at 60 ns, so these are printed for comparison
 * and the whole-macro checkerboard bounds the rail.
-meas tran vcl_idle find v(vcl) at=19.9n
-meas tran vcl_rest find v(vcl) at=40.1n
-meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=3
-meas tran dl_ren find v(xmacro.xslice0.xperiphery.dl) when v(xmacro.ren)=half rise=3
-meas tran signal_zero find v(xmacro.xslice0.xperiphery.out) when v(xmacro.sae)=half rise=3
-meas tran signal_zero_r find v(xmacro.xslice0.xperiphery.outr) when v(xmacro.sae)=half rise=3
+meas tran vcl_idle find v(vcl) at=59.9n
+meas tran vcl_rest find v(vcl) at=80.1n
+meas tran vcl_ren find v(vcl) when v(xmacro.ren)=half rise=7
+meas tran dl_ren find v(xmacro.xslice0.xperiphery.dl) when v(xmacro.ren)=half rise=7
+meas tran signal_zero find v(xmacro.xslice0.xperiphery.out) when v(xmacro.sae)=half rise=7
+meas tran signal_zero_r find v(xmacro.xslice0.xperiphery.outr) when v(xmacro.sae)=half rise=7
 let vcl_drop_mv = abs(vcl_ren - vcl_rest) * 1e3
 let vcl_sag_mv = abs(vcl_ren - vcl_idle) * 1e3
 let dl_offset_mv = abs(dl_ren - vcl_ren) * 1e3
