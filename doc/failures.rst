@@ -376,8 +376,11 @@ Reference not settled under the trim override
 
    The last two runs also carry the equalizer change of the entry above (EQ_N).
 
-   The three extra compares cost 4 % more Newton iterations at
-   ss (13930 against 13363).
+   The three extra compares cost 4 % more Newton iterations at ss (13930 against 13363).
+
+   The write recovery's sinks, added later, load VREFN. In the energy bench at ss 0 C with them
+   (run ``energy_ss0`` of this design) the first SAE sees 88.7 % of the settled VREFN against
+   98.5 % before, and the first 0 read gives +8.0 mV at SAE against +20.9 mV, still with no error.
 
 Read energy over its limit (open, five attempts)
    The read costs 6.01 pJ at tt against 5 pJ (energy run on the design before these changes). The
@@ -651,3 +654,12 @@ Timestep too small after an FSM output
    time, d_cosim cuts the step back to a breakpoint just after the last accepted point, and the
    step collapsed ("timestep too small", no recorded cause) at several corners. The model's delay is
    500 ps, well inside the half cycle that the FSM has before the next rising edge.
+
+Margin run stopped at its start (open)
+   In the CI run of the design with the write recovery's sinks, the margin bench's ff sample 6
+   stopped 0.8 ns after its ``uic`` start with "timestep too small", a step of 1.25e-22 s and no
+   recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the
+   ff 85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion
+   in the whole macro"), and it points at a breakpoint collapse rather than a node that fails to
+   converge, as in "Timestep too small after an FSM output". Not traced yet.
+
