@@ -221,6 +221,8 @@ Clamp rail level at REN (open at the slow corners)
    at SAE fell from 23.6 to 13.2 mV at sf 0 C and from 27.8 to 22.4 mV at ss 85 C (the 1-read's
    rose from 16.2 to 20.9 and from 3.8 to 8.3 mV). The slow corners' rail rows need a held VREFN
    that does not move between reads, or a level taken against the same reference.
+   The calibrated sense margin's worst sample fell from 21.7 % (CI run of 629a32c) to 19.7 % in
+   the CI run of this design, with 8 of 39 samples below 25 % against 4 of 40.
 
 Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
