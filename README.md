@@ -50,9 +50,9 @@ whole-macro run named here reached its end.
 | read_access_hot | 5 ns | 5.23 | ss 85 C | open |
 | read_energy | 5 pJ | 6.08 | tt | open |
 | read_energy_errors | 0 | 0 | tt | met |
-| retention_current | 1 uA | RETENTION_FIG | ff | met |
+| retention_current | 1 uA | 0.623 | ff | met |
 | bitline_excursion | 80 mV | 81.0 to 96.4 | every corner | open |
-| sense_margin, calibrated | at least 25 % | MARGIN_FIG | every corner, 8 samples | open |
+| sense_margin, calibrated | at least 25 % | 19.7 to 36.6 (8 of 39 samples below 25; the ff sample 6 run stopped at its start) | every corner, 8 samples | open |
 | calibration_cycles | 64 | 19 | every corner | met |
 | model_access, logic rows | | not built yet | | open |
 
@@ -60,14 +60,14 @@ The project's own rows:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| latch_offset (sigma, 8 samples) | 5 mV | LATCH_FIG | met |
+| latch_offset (sigma, 8 samples) | 5 mV | 4.65 to 4.85 at the five corners | met |
 | vcl_drop (whole macro) | 10 mV | 11.5 to 21.8 at the six checkerboard corners | open |
 | dl_offset (whole macro) | 5 mV | 2.4 to 4.7 at the six checkerboard corners | met |
 | rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 28.6 (sf 0 C), 11.4 (ff 85 C), 48.1 (ss 85 C) | open |
 | data_line_at_ren (DL against VCL at REN) | 5 mV | 1.4 (sf 0 C), 4.1 (ff 85 C), 3.5 (ss 85 C) | met |
 | half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C | met |
-| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | BLOCK_FIG | met |
-| idle_read (reads after a 1 us stopped clock) | 0 | IDLE_FIG | met |
+| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners; conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -31 mV | met |
+| idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs | met |
 
 The read energy splits as control 2.10 pJ, slices (mux, conveyors, latch, hold followers and
 the write recovery) 3.60 pJ, DAC core and clamp rail 0.21 pJ and row decoder 0.15 pJ a read.
@@ -128,26 +128,26 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 
 ## Simulation cost
 
-One-thread CPU of each run (ngspice's own analysis time, up to eight runs side by side on an
-8-core machine), from the last CI run (629a32c) unless the table names the helper runs of this
-design, with the whole-macro settings: trapezoidal integration, reltol 5e-4, the KLU
-solver, `xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
-periphery's latches.
+One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
+machine), from the runs of this design unless the table says otherwise, with the whole-macro
+settings: trapezoidal integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
+and a start from initial conditions on the cells and the periphery's latches.
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1419 (ss 85 C) to 1814 s (ff), helper and final runs | 60,131 to 75,789 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 974 and 986 s | |
-| energy | whole macro, 225 ns | 1 (tt) | 328 s, helper run | 14,444 |
-| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s | |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 216 s | about 20,000 |
-| readpath_read | four slices' read path with the DAC core and rail | 3 | | 26,024 to 27,498 |
-| array_write, readpath_latch, readpath_conveyor | blocks | 5, 8 and 5 | 46 to 73 s, and a few seconds | |
+| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 974 and 986 s (CI run of 629a32c) | |
+| energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s (CI run of 629a32c) | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 216 s (CI run of 629a32c) | about 20,000 |
+| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
+| array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
 
-The whole of `bash .ci/run` took 66 minutes of wall time on 8 cores at 629a32c (5.5 cores busy on
-average), well inside CI's 120 minutes but over the 45 aimed at; the six checkerboard runs set the pace, and the planted fault's retention run (647 s) comes after them. The first cut's checkerboard took 54 to 57
-minutes a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and
-the settings above bring a run to 23 to 29 minutes with no stop.
+The whole of `bash .ci/run` took 68 minutes of wall time on 8 cores for this design, inside
+CI's 120 minutes but over the 45 aimed at. The six checkerboard runs set the pace, and the
+planted fault's retention run comes after them. The first cut's checkerboard took 54 to 57 minutes
+a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and the
+settings above bring a run to 25 to 31 minutes with no stop.
 
 ## Runs at the crossings
 
