@@ -53,7 +53,7 @@ First review
      - The reference gate VREFN starts from 0 V at every read and is not settled at SAE.
      - serious
      - The DAC core's diode and legs are cut at their drains while REN is low, so VREFN is held;
-       one settling compare runs after every reset, also under the trim override.
+       one settling compare runs after every reset, and four under the trim override.
      - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``);
        ``margin.reference_first_read_pct`` is printed, not bounded
    * - 6
@@ -150,15 +150,16 @@ entry says that it is printed and not bounded.
      - Each bitline has a follower (16/0.5 um, gate at VDDP) behind its own header, on while a
        wordline of the slice is up and the column is idle (``anicol_hold``), so the half-selected
        cells draw from VDDP and not from the rail. After a write the written column's followers,
-       a DL follower and transmission-gate equalizers return the lines. The wordline ends at SAE
+       a DL follower and transmission-gate equalizers return the lines, each followed line with a
+       sink at the rail replica's density so that it settles at VCL. The wordline ends at SAE
        for reads and writes alike. A class-AB rail generator was tried and withdrawn (see the
        design failures).
      - ``readpath_read.cells_lost`` (``half_selected_cells``, ``half_selected_cells_hot``),
        ``checkerboard.cell_errors`` (``array_contents``) at every corner; the rail at REN on the
        read after a write, ``readpath_read.vcl_at_ren_error_mv`` and ``dl_at_ren_error_mv``
        (``rail_level``, ``data_line_at_ren`` and their hot rows) and ``checkerboard.vcl_drop_mv``
-       and ``dl_offset_mv`` (``vcl_drop``, ``dl_offset`` and their hot rows). The rail rows are
-       not met yet and stand in ``signoff/pending``.
+       and ``dl_offset_mv`` (``vcl_drop``, ``dl_offset`` and their hot rows). The data-line rows
+       are met; the rail rows are not met yet and stand in ``signoff/pending``.
    * - R2
      - DL carries 250 to 340 fF, 60 % of it from the five 20/0.5 um mux NMOS and their 7 um
        dummies, and CSEL_N leads CSEL by 0.17 ns, so the dummies do not cancel.
