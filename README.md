@@ -136,10 +136,10 @@ and a start from initial conditions on the cells and the periphery's latches.
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
 | checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 974 and 986 s (CI run of 629a32c) | |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run) | |
 | energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
-| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 600 s (CI run of 629a32c) | |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 216 s (CI run of 629a32c) | about 20,000 |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run) | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 224 s (CI run; the ff sample 6 run stopped at its start) | about 20,000 |
 | readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
 | array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
 
