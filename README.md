@@ -38,8 +38,9 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
 The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
 `signoff/pending` with their figures. Every figure below comes from the schematic (no block is
 drawn yet). The checkerboard, energy and `readpath_read` figures come from one-thread `signoff sim`
-runs of the design as committed here, and the others from the CI run of this commit. Every
-whole-macro run named here reached its end.
+runs of the design as committed here, and the others from the CI run of 265901f, whose circuits
+equal this commit's (the write bench and the documents changed after it). Every whole-macro run
+named here reached its end; one margin sample at ff stopped at its start (see `signoff/pending`).
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -136,10 +137,10 @@ and a start from initial conditions on the cells and the periphery's latches.
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
 | checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run) | |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run of 265901f) | |
 | energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
-| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run) | |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 165 to 224 s (CI run; the ff sample 6 run stopped at its start) | about 20,000 |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run of 265901f) | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 159 to 224 s (CI run of 265901f; the ff sample 6 run stopped at its start) | about 20,000 |
 | readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
 | array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
 
