@@ -663,5 +663,12 @@ Margin run stopped at its start (open)
    recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the
    ff 85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion
    in the whole macro"), and it points at a breakpoint collapse rather than a node that fails to
-   converge, as in "Timestep too small after an FSM output". Not traced yet.
+   converge. A later FSM model delay (1 ns against 500 ps) stopped it at the same time, so the
+   FSM's output timing is not the cause. Each of three small edits to the sample's deck carried
+   it past the stop: the PMOS dummy on DL left out, the reference legs enabled by REN again, or
+   RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
+   step control rather than in one part of the circuit. Gear integration carried the sample to
+   its end (27,399 Newton iterations) but costs 35 % more iterations than trapezoidal on
+   sample 5 (27,146 against 20,102). Not fixed: a change of the integration method for every
+   bench wants a full CI run of its own.
 
