@@ -669,6 +669,7 @@ Margin run stopped at its start (open)
    RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
    step control rather than in one part of the circuit. Gear integration carried the sample to
    its end (27,399 Newton iterations) but costs 35 % more iterations than trapezoidal on
-   sample 5 (27,146 against 20,102). Not fixed: a change of the integration method for every
-   bench wants a full CI run of its own.
+   sample 5 (27,146 against 20,102). With Gear for the margin bench alone, all 40 samples ran
+   again (22,500 to 26,000 iterations a sample), and then the ff sample 3 stopped at 176.5 ns with
+   the same signature. The change only moved the stop, so it was not kept. Not fixed.
 
