@@ -32,8 +32,9 @@ Every device that must pass the clamp level uses the conveyor's 0.5 um channel, 
 NMOS threshold falls with length. The mux NMOS is 10/0.5 um in two fingers. A PMOS-led mux was
 considered and dropped, because at ss and 0 C a PMOS passes 0.16 to 0.36 uA/um at the clamp level
 against 4.2 uA/um for the NMOS. Each BL has a 5/0.5 um dummy on the opposite phase, and DL one
-5/0.5 um dummy gated by REN_N, which a 0.6/0.25 um PMOS dummy gated by REN balances. Restore switches, transmission gates, tie every idle line to the
-clamp rail VCL, which a half-scale copy of the conveyor holds at the conveyor's own level.
+5/0.5 um dummy gated by REN_N, which a 0.6/0.25 um PMOS dummy gated by REN balances. Restore
+switches, transmission gates, tie every idle line to the clamp rail VCL, which a half-scale copy
+of the conveyor holds at the conveyor's own level.
 
 The half-selected cells of a read must not draw their current from that rail. Each bitline has a
 follower of its own (``anicol_hold``, a 16/0.5 um copy of the conveyor with its gate at VDDP)
@@ -49,8 +50,8 @@ followers' drain nodes still drain into the lines once their headers open, and R
 recovery, since it floats through a write.
 
 The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while
-REN is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds keep the conveyor's time constant short for a stored 0, where only they
-flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
+REN is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds
+keep the conveyor's time constant short for a stored 0, where only they flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
 happens while OUT and OUTR are cut from the conveyors.
 
 The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
@@ -101,8 +102,8 @@ reference legs, so the search lands at I_ref = 0.4 (I1 + I0). The four codes are
 rounding and DONE rises 19 clock edges after the release. With TRIM_OVR high the search is skipped
 and DONE rises after four settling compares on TRIM, 6 clock edges after the release. A change of
 TRIM under the override, or TRIM_OVR rising after calibration, drops DONE and runs the four
-compares again. The DAC core
-drives VREFN only while REN is high, and a single compare left it well short of its level.
+compares again. The DAC core drives VREFN only while REN is high, and a single compare left it
+well short of its level.
 
 Write
 -----

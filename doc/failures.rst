@@ -118,7 +118,7 @@ Reference gate drifting between reads
    73 % at ss. Switching the NMOS legs at their sources was tried and dropped, because VREFN then
    moved by about 60 mV on every read.
 
-Clamp rail level at REN (open at the slow corners)
+Clamp rail level at REN (open)
    The rail rows (VCL within 10 mV of its level and DL within 5 mV of VCL at REN, on the read after
    a write) were missed at every corner with the half-scale follower and its I_ref/2 sink:
    ``readpath_read`` gave 60.6 mV at ff 85 C, 17.0 mV at sf 0 C and 15.3 mV at ss 85 C for VCL,
@@ -209,7 +209,9 @@ Clamp rail level at REN (open at the slow corners)
 
    With attempt 12 the data-line rows are met at the three corners and rail_level at ff 85 C,
    and in the whole macro dl_offset is met at ff 85 C while vcl_drop, which is the read's start
-   alone, is not.
+   alone, is not. Once the bench settled its reference before the writes (see "Reference still
+   settling in the read-path bench"), rail_level came out at 11.4 mV at ff 85 C and is missed
+   there too.
    The bench now also prints the rail just before the access and the held VREFN's move, which
    split the remaining error. At ff 85 C the rail starts 15.8 and 7.5 mV high and the read's
    start takes 13.3 and 13.6 mV, so the row is met by two errors of opposite sign. On the read
@@ -553,7 +555,8 @@ Bitline excursion in the whole macro (open, six attempts)
 
    In this bench VCL stands 45 to 80 mV above its level at REN at ff 85 C in every design, which
    sets most of the 1-read's figure there. Note that the stored 0 at ss 0 C reads wrong in this
-   bench with the old clamp as well as with attempt 2 (VCL 29 mV below its level at REN). Every
+   bench with the old clamp as well as with attempt 2 (VCL 29 mV below its level at REN), a fault
+   of the bench's start (see "Reference still settling in the read-path bench"). Every
    design read all bits right at ff and ss 85 C, with no cell lost. The conveyor's saturation
    margin at ff 85 C is +15.0 mV (``readpath_conveyor``, ``a9_conv_ff85``), as before, since that
    bench has no rail.
@@ -662,8 +665,8 @@ Margin run stopped at its start (open)
    stopped 0.8 ns after its ``uic`` start with "timestep too small", a step of 1.25e-22 s and no
    recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the
    ff 85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion
-   in the whole macro"), and it points at a breakpoint collapse rather than a node that fails to
-   converge. A later FSM model delay (1 ns against 500 ps) stopped it at the same time, so the
+   in the whole macro"). With no recorded cause, no node failed to converge: the step control cut
+   the step again and again. A later FSM model delay (1 ns against 500 ps) stopped it at the same time, so the
    FSM's output timing is not the cause. Each of three small edits to the sample's deck carried
    it past the stop: the PMOS dummy on DL left out, the reference legs enabled by REN again, or
    RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
