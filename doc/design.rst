@@ -49,10 +49,11 @@ generator at its own current density. The sinks stay on about 0.4 ns past RESTOR
 followers' drain nodes still drain into the lines once their headers open, and RL joins DL in the
 recovery, since it floats through a write.
 
-The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while
-REN is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds
-keep the conveyor's time constant short for a stored 0, where only they flow. SAE stays high from its rise until the start of the next access, so the latch's precharge
-happens while OUT and OUTR are cut from the conveyors.
+The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw current only while REN
+is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds keep
+the conveyor's time constant short for a stored 0, where only they flow. SAE stays high from its
+rise until the start of the next access, so the latch's precharge happens while OUT and OUTR are cut
+from the conveyors.
 
 The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
 (NMOS, two fingers) and 3/0.5 um (PMOS); the internal nodes of the pair are precharged with the

@@ -228,8 +228,8 @@ Clamp rail level at REN (open)
 
 Rail bias chain slow to start (withdrawn design)
    The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
-   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In a copy of the energy deck
-   at tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
+   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In a copy of the energy
+   deck at tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
    settled. The design was withdrawn (previous entry), and its step bench with it.
 
 Read access at ss and 85 C, latch attempts
@@ -663,16 +663,16 @@ Timestep too small after an FSM output
 Margin run stopped at its start (open)
    In the CI run of the design with the write recovery's sinks, the margin bench's ff sample 6
    stopped 0.8 ns after its ``uic`` start with "timestep too small", a step of 1.25e-22 s and no
-   recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the
-   ff 85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion
-   in the whole macro"). With no recorded cause, no node failed to converge: the step control cut
-   the step again and again. A later FSM model delay (1 ns against 500 ps) stopped it at the same time, so the
-   FSM's output timing is not the cause. Each of three small edits to the sample's deck carried
-   it past the stop: the PMOS dummy on DL left out, the reference legs enabled by REN again, or
-   RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
-   step control rather than in one part of the circuit. Gear integration carried the sample to
-   its end (27,399 Newton iterations) but costs 35 % more iterations than trapezoidal on
-   sample 5 (27,146 against 20,102). With Gear for the margin bench alone, all 40 samples ran
-   again (22,500 to 26,000 iterations a sample), and then the ff sample 3 stopped at 176.5 ns with
-   the same signature. The change only moved the stop, so it was not kept. Not fixed.
+   recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the ff
+   85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion in
+   the whole macro"). With no recorded cause, no node failed to converge: the step control cut the
+   step again and again. A later FSM model delay (1 ns against 500 ps) stopped it at the same time,
+   so the FSM's output timing is not the cause. Each of three small edits to the sample's deck
+   carried it past the stop: the PMOS dummy on DL left out, the reference legs enabled by REN again,
+   or RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
+   step control rather than in one part of the circuit. Gear integration carried the sample to its
+   end (27,399 Newton iterations) but costs 35 % more iterations than trapezoidal on sample 5
+   (27,146 against 20,102). With Gear for the margin bench alone, all 40 samples ran again (22,500
+   to 26,000 iterations a sample), and then the ff sample 3 stopped at 176.5 ns with the same
+   signature. The change only moved the stop, so it was not kept. Not fixed.
 
