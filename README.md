@@ -158,7 +158,9 @@ from the kit, so there is no passives-against-transistors case. The logic, row d
 power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
 apart from the column mux's write-only BLB halves, and ``logic_control`` on commit d26b988 with
 its real mux and restore loads. The latch bench ran on commit aecd230, and the rail, half-select,
-write and read benches on commit 4b06f8e, the design as committed.
+write and read benches on commit 4b06f8e. None was rerun on the design as committed here, which
+adds the write recovery's sinks, the equalizer's wait for WDEN and the FSM's four settling
+compares; the table is that of the earlier design.
 
 | Bench | slow, 1.08 V, 85 C | fast, 1.32 V, 0 C | fast, 1.08 V, 85 C | slow, 1.32 V, 0 C |
 |---|---|---|---|---|
@@ -179,13 +181,13 @@ write and read benches on commit 4b06f8e, the design as committed.
 | readpath_read: VCL and DL error at REN (mV) | 27.7, 5.9 | 63.1, 7.5 | 52.7, 5.6 | 60.3, 7.4 |
 | readpath_read: DL excursion, stored 1 (mV) | 53.3 | 123.4 | 83.2 | 105.6 |
 
-Every DAC code rose monotonically, and three findings stand. Two block benches stopped at their
-start with "timestep too small" at node pd_n, where their first access comes 0.3 ns after the
+Every DAC code rose monotonically, and three findings stood. Two block benches stopped at their
+start with "timestep too small" at node pd_n, where their first access came 0.3 ns after the
 power switch starts from its initial conditions: ``array_write`` at slow, 1.32 V, 0 C and
-``array_halfsel`` at fast, 1.08 V, 85 C. 1 Tohm node shunts carried the read bench and an
-earlier write run past the same start, but not these two, so both stay listed in
-`signoff/pending` (see the design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are over
-their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
+``array_halfsel`` at fast, 1.08 V, 85 C. With a later first access both now end at all four
+crossings with no error (runs of the benches before the write bench's six settling reads; see the
+design failures). The rail error and, at the fast and cold crossings, the stored-1 excursion are
+over their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
 reference stands at 46 % of its DC value. The calibration searches with the same held
 reference, but the low value belongs with the open reference items in `signoff/pending`
-(`vrefn_idle`, `override_settling`).
+(`vrefn_idle`, `wake_override`).
