@@ -1,4 +1,4 @@
-* Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set
+* Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set, then idle cycles
 .include ../spice/anicol_levels.sp
 .include generated/energy_stim.sp
 .include generated/energy_ic.sp
@@ -34,6 +34,10 @@ ccode3 CODE3 0 20f
 .meas tran read_charge integ i(vdd) from={tread} to={tread + 80n}
 .meas tran read_pj param='-read_charge * vdd / 8 * 1e12'
 .meas tran q_last find v(q0) at={tread + 79n}
+
+* idle cycles with CS low and the clock running, after the reads
+.meas tran idle_charge integ i(vdd) from={tidle} to={tidle + idle_cycles * 10n}
+.meas tran idle_pj param='-idle_charge * vdd / idle_cycles * 1e12'
 
 * reference at SAE of the first and last reads, and slice 1's signal for the first read (a 0)
 .meas tran vrefn_first find v(xdut.vrefn) when v(xdut.sae)={vdd/2} rise=1 td={tread}

@@ -81,6 +81,29 @@ def retention(folder, vdd, generated=GENERATED):
     yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
 
 
+def wake(folder, vdd, generated=GENERATED):
+    """Reads before and after each power-down, and the code in use at each of them."""
+    schedule = _schedule(generated, "wake")
+    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3",
+                                      "code0", "code1", "code2", "code3")}
+    waves = named_waves(folder / "wake.dat", probes)
+    results = figures.read_results(waves, schedule, vdd)
+    if len(results) != len(schedule["reads"]):
+        raise WaveError("the wake bench lost a read")
+    yield "errors", figures.error_count(results)
+    spans = schedule["power_down"]
+    if len(spans) != 2:
+        raise WaveError("the wake schedule needs two power-downs")
+    groups = [[r for r in results if r["edge"] < spans[0]["start"]],
+              [r for r in results if spans[0]["end"] < r["edge"] < spans[1]["start"]],
+              [r for r in results if r["edge"] > spans[1]["end"]]]
+    if not all(groups):
+        raise WaveError("the wake bench needs reads before, between and after its power-downs")
+    for name, group in zip(("code_before", "code_after", "code_override"), groups):
+        yield name, margin_figures.code_at(waves, group[0]["edge"], vdd)
+    yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
+
+
 MARGIN_PROBES = {"clk": "clk", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
                  "iref": REFERENCE_LEG, "vcl": "xdut.vcl", "dl0": "xdut.xperiphery.dl",
                  "out0": "xdut.xperiphery.out", "outr0": "xdut.xperiphery.outr",
@@ -125,7 +148,8 @@ def _only_bit0(schedule):
     return {**schedule, "reads": reads}
 
 
-BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin}
+BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin,
+           "wake": wake}
 
 
 def _text(value):

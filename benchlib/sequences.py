@@ -58,14 +58,18 @@ def checkerboard():
     return program, first_snapshot
 
 
+ENERGY_READS = 8
+IDLE_CYCLES = 4         # CS-low cycles measured after the reads, behind one that lets the last read end
+
+
 def energy():
     program = Program()
     program.idle(OVERRIDE_WAIT)
     program.write(address(0, 0), 0x5)
     program.write(address(5, 1), 0xA)
-    for index in range(8):
+    for index in range(ENERGY_READS):
         program.read(address(0, 0) if index % 2 == 0 else address(5, 1))
-    program.idle(1)
+    program.idle(1 + IDLE_CYCLES)
     return program
 
 
@@ -86,6 +90,34 @@ def idle():
             program.read(word)
     program.idle(1)
     return program
+
+
+WAKE_PD_CYCLES = 10     # power-down span of the wake bench, with the clock running
+WAKE_TRIM = 8           # code applied through the trim override at the second wake-up
+
+
+def wake():
+    """Calibration and traffic, a power-down between two reads, a wake-up with a new search and
+    reads, then a power-down under which TRIM_OVR rises, and reads after that wake-up.
+
+    Returns the program and the power-down spans, each from the falling clock edge after the last
+    access to a falling edge WAKE_PD_CYCLES later."""
+    program = Program()
+    program.idle(CAL_WAIT)
+    for word, data in idle_words():
+        program.write(word, data)
+    for word, _data in idle_words():
+        program.read(word)
+    spans = []
+    for wait in (CAL_WAIT, OVERRIDE_WAIT):
+        start = program.cycles[-1].edge + PERIOD / 2
+        program.idle(WAKE_PD_CYCLES)
+        spans.append((start, program.cycles[-1].edge + PERIOD / 2))
+        program.idle(wait)
+        for word, _data in idle_words():
+            program.read(word)
+    program.idle(1)
+    return program, spans
 
 
 PD_TIME = 300e-9        # power-down span at the start of the retention bench
@@ -321,15 +353,18 @@ def write_all(folder):
     memory = initial_memory()
 
     program = energy()
+    reads = [cycle for cycle in program.cycles if cycle.op == "read"]
     (folder / "energy_stim.sp").write_text(
         HEADER.format("energy") + "\n".join(pwl_sources(program)) + "\n"
         + tran_line(program.end) + "\n"
-        + f".param tread={program.cycles[-9].edge:.4e}\n")
+        + f".param tread={reads[0].edge:.4e} tidle={program.cycles[-IDLE_CYCLES].edge:.4e}"
+        + f" idle_cycles={IDLE_CYCLES}\n")
     (folder / "energy_ic.sp").write_text(
         HEADER.format("energy") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
     (folder / "energy.json").write_text(json.dumps(schedule(program), indent=1) + "\n")
 
     write_idle(folder, memory)
+    write_wake(folder, memory)
 
     program = retention()
     (folder / "retention_stim.sp").write_text(
@@ -350,6 +385,19 @@ def write_idle(folder, memory):
         HEADER.format("idle") + "\n".join(pwl_sources(program)) + "\n" + tran_line(program.end) + "\n"
         + f".param tstop_start={data['stop']['start']:.4e} tstop_end={data['stop']['end']:.4e}\n")
     (folder / "idle.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def write_wake(folder, memory):
+    program, spans = wake()
+    data = schedule(program, memory)
+    data["power_down"] = [{"start": start, "end": end} for start, end in spans]
+    data["trim"] = WAKE_TRIM
+    (first_start, first_end), (second_start, second_end) = spans
+    (folder / "wake_stim.sp").write_text(
+        HEADER.format("wake") + "\n".join(pwl_sources(program)) + "\n" + tran_line(program.end) + "\n"
+        + f".param tpd1={first_start:.4e} tpd1_end={first_end:.4e}"
+        + f" tpd2={second_start:.4e} tpd2_end={second_end:.4e}\n")
+    (folder / "wake.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
 if __name__ == "__main__":
