@@ -9,8 +9,8 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
-OVERRIDE_WAIT = 7       # the same with TRIM_OVR high (DONE comes after 6)
+CAL_WAIT = 50          # cycles from reset release to the first access (DONE comes after 48)
+OVERRIDE_WAIT = 14      # the same with TRIM_OVR high (DONE comes after 12)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch
 SLICES = 4
@@ -170,6 +170,8 @@ def cell_nodes(instance="xdut"):
 def probe_names(instance="xdut"):
     """Short names of the figures' nodes, each with the node that the deck saves."""
     probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
+    probes.update({f"code{bit}": f"code{bit}" for bit in range(4)})
+    probes["cal"] = f"{instance}.cal"
     probes["ren"] = f"{instance}.ren"
     probes["sae"] = f"{instance}.sae"
     for bit in range(SLICES):

@@ -40,11 +40,11 @@ def test_idle_bench_reads_after_a_stopped_clock():
 
 
 def test_energy_waits_for_done_under_the_override():
-    # DONE rises just after the falling edge that ends the fourth settling compare, 6 cycles after
+    # DONE rises just after the falling edge that ends the tenth settling compare, 12 cycles after
     # release, and the first access leaves it at least half a cycle
     program = sequences.energy()
     first = next(cycle for cycle in program.cycles if cycle.op != "nop")
-    assert first.edge > program.release + 6.5 * PERIOD
+    assert first.edge > program.release + 12.5 * PERIOD
 
 
 def test_initial_contents_differ_from_the_first_pattern():
@@ -90,7 +90,8 @@ def test_margin_reads_a_zero_and_a_one_after_calibration():
     program = sequences.margin()
     reads, _ = program.expected_reads(sequences.margin_memory())
     assert [word & 1 for _, word in reads] == [0, 1]
-    assert reads[0][0].edge > program.release + 19 * PERIOD
+    # DONE rises 48 cycles after release
+    assert reads[0][0].edge > program.release + 48.5 * PERIOD
 
 
 def test_margin_transient_has_the_fine_step_and_samples_the_rail_at_rest():
