@@ -224,3 +224,79 @@ def sense_signals(waves, results, period, vdd):
     if not ones or not zeros:
         raise WaveError("the reads need stored 1s and stored 0s")
     return max(ones), min(zeros)
+
+
+# calibration
+
+PASSES = 4
+
+
+def _clock_falls(waves, vdd):
+    return crossings(_vector(waves, "time"), _vector(waves, "clk"), vdd / 2, rising=False)
+
+
+def _code_at(waves, when, vdd):
+    time = _vector(waves, "time")
+    code = 0
+    for bit in range(4):
+        if value_at(time, _vector(waves, f"code{bit}"), when) > vdd / 2:
+            code |= 1 << bit
+    return code
+
+
+def _calibration_edges(waves, vdd):
+    """Rising clock edges from the first rise of CAL to the first rise of DONE after it."""
+    time = _vector(waves, "time")
+    cal = _vector(waves, "cal")
+    starts = crossings(time, cal, vdd / 2, rising=True)
+    if len(starts) == 0:
+        raise WaveError("CAL never rises")
+    done = crossings(time, _vector(waves, "done"), vdd / 2, rising=True)
+    done = done[done > starts[0]]
+    if len(done) == 0:
+        raise WaveError("DONE never rises after calibration starts")
+    edges = clock_edges(waves, vdd)
+    edges = edges[(edges > starts[0]) & (edges < done[0])]
+    return [(float(edge), value_at(time, cal, edge) > vdd / 2) for edge in edges]
+
+
+def pass_codes(waves, vdd):
+    """The code of each search pass, as CODE shows it in the cycle without a compare that follows
+    the cycle without a compare after the pass's last compare."""
+    edges = _calibration_edges(waves, vdd)
+    codes = [_code_at(waves, edge, vdd) for (edge, cal), (_, before) in zip(edges[1:], edges)
+             if not cal and not before]
+    if len(codes) != PASSES:
+        raise WaveError(f"{len(codes)} search passes found, {PASSES} expected")
+    return codes
+
+
+def compare_slack(waves, vdd, period):
+    """Least time from Q0's settling to the falling edge that takes it, over the sampled compares.
+
+    A compare runs in a cycle whose rising edge finds CAL high. It is sampled when the next cycle
+    has no compare, at that cycle's falling edge. Q0 settles when it enters 10 % of the rail that
+    it holds at the rising edge after the sample; a Q0 that settles late gives a negative slack.
+    """
+    time = _vector(waves, "time")
+    q0 = _vector(waves, "q0")
+    edges = _calibration_edges(waves, vdd)
+    falls = _clock_falls(waves, vdd)
+    all_edges = clock_edges(waves, vdd)
+    slacks = []
+    for (edge, cal), (following, next_cal) in zip(edges, edges[1:]):
+        if not cal or next_cal or following - edge > 1.5 * period:
+            continue
+        sample = falls[falls > following]
+        later = all_edges[all_edges > following]
+        if len(sample) == 0 or len(later) == 0:
+            raise WaveError(f"the compare at {edge:.4g} s has no sampling edge")
+        end = float(later[0])
+        high = value_at(time, q0, end) > vdd / 2
+        settled = settle_time(time, q0, edge, end, high, vdd)
+        if settled is None:
+            raise WaveError(f"Q0 never settles after the compare at {edge:.4g} s")
+        slacks.append(float(sample[0]) - settled)
+    if not slacks:
+        raise WaveError("no sampled compare")
+    return min(slacks)

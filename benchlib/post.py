@@ -53,6 +53,9 @@ def checkerboard(folder, vdd, generated=GENERATED):
     cells = read_snapshots(folder / "cells.dat")
     yield "cell_errors", figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
     yield "cal_cycles", figures.calibration_cycles(waves, vdd)
+    for number, code in enumerate(figures.pass_codes(waves, vdd), start=1):
+        yield f"pass{number}_code", code
+    yield "compare_slack_ns", figures.compare_slack(waves, vdd, period) * 1e9
     yield "excursion_mv", figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3
     yield "bl_swing_mv", figures.read_window_swings(waves, results, period, vdd, "bl") * 1e3
     drop, offset = figures.clamp_rail(waves, results, period, vdd)
@@ -63,6 +66,19 @@ def checkerboard(folder, vdd, generated=GENERATED):
     yield "sae_one_mv", one * 1e3
     yield "sae_zero_mv", zero * 1e3
     yield "access_ns", figures.worst_access(results) * 1e9
+
+
+IDLE_PROBES = {name: name for name in ("clk", "rst_n", "done", "q0", "q1", "q2", "q3")}
+IDLE_PROBES.update({"ren": "xdut.ren", "sae": "xdut.sae"})
+
+
+def idle(folder, vdd, generated=GENERATED):
+    schedule = _schedule(generated, "idle")
+    waves = named_waves(folder / "idle.dat", IDLE_PROBES)
+    results = figures.read_results(waves, schedule, vdd)
+    yield "errors", figures.error_count(results)
+    yield "access_ns", figures.worst_access(results) * 1e9
+    yield "cal_cycles", figures.calibration_cycles(waves, vdd)
 
 
 def energy(folder, vdd, generated=GENERATED):
@@ -81,7 +97,7 @@ def retention(folder, vdd, generated=GENERATED):
     yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
 
 
-MARGIN_PROBES = {"clk": "clk", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
+MARGIN_PROBES = {"clk": "clk", "done": "done", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
                  "iref": REFERENCE_LEG, "vcl": "xdut.vcl", "dl0": "xdut.xperiphery.dl",
                  "out0": "xdut.xperiphery.out", "outr0": "xdut.xperiphery.outr",
                  "q0": "q0", "q1": "q0", "q2": "q0", "q3": "q0",
@@ -98,10 +114,12 @@ def margin(folder, vdd, generated=GENERATED):
     yield "read_errors", sum((r["got"] ^ r["expected"]) & 1 for r in reads)
     references = margin_figures.reference_at_reads(waves, [r["edge"] for r in reads], vdd, period)
     calibrated = references[-1]
-    reset_code = margin_figures.reference_at_code(waves, 8, vdd)
+    reset_code = margin_figures.reference_at_code(waves, 8, vdd, period)
     yield "calibrated_pct", margin_figures.margin_pct(currents, calibrated)
     yield "uncalibrated_pct", margin_figures.margin_pct(currents, reset_code)
     yield "code", margin_figures.code_at(waves, reads[-1]["edge"], vdd)
+    for number, code in enumerate(figures.pass_codes(waves, vdd), start=1):
+        yield f"pass{number}_code", code
     yield "reference_ua", calibrated * 1e6
     yield "reference_code8_ua", reset_code * 1e6
     yield "reference_first_read_pct", 100.0 * references[0] / calibrated
@@ -125,7 +143,8 @@ def _only_bit0(schedule):
     return {**schedule, "reads": reads}
 
 
-BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin}
+BENCHES = {"checkerboard": checkerboard, "idle": idle, "energy": energy, "retention": retention,
+           "margin": margin}
 
 
 def _text(value):
