@@ -96,15 +96,38 @@ and sends the diode's gate VREFN to an output leg in every slice, so
 I_ref = I_u (8 + CODE) with I_u near I1/40. The core's PMOS legs are switched at their sources
 and its NMOS diode at its drain, so both gates are held between reads.
 
-At reset release the FSM (``rtl/anicol_cal.sv``), clocked on the falling edge, runs one settling
-compare and then four successive-approximation passes of four compares, one for each replica 1
-cell. In a compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5
-reference legs, so the search lands at I_ref = 0.4 (I1 + I0). The four codes are averaged with
-rounding and DONE rises 19 clock edges after the release. With TRIM_OVR high the search is skipped
-and DONE rises after four settling compares on TRIM, 6 clock edges after the release. A change of
-TRIM under the override, or TRIM_OVR rising after calibration, drops DONE and runs the four
-compares again. The DAC core drives VREFN only while REN is high, and a single compare left it
-well short of its level.
+At reset release the FSM (``rtl/anicol_cal.sv``), clocked on the falling edge, first runs ten
+settling compares at code 8, back to back, with their results ignored. The DAC core drives VREFN
+only while REN is high, and VREFN needs 8 to 10 such windows to rise from 0 V, so the search starts
+on a settled reference. Four successive-approximation passes of four compares follow, one for each
+replica 1 cell. In a compare slice 0 reads one replica 1 cell and the replica 0 cell together
+against 2.5 reference legs, so the search lands at I_ref = 0.4 (I1 + I0). Each compare of the
+search is followed by a cycle without one, and the FSM takes Q0 at the falling edge of that second
+cycle, 15 ns after the compare's rising edge. Taken at the compare's own falling edge, 5 ns after
+it, Q0 was late at ss and 85 C, where it settled up to 6.08 ns after the edge. At the end of each
+pass its code stays on CODE for one cycle without a compare, which is where the whole-macro benches
+read pass1_code to pass4_code. The four codes are averaged with rounding to nearest.
+
+============================== ====== ============ =================
+Step                           Cycles CAL          CODE
+============================== ====== ============ =================
+release to the FSM's start     2      low          8
+settling compares              10     high         8
+compare and wait, 16 of them   32     high, low    trial code
+pass code shown, 4 of them     4      low          pass code
+============================== ====== ============ =================
+
+DONE therefore rises 48 clock edges after the release, against the specification's 64. The
+checkerboard prints compare_slack_ns, the sampling edge less the latest Q0 settling of any sampled
+compare, and the compare_slack row holds it at 0 or more at ss and 85 C.
+
+With TRIM_OVR high at the release the search is skipped, the ten settling compares run on TRIM, and
+DONE rises 12 clock edges after the release. TRIM_OVR and TRIM are sampled at falling edges only,
+so between accesses. A change of TRIM under the override, or of TRIM_OVR once DONE is high, drops
+DONE at the next falling edge and runs the settling compares on the new code, and the search too
+if TRIM_OVR fell, before DONE rises again. The reset test (``benches/logic/fsm.py``) runs the RTL in
+Icarus from power-up through a search, the override and a power-down, with and without a clock
+before reset, and counts every unknown output bit (logic_reset).
 
 Write
 -----
