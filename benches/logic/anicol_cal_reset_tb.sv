@@ -38,14 +38,8 @@ module anicol_cal_reset_tb;
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
-  // Control stand-in. CAL is flopped at the rising edge and a compare runs in that cycle. Q0
-  // answers code below (9.5 + RCELL0) of 15, so the passes land at 9, 10, 9, 10 and average to 10.
-  logic compare;
-  always @(posedge clk or posedge rst_s) begin
-    if (rst_s) compare <= 1'b0;
-    else compare <= cal;
-  end
-
+  // Compare stand-in. A compare runs in each cycle whose rising edge finds CAL high, and Q0 answers
+  // code below (9.5 + RCELL0) of 15, so the passes land at 9, 10, 9, 10 and average to 10.
   always @(posedge clk) begin
     if (rst_s === 1'b0 && cal === 1'b1) q0 <= #(Q0_DELAY) 2 * code < 19 + 2 * rcell[0];
   end
