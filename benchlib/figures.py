@@ -274,13 +274,18 @@ def pass_codes(waves, vdd):
 def compare_slack(waves, vdd, period):
     """Least time from Q0's settling to the falling edge that takes it, over the sampled compares.
 
-    A compare runs in a cycle whose rising edge finds CAL high. It is sampled when the next cycle
-    has no compare, at that cycle's falling edge. Q0 settles when it enters 10 % of the rail that
+    A compare runs in a cycle whose rising edge finds CAL high. Up to the last pass's code, it is
+    sampled when the next cycle has no compare, at that cycle's falling edge; the compares that
+    settle the average after it are not sampled. Q0 settles when it enters 10 % of the rail that
     it holds at the rising edge after the sample; a Q0 that settles late gives a negative slack.
     """
     time = _vector(waves, "time")
     q0 = _vector(waves, "q0")
     edges = _calibration_edges(waves, vdd)
+    shown = [edge for (edge, cal), (_, before) in zip(edges[1:], edges) if not cal and not before]
+    if not shown:
+        raise WaveError("no cycle shows a pass's code")
+    edges = [(edge, cal) for edge, cal in edges if edge < shown[-1]]
     falls = _clock_falls(waves, vdd)
     all_edges = clock_edges(waves, vdd)
     slacks = []

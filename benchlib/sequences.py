@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 50          # cycles from reset release to the first access (DONE comes after 48)
+CAL_WAIT = 54          # cycles from reset release to the first access (DONE comes after 52)
 OVERRIDE_WAIT = 14      # the same with TRIM_OVR high (DONE comes after 12)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch

@@ -106,7 +106,10 @@ search is followed by a cycle without one, and the FSM takes Q0 at the falling e
 cycle, 15 ns after the compare's rising edge. Taken at the compare's own falling edge, 5 ns after
 it, Q0 was late at ss and 85 C, where it settled up to 6.08 ns after the edge. At the end of each
 pass its code stays on CODE for one cycle without a compare, which is where the whole-macro benches
-read pass1_code to pass4_code. The four codes are averaged with rounding to nearest.
+read pass1_code to pass4_code. The four codes are averaged with rounding to nearest, and four more
+compares run on the average before DONE rises, because the held VREFN still carries the last
+compare's code (in a margin run at tt the first read saw a reference 6 % above the settled one
+without them).
 
 ============================== ====== ============ =================
 Step                           Cycles CAL          CODE
@@ -115,9 +118,10 @@ release to the FSM's start     2      low          8
 settling compares              10     high         8
 compare and wait, 16 of them   32     high, low    trial code
 pass code shown, 4 of them     4      low          pass code
+average settled                4      high         average
 ============================== ====== ============ =================
 
-DONE therefore rises 48 clock edges after the release, against the specification's 64. The
+DONE therefore rises 52 clock edges after the release, against the specification's 64. The
 checkerboard prints compare_slack_ns, the sampling edge less the latest Q0 settling of any sampled
 compare, and the compare_slack row holds it at 0 or more at ss and 85 C.
 

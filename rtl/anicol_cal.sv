@@ -1,9 +1,9 @@
 // Calibration FSM for the Anicol reference DAC.
 // It runs on the falling clock edge, between accesses, and sets CODE, CAL and RCELL there. After
 // reset release ten settling compares at code 8 bring the held reference up from 0 V, then four
-// successive-approximation passes (one per replica 1 cell) run, each shown on CODE for one cycle,
-// and their rounded average is kept when DONE_RAW rises. With TRIM_OVR set the search is skipped
-// and TRIM is used after the same ten settling compares.
+// successive-approximation passes (one per replica 1 cell) run, each shown on CODE for one cycle.
+// Their rounded average is settled by four more compares before DONE_RAW rises. With TRIM_OVR set
+// the search is skipped and TRIM is used after the same ten settling compares.
 
 // The precision is coarse on purpose. Under d_cosim, ngspice can step back a few picoseconds after
 // it has handed the model an edge; inside one time step of the model that is harmless, while a 1 ps
@@ -23,6 +23,7 @@ module anicol_cal (
 );
 
   localparam logic [3:0] SETTLE_COMPARES = 4'd10;
+  localparam logic [3:0] FINAL_COMPARES = 4'd4;
   localparam logic [3:0] MIDSCALE = 4'd8;
 
   typedef enum logic [2:0] {
@@ -31,6 +32,7 @@ module anicol_cal (
     COMPARE,
     DECIDE,
     SHOW,
+    FINISH,
     READY
   } state_t;
 
@@ -138,6 +140,24 @@ module anicol_cal (
             state <= COMPARE;
           end else begin
             code <= 4'((sum + 6'd2) >> 2);
+            cal <= 1'b1;
+            settled <= 4'd0;
+            state <= FINISH;
+          end
+        end
+
+        // The held reference still carries the last compare's code, so the average is settled
+        // before DONE_RAW rises and the first read sees it.
+        FINISH: begin
+          if (trim_ovr) begin
+            override <= 1'b1;
+            code <= trim;
+            settled <= 4'd0;
+            state <= SETTLE;
+          end else if (settled != FINAL_COMPARES - 4'd1) begin
+            settled <= settled + 4'd1;
+          end else begin
+            cal <= 1'b0;
             done_raw <= 1'b1;
             state <= READY;
           end

@@ -280,3 +280,19 @@ def test_compare_slack_needs_q0_and_a_sampled_compare():
     waves["cal"] = VDD * per_cycle(waves["time"], [1] * 16) * (waves["time"] > 0.5e-9)
     with pytest.raises(WaveError):
         figures.compare_slack(waves, VDD, PERIOD)
+
+
+def test_compare_slack_leaves_out_the_compares_after_the_last_pass():
+    # a compare on the average in cycle 13, whose Q0 moves 7 ns into cycle 14, and DONE after it
+    words = [0] * 14 + [1, 1]
+    table = np.full((16, 4), 2e-9)
+    table[14] = 7e-9
+    waves, _ = macro_waves(words, delays=table)
+    codes = [8, 8, 8, 9, 8, 8, 10, 8, 8, 11, 8, 8, 12, 10, 10, 10]
+    calibration_waves(waves, codes, 16)
+    time = waves["time"]
+    waves["cal"] = waves["cal"] + VDD * ((time > 13 * PERIOD + 0.5e-9) & (time < 14 * PERIOD + 0.5e-9))
+    waves["done"] = ramp(time, 15 * PERIOD + 0.5e-9, 100e-12, 0, VDD)
+    # Q0 never moves in a sampled compare, so each settles at its own edge, 15.01 ns before the sample
+    assert figures.compare_slack(waves, VDD, PERIOD) == pytest.approx(15.01e-9, abs=5e-12)
+    assert figures.pass_codes(waves, VDD) == [9, 10, 11, 12]

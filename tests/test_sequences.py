@@ -90,8 +90,8 @@ def test_margin_reads_a_zero_and_a_one_after_calibration():
     program = sequences.margin()
     reads, _ = program.expected_reads(sequences.margin_memory())
     assert [word & 1 for _, word in reads] == [0, 1]
-    # DONE rises 48 cycles after release
-    assert reads[0][0].edge > program.release + 48.5 * PERIOD
+    # DONE rises 52 cycles after release
+    assert reads[0][0].edge > program.release + 52.5 * PERIOD
 
 
 def test_margin_transient_has_the_fine_step_and_samples_the_rail_at_rest():

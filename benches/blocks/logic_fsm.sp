@@ -73,7 +73,7 @@ crcell1 RCELL1 0 10f
 bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(v(CODE3)>vdd/2)'
 
 * search: ten settling compares at code 8 from 35 ns, then each SAR compare followed by a cycle
-* without one, and each pass's code shown for a cycle
+* without one, each pass's code shown for a cycle, and four compares on the average
 .meas tran code_settle find v(code) at=125n
 .meas tran cal_settle min v(CAL) from=31n to=129n
 .meas tran pass0_trial1 find v(code) at=135n
@@ -97,6 +97,8 @@ bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(
 .meas tran pass3_trial4 find v(code) at=465n
 .meas tran pass3_code find v(code) at=485n
 .meas tran cal_in_wait max v(CAL) from=161n to=169n
+.meas tran code_final_settle find v(code) at=505n
+.meas tran cal_final_settle min v(CAL) from=491n to=529n
 .meas tran cal_after_search find v(CAL) at=540n
 .meas tran code_search find v(code) at=540n
 .meas tran done_search when v(DONE)={vdd/2} rise=1
@@ -114,7 +116,7 @@ bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(
 .meas tran done_drop_ns param='(done_drop - 762.05n) * 1e9'
 .meas tran done_research when v(DONE)={vdd/2} rise=3
 .meas tran research_cycles param='(done_research - 762.05n) / 10n'
-.meas tran code_research find v(code) at=1280n
+.meas tran code_research find v(code) at=1290n
 
 .control
 set num_threads=1
