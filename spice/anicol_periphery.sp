@@ -57,50 +57,6 @@ xssk_dlb DLB sink_dl_on sa_dlb VSS sg13_lv_nmos w=1u l=0.13u
 xrl_n RL recover DL VSS sg13_lv_nmos w=1u l=0.13u
 xrl_p RL recover_n DL VDDP sg13_lv_pmos w=1u l=0.13u
 
-* written-column flags, as in the hold but cleared by the late RESTORE, for the bitline sinks
-* The flags are dynamic nodes and reach the sink switches through two inverters. Driven straight
-* onto the switch gates, they went about 0.3 V past the rails through the gate capacitance.
-xw0_p1 written0 CSEL_N0 w0 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw0_p2 w0 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw0_n written0 restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw0_i written0 written0_n VDDP VSS anicol_inv
-xw0_b written0_n sink0_on VDDP VSS anicol_inv
-xw1_p1 written1 CSEL_N1 w1 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw1_p2 w1 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw1_n written1 restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw1_i written1 written1_n VDDP VSS anicol_inv
-xw1_b written1_n sink1_on VDDP VSS anicol_inv
-xw2_p1 written2 CSEL_N2 w2 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw2_p2 w2 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw2_n written2 restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw2_i written2 written2_n VDDP VSS anicol_inv
-xw2_b written2_n sink2_on VDDP VSS anicol_inv
-xw3_p1 written3 CSEL_N3 w3 VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw3_p2 w3 wden_n VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
-xw3_n written3 restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xw3_i written3 written3_n VDDP VSS anicol_inv
-xw3_b written3_n sink3_on VDDP VSS anicol_inv
-
-* bitline sinks, one pair a slice, steered to the written column once it is deselected
-xsk_bl sk_bl VREFN VSS VSS sg13_lv_nmos w=3.3u l=0.6u ng=11
-xsk_blb sk_blb VREFN VSS VSS sg13_lv_nmos w=3.3u l=0.6u ng=11
-xsw_bl0 BL0 sink0_on sc_bl0 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_bl0 sc_bl0 CSEL_N0 sk_bl VSS sg13_lv_nmos w=1u l=0.13u
-xsw_blb0 BLB0 sink0_on sc_blb0 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_blb0 sc_blb0 CSEL_N0 sk_blb VSS sg13_lv_nmos w=1u l=0.13u
-xsw_bl1 BL1 sink1_on sc_bl1 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_bl1 sc_bl1 CSEL_N1 sk_bl VSS sg13_lv_nmos w=1u l=0.13u
-xsw_blb1 BLB1 sink1_on sc_blb1 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_blb1 sc_blb1 CSEL_N1 sk_blb VSS sg13_lv_nmos w=1u l=0.13u
-xsw_bl2 BL2 sink2_on sc_bl2 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_bl2 sc_bl2 CSEL_N2 sk_bl VSS sg13_lv_nmos w=1u l=0.13u
-xsw_blb2 BLB2 sink2_on sc_blb2 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_blb2 sc_blb2 CSEL_N2 sk_blb VSS sg13_lv_nmos w=1u l=0.13u
-xsw_bl3 BL3 sink3_on sc_bl3 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_bl3 sc_bl3 CSEL_N3 sk_bl VSS sg13_lv_nmos w=1u l=0.13u
-xsw_blb3 BLB3 sink3_on sc_blb3 VSS sg13_lv_nmos w=1u l=0.13u
-xsc_blb3 sc_blb3 CSEL_N3 sk_blb VSS sg13_lv_nmos w=1u l=0.13u
-
 * current-mode read
 xconveyor DL RL OUT OUTR REN_N VDDP VSS anicol_conveyor
 * The reference leg and the bleeds start only once RESTORE has let go of DL and RL. Started
