@@ -1,9 +1,10 @@
 * Anicol access control: pin flops, access decode and self-timed pulses
 
 .subckt anicol_control CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
-+ RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
++ ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
++ CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3
-+ SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS sense_l=1u sense_wc=1.36u
++ SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS sense_l=1u sense_wc=1.4u
 
 * clock pin buffer
 xclka CLK clock_n VDDP VSS anicol_inv wn=0.3u wp=0.6u
@@ -27,37 +28,50 @@ xgclock_n CLK gate gclock_n VDDP VSS anicol_nand2 wn=4u wp=4u
 xgclock gclock_n gclock VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
 * Requests decoded ahead of the flops, from pins that settle half a cycle before the edge, so that
-* the flops hand the access decode its column and operation directly
+* the flops hand the access its column, its row pair and its operation with no decode after them
 xwe_pin WE we_pin_n VDDP VSS anicol_inv
 xa0_pin A0 a0_pin_n VDDP VSS anicol_inv
 xa1_pin A1 a1_pin_n VDDP VSS anicol_inv
+xa2_pin A2 a2_pin_n VDDP VSS anicol_inv
+xa3_pin A3 a3_pin_n VDDP VSS anicol_inv
+xa4_pin A4 a4_pin_n VDDP VSS anicol_inv
+xa5_pin A5 a5_pin_n VDDP VSS anicol_inv
 xcs_ok_b cs_ok_n cs_ok VDDP VSS anicol_inv
-xread_d_n cs_ok we_pin_n read_d_n VDDP VSS anicol_nand2
 xwrite_d_n cs_ok WE write_d_n VDDP VSS anicol_nand2
 xcol0_d_n cs_ok a1_pin_n a0_pin_n col0_d_n VDDP VSS anicol_nand3
 xcol1_d_n cs_ok a1_pin_n A0 col1_d_n VDDP VSS anicol_nand3
 xcol2_d_n cs_ok A1 a0_pin_n col2_d_n VDDP VSS anicol_nand3
 xcol3_d_n cs_ok A1 A0 col3_d_n VDDP VSS anicol_nand3
-xread_d read_d_n read_d VDDP VSS anicol_inv
-xwrite_d write_d_n write_d VDDP VSS anicol_inv
 xcol0_d col0_d_n col0_d VDDP VSS anicol_inv
 xcol1_d col1_d_n col1_d VDDP VSS anicol_inv
 xcol2_d col2_d_n col2_d VDDP VSS anicol_inv
 xcol3_d col3_d_n col3_d VDDP VSS anicol_inv
+xlo0_d A2 A3 lo0_d VDDP VSS anicol_nor2
+xlo1_d a2_pin_n A3 lo1_d VDDP VSS anicol_nor2
+xlo2_d A2 a3_pin_n lo2_d VDDP VSS anicol_nor2
+xlo3_d a2_pin_n a3_pin_n lo3_d VDDP VSS anicol_nor2
+xhi0_d A4 A5 hi0_d VDDP VSS anicol_nor2
+xhi1_d a4_pin_n A5 hi1_d VDDP VSS anicol_nor2
+xhi2_d A4 a5_pin_n hi2_d VDDP VSS anicol_nor2
+xhi3_d a4_pin_n a5_pin_n hi3_d VDDP VSS anicol_nor2
 
 * Flops on the gated clock. Outside an access they hold the last request, which nothing acts on
-* without a start from the timing chain.
-xfread read_d gclock_n read_q read_q_n VDDP VSS anicol_dff
-xfwrite write_d gclock_n write_q write_q_n VDDP VSS anicol_dff
+* without a start from the timing chain. The clock runs only for a read, a write or a compare, so
+* a clocked cycle that is not a write senses.
+xfwrite write_d_n gclock_n sense_q write_fb VDDP VSS anicol_dff
 xfcal CAL gclock_n cal_q cal_n VDDP VSS anicol_dff
 xfcol0 col0_d gclock_n col0 col0_n VDDP VSS anicol_dff
 xfcol1 col1_d gclock_n col1 col1_n VDDP VSS anicol_dff
 xfcol2 col2_d gclock_n col2 col2_n VDDP VSS anicol_dff
 xfcol3 col3_d gclock_n col3 col3_n VDDP VSS anicol_dff
-xfa2 A2 gclock_n RA0 ra0_n VDDP VSS anicol_dff
-xfa3 A3 gclock_n RA1 ra1_n VDDP VSS anicol_dff
-xfa4 A4 gclock_n RA2 ra2_n VDDP VSS anicol_dff
-xfa5 A5 gclock_n RA3 ra3_n VDDP VSS anicol_dff
+xflo0 lo0_d gclock_n ROW_LO0 lo0_n VDDP VSS anicol_dff
+xflo1 lo1_d gclock_n ROW_LO1 lo1_n VDDP VSS anicol_dff
+xflo2 lo2_d gclock_n ROW_LO2 lo2_n VDDP VSS anicol_dff
+xflo3 lo3_d gclock_n ROW_LO3 lo3_n VDDP VSS anicol_dff
+xfhi0 hi0_d gclock_n ROW_HI0 hi0_n VDDP VSS anicol_dff
+xfhi1 hi1_d gclock_n ROW_HI1 hi1_n VDDP VSS anicol_dff
+xfhi2 hi2_d gclock_n ROW_HI2 hi2_n VDDP VSS anicol_dff
+xfhi3 hi3_d gclock_n ROW_HI3 hi3_n VDDP VSS anicol_dff
 xfd0 D0 gclock_n WD0 wd0_n VDDP VSS anicol_dff
 xfd1 D1 gclock_n WD1 wd1_n VDDP VSS anicol_dff
 xfd2 D2 gclock_n WD2 wd2_n VDDP VSS anicol_dff
@@ -65,14 +79,11 @@ xfd3 D3 gclock_n WD3 wd3_n VDDP VSS anicol_dff
 
 * Access decode. RST_S gates the flopped requests directly, so it holds every enable low at once.
 xenable RST_S enable VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xread_n read_q enable read_n VDDP VSS anicol_nand2 wn=1u wp=1u
+xwrite_q sense_q write_q VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xwrite_n write_q enable write_n VDDP VSS anicol_nand2 wn=1u wp=1u
-xcompare_n cal_q enable compare_n VDDP VSS anicol_nand2 wn=1u wp=1u
+xcompare_n cal_q enable compare_n VDDP VSS anicol_nand2
 xwrite write_n write VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xread read_n read VDDP VSS anicol_inv
 xcompare compare_n compare VDDP VSS anicol_inv wn=0.6u wp=1.2u
-xsense read_n compare_n sense VDDP VSS anicol_nand2 wn=1u wp=1u
-xaccess read_n write_n compare_n access VDDP VSS anicol_nand3
 
 * RCELL is not flopped. The FSM moves it at the falling edge, after the replica wordlines of
 * the compare have closed, and holds it until the next falling edge.
@@ -91,16 +102,18 @@ xrep3 rep3_n rep3 VDDP VSS anicol_inv
 * after the falling edge, so a pulse is a tap ANDed with a later inverted tap, and every pulse must
 * end before the falling edge. The start tap must rise after the decode above has settled, since
 * the previous cycle's enables are still there until then and a pulse would glitch.
-xdstart gclock start_d VDDP VSS anicol_delay l=0.4u wc=0.15u
-xstart_a start_d enable start_a VDDP VSS anicol_nand2 wn=1u wp=1u
+xdstart gclock start_d VDDP VSS anicol_delay l=0.27u wc=0.15u
+xstart_a start_d enable start_a VDDP VSS anicol_nand2 wn=2u wp=2u
 xstart start_a start VDDP VSS anicol_inv wn=1.5u wp=3u
 xstart_wl start_a start_wl VDDP VSS anicol_inv wn=1u wp=2u
 
-* The column selects wait only for the column flops, which need no decode after them, so they
-* take an earlier tap of their own. The mux is then on before the local wordline opens.
-xdstart_col gclock start_col_d VDDP VSS anicol_delay l=0.15u wc=0.15u
-xstart_col_a start_col_d enable start_col_a VDDP VSS anicol_nand2 wn=1.5u wp=1.5u
-xstart_col start_col_a start_col VDDP VSS anicol_inv wn=2u wp=4u
+* The column selects, REN and RESTORE wait only for flops that need no decode after them, so they
+* take an earlier tap of their own. The mux, the restore gap and the conveyors are then ready
+* before the local wordline opens.
+xdstart_early_a gclock start_early_b VDDP VSS anicol_inv
+xdstart_early_b start_early_b start_early_d VDDP VSS anicol_inv wn=0.6u wp=1.2u
+xstart_early_a start_early_d enable start_early_a VDDP VSS anicol_nand2 wn=1.5u wp=1.5u
+xstart_early start_early_a start_early VDDP VSS anicol_inv wn=2u wp=4u
 
 * WL-to-SAE delay setting (sense_l, sense_wc): 2.0 ns at ss, 1.08 V and 0 C, 2.4 ns at 85 C, from
 * the wordline's rise to SAE in the macro
@@ -148,10 +161,10 @@ xrwl1_3 rwl1_3x RWL1_3 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 * the same two stages from the decode, CSEL through a pass gate that is always on, so that their
 * edges cross together and the dummies cancel the mux. The pass gate's size trims that match. The
 * NAND3's wide pull-up ends CSEL quickly, ahead of WDEN.
-xsel0_x start_col col0 close_n sel0_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel1_x start_col col1 close_n sel1_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel2_x start_col col2 close_n sel2_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel3_x start_col col3 close_n sel3_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel0_x start_early col0 close_n sel0_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel1_x start_early col1 close_n sel1_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel2_x start_early col2 close_n sel2_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel3_x start_early col3 close_n sel3_x VDDP VSS anicol_nand3 wn=2u wp=2u
 xsel0_tp sel0_x VSS sel0_p VDDP sg13_lv_pmos w=4u l=0.13u
 xsel0_tn sel0_x VDDP sel0_p VSS sg13_lv_nmos w=2u l=0.13u
 xsel1_tp sel1_x VSS sel1_p VDDP sg13_lv_pmos w=4u l=0.13u
@@ -182,7 +195,7 @@ xrsel_a rsel_x rsel_a VDDP VSS anicol_inv wn=0.3u wp=0.6u
 xrsel_n rsel_a RSEL_N VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
 * REN and REN_N, reads and compares
-xren_x start sense close_n ren_x VDDP VSS anicol_nand3 wn=1.2u wp=1.2u
+xren_x start_early sense_q close_n ren_x VDDP VSS anicol_nand3 wn=1.2u wp=1.2u
 xren ren_x REN VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xren_a ren_x ren_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xren_n ren_a REN_N VDDP VSS anicol_inv wn=3u wp=6u
@@ -190,8 +203,8 @@ xren_n ren_a REN_N VDDP VSS anicol_inv wn=3u wp=6u
 * SAE is set at the sense tap of a read or compare and held until the start of the next access.
 * Its precharge then kicks OUT and OUTR while the loads are on, instead of after REN has fallen,
 * when the kicked charge would drain through the conveyors into DL and RL.
-xsae_x sense sense_t sae_x VDDP VSS anicol_nand2 wn=1u wp=1u
-xsae_rst_x access start sense_t_n sae_rst_x VDDP VSS anicol_nand3
+xsae_x sense_q sense_t sae_x VDDP VSS anicol_nand2 wn=1u wp=1u
+xsae_rst_x start sense_t_n sae_rst_x VDDP VSS anicol_nand2
 xsae_set sae_x sae_hold_n sae_hold VDDP VSS anicol_nand2 wn=1u wp=1u
 xsae_rst sae_rst_x sae_hold sae_hold_n VDDP VSS anicol_nand2
 xsae_a sae_hold sae_a VDDP VSS anicol_inv wn=0.6u wp=1.2u
@@ -208,8 +221,11 @@ xeq_x write release finish_n eq_x VDDP VSS anicol_nand3
 xeq_a eq_x WDEN eq_a VDDP VSS anicol_nor2 wn=0.6u wp=2.4u
 xeq_n eq_a EQ_N VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
-* restore switches off during every access
-xrestore_x access start finish_n restore_x VDDP VSS anicol_nand3
+* Restore switches off during every access, from the early tap to the finish tap. The early tap
+* falls first after the falling edge, so the later start tap holds the gap open until the finish
+* tap ends it, after the write recovery.
+xrestore_go start_early_a start_a restore_go VDDP VSS anicol_nand2
+xrestore_x restore_go finish_n restore_x VDDP VSS anicol_nand2
 xrestore_a restore_x restore_a VDDP VSS anicol_inv
 xrestore restore_a RESTORE VDDP VSS anicol_inv wn=0.8u wp=1.6u
 

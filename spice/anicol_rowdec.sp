@@ -1,46 +1,31 @@
-* Anicol row decoder, 4 to 16, with the local wordline drivers and their clamps
+* Anicol row decoder, the last stage of the 4 to 16 decode, with the local wordline drivers and clamps
 
-.subckt anicol_rowdec RA0 RA1 RA2 RA3 WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP
+.subckt anicol_rowdec ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
++ WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP
 + WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
 + WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
 + WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
 + WL12_0 WL12_1 WL12_2 WL12_3 WL13_0 WL13_1 WL13_2 WL13_3 WL14_0 WL14_1 WL14_2 WL14_3 WL15_0 WL15_1 WL15_2 WL15_3
 + VDDP VDD VSS
 
-* address complements
-xinv_ra0 RA0 RA0_N VDDP VSS anicol_inv wn=1.2u wp=2.4u
-xinv_ra1 RA1 RA1_N VDDP VSS anicol_inv wn=1.2u wp=2.4u
-xinv_ra2 RA2 RA2_N VDDP VSS anicol_inv wn=1.2u wp=2.4u
-xinv_ra3 RA3 RA3_N VDDP VSS anicol_inv wn=1.2u wp=2.4u
-
-* predecode, NOR of the complements
-xnor_lo0 RA0 RA1 lo0 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_lo1 RA0_N RA1 lo1 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_lo2 RA0 RA1_N lo2 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_lo3 RA0_N RA1_N lo3 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_hi0 RA2 RA3 hi0 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_hi1 RA2_N RA3 hi1 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_hi2 RA2 RA3_N hi2 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-xnor_hi3 RA2_N RA3_N hi3 VDDP VSS anicol_nor2 wn=1.2u wp=4u
-
 * Global wordlines, static within the cycle and active low. Each runs only to the four local
 * drivers of its row, which the column enables time.
-xnand_wl0 hi0 lo0 wl_n0 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl1 hi0 lo1 wl_n1 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl2 hi0 lo2 wl_n2 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl3 hi0 lo3 wl_n3 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl4 hi1 lo0 wl_n4 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl5 hi1 lo1 wl_n5 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl6 hi1 lo2 wl_n6 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl7 hi1 lo3 wl_n7 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl8 hi2 lo0 wl_n8 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl9 hi2 lo1 wl_n9 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl10 hi2 lo2 wl_n10 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl11 hi2 lo3 wl_n11 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl12 hi3 lo0 wl_n12 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl13 hi3 lo1 wl_n13 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl14 hi3 lo2 wl_n14 VDDP VSS anicol_nand2 wn=1.5u wp=2u
-xnand_wl15 hi3 lo3 wl_n15 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl0 ROW_HI0 ROW_LO0 wl_n0 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl1 ROW_HI0 ROW_LO1 wl_n1 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl2 ROW_HI0 ROW_LO2 wl_n2 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl3 ROW_HI0 ROW_LO3 wl_n3 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl4 ROW_HI1 ROW_LO0 wl_n4 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl5 ROW_HI1 ROW_LO1 wl_n5 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl6 ROW_HI1 ROW_LO2 wl_n6 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl7 ROW_HI1 ROW_LO3 wl_n7 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl8 ROW_HI2 ROW_LO0 wl_n8 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl9 ROW_HI2 ROW_LO1 wl_n9 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl10 ROW_HI2 ROW_LO2 wl_n10 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl11 ROW_HI2 ROW_LO3 wl_n11 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl12 ROW_HI3 ROW_LO0 wl_n12 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl13 ROW_HI3 ROW_LO1 wl_n13 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl14 ROW_HI3 ROW_LO2 wl_n14 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xnand_wl15 ROW_HI3 ROW_LO3 wl_n15 VDDP VSS anicol_nand2 wn=1.5u wp=2u
 
 * local drivers beside the decoder
 xlocal0 wl_n0 WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP WL0_0 WL0_1 WL0_2 WL0_3 VDDP VSS anicol_lwl

@@ -76,7 +76,7 @@ xsae SENSE SAE VDDP VSS array_line
 xvcl_en RAIL_ON VCL_EN VDDP VSS array_line wn=1.2u wp=1.6u
 
 * row decoder at row 0 with its local drivers, the clamps released
-xrowdec VSS VSS VSS VSS WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 VSS
+xrowdec VDDP VSS VSS VSS VDDP VSS VSS VSS WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 VSS
 + WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
 + WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
 + WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3

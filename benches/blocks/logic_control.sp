@@ -24,17 +24,19 @@ vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
 rclk clk_src CLK 1k
 
 * Inputs change at the falling edges. Idle at 10 ns, read at 20, write at 30, compare at 40,
-* idle at 50, at 60 an access requested while RST_S is high, and idle from 70 with the flops still
-* holding that request. RST_S falls just after the edge at 70 ns, as the synchroniser releases it.
-vcs cs_src 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 65n {vdd} 65.1n 0)
+* idle at 50, at 60 an access requested while RST_S is high, idle at 70 and 80 with the flops still
+* holding that request, and a read of word 5 at 100. RST_S falls just after the edge at 70 ns, as the
+* synchroniser releases it.
+vcs cs_src 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 65n {vdd} 65.1n 0
++ 95n 0 95.1n {vdd})
 rcs cs_src CS 1k
 vwe we_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 rwe we_src WE 1k
-va0 a0_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+va0 a0_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
 ra0 a0_src A0 1k
 va1 a1_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 ra1 a1_src A1 1k
-va2 a2_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0)
+va2 a2_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
 ra2 a2_src A2 1k
 vd0 d0_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 rd0 d0_src D0 1k
@@ -56,12 +58,13 @@ rd3 D3 VSS 1k
 rrcell0 RCELL0 VSS 1k
 
 xdut CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
-+ RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
++ ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3
 + SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS anicol_control
 
 * row decoder and local drivers, clamps released
-xrowdec RA0 RA1 RA2 RA3 WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 VSS
+xrowdec ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
++ WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 VSS
 + WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
 + WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
 + WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
@@ -181,10 +184,14 @@ crwl1_2 RWL1_2 0 50f
 crwl1_3 RWL1_3 0 50f
 crwl0 RWL0 0 50f
 ccalleg CALLEG 0 50f
-cra0 RA0 0 20f
-cra1 RA1 0 20f
-cra2 RA2 0 20f
-cra3 RA3 0 20f
+crow_lo0 ROW_LO0 0 20f
+crow_lo1 ROW_LO1 0 20f
+crow_lo2 ROW_LO2 0 20f
+crow_lo3 ROW_LO3 0 20f
+crow_hi0 ROW_HI0 0 20f
+crow_hi1 ROW_HI1 0 20f
+crow_hi2 ROW_HI2 0 20f
+crow_hi3 ROW_HI3 0 20f
 cwd0 WD0 0 50f
 cwd1 WD1 0 50f
 cwd2 WD2 0 50f
@@ -281,8 +288,8 @@ cwd3 WD3 0 50f
 .meas tran write_ren_max max v(REN) from=30n to=39.9n
 .meas tran write_sae_max max v(SAE) from=30n to=39.9n
 .meas tran write_csel1_max max v(CSEL1) from=30n to=39.9n
-.meas tran read_ra0 find v(RA0) at=25n
-.meas tran write_ra0 find v(RA0) at=35n
+.meas tran read_row_lo1 find v(ROW_LO1) at=25n
+.meas tran write_row_lo0 find v(ROW_LO0) at=35n
 .meas tran write_wd0 find v(WD0) at=32n
 .meas tran write_wd1 find v(WD1) at=32n
 
@@ -345,20 +352,22 @@ cwd3 WD3 0 50f
 
 * Idle from 70 ns: the flops still hold the access requested in reset, which must not start. The
 * idle cycle's energy is the supply charge from 80 to 90 ns times VDD, and the read cycle's from
-* 20 to 30 ns.
-.meas tran idle_ren_max max v(REN) from=70n to=90n
-.meas tran idle_wden_max max v(WDEN) from=70n to=90n
-.meas tran idle_restore_min min v(RESTORE) from=70n to=90n
-.meas tran idle_csel0_max max v(CSEL0) from=70n to=90n
-.meas tran idle_wl_en_n0_min min v(WL_EN_N0) from=70n to=90n
+* 100 to 110 ns, a read after idle cycles whose flops last took row 0 and column 0.
+.meas tran idle_ren_max max v(REN) from=70n to=99.9n
+.meas tran idle_wden_max max v(WDEN) from=70n to=99.9n
+.meas tran idle_restore_min min v(RESTORE) from=70n to=99.9n
+.meas tran idle_csel0_max max v(CSEL0) from=70n to=99.9n
+.meas tran idle_wl_en_n0_min min v(WL_EN_N0) from=70n to=99.9n
 .meas tran idle_charge integ i(vvddp) from=80n to=90n
 .meas tran idle_cycle_pj param='-idle_charge * vdd * 1e12'
-.meas tran read_charge integ i(vvddp) from=20n to=30n
+.meas tran read_charge integ i(vvddp) from=100n to=110n
 .meas tran read_cycle_pj param='-read_charge * vdd * 1e12'
+.meas tran late_wl1_rise_at when v(WL1_1)={vdd/2} rise=1 td=100n
+.meas tran late_clk_to_wl_ns param='(late_wl1_rise_at - 100n) * 1e9'
 
 .control
 set num_threads=1
-tran 10p 90n 0 50p
+tran 10p 110n 0 50p
 rusage all
 quit
 .endc
