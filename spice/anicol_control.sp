@@ -108,15 +108,16 @@ xstart start_a start VDDP VSS anicol_inv wn=1.5u wp=3u
 xstart_wl start_a start_wl VDDP VSS anicol_inv wn=1u wp=2u
 
 * The column selects, REN and RESTORE wait only for flops that need no decode after them, so they
-* take an earlier tap of their own. The mux, the restore gap and the conveyors are then ready
-* before the local wordline opens.
-xdstart_early_a gclock start_early_b VDDP VSS anicol_inv
-xdstart_early_b start_early_b start_early_d VDDP VSS anicol_inv wn=0.6u wp=1.2u
+* take an earlier tap of their own, two inverters behind the gated clock rather than a delay cell,
+* so that it tracks the flops at every corner. The mux, the restore gap and the conveyors are then
+* ready before the local wordline opens.
+xearly_buffer_a gclock early_b VDDP VSS anicol_inv
+xearly_buffer_b early_b start_early_d VDDP VSS anicol_inv wn=0.6u wp=1.2u
 xstart_early_a start_early_d enable start_early_a VDDP VSS anicol_nand2 wn=1.5u wp=1.5u
 xstart_early start_early_a start_early VDDP VSS anicol_inv wn=2u wp=4u
 
-* WL-to-SAE delay setting (sense_l, sense_wc): 2.0 ns at ss, 1.08 V and 0 C, 2.4 ns at 85 C, from
-* the wordline's rise to SAE in the macro
+* WL-to-SAE delay setting (sense_l, sense_wc): 2.10 ns at ss, 1.08 V and 85 C from the local
+* wordline's rise to SAE in logic_control.sp
 xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
