@@ -16,7 +16,10 @@
 + AWL0 AWL1 AWL2 AWL3 AWL4 AWL5 AWL6 AWL7 AWL8 AWL9 AWL10 AWL11 AWL12 AWL13 AWL14 AWL15
 + ABL0 ABL1 ABL2 ABL3 VDD VSS
 xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
++ WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
++ WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
++ WL12_0 WL12_1 WL12_2 WL12_3 WL13_0 WL13_1 WL13_2 WL13_3 WL14_0 WL14_1 WL14_2 WL14_3 WL15_0 WL15_1 WL15_2 WL15_3
 + RBL RBLB RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 VDD VSS anicol_array
 
 .if (cut == 0)
@@ -25,17 +28,22 @@ xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RESTORE EQ_N REN REN_N WDEN
 + WD0 SAE Q0 VREFN CALLEG VCL VDDP VSS anicol_periphery
-xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
-+ WL12 WL13 WL14 WL15 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RESTORE WDEN VDDP VSS anicol_hold
 xpwr VSS PD_N VDDP VDD VSS anicol_pwr
 xsync CLK RST_N VSS DONE_RAW RST_S WL_CLAMP DONE VDD VSS anicol_sync
 xfsm CLK RST_S Q0 VSS VSS VSS VSS VSS CODE0 CODE1 CODE2 CODE3 CAL RCELL0 RCELL1
 + DONE_RAW VDDP VSS anicol_fsm
-xcontrol CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S RA0 RA1 RA2 RA3
+xcontrol CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
++ ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0
-+ WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS anicol_control
-xrowdec RA0 RA1 RA2 RA3 WL_EN WL_CLAMP
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS anicol_rowdec
++ WD0 WD1 WD2 WD3 REN REN_N WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 SAE WDEN EQ_N RESTORE VCL_EN CALLEG
++ VDDP VSS anicol_control
+xrowdec ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
++ WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP
++ WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
++ WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
++ WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
++ WL12_0 WL12_1 WL12_2 WL12_3 WL13_0 WL13_1 WL13_2 WL13_3 WL14_0 WL14_1 WL14_2 WL14_3 WL15_0 WL15_1 WL15_2 WL15_3
++ VDDP VDD VSS anicol_rowdec
 xdac CODE0 CODE1 CODE2 CODE3 REN REN_N VREFN VDDP VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
 
@@ -55,46 +63,143 @@ cl_restore RESTORE VSS 16f
 cl_eq_n EQ_N VSS 16f
 cl_vrefn VREFN VSS 136f
 cl_vcl VCL VSS 46f
-cl_wl0 WL0 VSS 12f
-cl_wl1 WL1 VSS 12f
-cl_wl2 WL2 VSS 12f
-cl_wl3 WL3 VSS 12f
-cl_wl4 WL4 VSS 12f
-cl_wl5 WL5 VSS 12f
-cl_wl6 WL6 VSS 12f
-cl_wl7 WL7 VSS 12f
-cl_wl8 WL8 VSS 12f
-cl_wl9 WL9 VSS 12f
-cl_wl10 WL10 VSS 12f
-cl_wl11 WL11 VSS 12f
-cl_wl12 WL12 VSS 12f
-cl_wl13 WL13 VSS 12f
-cl_wl14 WL14 VSS 12f
-cl_wl15 WL15 VSS 12f
+cl_wl0_0 WL0_0 VSS 1f
+cl_wl0_1 WL0_1 VSS 1f
+cl_wl0_2 WL0_2 VSS 1f
+cl_wl0_3 WL0_3 VSS 1f
+cl_wl1_0 WL1_0 VSS 1f
+cl_wl1_1 WL1_1 VSS 1f
+cl_wl1_2 WL1_2 VSS 1f
+cl_wl1_3 WL1_3 VSS 1f
+cl_wl2_0 WL2_0 VSS 1f
+cl_wl2_1 WL2_1 VSS 1f
+cl_wl2_2 WL2_2 VSS 1f
+cl_wl2_3 WL2_3 VSS 1f
+cl_wl3_0 WL3_0 VSS 1f
+cl_wl3_1 WL3_1 VSS 1f
+cl_wl3_2 WL3_2 VSS 1f
+cl_wl3_3 WL3_3 VSS 1f
+cl_wl4_0 WL4_0 VSS 1f
+cl_wl4_1 WL4_1 VSS 1f
+cl_wl4_2 WL4_2 VSS 1f
+cl_wl4_3 WL4_3 VSS 1f
+cl_wl5_0 WL5_0 VSS 1f
+cl_wl5_1 WL5_1 VSS 1f
+cl_wl5_2 WL5_2 VSS 1f
+cl_wl5_3 WL5_3 VSS 1f
+cl_wl6_0 WL6_0 VSS 1f
+cl_wl6_1 WL6_1 VSS 1f
+cl_wl6_2 WL6_2 VSS 1f
+cl_wl6_3 WL6_3 VSS 1f
+cl_wl7_0 WL7_0 VSS 1f
+cl_wl7_1 WL7_1 VSS 1f
+cl_wl7_2 WL7_2 VSS 1f
+cl_wl7_3 WL7_3 VSS 1f
+cl_wl8_0 WL8_0 VSS 1f
+cl_wl8_1 WL8_1 VSS 1f
+cl_wl8_2 WL8_2 VSS 1f
+cl_wl8_3 WL8_3 VSS 1f
+cl_wl9_0 WL9_0 VSS 1f
+cl_wl9_1 WL9_1 VSS 1f
+cl_wl9_2 WL9_2 VSS 1f
+cl_wl9_3 WL9_3 VSS 1f
+cl_wl10_0 WL10_0 VSS 1f
+cl_wl10_1 WL10_1 VSS 1f
+cl_wl10_2 WL10_2 VSS 1f
+cl_wl10_3 WL10_3 VSS 1f
+cl_wl11_0 WL11_0 VSS 1f
+cl_wl11_1 WL11_1 VSS 1f
+cl_wl11_2 WL11_2 VSS 1f
+cl_wl11_3 WL11_3 VSS 1f
+cl_wl12_0 WL12_0 VSS 1f
+cl_wl12_1 WL12_1 VSS 1f
+cl_wl12_2 WL12_2 VSS 1f
+cl_wl12_3 WL12_3 VSS 1f
+cl_wl13_0 WL13_0 VSS 1f
+cl_wl13_1 WL13_1 VSS 1f
+cl_wl13_2 WL13_2 VSS 1f
+cl_wl13_3 WL13_3 VSS 1f
+cl_wl14_0 WL14_0 VSS 1f
+cl_wl14_1 WL14_1 VSS 1f
+cl_wl14_2 WL14_2 VSS 1f
+cl_wl14_3 WL14_3 VSS 1f
+cl_wl15_0 WL15_0 VSS 1f
+cl_wl15_1 WL15_1 VSS 1f
+cl_wl15_2 WL15_2 VSS 1f
+cl_wl15_3 WL15_3 VSS 1f
 
 .else
 
-* the array alone: BL and WL on the pins, the replica rows off, BLB and the replica column floating
+* the array alone: BL on the pins, the four local wordlines of a row on one pin, the replica rows off,
+* BLB and the replica column floating
 vpin_bl0 BL0 ABL0 0
 vpin_bl1 BL1 ABL1 0
 vpin_bl2 BL2 ABL2 0
 vpin_bl3 BL3 ABL3 0
-vpin_wl0 WL0 AWL0 0
-vpin_wl1 WL1 AWL1 0
-vpin_wl2 WL2 AWL2 0
-vpin_wl3 WL3 AWL3 0
-vpin_wl4 WL4 AWL4 0
-vpin_wl5 WL5 AWL5 0
-vpin_wl6 WL6 AWL6 0
-vpin_wl7 WL7 AWL7 0
-vpin_wl8 WL8 AWL8 0
-vpin_wl9 WL9 AWL9 0
-vpin_wl10 WL10 AWL10 0
-vpin_wl11 WL11 AWL11 0
-vpin_wl12 WL12 AWL12 0
-vpin_wl13 WL13 AWL13 0
-vpin_wl14 WL14 AWL14 0
-vpin_wl15 WL15 AWL15 0
+vpin_wl0_0 WL0_0 AWL0 0
+vpin_wl0_1 WL0_1 AWL0 0
+vpin_wl0_2 WL0_2 AWL0 0
+vpin_wl0_3 WL0_3 AWL0 0
+vpin_wl1_0 WL1_0 AWL1 0
+vpin_wl1_1 WL1_1 AWL1 0
+vpin_wl1_2 WL1_2 AWL1 0
+vpin_wl1_3 WL1_3 AWL1 0
+vpin_wl2_0 WL2_0 AWL2 0
+vpin_wl2_1 WL2_1 AWL2 0
+vpin_wl2_2 WL2_2 AWL2 0
+vpin_wl2_3 WL2_3 AWL2 0
+vpin_wl3_0 WL3_0 AWL3 0
+vpin_wl3_1 WL3_1 AWL3 0
+vpin_wl3_2 WL3_2 AWL3 0
+vpin_wl3_3 WL3_3 AWL3 0
+vpin_wl4_0 WL4_0 AWL4 0
+vpin_wl4_1 WL4_1 AWL4 0
+vpin_wl4_2 WL4_2 AWL4 0
+vpin_wl4_3 WL4_3 AWL4 0
+vpin_wl5_0 WL5_0 AWL5 0
+vpin_wl5_1 WL5_1 AWL5 0
+vpin_wl5_2 WL5_2 AWL5 0
+vpin_wl5_3 WL5_3 AWL5 0
+vpin_wl6_0 WL6_0 AWL6 0
+vpin_wl6_1 WL6_1 AWL6 0
+vpin_wl6_2 WL6_2 AWL6 0
+vpin_wl6_3 WL6_3 AWL6 0
+vpin_wl7_0 WL7_0 AWL7 0
+vpin_wl7_1 WL7_1 AWL7 0
+vpin_wl7_2 WL7_2 AWL7 0
+vpin_wl7_3 WL7_3 AWL7 0
+vpin_wl8_0 WL8_0 AWL8 0
+vpin_wl8_1 WL8_1 AWL8 0
+vpin_wl8_2 WL8_2 AWL8 0
+vpin_wl8_3 WL8_3 AWL8 0
+vpin_wl9_0 WL9_0 AWL9 0
+vpin_wl9_1 WL9_1 AWL9 0
+vpin_wl9_2 WL9_2 AWL9 0
+vpin_wl9_3 WL9_3 AWL9 0
+vpin_wl10_0 WL10_0 AWL10 0
+vpin_wl10_1 WL10_1 AWL10 0
+vpin_wl10_2 WL10_2 AWL10 0
+vpin_wl10_3 WL10_3 AWL10 0
+vpin_wl11_0 WL11_0 AWL11 0
+vpin_wl11_1 WL11_1 AWL11 0
+vpin_wl11_2 WL11_2 AWL11 0
+vpin_wl11_3 WL11_3 AWL11 0
+vpin_wl12_0 WL12_0 AWL12 0
+vpin_wl12_1 WL12_1 AWL12 0
+vpin_wl12_2 WL12_2 AWL12 0
+vpin_wl12_3 WL12_3 AWL12 0
+vpin_wl13_0 WL13_0 AWL13 0
+vpin_wl13_1 WL13_1 AWL13 0
+vpin_wl13_2 WL13_2 AWL13 0
+vpin_wl13_3 WL13_3 AWL13 0
+vpin_wl14_0 WL14_0 AWL14 0
+vpin_wl14_1 WL14_1 AWL14 0
+vpin_wl14_2 WL14_2 AWL14 0
+vpin_wl14_3 WL14_3 AWL14 0
+vpin_wl15_0 WL15_0 AWL15 0
+vpin_wl15_1 WL15_1 AWL15 0
+vpin_wl15_2 WL15_2 AWL15 0
+vpin_wl15_3 WL15_3 AWL15 0
 vpin_rwl1_0 RWL1_0 VSS 0
 vpin_rwl1_1 RWL1_1 VSS 0
 vpin_rwl1_2 RWL1_2 VSS 0

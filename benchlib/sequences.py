@@ -161,24 +161,35 @@ def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
     return lines
 
 
-PIN_FLOPS = {"cs": 1, "we": 0, "cal": 0, "a0": 0, "a1": 0, "a2": 0, "a3": 0, "a4": 0, "a5": 0,
-             "d0": 0, "d1": 0, "d2": 0, "d3": 0}
+# Control flops on the gated clock, each with the value that its input has at time 0: every pin
+# low, so no access is requested, the write flop holds its inverted request high and the row
+# predecode points at row 0.
+CONTROL_FLOPS = {"write": 1, "cal": 0, "col0": 0, "col1": 0, "col2": 0, "col3": 0,
+                 "lo0": 1, "lo1": 0, "lo2": 0, "lo3": 0, "hi0": 1, "hi1": 0, "hi2": 0, "hi3": 0,
+                 "d0": 0, "d1": 0, "d2": 0, "d3": 0}
 
 
 def periphery_ic_lines(instance="xdut"):
     """Initial conditions that put the periphery's latches and the wordlines in the state that the
-    pins give at time 0: clock low, every pin low, reset held, the CS flop holding its inverted
-    request high. A latch left at 0 V on both sides sits on its metastable point."""
+    pins give at time 0: clock low, every pin low, reset held, the clock gate closed. A latch left
+    at 0 V on both sides sits on its metastable point."""
     control = f"{instance}.xcontrol"
     levels = {f"{instance}.vddp": 1, f"{control}.clock_n": 1, f"{control}.clock": 0,
+              f"{control}.gate_in": 0, f"{control}.gate_n": 1, f"{control}.gate": 0,
+              f"{control}.gclock_n": 1, f"{control}.gclock": 0,
               f"{control}.sae_hold": 0, f"{control}.sae_hold_n": 1,
               f"{instance}.rst_s": 1, f"{instance}.wl_clamp": 1, f"{instance}.xsync.first": 1,
-              f"{instance}.xsync.second": 1, f"{instance}.wl_en": 0}
-    # Every wordline driver starts with its input high, or all 16 rows open for the first
-    # picoseconds onto bitlines at 0 V and pull stored cells to mid-rail.
+              f"{instance}.xsync.second": 1}
+    for column in range(COLUMNS):
+        levels[f"{instance}.wl_en_n{column}"] = 1
+    # Every local wordline starts low and its enable high, or all 64 open for the first
+    # picoseconds onto bitlines at 0 V and pull stored cells to mid-rail. The global wordline of
+    # row 0 starts selected, as the predecode flops give it.
     for row in range(ROWS):
-        levels.update({f"{instance}.xrowdec.wl_n{row}": 1, f"{instance}.wl{row}": 0})
-    for name, bit in PIN_FLOPS.items():
+        levels[f"{instance}.xrowdec.wl_n{row}"] = 0 if row == 0 else 1
+        for column in range(COLUMNS):
+            levels[f"{instance}.wl{row}_{column}"] = 0
+    for name, bit in CONTROL_FLOPS.items():
         flop = f"{control}.xf{name}"
         levels.update({f"{flop}.clkp": 0, f"{flop}.m1": bit, f"{flop}.m2": 1 - bit,
                        f"{flop}.mfb": bit, f"{flop}.s1": 1 - bit})
