@@ -4,7 +4,7 @@
 + ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3
-+ SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS sense_l=1u sense_wc=1.4u
++ SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS sense_l=1u sense_wc=1.34u
 
 * clock pin buffer
 xclka CLK clock_n VDDP VSS anicol_inv wn=0.3u wp=0.6u
@@ -105,18 +105,18 @@ xrep3 rep3_n rep3 VDDP VSS anicol_inv
 xdstart gclock start_d VDDP VSS anicol_delay l=0.27u wc=0.15u
 xstart_a start_d enable start_a VDDP VSS anicol_nand2 wn=2u wp=2u
 xstart start_a start VDDP VSS anicol_inv wn=1.5u wp=3u
-xstart_wl start_a start_wl VDDP VSS anicol_inv wn=1u wp=2u
+xstart_wl start_a start_wl VDDP VSS anicol_inv wn=1.5u wp=3u
 
 * The column selects, REN and RESTORE wait only for flops that need no decode after them, so they
 * take an earlier tap of their own, two inverters behind the gated clock rather than a delay cell,
 * so that it tracks the flops at every corner. The mux, the restore gap and the conveyors are then
 * ready before the local wordline opens.
 xearly_buffer_a gclock early_b VDDP VSS anicol_inv
-xearly_buffer_b early_b start_early_d VDDP VSS anicol_inv wn=0.6u wp=1.2u
+xearly_buffer_b early_b start_early_d VDDP VSS anicol_inv
 xstart_early_a start_early_d enable start_early_a VDDP VSS anicol_nand2 wn=1.5u wp=1.5u
 xstart_early start_early_a start_early VDDP VSS anicol_inv wn=2u wp=4u
 
-* WL-to-SAE delay setting (sense_l, sense_wc): 2.10 ns at ss, 1.08 V and 85 C from the local
+* WL-to-SAE delay setting (sense_l, sense_wc): 2.13 ns at ss, 1.08 V and 85 C from the local
 * wordline's rise to SAE in logic_control.sp
 xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
@@ -140,10 +140,10 @@ xfinish_n finish finish_n VDDP VSS anicol_inv
 * window ends at the sense tap for a read and a write alike. A write needs the long window: at sf,
 * 0 C the driver takes about 1.1 ns to pull BL from the clamp level to ground, and a window ending
 * 1 ns after the wordline rose lost every written 1 there.
-xwl_en_n0 start_wl col0 sense_t_n WL_EN_N0 VDDP VSS anicol_nand3 wn=3u wp=1.5u
-xwl_en_n1 start_wl col1 sense_t_n WL_EN_N1 VDDP VSS anicol_nand3 wn=3u wp=1.5u
-xwl_en_n2 start_wl col2 sense_t_n WL_EN_N2 VDDP VSS anicol_nand3 wn=3u wp=1.5u
-xwl_en_n3 start_wl col3 sense_t_n WL_EN_N3 VDDP VSS anicol_nand3 wn=3u wp=1.5u
+xwl_en_n0 start_wl col0 sense_t_n WL_EN_N0 VDDP VSS anicol_nand3 wn=4u wp=2u
+xwl_en_n1 start_wl col1 sense_t_n WL_EN_N1 VDDP VSS anicol_nand3 wn=4u wp=2u
+xwl_en_n2 start_wl col2 sense_t_n WL_EN_N2 VDDP VSS anicol_nand3 wn=4u wp=2u
+xwl_en_n3 start_wl col3 sense_t_n WL_EN_N3 VDDP VSS anicol_nand3 wn=4u wp=2u
 
 * replica wordlines, compares only
 xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3
@@ -198,8 +198,8 @@ xrsel_n rsel_a RSEL_N VDDP VSS anicol_inv wn=0.6u wp=1.2u
 * REN and REN_N, reads and compares
 xren_x start_early sense_q close_n ren_x VDDP VSS anicol_nand3 wn=1.2u wp=1.2u
 xren ren_x REN VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xren_a ren_x ren_a VDDP VSS anicol_inv wn=0.8u wp=1.6u
-xren_n ren_a REN_N VDDP VSS anicol_inv wn=3u wp=6u
+xren_a ren_x ren_a VDDP VSS anicol_inv wn=1.2u wp=2.4u
+xren_n ren_a REN_N VDDP VSS anicol_inv wn=4u wp=8u
 
 * SAE is set at the sense tap of a read or compare and held until the start of the next access.
 * Its precharge then kicks OUT and OUTR while the loads are on, instead of after REN has fallen,

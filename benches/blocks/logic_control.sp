@@ -23,20 +23,21 @@ vss VSS 0 0
 vclk clk_src 0 pulse(0 {vdd} 9.95n 100p 100p 4.9n 10n)
 rclk clk_src CLK 1k
 
-* Inputs change at the falling edges. Idle at 10 ns, read at 20, write at 30, compare at 40,
+* Inputs change at the falling edges. Reads of word 5 at 10 and 20 ns, the second on a row that
+* stays selected, which is the local driver's slow case, then a write at 30, a compare at 40,
 * idle at 50, at 60 an access requested while RST_S is high, idle at 70 and 80 with the flops still
 * holding that request, and a read of word 5 at 100. RST_S falls just after the edge at 70 ns, as the
 * synchroniser releases it.
-vcs cs_src 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 65n {vdd} 65.1n 0
+vcs cs_src 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 65n {vdd} 65.1n 0
 + 95n 0 95.1n {vdd})
 rcs cs_src CS 1k
 vwe we_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 rwe we_src WE 1k
-va0 a0_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
+va0 a0_src 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
 ra0 a0_src A0 1k
 va1 a1_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 ra1 a1_src A1 1k
-va2 a2_src 0 pwl(0 0 15n 0 15.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
+va2 a2_src 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0 95n 0 95.1n {vdd})
 ra2 a2_src A2 1k
 vd0 d0_src 0 pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
 rd0 d0_src D0 1k
