@@ -140,10 +140,10 @@ xfinish_n finish finish_n VDDP VSS anicol_inv
 * window ends at the sense tap for a read and a write alike. A write needs the long window: at sf,
 * 0 C the driver takes about 1.1 ns to pull BL from the clamp level to ground, and a window ending
 * 1 ns after the wordline rose lost every written 1 there.
-xwl_en_n0 start_wl col0 sense_t_n WL_EN_N0 VDDP VSS anicol_nand3 wn=4u wp=2u
-xwl_en_n1 start_wl col1 sense_t_n WL_EN_N1 VDDP VSS anicol_nand3 wn=4u wp=2u
-xwl_en_n2 start_wl col2 sense_t_n WL_EN_N2 VDDP VSS anicol_nand3 wn=4u wp=2u
-xwl_en_n3 start_wl col3 sense_t_n WL_EN_N3 VDDP VSS anicol_nand3 wn=4u wp=2u
+xwl_en_n0 start_wl col0 sense_t_n WL_EN_N0 VDDP VSS anicol_nand3 wn=4u wp=3u
+xwl_en_n1 start_wl col1 sense_t_n WL_EN_N1 VDDP VSS anicol_nand3 wn=4u wp=3u
+xwl_en_n2 start_wl col2 sense_t_n WL_EN_N2 VDDP VSS anicol_nand3 wn=4u wp=3u
+xwl_en_n3 start_wl col3 sense_t_n WL_EN_N3 VDDP VSS anicol_nand3 wn=4u wp=3u
 
 * replica wordlines, compares only
 xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3

@@ -4,10 +4,10 @@
 
 * The column enable takes the NOR's supply-side input, so that on an unselected row the enable
 * never joins the middle node of the stack to a wordline that is held low.
-xdrv0 WL_EN_N0 GWL_N WL0 VDDP VSS anicol_nor2 wn=0.4u wp=3u
-xdrv1 WL_EN_N1 GWL_N WL1 VDDP VSS anicol_nor2 wn=0.4u wp=3u
-xdrv2 WL_EN_N2 GWL_N WL2 VDDP VSS anicol_nor2 wn=0.4u wp=3u
-xdrv3 WL_EN_N3 GWL_N WL3 VDDP VSS anicol_nor2 wn=0.4u wp=3u
+xdrv0 WL_EN_N0 GWL_N WL0 VDDP VSS anicol_nor2 wn=0.6u wp=3u
+xdrv1 WL_EN_N1 GWL_N WL1 VDDP VSS anicol_nor2 wn=0.6u wp=3u
+xdrv2 WL_EN_N2 GWL_N WL2 VDDP VSS anicol_nor2 wn=0.6u wp=3u
+xdrv3 WL_EN_N3 GWL_N WL3 VDDP VSS anicol_nor2 wn=0.6u wp=3u
 
 * clamps on the always-on side
 xclamp0 WL0 WL_CLAMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
