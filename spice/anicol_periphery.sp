@@ -29,8 +29,9 @@ xf_dl fd_dl VDDP DL VSS sg13_lv_nmos w=16u l=0.5u ng=2
 
 * recovery sinks at the rail replica's current density
 * A follower with its sink is a copy of the rail generator and settles at VCL. Without the sink it
-* pushed its no-load current into the rail, which sinks only I_ref/2. The 16 um followers take 11
-* units (10.7 at the replica's density), so a line ends a little below VCL, where the rail is strong.
+* pushed its no-load current into the rail, which sinks only 0.9 I_ref. The 16 um followers take
+* 10 units (9.6 at the replica's density), so a line ends a little below VCL, where the rail is
+* strong.
 
 * late RESTORE, about 0.4 ns after RESTORE
 * The sinks stay on past RESTORE. A follower's drain node is still near VDDP when its header
@@ -45,10 +46,10 @@ xwrote_late_p wrote_late wden_n VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xwrote_late_n wrote_late restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xwrote_late_i wrote_late wrote_late_n VDDP VSS anicol_inv
 xwrote_late_b wrote_late_n sink_dl_on VDDP VSS anicol_inv
-xsk_dl sk_dl VREFN VSS VSS sg13_lv_nmos w=3.3u l=0.6u ng=11
+xsk_dl sk_dl VREFN VSS VSS sg13_lv_nmos w=3u l=0.6u ng=10
 xsa_dl sa_dl wden_n sk_dl VSS sg13_lv_nmos w=1u l=0.13u
 xssk_dl DL sink_dl_on sa_dl VSS sg13_lv_nmos w=1u l=0.13u
-xsk_dlb sk_dlb VREFN VSS VSS sg13_lv_nmos w=3.3u l=0.6u ng=11
+xsk_dlb sk_dlb VREFN VSS VSS sg13_lv_nmos w=3u l=0.6u ng=10
 xsa_dlb sa_dlb wden_n sk_dlb VSS sg13_lv_nmos w=1u l=0.13u
 xssk_dlb DLB sink_dl_on sa_dlb VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -112,7 +113,15 @@ xleg VREFN RL DL legs_on CALLEG VDDP VSS anicol_dac_out
 * It gives DL charge back as REN rises, against the conveyor's NMOS dummy, which takes charge
 * from DL before the mux is on.
 xc_dlp DL REN DL VDDP sg13_lv_pmos w=0.6u l=0.25u
-xlatch OUT OUTR SAE Q VDDP VSS anicol_latch
+
+* DLB follower in the read window
+* A stored 0 pulls BLB down through the mux, and the follower supplies that current from VDDP.
+* It is narrow, so with no cell current it lifts DLB only a little above VCL, since charge above
+* the rail is what the rail returns slowest.
+xhd_read fr_dlb REN_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
+xf_read fr_dlb VDDP DLB VSS sg13_lv_nmos w=2u l=0.5u
+
+xlatch OUT OUTR REN SAE Q VDDP VSS anicol_latch
 
 * wire estimates: data lines across four columns to the periphery, about 40 um each
 cw_dl DL VSS 8f

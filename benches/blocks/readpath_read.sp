@@ -11,7 +11,6 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 .include ../../spice/anicol_latch.sp
 .include ../../spice/anicol_wdrv.sp
 .include ../../spice/anicol_restore.sp
-.include ../../spice/anicol_hold.sp
 .include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_vcl_gen.sp
 .include ../../spice/anicol_periphery.sp
@@ -58,7 +57,8 @@ cw_blb BLB VSS 6f
 .ic v(xc14.bit)={vdd} v(xc14.bitb)=0 v(xc15.bit)=0 v(xc15.bitb)={vdd}
 .ends column16
 
-* other columns: the two cells on the driven rows, the 14 idle cells as their junctions (estimate)
+* other columns: two cells, whose local wordlines stay at VSS, the 14 idle cells as their
+* junctions (estimate)
 .subckt column2 BL BLB WLA WLB VDD VSS vdd=1.2 sa=0 sb=1
 xc0 BL BLB WLA VDD VSS anicol_cell
 xc1 BL BLB WLB VDD VSS anicol_cell
@@ -67,32 +67,29 @@ cw_blb BLB VSS 8f
 .ic v(xc0.bit)={vdd*sa} v(xc0.bitb)={vdd*(1-sa)} v(xc1.bit)={vdd*sb} v(xc1.bitb)={vdd*(1-sb)}
 .ends column2
 
-* one slice: columns, replica bitline load, idle-column hold and periphery
+* one slice: columns, replica bitline load and periphery
+* Wordlines are divided, so only the selected column's cells see WLA and WLB.
 .subckt slice WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
-+ VDD VDDP VSS VDDH vdd=1.2
++ VDD VDDP VSS vdd=1.2
 xcol0 BL0 BLB0 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
-xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol1 BL1 BLB1 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 VSS VSS VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
-xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
 .ends slice
 
 .subckt slice0 WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
-+ VDD VDDP VSS VDDH vdd=1.2
++ VDD VDDP VSS vdd=1.2
 xcol0 BL0 BLB0 WLA WLB VDD VSS column16 vdd={vdd} sa=0 sb=1
-xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
-xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol1 BL1 BLB1 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 VSS VSS VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
-xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
@@ -104,7 +101,6 @@ vss vss 0 0
 vpd pd 0 0
 xpwr pd pd_n vddp vdd vss anicol_pwr
 vmslices vddp vddp_slices 0
-vmhold vddp vddp_hold 0
 vmcore vddp vddp_core 0
 vmrail vddp vddp_rail 0
 
@@ -178,10 +174,10 @@ xdac vss vss vss code3 ren ren_n vrefn vddp_core vss anicol_dac_core
 xvcl vcl vrefn vcl_en pd_n vddp_rail vss anicol_vcl_gen
 
 * slices
-xs0 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q0 vrefn vcl vdd vddp_slices vss vddp_hold slice0 vdd={vdd}
-xs1 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q1 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
-xs2 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q2 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
-xs3 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q3 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+xs0 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q0 vrefn vcl vdd vddp_slices vss slice0 vdd={vdd}
+xs1 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q1 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
+xs2 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q2 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
+xs3 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q3 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
 cq0 q0 vss 20f
 cq1 q1 vss 20f
 cq2 q2 vss 20f
@@ -192,8 +188,9 @@ set num_threads=1
 save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.xlatch.s1 xs0.xperiphery.xlatch.s2
 + xs0.xperiphery.xlatch.o1 xs0.xperiphery.xlatch.o2
 + xs0.bl0 xs0.blb0 xs0.bl1 xs0.blb1 xs0.xperiphery.dl xs0.xperiphery.dlb xs0.xperiphery.rl
-+ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd
-+ i(vmslices) i(vmhold) i(vmcore) i(vmrail)
++ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd vdd xs0.xperiphery.dlb
++ xs0.xperiphery.xlatch.pp xs0.xperiphery.xlatch.pn
++ i(vmslices) i(vmcore) i(vmrail)
 + xs0.xcol0.xc0.bit xs0.xcol0.xc0.bitb xs0.xcol0.xc1.bit xs0.xcol0.xc1.bitb
 + xs0.xcol1.xc0.bit xs0.xcol1.xc0.bitb xs0.xcol1.xc1.bit xs0.xcol1.xc1.bitb
 + xs0.xcol2.xc0.bit xs0.xcol2.xc0.bitb xs0.xcol2.xc1.bit xs0.xcol2.xc1.bitb
@@ -233,6 +230,11 @@ foreach k 5 7
   meas tran blmax max xs0.bl0 from=$&tren to=$&tsae
   meas tran blmin min xs0.bl0 from=$&tren to=$&tsae
   meas tran vsig find sig at=$&tsae
+  meas tran pre_p find xs0.xperiphery.xlatch.pp at=$&tsae
+  meas tran pre_n find xs0.xperiphery.xlatch.pn at=$&tsae
+  meas tran dlbmin min xs0.xperiphery.dlb from=$&tren to=$&tren_off
+  meas tran dlbmax max xs0.xperiphery.dlb from=$&tren to=$&tren_off
+  meas tran dlb_next find xs0.xperiphery.dlb at=$&tend
   meas tran vout find xs0.xperiphery.out at=$&tsae
   meas tran vdsat_conv find @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] at=$&tsae
   meas tran vcd find xs0.xperiphery.xconveyor.cd at=$&tsae
@@ -250,7 +252,6 @@ foreach k 5 7
   let out_wave = (outcm - outcm_sae - (outcm_sae - outcm_pre)*(time - tsae)/0.2e-9) * kwin
   meas tran tsplit when split=$&half rise=1 from=$&tsae
   meas tran qslices integ i(vmslices) from=$&t0 to=$&tend
-  meas tran qhold integ i(vmhold) from=$&t0 to=$&tend
   meas tran qcore integ i(vmcore) from=$&t0 to=$&tend
   meas tran qrail integ i(vmrail) from=$&t0 to=$&tend
   if $k = 5
@@ -269,6 +270,11 @@ foreach k 5 7
   let exc = (dlmax - dlmin)*1e3
   let swing = (blmax - blmin)*1e3
   let sigmv = vsig*1e3
+  let latch_in = (pre_p - pre_n)*1e3
+  let latch_cm = (pre_p + pre_n)/2
+  let dlb_low = (vcl_ren - dlbmin)*1e3
+  let dlb_high = (dlbmax - vcl_ren)*1e3
+  let dlb_end = (dlb_next - vcl_level)*1e3
   let decide = (tq - tsae)*1e9
   let split_ns = (tsplit - tsae)*1e9
   let dl_kick = vecmin(dl_wave)*1e3
@@ -283,7 +289,6 @@ foreach k 5 7
   let qlast = vecmax(time*wrong)
   let conv_margin = (vcd - vdl_sae - vdsat_conv)*1e3
   let e_slices = qslices*1e12*vddp[0]
-  let e_hold = qhold*1e12*vddp[0]
   let e_core = qcore*1e12*vddp[0]
   let e_rail = qrail*1e12*vddp[0]
   if abs(vcl_dev) > vcl_error
@@ -311,6 +316,13 @@ foreach k 5 7
   echo "bl_swing_mv_stored$bit = $&swing"
   echo "signal_at_sae_mv_stored$bit = $&sigmv"
   echo "out_at_sae_v_stored$bit = $&vout"
+  echo "latch_input_mv_stored$bit = $&latch_in"
+  echo "latch_input_cm_v_stored$bit = $&latch_cm"
+  echo "dlb_min_v_stored$bit = $&dlbmin"
+  echo "vcl_min_v_stored$bit = $&vcl_min"
+  echo "dlb_below_vcl_mv_stored$bit = $&dlb_low"
+  echo "dlb_above_vcl_mv_stored$bit = $&dlb_high"
+  echo "dlb_at_cycle_end_mv_stored$bit = $&dlb_end"
   echo "conveyor_sat_margin_mv_stored$bit = $&conv_margin"
   echo "latch_decision_ns_stored$bit = $&decide"
   echo "latch_split_ns_stored$bit = $&split_ns"
@@ -324,12 +336,21 @@ foreach k 5 7
   end
   echo "q_stored$bit = $&qend"
   echo "energy_slices_pj_stored$bit = $&e_slices"
-  echo "energy_hold_pj_stored$bit = $&e_hold"
   echo "energy_dac_core_pj_stored$bit = $&e_core"
   echo "energy_rail_pj_stored$bit = $&e_rail"
 end
 
 echo "vcl_at_ren_error_mv = $&vcl_error"
+
+* OUT and OUTR between reads, against the supply pin
+let between = ren lt half
+let out_high = vecmax(xs0.xperiphery.out*between)
+let outr_high = vecmax(xs0.xperiphery.outr*between)
+if outr_high > out_high
+  let out_high = outr_high
+end
+let out_above = (out_high - vdd[0])*1e3
+echo "out_above_supply_mv = $&out_above"
 echo "dl_at_ren_error_mv = $&dl_error"
 echo "read_errors = $&read_errors"
 
