@@ -8,8 +8,8 @@
 xptail ps REN VSS VSS sg13_lv_nmos w=0.6u l=2.5u
 xpa pn INP ps VSS sg13_lv_nmos w=20u l=0.6u ng=4
 xpb pp INN ps VSS sg13_lv_nmos w=20u l=0.6u ng=4
-xploada pn VSS VDDP VDDP sg13_lv_pmos w=0.75u l=0.8u
-xploadb pp VSS VDDP VDDP sg13_lv_pmos w=0.75u l=0.8u
+xploada pn VSS VDDP VDDP sg13_lv_pmos w=0.5u l=0.8u
+xploadb pp VSS VDDP VDDP sg13_lv_pmos w=0.5u l=0.8u
 
 * clocked tail
 xtail tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2

@@ -121,6 +121,12 @@ xc_dlp DL REN DL VDDP sg13_lv_pmos w=0.6u l=0.25u
 xhd_read fr_dlb REN_N VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xf_read fr_dlb VDDP DLB VSS sg13_lv_nmos w=2u l=0.5u
 
+* OUT and OUTR held at VDDP between reads
+* The preamplifier pair's channel charge leaves through its gates for about a nanosecond after
+* REN falls, and through the loads alone it lifted OUT about 15 mV above the supply at ff.
+xhold_out OUT REN VDDP VDDP sg13_lv_pmos w=4u l=0.13u
+xhold_outr OUTR REN VDDP VDDP sg13_lv_pmos w=4u l=0.13u
+
 xlatch OUT OUTR REN SAE Q VDDP VSS anicol_latch
 
 * wire estimates: data lines across four columns to the periphery, about 40 um each

@@ -6,10 +6,11 @@
 xnand VCL_EN PD_N en_n VDDP VSS anicol_nand2
 xinv en_n en VDDP VSS anicol_inv
 
-* half-scale load and conveyor at the decision current
+* half-scale conveyor at the decision current, with its enable
 * The sink is half of bleed plus I_ref, so VCL is the level that DL takes when the cell current
-* equals the reference, and a stored 1 and a stored 0 move DL by about the same amount.
-xload rd en_n VDDP VDDP sg13_lv_pmos w=2u l=0.3u
+* equals the reference, and a stored 1 and a stored 0 move DL by about the same amount. The
+* enable is wide, so the rail can lift a written column's pair back to VCL within its window.
+xload rd en_n VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 xconvey rd VDDP VCL VSS sg13_lv_nmos w=15u l=0.5u
 
 * sink of 0.9 I_ref, nine DAC units
