@@ -9,7 +9,7 @@ xinv en_n en VDDP VSS anicol_inv
 * half-scale conveyor at the decision current, with its enable
 * The sink is half of bleed plus I_ref, so VCL is the level that DL takes when the cell current
 * equals the reference, and a stored 1 and a stored 0 move DL by about the same amount. The
-* enable is wide, so the rail can lift a written column's pair back to VCL within its window.
+* enable is wide, so the follower's drain stays near VDDP as the conveyors' drains do.
 xload rd en_n VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
 xconvey rd VDDP VCL VSS sg13_lv_nmos w=15u l=0.5u
 
