@@ -41,7 +41,8 @@ xrd1_n restore_d1 RESTORE VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xrd2_p restore_late restore_d1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.5u
 xrd2_n restore_late restore_d1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
-* DL and DLB sinks, from the fall of WDEN to the late RESTORE after a write, flag buffered as below
+* DL and DLB sinks, from the fall of WDEN to the late RESTORE after a write, the flag buffered by
+* two inverters so that it stays within the rails on the switch gates
 xwrote_late_p wrote_late wden_n VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xwrote_late_n wrote_late restore_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xwrote_late_i wrote_late wrote_late_n VDDP VSS anicol_inv
