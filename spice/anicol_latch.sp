@@ -6,10 +6,10 @@
 * It keeps the latch's kick off OUT and OUTR. The pair's long channel keeps its offset low, and
 * the loads stay on, so the latch inputs rest at VDDP between reads.
 xptail ps REN VSS VSS sg13_lv_nmos w=0.6u l=2.5u
-xpa pn INP ps VSS sg13_lv_nmos w=20u l=0.6u ng=4
-xpb pp INN ps VSS sg13_lv_nmos w=20u l=0.6u ng=4
-xploada pn VSS VDDP VDDP sg13_lv_pmos w=0.5u l=0.8u
-xploadb pp VSS VDDP VDDP sg13_lv_pmos w=0.5u l=0.8u
+xpa pn INP ps VSS sg13_lv_nmos w=30u l=0.6u ng=6
+xpb pp INN ps VSS sg13_lv_nmos w=30u l=0.6u ng=6
+xploada pn VSS VDDP VDDP sg13_lv_pmos w=0.75u l=0.8u
+xploadb pp VSS VDDP VDDP sg13_lv_pmos w=0.75u l=0.8u
 
 * clocked tail
 xtail tail SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
