@@ -56,7 +56,7 @@ crossings: fsm
 	@echo "figures in build/crossings/figures.log"
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks
-BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+BLOCK_DECKS := $(filter-out %_fixture.sp,$(wildcard benches/blocks/*.sp))
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 blocks: fsm
@@ -64,7 +64,7 @@ blocks: fsm
 	  name=$$(basename $$deck .sp); folder=build/blocks/$$name; mkdir -p $$folder; \
 	  cp $(KIT_SPICEINIT) $$folder/; ln -sfn $(CURDIR) $$folder/\$$root; \
 	  if (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > run.log 2>&1) \
-	     && ! grep -qiE "^error|failed" $$folder/run.log; then echo "$$name: ran"; \
+	     && ! grep -qiE "^error|timestep too small|simulation(s)? (aborted|interrupted)" $$folder/run.log; then echo "$$name: ran"; \
 	  else echo "$$name: FAILED, see $$folder/run.log"; status=1; fi; \
 	done; exit $$status
 

@@ -161,12 +161,11 @@ def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
     return lines
 
 
-# Control flops on the gated clock, each with the value that its input has at time 0: every pin
-# low, so no access is requested, the write flop holds its inverted request high and the row
-# predecode points at row 0.
+# Control flops, each with the value that its input has at time 0: every pin low, so no access is
+# requested, the write flop holds its inverted request high and the row predecode points at row 0.
 CONTROL_FLOPS = {"write": 1, "cal": 0, "col0": 0, "col1": 0, "col2": 0, "col3": 0,
                  "lo0": 1, "lo1": 0, "lo2": 0, "lo3": 0, "hi0": 1, "hi1": 0, "hi2": 0, "hi3": 0,
-                 "d0": 0, "d1": 0, "d2": 0, "d3": 0}
+                 "d0": 0, "d1": 0, "d2": 0, "d3": 0, "wcycle": 0}
 
 
 def periphery_ic_lines(instance="xdut"):

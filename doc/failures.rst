@@ -3,7 +3,8 @@ Design failures
 
 Each note gives what failed, its cause and its fix. A series of attempts takes one line each.
 Figures are from the schematic. The commit beside a title is the one that recorded the note, and
-its figures come from runs of the design as it stood then. Open
+its figures come from runs of the design as it stood then. Notes marked "second pass" come from
+block and whole-macro runs of the design in the commit that adds them. Open
 entries say so and stand in ``signoff/pending``.
 
 Array and write path
@@ -76,6 +77,30 @@ Latch speed at ss 85 C (1448338, attempts in ``readpath_read`` at ss 85 C)
    5. As 3, Q from the sense inverters: 1.24 ns, but every 0 after a 1 read as 1 at ss 0 C in the
       whole macro. Withdrawn.
 
+Preamplifier and latch offset (second pass, attempts in ``readpath_latch``, 20 samples)
+   The budget of the sense margin allows 3 mV of offset sigma for preamplifier and latch.
+
+   1. Preamplifier tail 0.6/1 um, pair 4/1 um: 67 uA and a gain of 1.5. Tail lengthened.
+   2. Regenerative pairs 2/0.13 um: 11 mV for the latch alone. Lengthened to 0.25 um.
+   3. Wider, longer or four times larger latch pairs: the latch alone stayed at 7.6 to 11 mV,
+      so the preamplifier's gain carries the offset instead.
+   4. Preamplifier loads 0.5/0.8 um: 2.72 mV at ss 85 C, but the preamplifier collapsed at
+      1.32 V (gain 0.69, 6.68 mV). Back to 0.75/0.8 um: 2.26 to 2.84 mV at tt, ss 0 C, sf 0 C and
+      fs 85 C, 3.31 mV at ss 85 C and 3.24 mV at ff 85 C (open). A preamplifier bias that does
+      not follow VDD, or a cascode, is the next step.
+
+OUT above the supply between reads (second pass)
+   With the loads always on, the preamplifier pair's channel charge left through its gates after
+   REN fell and lifted OUT 15 mV above the supply at ff. 4 um PMOS dummies gated by REN gave
+   14.9 mV. Two 4/0.13 um PMOS switches gated by REN tie OUT and OUTR to VDDP between reads, which
+   leaves 0.9 to 1.5 mV.
+
+Checkerboard stopped as the new latch fired (second pass)
+   The ss 85 C checkerboard stopped at 533 ns, 0.15 ns after SAE rose in a compare of about 5 mV,
+   with "timestep too small" and no recorded cause. The latch's internal nodes had no wire load.
+   With estimated wire loads on them (2 fF on the preamplifier outputs, 0.5 to 1 fF inside the
+   latch) the run ended with 0 errors in 78,052 Newton iterations.
+
 Reference gate drifting between reads (d521cbb)
    With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference
    reached 52 % of its value 1.5 ns after REN at tt. Every PMOS is switched at its source and the
@@ -93,7 +118,7 @@ Tenth-scale clamp rail too weak (d521cbb)
    A sink of I_ref/10 could not take back the charge a read leaves on the lines. The rail
    generator became a half-scale copy with an I_ref/2 sink.
 
-Clamp rail level after a write (1448338 to 1aaf466, twelve attempts in ``readpath_read``)
+Clamp rail level after a write (1448338 to the second pass, sixteen attempts in ``readpath_read``, open)
    The read after a write started with VCL 11 to 61 mV from its level. After a write the written
    column's followers, the DL and DLB followers and a floating RL pushed about 200 fC into the rail,
    which sinks only I_ref/2.
@@ -116,7 +141,22 @@ Clamp rail level after a write (1448338 to 1aaf466, twelve attempts in ``readpat
 
    The one cause behind them was the half-selected cells and a follower rail that can only sink
    its own small current. The second pass removes the half-selected cells and keeps a pulsed
-   pull-down on the data lines after a write.
+   pull-down on the data lines after a write. With the followers gone the column's restore
+   switches joined the written pair, still at the rails, to VCL as soon as CSEL fell, and
+   ``readpath_read`` gave 81.7 mV at tt and 97.9 mV at ss 85 C (DL 9.0 and 12.0 mV off).
+
+   13. A booster on VCL (16 um follower and ten-unit sink, gated by the recovery): its sink ran
+       before its follower and pulled VCL down. Removed.
+   14. The booster gated by WDEN low and the late flag: about 10 mV better at ss 85 C. Removed.
+   15. A write's CSEL held to the finish tap, so the recovery lifts BL and BLB with DL and DLB:
+       48.6 mV at tt and 80.0 mV at ss 85 C, DL 4.7 and 5.7 mV off. The equalizer's 0.5 ns
+       window no longer equalizes the larger pair, and the 0 side reaches only 0.28 V by RESTORE.
+   16. As 15, with the rail generator on through the whole cycle of a write: 63.9 mV at ss 85 C,
+       DL 3.6 mV off. VCL stands about 24 mV low before the next access. Kept.
+
+   The equalize window cannot grow inside the write cycle (it ends near the falling edge at ss),
+   so the next step is a push-pull rail with its stability bench, or a write recovery that
+   starts at the wordline's fall.
 
 Bitline excursion (10ba238 to 0123279, six attempts)
    A stored 1 takes the conveyor from the bleed to about 3.3 I_ref, which moves DL by its own
@@ -133,7 +173,7 @@ Bitline excursion (10ba238 to 0123279, six attempts)
 
    The rail's sag while the half-selected columns loaded it set most of the rest. The second
    pass widens the conveyors to 30/0.5 um and puts the rail at the decision level once the
-   half-selected cells are gone.
+   half-selected cells are gone, and the ss 85 C checkerboard gives 58.8 mV.
 
 Control and calibration logic
 -----------------------------
@@ -162,6 +202,18 @@ Write enable released before the column select (671ba30)
    WDEN fell 0.45 ns before CSEL was down at ss. The CSEL path is stronger and the release tap
    later.
 
+Local wordline timing (second pass, ``logic_control`` at ss 85 C)
+   The divided wordlines had to open within 1 ns of CLK.
+
+   1. Row decode after the address flops: the row deselected at 0.87 ns, after the column enable
+      fell, and glitched the wordline by 37 mV. The row pairs are decoded ahead of the flops.
+   2. One tap for everything: the wordline opened 0.16 ns before CSEL. CSEL, REN and RESTORE take
+      an early tap.
+   3. A delay cell as the early tap: 0.52 to 0.56 ns. Two inverters instead.
+   4. Four inverters there: CSEL level with the wordline. Back to two.
+   5. NOR pull-ups of 2 to 2.5 um: 1.011 to 1.023 ns. 3 um, a 4 um NAND3 and a 1.5 um start
+      buffer give 0.983 to 0.992 ns.
+
 Equalizer on before the write driver was off (d64f77b)
    EQ_N fell 37 to 78 ps before WDEN (``logic_control``), so the equalizer shorted DL to DLB against
    the driver. EQ_N now waits for WDEN through a NOR, and falls 135 to 304 ps after it.
@@ -174,11 +226,20 @@ Reference not settled under the trim override (1448338)
    One settling compare lifted VREFN only to 0.25 V against 0.41 V settled at tt, and the first 0
    read failed at ss 0 C. Four settling compares run under the override before DONE.
 
-Calibration landing low (0123279, corner-run review C3)
+Calibration landing low (0123279, corner-run review C3, open)
    Without mismatch the search returned code 5 at sf 0 C and ff 85 C. The held VREFN remembered the
    previous code (30.5 against 23.6 uA at code 8 at ff), and the first pass at sf ran on a VREFN
-   still rising from 0 V. The second pass settles VREFN before the search and takes each result a
-   cycle later.
+   still rising from 0 V.
+
+   1. Four passes, one a replica cell, averaged with rounding: 19.7 % at worst (first repairs).
+   2. Ten settling compares at code 8 before the search and each result taken a cycle later:
+      passes 3, 8, 3 and 8 at tt without mismatch in the margin bench. Within a pass each window
+      still leaves 0.5 to 0.6 of the code step in VREFN.
+   3. As 2, with four compares on the average before DONE: the first read then sees the settled
+      reference, but the passes still land apart (8, 7, 12 and 3 in the ss 85 C checkerboard).
+
+   The hold of VREFN has to settle a code step in one window. That is a change of the DAC core,
+   not of the FSM, which has only 12 of its 64 cycles left.
 
 Benches
 -------

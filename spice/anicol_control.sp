@@ -122,10 +122,10 @@ xdsense start sense_d VDDP VSS anicol_delay l={sense_l} wc={sense_wc}
 xsense_n sense_d sense_t_n VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xsense_t sense_t_n sense_t VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
-* The close tap ends CSEL, RSEL and REN after the latch has taken its inputs and the wordline is
-* down. The release tap ends WDEN once CSEL is down, so that the driver holds DL while the mux
-* closes and its channel charge cannot pull DL below ground. The finish tap ends the equalizer and
-* the restore gap.
+* The close tap ends a read's CSEL, RSEL and REN after the latch has taken its inputs and the
+* wordline is down. The release tap ends WDEN. The finish tap ends the equalizer, a write's CSEL
+* and the restore gap, so RESTORE holds DL as the mux closes after a write and its channel charge
+* cannot pull DL below ground.
 * The equalizer window lets the recovery followers lift DL and DLB from the rails to near the clamp
 * level before RESTORE, about 0.6 ns at tt. A 0.15 ns window left DL at 50 mV when RESTORE joined
 * it to the rail, and each write pulled VCL about 100 mV down.
@@ -161,11 +161,17 @@ xrwl1_3 rwl1_3x RWL1_3 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 * gates sit near threshold at the clamp level, so CSEL switches only about 0.2 pF. Both phases take
 * the same two stages from the decode, CSEL through a pass gate that is always on, so that their
 * edges cross together and the dummies cancel the mux. The pass gate's size trims that match. The
-* NAND3's wide pull-up ends CSEL quickly, ahead of WDEN.
-xsel0_x start_early col0 close_n sel0_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel1_x start_early col1 close_n sel1_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel2_x start_early col2 close_n sel2_x VDDP VSS anicol_nand3 wn=2u wp=2u
-xsel3_x start_early col3 close_n sel3_x VDDP VSS anicol_nand3 wn=2u wp=2u
+* NAND3's wide pull-up ends CSEL quickly.
+* A read's CSEL ends at the close tap. A write's stays on to the finish tap, through the equalizer
+* and the write recovery, so that the recovery brings BL and BLB back to the clamp level with DL and
+* DLB. Closed at the close tap, the column's restore switches joined the written pair, still at
+* the rails, straight to the clamp rail.
+xsel_hold_n write finish_n sel_hold_n VDDP VSS anicol_nand2
+xsel_open close sel_hold_n sel_open VDDP VSS anicol_nand2 wn=3u wp=3u
+xsel0_x start_early col0 sel_open sel0_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel1_x start_early col1 sel_open sel1_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel2_x start_early col2 sel_open sel2_x VDDP VSS anicol_nand3 wn=2u wp=2u
+xsel3_x start_early col3 sel_open sel3_x VDDP VSS anicol_nand3 wn=2u wp=2u
 xsel0_tp sel0_x VSS sel0_p VDDP sg13_lv_pmos w=4u l=0.13u
 xsel0_tn sel0_x VDDP sel0_p VSS sg13_lv_nmos w=2u l=0.13u
 xsel1_tp sel1_x VSS sel1_p VDDP sg13_lv_pmos w=4u l=0.13u
@@ -230,10 +236,14 @@ xrestore_x restore_go finish_n restore_x VDDP VSS anicol_nand2
 xrestore_a restore_x restore_a VDDP VSS anicol_inv
 xrestore restore_a RESTORE VDDP VSS anicol_inv wn=0.8u wp=1.6u
 
-* Rail generator window from the rising edge of an access to the sense tap after the falling edge.
-* It follows the gated clock, so the rail rests with the chain in an idle cycle, and the keeper in
-* the rail generator holds VCL as it does when the clock stops.
-xvcl_en gclock_n sense_t_n VCL_EN VDDP VSS anicol_nand2 wn=1.2u wp=1.6u
+* Rail generator window from the rising edge of an access to the sense tap after the falling edge,
+* and through the whole cycle of a write, whose equalized pair the rail has to finish lifting. It
+* follows the gated clock, so the rail rests in an idle cycle, and the keeper in the rail generator
+* holds VCL as it does when the clock stops. The write-cycle flop runs on the free clock, so that
+* it clears at the first edge after the write even when no access follows.
+xwrite_d write_d_n write_d VDDP VSS anicol_inv
+xfwcycle write_d clock_n wcycle wcycle_n VDDP VSS anicol_dff
+xvcl_en gclock_n sense_t_n wcycle_n VCL_EN VDDP VSS anicol_nand3 wn=1.2u wp=1.6u
 
 * calibration legs
 xcalleg compare_n CALLEG VDDP VSS anicol_inv wn=0.8u wp=1.6u

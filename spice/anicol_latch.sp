@@ -41,4 +41,12 @@ xreset s1 held_n held VDDP VSS anicol_nor2
 * output driver for the pin load, one stage from held_n
 xdrive held_n Q VDDP VSS anicol_inv wn=1u wp=2u
 
+* wire estimates: preamplifier outputs to the latch inputs, about 10 um, and the latch's own nodes
+cw_pp pp VSS 2f
+cw_pn pn VSS 2f
+cw_x1 x1 VSS 0.5f
+cw_x2 x2 VSS 0.5f
+cw_o1 o1 VSS 1f
+cw_o2 o2 VSS 1f
+
 .ends anicol_latch

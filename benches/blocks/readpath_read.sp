@@ -21,8 +21,8 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 .option rshunt=1e12
 
 * Eight cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
-* 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and CSEL end 3.0, write
-* wordline end 2.9, RESTORE back 3.9. Cycles 0 to 3 read row 0. Cycle 4 writes 0 over a 1 at
+* 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and a read's CSEL end 3.0,
+* write wordline end 2.9, RESTORE and a write's CSEL back 3.9, rail on through a write's cycle. Cycles 0 to 3 read row 0. Cycle 4 writes 0 over a 1 at
 * row 1, cycle 5 reads it, cycle 6 writes 1 over a 0 at row 0 and cycle 7 reads it, all in
 * column 0 of every slice.
 * The held VREFN settles only while REN is high, so the four first reads settle it as the
@@ -115,13 +115,13 @@ vrenn_in renn_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3n {vdd} 3.1n 0 10n 0 10.7n 0 10.8n
 xrenn renn_in ren_n vddp vss anicol_inv wn=3u wp=6u
 vcsel_in csel_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 2.9n 0 3n {vdd} 10n {vdd} 10.7n {vdd} 10.8n 0
 + 12.9n 0 13n {vdd} 20n {vdd} 20.7n {vdd} 20.8n 0 22.9n 0 23n {vdd} 30n {vdd} 30.7n {vdd} 30.8n 0
-+ 32.9n 0 33n {vdd} 40.7n {vdd} 40.8n 0 43n 0 43.1n {vdd} 50.7n {vdd} 50.8n 0 52.9n 0 53n {vdd}
-+ 60.7n {vdd} 60.8n 0 63n 0 63.1n {vdd} 70.7n {vdd} 70.8n 0 72.9n 0 73n {vdd})
++ 32.9n 0 33n {vdd} 40.7n {vdd} 40.8n 0 43.9n 0 44n {vdd} 50.7n {vdd} 50.8n 0 52.9n 0 53n {vdd}
++ 60.7n {vdd} 60.8n 0 63.9n 0 64n {vdd} 70.7n {vdd} 70.8n 0 72.9n 0 73n {vdd})
 xcsel csel_in csel0 vddp vss anicol_inv wn=1.5u wp=3u
 vcseln_in cseln_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.9n {vdd} 3n 0 10n 0 10.7n 0 10.8n {vdd}
 + 12.9n {vdd} 13n 0 20n 0 20.7n 0 20.8n {vdd} 22.9n {vdd} 23n 0 30n 0 30.7n 0 30.8n {vdd}
-+ 32.9n {vdd} 33n 0 40.7n 0 40.8n {vdd} 43n {vdd} 43.1n 0 50.7n 0 50.8n {vdd} 52.9n {vdd} 53n 0
-+ 60.7n 0 60.8n {vdd} 63n {vdd} 63.1n 0 70.7n 0 70.8n {vdd} 72.9n {vdd} 73n 0)
++ 32.9n {vdd} 33n 0 40.7n 0 40.8n {vdd} 43.9n {vdd} 44n 0 50.7n 0 50.8n {vdd} 52.9n {vdd} 53n 0
++ 60.7n 0 60.8n {vdd} 63.9n {vdd} 64n 0 70.7n 0 70.8n {vdd} 72.9n {vdd} 73n 0)
 xcseln cseln_in csel_n0 vddp vss anicol_inv wn=1.5u wp=3u
 vrestore_in restore_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.9n {vdd} 4n 0 10n 0 10.7n 0 10.8n {vdd}
 + 13.9n {vdd} 14n 0 20n 0 20.7n 0 20.8n {vdd} 23.9n {vdd} 24n 0 30n 0 30.7n 0 30.8n {vdd}
@@ -141,9 +141,9 @@ xeqn eqn_in eq_n vddp vss anicol_inv wn=0.8u wp=1.6u
 vd_in d_in 0 pwl(0 {vdd} 10n {vdd} 20n {vdd} 30n {vdd} 55n {vdd} 55.1n 0)
 xd d_in d vddp vss anicol_inv wn=0.6u wp=1.2u
 vvclen_in vclen_in 0 pwl(0 0 5.5n 0 5.6n {vdd} 10n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20n {vdd}
-+ 20.1n 0 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0 45.5n 0
-+ 45.6n {vdd} 50n {vdd} 50.1n 0 55.5n 0 55.6n {vdd} 60n {vdd} 60.1n 0 65.5n 0 65.6n {vdd}
-+ 70n {vdd} 70.1n 0 75.5n 0 75.6n {vdd})
++ 20.1n 0 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0
++ 55.5n 0 55.6n {vdd} 60n {vdd} 60.1n 0
++ 75.5n 0 75.6n {vdd})
 xvclen vclen_in vcl_en vddp vss anicol_inv wn=1.2u wp=1.6u
 vwla_in wla_in 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 2.7n 0 2.8n {vdd} 10n {vdd} 11.5n {vdd} 11.6n 0
 + 12.7n 0 12.8n {vdd} 20n {vdd} 21.5n {vdd} 21.6n 0 22.7n 0 22.8n {vdd} 30n {vdd} 31.5n {vdd}
