@@ -118,7 +118,7 @@ Tenth-scale clamp rail too weak (d521cbb)
    A sink of I_ref/10 could not take back the charge a read leaves on the lines. The rail
    generator became a half-scale copy with an I_ref/2 sink.
 
-Clamp rail level after a write (1448338 to the second pass, sixteen attempts in ``readpath_read``, open)
+Clamp rail level after a write (1448338 to the second pass, seventeen attempts in ``readpath_read``, open)
    The read after a write started with VCL 11 to 61 mV from its level. After a write the written
    column's followers, the DL and DLB followers and a floating RL pushed about 200 fC into the rail,
    which sinks only I_ref/2.
@@ -153,6 +153,10 @@ Clamp rail level after a write (1448338 to the second pass, sixteen attempts in 
        window no longer equalizes the larger pair, and the 0 side reaches only 0.28 V by RESTORE.
    16. As 15, with the rail generator on through the whole cycle of a write: 63.9 mV at ss 85 C,
        DL 3.6 mV off. VCL stands about 24 mV low before the next access. Kept.
+
+   17. As 16, with the PMOS dummy on DL at 1.2/0.25 um in place of 0.6/0.25 um, since the read's
+       start left DL 2.8 to 6.3 mV below VCL at REN: rail 30.8 mV at tt, 24.5 mV at ff 85 C and
+       51.8 mV at sf 0 C, DL within 4.0, 4.5 and 1.8 mV of it. Kept.
 
    The equalize window cannot grow inside the write cycle (it ends near the falling edge at ss),
    so the next step is a push-pull rail with its stability bench, or a write recovery that

@@ -69,7 +69,7 @@ xleg VREFN RL DL legs_on CALLEG VDDP VSS anicol_dac_out
 * PMOS DL dummy, on between reads
 * It gives DL charge back as REN rises, against the conveyor's NMOS dummy, which takes charge
 * from DL before the mux is on.
-xc_dlp DL REN DL VDDP sg13_lv_pmos w=0.6u l=0.25u
+xc_dlp DL REN DL VDDP sg13_lv_pmos w=1.2u l=0.25u
 
 * DLB follower in the read window
 * A stored 0 pulls BLB down through the mux, and the follower supplies that current from VDDP.

@@ -11,8 +11,9 @@ The whole macro is hand-written SPICE on the kit's transistors (the regular 16 x
 slice is typed out by `spice/make_array.py`). The calibration state machine is SystemVerilog, run
 inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs. No block is drawn
 yet, so every figure comes from the schematic, and several rows of the specification are still
-open (see below and `signoff/pending`). `doc/design.rst` describes the circuits, `doc/design_review.rst` the review
-faults and their coverage, and `doc/failures.rst` the design failures met so far.
+open (see below and `signoff/pending`). `doc/design.rst` describes the circuits,
+`doc/design_review.rst` the review faults and their coverage, and `doc/failures.rst` the design
+failures met so far.
 
 ## Block diagram
 
@@ -22,96 +23,27 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
    |   reset synchroniser (VDD) ---- RST_S ---->+   calibration FSM (d_cosim)
    |        | WL_CLAMP, DONE gate              |   CODE[3:0], CAL, RCELL
    v        v                                  v        |
- control: input flops, self-timed REN, WL_EN, SAE, WDEN, EQ_N, RESTORE, VCL_EN
+ control: clock gate, predecode and flops, self-timed CSEL, REN, WL_EN_N, SAE, WDEN, EQ_N, RESTORE
    |                 |                        |
- row decoder 4:16    |             DAC core (replica read stack, binary legs) -> VREFN
- WL drivers, clamps  |             clamp rail generator (half-scale conveyor, keeper) -> VCL
+ 16 global wordlines |             DAC core (replica read stack, binary legs) -> VREFN
+ 64 local drivers,   |             clamp rail generator (half-scale conveyor at the decision
+ clamps on VDD       |             current, keeper) -> VCL
    |                 v                        v
-   +----> bit slice x4: 16 x 4 cells + replica column | bitline hold followers | 4:1 mux |
-                        restore, equalize, write recovery | write driver | conveyor pair, PMOS loads |
-                        reference legs | latch -> Q
+   +----> bit slice x4: 16 x 4 cells + replica column | 4:1 mux | restore, equalize,
+                        write recovery | write driver | conveyor pair, PMOS loads, DLB follower |
+                        reference legs | preamplifier, StrongARM latch -> Q
  power switch: PMOS header VDD -> VDDP, PD buffer on VDD
 ```
 
 ## Results
 
-The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
-`signoff/pending` with their figures. Every figure below comes from the schematic (no block is
-drawn yet). The checkerboard, energy and `readpath_read` figures come from one-thread `signoff sim`
-runs of the design as committed here, and the others from the CI run of 265901f, whose circuits
-equal this commit's (the write bench and the documents changed after it). Every whole-macro run
-named here reached its end; one margin sample at ff stopped at its start (see `signoff/pending`).
+The specification's limits are in `signoff/anicol.limits.toml`, and the project's own rows in
+`signoff/anicol.toml`. Rows not met stand in `signoff/pending` with their figures. Every figure
+below comes from the schematic (no block is drawn yet), from the run named beside it.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| pattern_typical: bits read wrong | 0 | 0 | tt | met |
-| pattern_corners: bits read wrong | 0 | 0 at every corner | tt, ss 0 C, sf, ff, fs, ss 85 C | met |
-| array_contents: stored cells wrong after each pattern | 0 | 0 at every corner | all | met |
-| read_access | 5 ns | 4.82 | ss 0 C | met |
-| read_access_hot | 5 ns | 5.23 | ss 85 C | open |
-| read_energy | 5 pJ | 6.08 | tt | open |
-| read_energy_errors | 0 | 0 | tt | met |
-| retention_current | 1 uA | 0.623 | ff | met |
-| bitline_excursion | 80 mV | 81.0 to 96.4 | every corner | open |
-| sense_margin, calibrated | at least 25 % | 19.7 to 36.6 (8 of 39 samples below 25; the ff sample 6 run stopped at its start) | every corner, 8 samples | open |
-| calibration_cycles | 64 | 19 | every corner | met |
-| model_access, logic rows | | not built yet | | open |
+RESULTS_TABLE
 
-The project's own rows:
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| latch_offset (sigma, 8 samples) | 5 mV | 4.65 to 4.85 at the five corners | met |
-| vcl_drop (whole macro) | 10 mV | 11.5 to 21.8 at the six checkerboard corners | open |
-| dl_offset (whole macro) | 5 mV | 2.4 to 4.7 at the six checkerboard corners | met |
-| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 28.6 (sf 0 C), 11.4 (ff 85 C), 48.1 (ss 85 C) | open |
-| data_line_at_ren (DL against VCL at REN) | 5 mV | 1.4 (sf 0 C), 4.1 (ff 85 C), 3.5 (ss 85 C) | met |
-| half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C | met |
-| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners; conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -31 mV | met |
-| idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs | met |
-
-The read energy splits as control 2.10 pJ, slices (mux, conveyors, latch, hold followers and
-the write recovery) 3.60 pJ, DAC core and clamp rail 0.21 pJ and row decoder 0.15 pJ a read.
-The write recovery's sinks, which keep a write from lifting the clamp rail, brought the
-excursion down from 97 to 124 mV and met the data-line rows, at 0.2 pJ of read energy (see
-`doc/failures.rst`).
-
-## Running it
-
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which
-judges every bench against the specification's rows. Only a run whose last line is `SIGNOFF PASS`
-is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
-
-On a fresh machine:
-
-```
-make checkerboard               # the main job: one whole-macro checkerboard run at tt, 27 C
-make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
-```
-
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `bash .ci/run` installs pytest and NumPy
-and then runs `make test`. Each bench target runs one corner at that corner's own temperature
-(`CORNER=ss TEMP=85` for the slow corner at 85 C): `make energy`, `make retention CORNER=ff`,
-`make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
-block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
-also run at any corner through signoff, for example
-`signoff sim signoff/anicol.toml readpath_latch --corner ss`, and `make crossings` runs each
-block's shortest bench at the four crossings of the specification's ranges (see below).
-
-## Layout of the repository
-
-| Folder | Contents |
-|---|---|
-| `spice/` | one subcircuit a file; `anicol.sp` is the top cell, `anicol_levels.sp` includes the levels above the leaf cells |
-| `rtl/` | the calibration FSM |
-| `benches/` | whole-macro decks run by signoff; `benches/blocks/` block benches; `benches/generated/` stimulus written by `benchlib/sequences.py` |
-| `benchlib/` | stimulus generation and the figures computed in Python |
-| `tests/` | pytest cases for the figure code and the stimulus |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design notes, design review table and design failures |
-
-## Pins
+## Interface
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -123,9 +55,49 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 | Q[3:0] | out | read data, held until the next read; slice 0's bit shows the compares during calibration |
 | PD | in | static; 1 switches the periphery off while the array keeps its data |
 | TRIM_OVR, TRIM[3:0] | in | static; TRIM_OVR = 1 applies TRIM in place of the calibrated code |
-| DONE | out | 1 once the reference is set; accesses are ignored before it |
+| DONE | out | 1 once the reference is set, 52 clock edges after the reset release (12 under the trim override); accesses are ignored before it |
 | CODE[3:0] | out | the code in use |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Running it
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and
+pytest, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (for the
+FSM's flow), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command,
+which judges every bench against the specification's rows. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
+
+On a fresh machine:
+
+```
+make checkerboard               # the main job: one whole-macro checkerboard run at tt, 27 C
+make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
+```
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `FLOW_HOME` the flow scripts' `flow`
+folder. `bash .ci/run` installs pytest and NumPy and then runs `make test`. Each bench target runs
+one corner at that corner's own temperature (`CORNER=ss TEMP=85` for the slow corner at 85 C):
+`make energy`, `make retention CORNER=ff`, `make idle CORNER=ff`, `make wake CORNER=ff`,
+`make margin` (eight mismatch samples) and `make blocks`, which runs every block bench under
+`benches/blocks/` at the typical corner with plain ngspice. `make -f mk/fsm.mk fsm-reset` and
+`fsm-flow` run the FSM's reset test and its OpenROAD flow. The block benches also run at any
+corner through signoff, for example `signoff sim signoff/anicol.toml readpath_latch --corner ss`,
+and `make crossings` runs each block's shortest bench at the four crossings of the
+specification's ranges (see below).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file; `anicol.sp` is the top cell, `anicol_levels.sp` includes the levels above the leaf cells |
+| `rtl/` | the calibration FSM |
+| `benches/logic/` | the FSM's reset test in Icarus and its OpenROAD flow script |
+| `benches/` | whole-macro decks run by signoff; `benches/blocks/` block benches; `benches/generated/` stimulus written by `benchlib/sequences.py` |
+| `benchlib/` | stimulus generation and the figures computed in Python |
+| `tests/` | pytest cases for the figure code and the stimulus |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design notes, design review table and design failures |
 
 ## Simulation cost
 
@@ -152,8 +124,11 @@ settings above bring a run to 25 to 31 minutes with no stop.
 
 ## Runs at the crossings
 
-Each block's shortest bench ran once outside CI at the crossings of the specification's ranges,
-with `make crossings` (schematic, one thread a run). The design has no resistors or capacitors
+The table below is that of the first repairs. The crossings have not been run on the second pass
+(divided wordlines, the new conveyor, rail, preamplifier and latch, the gated control), so they
+stand as an open item (`crossings_second_pass` in `signoff/pending`). Each block's shortest bench
+ran once outside CI at the crossings of the specification's ranges, with `make crossings`
+(schematic, one thread a run). The design has no resistors or capacitors
 from the kit, so there is no passives-against-transistors case. The logic, row decoder, cell,
 power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
 apart from the column mux's write-only BLB halves, and ``logic_control`` on commit d26b988 with
