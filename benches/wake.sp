@@ -1,4 +1,4 @@
-* Anicol wake-up: calibration and traffic, a power-down between reads, a wake-up with a new search, then a power-down under the trim override and its wake-up
+* Anicol wake-up: traffic under the trim override, a power-down between reads, a wake-up with a search, then a power-down under the trim override and its wake-up
 .include ../spice/anicol_levels.sp
 .include generated/wake_stim.sp
 .include generated/checkerboard_ic.sp
@@ -6,11 +6,13 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* PD high for two spans with the clock running; TRIM_OVR rises inside the second, with TRIM at 8
+* PD high for two spans with the clock running. TRIM_OVR, with TRIM at 8, is high from the start,
+* falls inside the first span and rises again inside the second.
 vpd pd_src 0 pwl(0 0 {tpd1} 0 {tpd1 + 0.1n} {vdd} {tpd1_end} {vdd} {tpd1_end + 0.1n} 0
 + {tpd2} 0 {tpd2 + 0.1n} {vdd} {tpd2_end} {vdd} {tpd2_end + 0.1n} 0)
 rpd pd_src PD 500
-vovr ovr_src 0 pwl(0 0 {(tpd2 + tpd2_end) / 2} 0 {(tpd2 + tpd2_end) / 2 + 0.1n} {vdd})
+vovr ovr_src 0 pwl(0 {vdd} {(tpd1 + tpd1_end) / 2} {vdd} {(tpd1 + tpd1_end) / 2 + 0.1n} 0
++ {(tpd2 + tpd2_end) / 2} 0 {(tpd2 + tpd2_end) / 2 + 0.1n} {vdd})
 rovr ovr_src TRIM_OVR 500
 vtrim3 trim3_src 0 {vdd}
 rtrim3 trim3_src TRIM3 500

@@ -92,18 +92,19 @@ def idle():
     return program
 
 
-WAKE_PD_CYCLES = 10     # power-down span of the wake bench, with the clock running
-WAKE_TRIM = 8           # code applied through the trim override at the second wake-up
+WAKE_PD_CYCLES = 5      # power-down span of the wake bench, with the clock running
+WAKE_TRIM = 8           # code applied through the trim override
 
 
 def wake():
-    """Calibration and traffic, a power-down between two reads, a wake-up with a new search and
-    reads, then a power-down under which TRIM_OVR rises, and reads after that wake-up.
+    """Traffic under the trim override, a power-down between two reads under which TRIM_OVR falls,
+    a wake-up with a search and reads, then a power-down under which TRIM_OVR rises again, and
+    reads after that wake-up. The first search is the checkerboard's, at the same corners.
 
     Returns the program and the power-down spans, each from the falling clock edge after the last
     access to a falling edge WAKE_PD_CYCLES later."""
     program = Program()
-    program.idle(CAL_WAIT)
+    program.idle(OVERRIDE_WAIT)
     for word, data in idle_words():
         program.write(word, data)
     for word, _data in idle_words():

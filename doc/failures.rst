@@ -95,11 +95,16 @@ OUT above the supply between reads (second pass)
    14.9 mV. Two 4/0.13 um PMOS switches gated by REN tie OUT and OUTR to VDDP between reads, which
    leaves 0.9 to 1.5 mV.
 
-Checkerboard stopped as the new latch fired (second pass)
+Whole-macro runs stopped as the new latch fired (second pass)
    The ss 85 C checkerboard stopped at 533 ns, 0.15 ns after SAE rose in a compare of about 5 mV,
-   with "timestep too small" and no recorded cause. The latch's internal nodes had no wire load.
-   With estimated wire loads on them (2 fF on the preamplifier outputs, 0.5 to 1 fF inside the
-   latch) the run ended with 0 errors in 78,052 Newton iterations.
+   with "timestep too small" and no recorded cause. With estimated wire loads on the latch's
+   internal nodes (2 fF on the preamplifier outputs, 0.5 to 1 fF inside the latch) that run ended
+   with 0 errors in 78,052 Newton iterations, but in the first CI rehearsal of the design the
+   checkerboards at ff (141.7 ns), sf (172.5 ns) and ss 0 C (533.0 ns), the retention run and
+   three of the first five tt margin samples stopped the same way, each while SAE rose in a
+   compare. ``itl4=100`` stopped at the same times to the picosecond, so Newton's iteration limit
+   is not the cause, while Gear integration carried the ff checkerboard past its stop. The
+   whole-macro settings use Gear integration at reltol 5e-4.
 
 Reference gate drifting between reads (d521cbb)
    With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference

@@ -103,7 +103,7 @@ specification's ranges (see below).
 
 One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
 machine), from the runs of this design unless the table says otherwise, with the whole-macro
-settings: trapezoidal integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
+settings: Gear integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
 and a start from initial conditions on the cells and the periphery's latches.
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
@@ -165,4 +165,4 @@ design failures). The rail error and, at the fast and cold crossings, the stored
 over their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
 reference stands at 46 % of its DC value. The calibration searches with the same held
 reference, but the low value belongs with the open reference items in `signoff/pending`
-(`vrefn_idle`, `wake_override`).
+(`vrefn_idle`).
