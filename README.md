@@ -41,7 +41,39 @@ The specification's limits are in `signoff/anicol.limits.toml`, and the project'
 `signoff/anicol.toml`. Rows not met stand in `signoff/pending` with their figures. Every figure
 below comes from the schematic (no block is drawn yet), from the run named beside it.
 
-RESULTS_TABLE
+The whole-macro figures come from one-thread `signoff sim` runs made while the second pass was
+merged, each on the design as it stood then, and are named by run: `cb_wire_ss85` (checkerboard
+at ss, 1.08 V, 85 C, with trapezoidal integration, before a write's column select and the rail
+were held through the write recovery and before the DL dummy grew) and `energy2_tt` (energy at tt,
+with the column select held but before the rail's write window and the DL dummy). The block
+figures come from `readpath_read` runs `rr4_*` of commit a7710d3, `readpath_conveyor` and
+`readpath_latch` runs of the read path's own branch (merged in 8853b90) and `logic_control` runs
+of the rows' branch (980b839). The CI run of the committed design gives every row at every corner;
+its figures were not in hand when this page was written.
+
+| Row | Limit | Figure | Corner, run | Status |
+|---|---|---|---|---|
+| pattern_corners: bits read wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
+| array_contents: stored cells wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
+| read_access, read_access_hot | 5 ns | 3.99 | ss 85 C, `cb_wire_ss85` | met there |
+| read_energy | 5 pJ | 4.22 (control 2.46, slices 1.40, DAC and rail 0.26, rows 0.07) | tt, `energy2_tt` | met |
+| idle cycle, CS low (own row) | 0.1 pJ | 0.031 | tt, `energy2_tt` | met |
+| bitline_excursion | 80 mV | 58.8 | ss 85 C, `cb_wire_ss85` | met there |
+| calibration_cycles | 64 | 52 | ss 85 C, `cb_wire_ss85` | met |
+| compare_slack (own row) | 0 ns | 10.7 | ss 85 C, `cb_wire_ss85` | met |
+| vcl_drop (own row) | 10 mV | 19.0 | ss 85 C, `cb_wire_ss85` | open |
+| dl_offset (own row) | 5 mV | 4.46 | ss 85 C, `cb_wire_ss85` | met there |
+| rail_level (own row, `readpath_read`) | 10 mV | 30.8 (tt), 24.5 (ff 85 C), 51.8 (sf 0 C) | `rr4_*` | open |
+| data_line_at_ren (own row) | 5 mV | 4.0 (tt), 4.5 (ff 85 C), 1.8 (sf 0 C) | `rr4_*` | met |
+| out_between_reads (own row) | 10 mV | 0.8 to 1.3 | `rr4_*` | met |
+| latch_offset (own row, 20 samples) | 5 mV | 2.26 to 3.31 | five corners | met |
+| latch_offset_budget (own row, 20 samples) | 3 mV | 3.31 (ss 85 C), 3.24 (ff 85 C) | | open |
+| SAE to Q | | 0.68 ns | ss 85 C, `readpath_latch` | printed |
+| CLK to local wordline | | 0.98 ns | ss 85 C, `logic_control` | printed |
+| sense_margin, calibrated | at least 25 % | pass codes 8, 7, 12 and 3 in one search | every corner | open |
+| logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | 0, 0 ns, 0 ns, 0 | 0, 1.85, 0.10, 0 | `fsm` and `flow` benches | met |
+| retention_current, wake_errors, idle_read, the array_write rows | | | CI run | see the CI run |
+| model_access, logic_bench | | not built yet | | open |
 
 ## Interface
 
@@ -101,26 +133,23 @@ specification's ranges (see below).
 
 ## Simulation cost
 
-One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
-machine), from the runs of this design unless the table says otherwise, with the whole-macro
-settings: Gear integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
-and a start from initial conditions on the cells and the periphery's latches.
+One-thread CPU of runs of the second pass (ngspice's own analysis time, several runs side by side
+on an 8-core machine). The whole-macro settings are Gear integration, reltol 5e-4, the KLU solver,
+`xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
+periphery's latches. The two figures below were taken under trapezoidal integration, which the
+new latch made stop in several runs (see the design failures), so Gear runs cost more.
 
-| Bench | Circuit | Runs | CPU of one run | Newton iterations |
+| Bench | Circuit | Runs in CI | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run of 265901f) | |
-| energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
-| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run of 265901f) | |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 159 to 224 s (CI run of 265901f; the ff sample 6 run stopped at its start) | about 20,000 |
-| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
-| array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
+| checkerboard | whole macro, 1.245 us, 122 clock cycles | 6 | 2140 s (`cb_wire_ss85`, trapezoidal) | 78,052 |
+| energy | whole macro, 275 ns | 1 | 569 s (`energy_rows_tt`, trapezoidal) | 20,735 |
+| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | about 42,000 |
 
-The whole of `bash .ci/run` took 68 minutes of wall time on 8 cores for this design, inside
-CI's 120 minutes but over the 45 aimed at. The six checkerboard runs set the pace, and the
-planted fault's retention run comes after them. The first cut's checkerboard took 54 to 57 minutes
-a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and the
-settings above bring a run to 25 to 31 minutes with no stop.
+The macro now holds 3875 MOSFETs against 4153 before the second pass (control 745, row decoder
+with the local drivers 384, each slice 643). The calibration takes 52 cycles instead of 19, so
+every whole-macro run is 33 cycles longer than before. The CI run of the design as committed here
+had not ended when this page was written, so its wall time is not recorded yet. The first repairs'
+CI took 68 minutes on 8 cores.
 
 ## Runs at the crossings
 
