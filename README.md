@@ -45,7 +45,8 @@ The whole-macro figures come from one-thread `signoff sim` runs made while the s
 merged, each on the design as it stood then, and are named by run: `cb_wire_ss85` (checkerboard
 at ss, 1.08 V, 85 C, with trapezoidal integration, before a write's column select and the rail
 were held through the write recovery and before the DL dummy grew) and `energy2_tt` (energy at tt,
-with the column select held but before the rail's write window and the DL dummy). The block
+with the column select held but before the rail's write window and the DL dummy), and the CI
+rehearsal of commit a055cae, whose circuits equal this commit's, where its runs had ended. The block
 figures come from `readpath_read` runs `rr4_*` of commit a7710d3, `readpath_conveyor` and
 `readpath_latch` runs of the read path's own branch (merged in 8853b90) and `logic_control` runs
 of the rows' branch (980b839). The CI run of the committed design gives every row at every corner;
@@ -56,8 +57,8 @@ its figures were not in hand when this page was written.
 | pattern_corners: bits read wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
 | array_contents: stored cells wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
 | read_access, read_access_hot | 5 ns | 3.99 | ss 85 C, `cb_wire_ss85` | met there |
-| read_energy | 5 pJ | 4.22 (control 2.46, slices 1.40, DAC and rail 0.26, rows 0.07) | tt, `energy2_tt` | met |
-| idle cycle, CS low (own row) | 0.1 pJ | 0.031 | tt, `energy2_tt` | met |
+| read_energy | 5 pJ | 4.21 (control 2.47, slices 1.40, DAC and rail 0.26, rows 0.07) | tt, CI rehearsal of a055cae | met |
+| idle cycle, CS low (own row) | 0.1 pJ | 0.036 | tt, CI rehearsal of a055cae | met |
 | bitline_excursion | 80 mV | 58.8 | ss 85 C, `cb_wire_ss85` | met there |
 | calibration_cycles | 64 | 52 | ss 85 C, `cb_wire_ss85` | met |
 | compare_slack (own row) | 0 ns | 10.7 | ss 85 C, `cb_wire_ss85` | met |
@@ -142,7 +143,7 @@ new latch made stop in several runs (see the design failures), so Gear runs cost
 | Bench | Circuit | Runs in CI | CPU of one run | Newton iterations |
 |---|---|---|---|---|
 | checkerboard | whole macro, 1.245 us, 122 clock cycles | 6 | 2140 s (`cb_wire_ss85`, trapezoidal) | 78,052 |
-| energy | whole macro, 275 ns | 1 | 569 s (`energy_rows_tt`, trapezoidal) | 20,735 |
+| energy | whole macro, 275 ns | 1 | 779 s (CI rehearsal of a055cae, Gear) | 25,931 |
 | readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | about 42,000 |
 
 The macro now holds 3875 MOSFETs against 4153 before the second pass (control 745, row decoder
