@@ -104,7 +104,11 @@ Whole-macro runs stopped as the new latch fired (second pass)
    three of the first five tt margin samples stopped the same way, each while SAE rose in a
    compare. ``itl4=100`` stopped at the same times to the picosecond, so Newton's iteration limit
    is not the cause, while Gear integration carried the ff checkerboard past its stop. The
-   whole-macro settings use Gear integration at reltol 5e-4.
+   whole-macro settings use Gear integration at reltol 5e-4. In the CI rehearsal of a055cae with
+   Gear the tt checkerboard then stopped at 941.3 ns, 1.3 ns into a write, with the same
+   signature, while energy, retention and the first tt margin samples ended. Open: the stops move
+   with the integration method, as the first repairs' margin stop did, and no setting tried
+   carries every run.
 
 Reference gate drifting between reads (d521cbb)
    With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference
