@@ -54,16 +54,16 @@ its figures were not in hand when this page was written.
 
 | Row | Limit | Figure | Corner, run | Status |
 |---|---|---|---|---|
-| pattern_corners: bits read wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
+| pattern_corners: bits read wrong | 0 | 0 at ss 0 C and ss 85 C; the tt run stopped at 941.3 ns | CI rehearsal of a055cae | tt not measured |
 | array_contents: stored cells wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
-| read_access, read_access_hot | 5 ns | 3.99 | ss 85 C, `cb_wire_ss85` | met there |
+| read_access, read_access_hot | 5 ns | 3.66 (ss 0 C), 3.96 (ss 85 C) | CI rehearsal of a055cae | met |
 | read_energy | 5 pJ | 4.21 (control 2.47, slices 1.40, DAC and rail 0.26, rows 0.07) | tt, CI rehearsal of a055cae | met |
 | idle cycle, CS low (own row) | 0.1 pJ | 0.036 | tt, CI rehearsal of a055cae | met |
-| bitline_excursion | 80 mV | 58.8 | ss 85 C, `cb_wire_ss85` | met there |
+| bitline_excursion | 80 mV | 47.3 (ss 0 C), 56.2 (ss 85 C) | CI rehearsal of a055cae | met there |
 | calibration_cycles | 64 | 52 | ss 85 C, `cb_wire_ss85` | met |
-| compare_slack (own row) | 0 ns | 10.7 | ss 85 C, `cb_wire_ss85` | met |
-| vcl_drop (own row) | 10 mV | 19.0 | ss 85 C, `cb_wire_ss85` | open |
-| dl_offset (own row) | 5 mV | 4.46 | ss 85 C, `cb_wire_ss85` | met there |
+| compare_slack (own row) | 0 ns | 10.8 | ss 85 C, CI rehearsal of a055cae | met |
+| vcl_drop (own row) | 10 mV | 20.6 (ss 0 C), 17.0 (ss 85 C) | CI rehearsal of a055cae | open |
+| dl_offset (own row) | 5 mV | 6.29 (ss 0 C), 3.67 (ss 85 C) | CI rehearsal of a055cae | missed at ss 0 C, a met row lost |
 | rail_level (own row, `readpath_read`) | 10 mV | 30.8 (tt), 24.5 (ff 85 C), 51.8 (sf 0 C) | `rr4_*` | open |
 | data_line_at_ren (own row) | 5 mV | 4.0 (tt), 4.5 (ff 85 C), 1.8 (sf 0 C) | `rr4_*` | met |
 | out_between_reads (own row) | 10 mV | 0.8 to 1.3 | `rr4_*` | met |
