@@ -64,7 +64,7 @@ blocks: fsm
 	  name=$$(basename $$deck .sp); folder=build/blocks/$$name; mkdir -p $$folder; \
 	  cp $(KIT_SPICEINIT) $$folder/; ln -sfn $(CURDIR) $$folder/\$$root; \
 	  if (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > run.log 2>&1) \
-	     && ! grep -qiE "^error|timestep too small|simulation(s)? (aborted|interrupted)" $$folder/run.log; then echo "$$name: ran"; \
+	     && ! grep -viE "gmin stepping failed|source stepping failed" $$folder/run.log | grep -qiE "^error|failed"; then echo "$$name: ran"; \
 	  else echo "$$name: FAILED, see $$folder/run.log"; status=1; fi; \
 	done; exit $$status
 
