@@ -15,8 +15,9 @@ stimulus:
 	$(PYTHON) -m benchlib.sequences
 	cd spice && $(PYTHON) make_array.py
 
-# the whole check that CI runs
-test: fsm pytest signoff
+# the whole check that CI runs; the Python tests run beside the simulations
+test: fsm
+	$(MAKE) -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -61,6 +61,7 @@ ccode3 CODE3 0 20f
 .meas tran rest_pj param='read_pj - control_pj - fsm_pj - rows_pj - reference_pj - slices_pj'
 
 .control
+set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) v(xdut.sae) v(xdut.vrefn)
 + v(xdut.xslice1.xperiphery.out) v(xdut.xslice1.xperiphery.outr) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
 run

@@ -37,13 +37,145 @@ xcontrol CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0
 + WD0 WD1 WD2 WD3 REN REN_N WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 SAE WDEN EQ_N RESTORE VCL_EN CALLEG
 + VDDP VSS anicol_control
-xrowdec ROW_LO0 ROW_LO1 ROW_LO2 ROW_LO3 ROW_HI0 ROW_HI1 ROW_HI2 ROW_HI3
-+ WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP
-+ WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
-+ WL4_0 WL4_1 WL4_2 WL4_3 WL5_0 WL5_1 WL5_2 WL5_3 WL6_0 WL6_1 WL6_2 WL6_3 WL7_0 WL7_1 WL7_2 WL7_3
-+ WL8_0 WL8_1 WL8_2 WL8_3 WL9_0 WL9_1 WL9_2 WL9_3 WL10_0 WL10_1 WL10_2 WL10_3 WL11_0 WL11_1 WL11_2 WL11_3
-+ WL12_0 WL12_1 WL12_2 WL12_3 WL13_0 WL13_1 WL13_2 WL13_3 WL14_0 WL14_1 WL14_2 WL14_3 WL15_0 WL15_1 WL15_2 WL15_3
-+ VDDP VDD VSS anicol_rowdec
+* Row 0, which the reads use, has its global wordline and four local drivers as in the row decoder.
+* The other 15 rows stand still, so their drivers are the gate loads they put on the lines and the
+* pull-down that holds their wordlines: 5.1 fF a NOR2 input on WL_EN_N, 7.1 fF a NAND2 input on the
+* predecodes and 0.85 fF a clamp gate (gate charge at tt), and about 3 kohm from each wordline.
+xnand_wl0 ROW_HI0 ROW_LO0 wl_n0 VDDP VSS anicol_nand2 wn=1.5u wp=2u
+xlocal0 wl_n0 WL_EN_N0 WL_EN_N1 WL_EN_N2 WL_EN_N3 WL_CLAMP WL0_0 WL0_1 WL0_2 WL0_3 VDDP VSS anicol_lwl
+cl_wl_en_n0 WL_EN_N0 VSS 77f
+cl_wl_en_n1 WL_EN_N1 VSS 77f
+cl_wl_en_n2 WL_EN_N2 VSS 77f
+cl_wl_en_n3 WL_EN_N3 VSS 77f
+cl_wl_clamp WL_CLAMP VSS 51f
+cl_row_lo0 ROW_LO0 VSS 21f
+cl_row_hi0 ROW_HI0 VSS 21f
+cl_row_lo1 ROW_LO1 VSS 28f
+cl_row_hi1 ROW_HI1 VSS 28f
+cl_row_lo2 ROW_LO2 VSS 28f
+cl_row_hi2 ROW_HI2 VSS 28f
+cl_row_lo3 ROW_LO3 VSS 28f
+cl_row_hi3 ROW_HI3 VSS 28f
+rhold_wl1_0 WL1_0 VSS 3k
+cwire_wl1_0 WL1_0 VSS 8f
+rhold_wl1_1 WL1_1 VSS 3k
+cwire_wl1_1 WL1_1 VSS 8f
+rhold_wl1_2 WL1_2 VSS 3k
+cwire_wl1_2 WL1_2 VSS 8f
+rhold_wl1_3 WL1_3 VSS 3k
+cwire_wl1_3 WL1_3 VSS 8f
+rhold_wl2_0 WL2_0 VSS 3k
+cwire_wl2_0 WL2_0 VSS 8f
+rhold_wl2_1 WL2_1 VSS 3k
+cwire_wl2_1 WL2_1 VSS 8f
+rhold_wl2_2 WL2_2 VSS 3k
+cwire_wl2_2 WL2_2 VSS 8f
+rhold_wl2_3 WL2_3 VSS 3k
+cwire_wl2_3 WL2_3 VSS 8f
+rhold_wl3_0 WL3_0 VSS 3k
+cwire_wl3_0 WL3_0 VSS 8f
+rhold_wl3_1 WL3_1 VSS 3k
+cwire_wl3_1 WL3_1 VSS 8f
+rhold_wl3_2 WL3_2 VSS 3k
+cwire_wl3_2 WL3_2 VSS 8f
+rhold_wl3_3 WL3_3 VSS 3k
+cwire_wl3_3 WL3_3 VSS 8f
+rhold_wl4_0 WL4_0 VSS 3k
+cwire_wl4_0 WL4_0 VSS 8f
+rhold_wl4_1 WL4_1 VSS 3k
+cwire_wl4_1 WL4_1 VSS 8f
+rhold_wl4_2 WL4_2 VSS 3k
+cwire_wl4_2 WL4_2 VSS 8f
+rhold_wl4_3 WL4_3 VSS 3k
+cwire_wl4_3 WL4_3 VSS 8f
+rhold_wl5_0 WL5_0 VSS 3k
+cwire_wl5_0 WL5_0 VSS 8f
+rhold_wl5_1 WL5_1 VSS 3k
+cwire_wl5_1 WL5_1 VSS 8f
+rhold_wl5_2 WL5_2 VSS 3k
+cwire_wl5_2 WL5_2 VSS 8f
+rhold_wl5_3 WL5_3 VSS 3k
+cwire_wl5_3 WL5_3 VSS 8f
+rhold_wl6_0 WL6_0 VSS 3k
+cwire_wl6_0 WL6_0 VSS 8f
+rhold_wl6_1 WL6_1 VSS 3k
+cwire_wl6_1 WL6_1 VSS 8f
+rhold_wl6_2 WL6_2 VSS 3k
+cwire_wl6_2 WL6_2 VSS 8f
+rhold_wl6_3 WL6_3 VSS 3k
+cwire_wl6_3 WL6_3 VSS 8f
+rhold_wl7_0 WL7_0 VSS 3k
+cwire_wl7_0 WL7_0 VSS 8f
+rhold_wl7_1 WL7_1 VSS 3k
+cwire_wl7_1 WL7_1 VSS 8f
+rhold_wl7_2 WL7_2 VSS 3k
+cwire_wl7_2 WL7_2 VSS 8f
+rhold_wl7_3 WL7_3 VSS 3k
+cwire_wl7_3 WL7_3 VSS 8f
+rhold_wl8_0 WL8_0 VSS 3k
+cwire_wl8_0 WL8_0 VSS 8f
+rhold_wl8_1 WL8_1 VSS 3k
+cwire_wl8_1 WL8_1 VSS 8f
+rhold_wl8_2 WL8_2 VSS 3k
+cwire_wl8_2 WL8_2 VSS 8f
+rhold_wl8_3 WL8_3 VSS 3k
+cwire_wl8_3 WL8_3 VSS 8f
+rhold_wl9_0 WL9_0 VSS 3k
+cwire_wl9_0 WL9_0 VSS 8f
+rhold_wl9_1 WL9_1 VSS 3k
+cwire_wl9_1 WL9_1 VSS 8f
+rhold_wl9_2 WL9_2 VSS 3k
+cwire_wl9_2 WL9_2 VSS 8f
+rhold_wl9_3 WL9_3 VSS 3k
+cwire_wl9_3 WL9_3 VSS 8f
+rhold_wl10_0 WL10_0 VSS 3k
+cwire_wl10_0 WL10_0 VSS 8f
+rhold_wl10_1 WL10_1 VSS 3k
+cwire_wl10_1 WL10_1 VSS 8f
+rhold_wl10_2 WL10_2 VSS 3k
+cwire_wl10_2 WL10_2 VSS 8f
+rhold_wl10_3 WL10_3 VSS 3k
+cwire_wl10_3 WL10_3 VSS 8f
+rhold_wl11_0 WL11_0 VSS 3k
+cwire_wl11_0 WL11_0 VSS 8f
+rhold_wl11_1 WL11_1 VSS 3k
+cwire_wl11_1 WL11_1 VSS 8f
+rhold_wl11_2 WL11_2 VSS 3k
+cwire_wl11_2 WL11_2 VSS 8f
+rhold_wl11_3 WL11_3 VSS 3k
+cwire_wl11_3 WL11_3 VSS 8f
+rhold_wl12_0 WL12_0 VSS 3k
+cwire_wl12_0 WL12_0 VSS 8f
+rhold_wl12_1 WL12_1 VSS 3k
+cwire_wl12_1 WL12_1 VSS 8f
+rhold_wl12_2 WL12_2 VSS 3k
+cwire_wl12_2 WL12_2 VSS 8f
+rhold_wl12_3 WL12_3 VSS 3k
+cwire_wl12_3 WL12_3 VSS 8f
+rhold_wl13_0 WL13_0 VSS 3k
+cwire_wl13_0 WL13_0 VSS 8f
+rhold_wl13_1 WL13_1 VSS 3k
+cwire_wl13_1 WL13_1 VSS 8f
+rhold_wl13_2 WL13_2 VSS 3k
+cwire_wl13_2 WL13_2 VSS 8f
+rhold_wl13_3 WL13_3 VSS 3k
+cwire_wl13_3 WL13_3 VSS 8f
+rhold_wl14_0 WL14_0 VSS 3k
+cwire_wl14_0 WL14_0 VSS 8f
+rhold_wl14_1 WL14_1 VSS 3k
+cwire_wl14_1 WL14_1 VSS 8f
+rhold_wl14_2 WL14_2 VSS 3k
+cwire_wl14_2 WL14_2 VSS 8f
+rhold_wl14_3 WL14_3 VSS 3k
+cwire_wl14_3 WL14_3 VSS 8f
+rhold_wl15_0 WL15_0 VSS 3k
+cwire_wl15_0 WL15_0 VSS 8f
+rhold_wl15_1 WL15_1 VSS 3k
+cwire_wl15_1 WL15_1 VSS 8f
+rhold_wl15_2 WL15_2 VSS 3k
+cwire_wl15_2 WL15_2 VSS 8f
+rhold_wl15_3 WL15_3 VSS 3k
+cwire_wl15_3 WL15_3 VSS 8f
 xdac CODE0 CODE1 CODE2 CODE3 REN REN_N VREFN VDDP VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
 

@@ -39,6 +39,7 @@ ccode3 CODE3 0 20f
 .meas tran done_pd_mv param='max(done_pd1, done_pd2) * 1e3'
 
 .control
+set num_threads=1
 save v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(code0) v(code1) v(code2) v(code3)
 run
 rusage all

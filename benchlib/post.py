@@ -89,12 +89,11 @@ def energy(folder, vdd, generated=GENERATED):
 
 
 def retention(folder, vdd, generated=GENERATED):
-    schedule = _schedule(generated, "retention")
-    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
-    waves = named_waves(folder / "retention.dat", probes)
-    results = figures.read_results(waves, schedule, vdd)
-    yield "wake_errors", figures.error_count(results)
-    yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
+    """Every array cell at the end of the power-down, against the contents it started with."""
+    data = _schedule(generated, "retention")
+    nodes = (Path(generated) / "cell_nodes.txt").read_text().split()
+    cells = read_snapshots(folder / "cells.dat")
+    yield "cell_errors", figures.stored_errors(cells, nodes, data["snapshots"], vdd)
 
 
 def wake(folder, vdd, generated=GENERATED):

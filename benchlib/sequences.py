@@ -121,32 +121,14 @@ def wake():
     return program, spans
 
 
-PD_TIME = 300e-9        # power-down span at the start of the retention bench
+PD_TIME = 300e-9        # power-down span of the retention bench, from the start
+RETENTION_SNAPSHOT = PD_TIME - 1e-9
 
 
 def retention():
-    """Power-down from the start, wake-up, recalibration and four reads of the initial contents."""
-    program = Program(start=PD_TIME + 20e-9, reset_cycles=1)
-    program.idle(CAL_WAIT)
-    for word in retention_reads():
-        program.read(word)
-    program.idle(1)
-    return program
-
-
-def retention_reads():
-    """Words read after wake-up, chosen so that every Q bit toggles on every read."""
-    memory = initial_memory()
-    chosen = []
-    last = None
-    for word in range(ROWS * COLUMNS):
-        value = memory[word]
-        if last is None or value == last ^ 0xF:
-            chosen.append(word)
-            last = value
-        if len(chosen) == 4:
-            break
-    return chosen
+    """The pins stand still with the periphery powered down from the start. The wake-up that
+    follows a power-down is the wake bench's."""
+    return Program(start=PD_TIME + 20e-9, reset_cycles=1)
 
 
 def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
@@ -380,12 +362,16 @@ def write_all(folder):
     write_wake(folder, memory)
 
     program = retention()
+    data = {"snapshots": [{"time": RETENTION_SNAPSHOT,
+                           "memory": {str(k): v for k, v in sorted(memory.items())}}]}
     (folder / "retention_stim.sp").write_text(
         HEADER.format("retention") + "\n".join(pwl_sources(program, leave_out=("RST_N",))) + "\n"
-        + tran_line(program.end) + f"\n.param tpd={PD_TIME:.4e}\n")
-    (folder / "retention.json").write_text(json.dumps(schedule(program, memory), indent=1) + "\n")
+        + tran_line(PD_TIME) + f"\n.param tpd={PD_TIME:.4e}\n")
+    (folder / "retention.json").write_text(json.dumps(data, indent=1) + "\n")
     (folder / "retention_ic.sp").write_text(
         HEADER.format("retention") + "\n".join(cell_ic_lines(memory)) + "\n")
+    (folder / "retention_probes.sp").write_text(
+        HEADER.format("retention") + "\n".join(probe_control_lines([RETENTION_SNAPSHOT])) + "\n")
 
 
 def write_idle(folder, memory):

@@ -259,16 +259,24 @@ def test_energy_without_reads_fails(tmp_path):
         dict(post.energy(tmp_path, VDD, tmp_path))
 
 
-def test_retention_wake_up(tmp_path):
-    waves, schedule = macro_waves([0x5, 0xA])
-    time = waves["time"]
-    waves["rst_n"] = np.full_like(time, VDD)
-    waves["pd"] = VDD - ramp(time, 1e-9, 100e-12, 0, VDD)
-    waves["done"] = ramp(time, 5.4e-9, 100e-12, 0, VDD)
-    (tmp_path / "retention.json").write_text(json.dumps(schedule))
-    names = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
-    write_wrdata(tmp_path / "retention.dat", waves, names)
-    assert dict(post.retention(tmp_path, VDD, tmp_path)) == {"wake_errors": 0, "wake_cal_cycles": 1}
+def test_retention_counts_flipped_cells(tmp_path):
+    memory = {str(word): word % 16 for word in range(len(CELL_NODES) // 4)}
+    (tmp_path / "retention.json").write_text(json.dumps({"snapshots": [{"time": 299e-9, "memory": memory}]}))
+    (tmp_path / "cell_nodes.txt").write_text("\n".join(CELL_NODES) + "\n")
+    write_snapshots(tmp_path / "cells.dat", 299e-9, CELL_NODES, memory)
+    assert dict(post.retention(tmp_path, VDD, tmp_path)) == {"cell_errors": 0}
+    flipped = dict(memory, **{"1": memory["1"] ^ 0x4})
+    write_snapshots(tmp_path / "cells.dat", 299e-9, CELL_NODES, flipped)
+    assert dict(post.retention(tmp_path, VDD, tmp_path)) == {"cell_errors": 1}
+
+
+def test_retention_needs_every_cell(tmp_path):
+    memory = {str(word): 0 for word in range(len(CELL_NODES) // 4)}
+    (tmp_path / "retention.json").write_text(json.dumps({"snapshots": [{"time": 299e-9, "memory": memory}]}))
+    (tmp_path / "cell_nodes.txt").write_text("\n".join(CELL_NODES) + "\n")
+    write_snapshots(tmp_path / "cells.dat", 299e-9, CELL_NODES, memory, missing=CELL_NODES[3])
+    with pytest.raises(WaveError):
+        dict(post.retention(tmp_path, VDD, tmp_path))
 
 
 # margin
