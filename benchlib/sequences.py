@@ -268,13 +268,20 @@ def margin_control_lines(program):
             f"set level_time = {reads[-1].edge - LEVEL_BEFORE_EDGE:.4e}", ".endc"]
 
 
+def margin_cell_name(line):
+    """A cell's .ic line with the margin bench's instance name for row 0, xarray0."""
+    return line.replace("xdut.xslice0.xarray.xcell_0_", "xdut.xarray0.xcell_0_")
+
+
+def margin_initial_conditions(memory):
+    """Initial conditions of row 0, the only row of real cells in the margin bench."""
+    return [margin_cell_name(line) for line in cell_ic_lines(memory, slices=[0]) if "xarray0." in margin_cell_name(line)]
+
+
 def margin_nodesets(memory):
-    """Cell states for the operating points of the current points, one line a cell."""
-    lines = []
-    for line in cell_ic_lines(memory, slices=[0]):
-        line = line.replace("xdut.xslice0.xarray", "xdut.xarray")
-        lines.append(line.replace(".ic ", ".nodeset ", 1))
-    return lines
+    """States of row 0's cells for the operating points of the current points. The other rows
+    of the current points are replica cells, which hold their value by wiring."""
+    return [line.replace(".ic ", ".nodeset ", 1) for line in margin_initial_conditions(memory)]
 
 
 def schedule(program, memory=None):
@@ -340,8 +347,7 @@ def write_all(folder):
         HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(program)) + "\n")
     (folder / "margin_ic.sp").write_text(
         HEADER.format("margin") + "\n".join(
-            [line.replace("xdut.xslice0.xarray", "xdut.xarray") for line in cell_ic_lines(memory, slices=[0])]
-            + margin_nodesets(memory)) + "\n")
+            margin_initial_conditions(memory) + margin_nodesets(memory)) + "\n")
     (folder / "margin_probes.sp").write_text(
         HEADER.format("margin") + "\n".join(margin_control_lines(program)) + "\n")
     (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")

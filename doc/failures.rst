@@ -36,6 +36,15 @@ Writes lost at sf and ss 0 C (3f52462)
    driver had taken BL only to about 0.2 V by then. A write's wordline ends at the sense tap, as a
    read's does.
 
+DL low at REN of the first read after a write, ss 0 C (second pass)
+   In the CI rehearsal of a055cae the first read after the checkerboard's writes found DL 6.3 mV
+   below VCL at REN at ss 0 C (``dl_offset``, at most 5 mV), while every other read stood within
+   2.3 mV. The write recovery ends at the finish tap with the written pair still about 90 mV from
+   the rail at that corner, and from there the 2 um restore pair has to take DL the rest of the
+   way before the next REN. ``readpath_read`` at ss 0 C gave 7.6 mV; with the DL pair doubled to
+   4 um it gives 4.5 mV, and at 8 um 4.5 mV again, so the remainder is not the pair's strength.
+   The DL pair is 4 um, DLB's stays at 2 um.
+
 Read path
 ---------
 
@@ -106,9 +115,20 @@ Whole-macro runs stopped as the new latch fired (second pass)
    is not the cause, while Gear integration carried the ff checkerboard past its stop. The
    whole-macro settings use Gear integration at reltol 5e-4. In the CI rehearsal of a055cae with
    Gear the tt checkerboard then stopped at 941.3 ns, 1.3 ns into a write, with the same
-   signature, while energy, retention and the first tt margin samples ended. Open: the stops move
-   with the integration method, as the first repairs' margin stop did, and no setting tried
-   carries every run.
+   signature, while energy, retention and the first tt margin samples ended.
+   The first 250 ns at tt, with a 1 ns step limit and reltol 1e-3, stop in about a minute and a
+   half, and served to look for the cause. With the FSM's outputs replayed from sources in place of
+   d_cosim and its bridges the run stopped at 71.7 ns, with "trouble with node clk", so the co-
+   simulation is not the cause. Every stop falls 1.3 to 2.1 ns after a clock edge, at the sense
+   tap, while the latch or a written cell regenerates. 20 fF on every input pin, abstol 1e-12,
+   vntol 1e-6, itl4 of 20 and 100, ``newtrunc`` and xmu of 0.3 and 0.4 each left a trapezoidal stop
+   in the same 250 ns. Each of the kit's MOS cards carries a gate resistance of about 100 ohm to an
+   internal node (``rg`` with rfmode 0), a time constant far below a picosecond, on which
+   trapezoidal integration rings by a few millivolts from step to step, and Gear does not. Gear at
+   reltol 5e-4 carried the window with step limits of 0.1 and 1 ns, trtol up to 25, abstol 1e-12
+   and itl4 up to 30, and stopped with chgtol 1e-13 (112 ns) and with reltol 1e-3 and a 1 ns step
+   limit (212 ns). Open: the whole-macro runs use Gear at reltol 5e-4, and a stop in a run is not
+   ruled out.
 
 Reference gate drifting between reads (d521cbb)
    With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference

@@ -116,26 +116,42 @@ def test_margin_deck_switches_nothing_inside_the_transient():
     # the current points hold BL only; BLB of every column floats
     assert re.findall(r"(?m)^vforce_bl\d", deck) == [f"vforce_bl{c}" for c in range(4)]
     array_alone = circuit[circuit.index(".else"):circuit.index(".endif")]
-    assert "blb" not in re.sub(r"(?m)^\*.*$", "", array_alone).lower()
+    sources = re.findall(r"(?m)^[vi]\S* .*$", array_alone.lower())
+    assert sources and not any("blb" in line for line in sources)
 
 
-def test_margin_array_draws_its_mismatch_ahead_of_the_branches():
-    # ngspice draws agauss for both branches of a .if, so an array inside them would be drawn
-    # anew for the current points
+def test_margin_read_row_draws_its_mismatch_ahead_of_the_branches():
+    # ngspice draws agauss for both branches of a .if, so a cell inside them would be drawn anew
+    # for the current points; row 0, which the transient reads, stands ahead of them
     deck = (ROOT / "benches" / "margin.sp").read_text().replace("\n+", " ")
     body = deck[deck.index(".subckt anicol_margin"):deck.index(".ends anicol_margin")]
     lines = [line for line in body.split("\n")[1:] if line.strip() and not line.startswith("*")]
-    assert lines[0].startswith("xarray BL0 BLB0 ") and lines[0].endswith(" anicol_array")
+    assert lines[0].startswith("xarray0 BL0 BLB0 ") and lines[0].endswith(" margin_row0")
     assert lines[1] == ".if (cut == 0)"
-    assert sum(line.startswith("xarray") for line in lines) == 1
     assert sum(line.startswith("x") for line in lines[:lines.index(".if (cut == 0)")]) == 1
+    transient = lines[lines.index(".if (cut == 0)"):lines.index(".else")]
+    alone = lines[lines.index(".else"):lines.index(".endif")]
+    assert [line.split()[-1] for line in transient if line.startswith("xarray")] == ["margin_replica"]
+    assert [line.split()[-1] for line in alone if line.startswith("xarray")] == ["margin_rows"]
 
 
 def test_margin_nodesets_match_the_initial_conditions():
     memory = sequences.margin_memory()
     nodesets = sequences.margin_nodesets(memory)
-    assert len(nodesets) == 64
-    assert nodesets[1] == (".nodeset v(xdut.xarray.xcell_0_1.bitb)=0 v(xdut.xarray.xcell_0_1.bit)={vdd}")
+    assert len(nodesets) == 4
+    assert nodesets[1] == ".nodeset v(xdut.xarray0.xcell_0_1.bitb)=0 v(xdut.xarray0.xcell_0_1.bit)={vdd}"
+    initial = sequences.margin_initial_conditions(memory)
+    assert initial == [line.replace(".nodeset ", ".ic ", 1) for line in nodesets]
+
+
+def test_margin_current_rows_hold_the_bench_memory():
+    deck = (ROOT / "benches" / "margin.sp").read_text()
+    rows = deck[deck.index(".subckt margin_rows"):deck.index(".ends margin_rows")]
+    memory = sequences.margin_memory()
+    for row in range(1, 16):
+        for column in range(4):
+            kind = "anicol_cell_one" if memory[row * 4 + column] else "anicol_cell_zero"
+            assert re.search(rf"(?m)^xcell_{row}_{column} BL{column} BLB{column} WL{row}_{column} VDD VSS {kind}$", rows)
 
 
 def test_checkerboard_saves_the_rail_and_latch_nodes():
