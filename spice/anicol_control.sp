@@ -203,7 +203,10 @@ xrsel_n rsel_a RSEL_N VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
 * REN and REN_N, reads and compares
 xren_x start_early sense_q close_n ren_x VDDP VSS anicol_nand3 wn=1.2u wp=1.2u
-xren ren_x REN VDDP VSS anicol_inv wn=0.8u wp=1.6u
+* REN carries about 200 fF: the preamplifier tails, the OUT holds and the DL dummies of four slices,
+* and the DAC core. With a 1.6 um pull-up it crossed half the supply 0.27 ns after the column
+* select at fs, 85 C, by when the cell had begun to pull DL. The 2/6 um driver brings it within 0.03 ns.
+xren ren_x REN VDDP VSS anicol_inv wn=2u wp=6u
 xren_a ren_x ren_a VDDP VSS anicol_inv wn=1.2u wp=2.4u
 xren_n ren_a REN_N VDDP VSS anicol_inv wn=4u wp=8u
 

@@ -173,7 +173,8 @@ cgates15_1 WL15_1 0 3f
 cgates15_2 WL15_2 0 3f
 cgates15_3 WL15_3 0 3f
 cren_n REN_N 0 320f
-cren REN 0 50f
+* REN: four preamplifier tails, OUT holds and DL dummies, and the DAC core, about 12 um2 of gate
+cren REN 0 200f
 csae SAE 0 50f
 cwden WDEN 0 50f
 cvcl_en VCL_EN 0 50f
