@@ -45,6 +45,19 @@ DL low at REN of the first read after a write, ss 0 C (second pass)
    4 um it gives 4.5 mV, and at 8 um 4.5 mV again, so the remainder is not the pair's strength.
    The DL pair is 4 um, DLB's stays at 2 um.
 
+DL moving before REN at the fast corners (second pass)
+   The CI rehearsal of e53034a met ``dl_offset`` at tt, ss and sf (1.95 to 4.51 mV) and missed it
+   at ff (7.27 mV) and fs (10.07 mV), in every read of a stored 1. REN drives about 200 fF (four
+   preamplifier tails, OUT holds and DL dummies, and the DAC core) from a 0.8/1.6 um inverter, so at
+   fs, 85 C it crossed half the supply 0.79 ns after the clock edge, 0.27 ns after the column select
+   and after the local wordline, and the cell had begun to pull DL by then. ``logic_control`` had
+   loaded REN with 50 fF and did not show it. REN's inverter is 2/6 um, and with REN loaded by
+   200 fF in ``logic_control`` it crosses at 0.55 ns at fs, 85 C, with REN_N. The CI rehearsal of
+   3a1f709 then gave 5.86 mV at ff and 6.95 mV at fs (2.86 to 4.37 mV at the other corners): every
+   read at those corners stands 4.3 to 5.1 mV below VCL at REN, the kick of the read's start that
+   REN now samples, and the first read after the writes 5.9 and 7.0 mV. Open, and the row was met
+   before, so this design does not go to CI.
+
 Read path
 ---------
 
@@ -127,8 +140,9 @@ Whole-macro runs stopped as the new latch fired (second pass)
    trapezoidal integration rings by a few millivolts from step to step, and Gear does not. Gear at
    reltol 5e-4 carried the window with step limits of 0.1 and 1 ns, trtol up to 25, abstol 1e-12
    and itl4 up to 30, and stopped with chgtol 1e-13 (112 ns) and with reltol 1e-3 and a 1 ns step
-   limit (212 ns). Open: the whole-macro runs use Gear at reltol 5e-4, and a stop in a run is not
-   ruled out.
+   limit (212 ns). With trtol 14 (below) the six checkerboards of two CI rehearsals all ended, but
+   13 of the 51 margin samples that ran stopped, three of them at the start, and the energy bench at
+   fs and ss, run with the conveyor's DL dummy at 3 and 4 um, stopped in three of four runs. Open.
 
 Reference gate drifting between reads (d521cbb)
    With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference
@@ -314,6 +328,18 @@ Runs that stopped with "timestep too small" (671ba30)
 Whole-macro run far slower than planned (3c3b200)
    A five-cycle run took 736 s at tt. ngspice cuts trtol to 1 with XSPICE devices present, and the
    default solver is slow at this size. ``xtrtol=7`` and KLU bring it to a fifth.
+
+CI past its two hours (second pass)
+   The CI run of a055cae had not ended after 7200 s. signoff starts the runs of the specification's
+   rows first, in their order, and those of the project's rows after them, so the two wake and two
+   idle runs waited behind the 40 margin runs and the block benches and ended last. The six
+   checkerboards took 50 to 58 minutes each and the margin samples about 11.5 minutes each, one
+   thread a run. The fixes: trtol 14 for every run (the first 250 ns at tt took 15,272 Newton
+   iterations instead of 18,634, with SAE and REN edges within 17 ps), a retention bench that keeps
+   its 300 ns power-down alone and compares every cell at its end (the wake-up after a power-down
+   is the wake bench's), a margin bench whose transient keeps row 0's cells and drivers and carries
+   the other rows as load (about 1200 MOSFETs instead of 1920; 38,606 iterations and 271 s for a tt
+   sample), and pytest beside signoff.
 
 Cell snapshot file grew with the output step (ba11a5c)
    Resampling every cell with ``linearize`` wrote 423 MB a run. The deck measures each cell at

@@ -134,23 +134,23 @@ specification's ranges (see below).
 
 ## Simulation cost
 
-One-thread CPU of runs of the second pass (ngspice's own analysis time, several runs side by side
-on an 8-core machine). The whole-macro settings are Gear integration, reltol 5e-4, the KLU solver,
-`xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
-periphery's latches. The two figures below were taken under trapezoidal integration, which the
-new latch made stop in several runs (see the design failures), so Gear runs cost more.
+signoff gives every ngspice run one thread, and runs eight side by side on an 8-core machine. The
+settings of every run are Gear integration, reltol 5e-4, trtol 14, the KLU solver, a 0.1 ns step
+limit and a start from initial conditions on the cells and the periphery's latches. The figures
+below are ngspice's own analysis time in the CI rehearsal of e53034a, whose benches equal this
+commit's (its circuits differ in REN's driver alone).
 
 | Bench | Circuit | Runs in CI | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 1.245 us, 122 clock cycles | 6 | 2140 s (`cb_wire_ss85`, trapezoidal) | 78,052 |
-| energy | whole macro, 275 ns | 1 | 779 s (CI rehearsal of a055cae, Gear) | 25,931 |
-| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | about 42,000 |
+| checkerboard | whole macro, 1.245 us, 122 clock cycles | 6 | 2809 s (ss 85 C) to 3286 s (ff) | 80,321 to 95,885 |
+| energy | whole macro, 275 ns | 1 | 735 s | 21,417 |
+| retention | whole macro, 300 ns powered down | 2 (one with the planted fault) | 206 s | 6,106 |
+| margin | slice 0 with the control, about 1200 MOSFETs, 57 clock cycles | 40 | 393 s (median of 22) | about 38,600 |
 
-The macro now holds 3875 MOSFETs against 4153 before the second pass (control 745, row decoder
-with the local drivers 384, each slice 643). The calibration takes 52 cycles instead of 19, so
-every whole-macro run is 33 cycles longer than before. The CI run of the design as committed here
-had not ended when this page was written, so its wall time is not recorded yet. The first repairs'
-CI took 68 minutes on 8 cores.
+The macro holds 3875 MOSFETs (control 745, row decoder with the local drivers 384, each slice 643).
+The calibration takes 52 cycles, so it is most of the margin bench and about 40 % of a checkerboard.
+signoff starts the runs of the specification's rows first, so the project's wake and idle runs
+come last. Neither CI rehearsal of this design ran to its end (see the design failures), so the wall time of a whole CI run is not known; from the runs above it is about 100 minutes.
 
 ## Runs at the crossings
 
