@@ -5,7 +5,7 @@ CONFIG := signoff/anicol.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle wake blocks crossings clean
+.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle blocks crossings clean
 
 all: fsm stimulus
 
@@ -15,9 +15,8 @@ stimulus:
 	$(PYTHON) -m benchlib.sequences
 	cd spice && $(PYTHON) make_array.py
 
-# the whole check that CI runs; the Python tests run beside the simulations
-test: fsm
-	$(MAKE) -j2 pytest signoff
+# the whole check that CI runs
+test: fsm pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +35,7 @@ TEMP_ff := 85
 TEMP_sf := 0
 TEMP_fs := 85
 TEMP ?= $(TEMP_$(CORNER))
-checkerboard energy retention margin idle wake: fsm
+checkerboard energy retention margin idle: fsm
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI:
@@ -57,7 +56,7 @@ crossings: fsm
 	@echo "figures in build/crossings/figures.log"
 
 # block benches, plain ngspice at tt, each in its own folder under build/blocks
-BLOCK_DECKS := $(filter-out %_fixture.sp,$(wildcard benches/blocks/*.sp))
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 blocks: fsm
@@ -65,7 +64,7 @@ blocks: fsm
 	  name=$$(basename $$deck .sp); folder=build/blocks/$$name; mkdir -p $$folder; \
 	  cp $(KIT_SPICEINIT) $$folder/; ln -sfn $(CURDIR) $$folder/\$$root; \
 	  if (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > run.log 2>&1) \
-	     && ! grep -viE "gmin stepping failed|source stepping failed" $$folder/run.log | grep -qiE "^error|failed"; then echo "$$name: ran"; \
+	     && ! grep -qiE "^error|failed" $$folder/run.log; then echo "$$name: ran"; \
 	  else echo "$$name: FAILED, see $$folder/run.log"; status=1; fi; \
 	done; exit $$status
 

@@ -30,7 +30,6 @@ ccode3 CODE3 0 20f
 .include generated/checkerboard_probes.sp
 
 .control
-set num_threads=1
 save $probes $cells
 run
 rusage all

@@ -1,4 +1,4 @@
-* Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set, then idle cycles
+* Anicol read energy: eight reads of alternating data at 100 MHz with the trim override set
 .include ../spice/anicol_levels.sp
 .include generated/energy_stim.sp
 .include generated/energy_ic.sp
@@ -35,10 +35,6 @@ ccode3 CODE3 0 20f
 .meas tran read_pj param='-read_charge * vdd / 8 * 1e12'
 .meas tran q_last find v(q0) at={tread + 79n}
 
-* idle cycles with CS low and the clock running, after the reads
-.meas tran idle_charge integ i(vdd) from={tidle} to={tidle + idle_cycles * 10n}
-.meas tran idle_pj param='-idle_charge * vdd / idle_cycles * 1e12'
-
 * reference at SAE of the first and last reads, and slice 1's signal for the first read (a 0)
 .meas tran vrefn_first find v(xdut.vrefn) when v(xdut.sae)={vdd/2} rise=1 td={tread}
 .meas tran vrefn_last find v(xdut.vrefn) when v(xdut.sae)={vdd/2} rise=8 td={tread}
@@ -61,7 +57,6 @@ ccode3 CODE3 0 20f
 .meas tran rest_pj param='read_pj - control_pj - fsm_pj - rows_pj - reference_pj - slices_pj'
 
 .control
-set num_threads=1
 save v(clk) v(q0) v(q1) v(q2) v(q3) i(vdd) v(done) v(xdut.sae) v(xdut.vrefn)
 + v(xdut.xslice1.xperiphery.out) v(xdut.xslice1.xperiphery.outr) i(v.xdut.vmeter_control) i(v.xdut.vmeter_fsm) i(v.xdut.vmeter_rows) i(v.xdut.vmeter_reference) i(v.xdut.vmeter_slices)
 run

@@ -36,7 +36,6 @@ ccode3 CODE3 0 20f
 .meas tran vcl_move_mv param='(vcl_before_read - vcl_held) * 1e3'
 
 .control
-set num_threads=1
 save v(clk) v(rst_n) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae) v(xdut.vrefn) v(xdut.vcl)
 run
 rusage all

@@ -1,14 +1,13 @@
-* Anicol retention: the array held with the periphery powered down, then every cell compared
+* Anicol retention: array held with the periphery powered down, then wake-up, recalibration and reads
 .include ../spice/anicol_levels.sp
 .include generated/retention_stim.sp
 .include generated/retention_ic.sp
-.include generated/retention_probes.sp
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* powered down from the start, with RST_N high and the other pins low
-vpd pd_src 0 {vdd}
+* power-down from the start; RST_N stays high, so the wake-up alone restarts calibration
+vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 100p} 0)
 rpd pd_src PD 500
 vrst rst_src 0 {vdd}
 rrst rst_src RST_N 500
@@ -31,7 +30,7 @@ ccode1 CODE1 0 20f
 ccode2 CODE2 0 20f
 ccode3 CODE3 0 20f
 
-* mean supply current over the last 200 ns
+* mean supply current over the last 200 ns of power-down
 .meas tran retention_avg avg i(vdd) from={tpd - 200n} to={tpd - 1n}
 .meas tran current_ua param='-retention_avg * 1e6'
 * DONE must stay low while the periphery is down
@@ -39,19 +38,12 @@ ccode3 CODE3 0 20f
 .meas tran done_pd_mv param='done_pd * 1e3'
 
 .control
-set num_threads=1
-save $cells i(vdd) v(done)
+save v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae) i(vdd)
 run
 rusage all
-* every cell at the snapshot time; a measurement that fails leaves its line without a value
-echo "time node value" > cells.dat
-foreach when $snapshot_times
-  foreach node $cells
-    unlet snap
-    meas tran snap find v($node) at=$when > /dev/null
-    echo "$when $node $&snap" >> cells.dat
-  end
-end
+set wr_singlescale
+set wr_vecnames
+wrdata retention.dat v(clk) v(rst_n) v(pd) v(done) v(q0) v(q1) v(q2) v(q3) v(xdut.ren) v(xdut.sae)
 quit
 .endc
 .end

@@ -25,23 +25,19 @@ def code_at(waves, when, vdd):
     return code
 
 
-def reference_at_code(waves, code, vdd, period):
-    """Reference leg current at SAE in the last calibration compare at the given code that comes
-    right after another compare at that code.
+def reference_at_code(waves, code, vdd):
+    """Reference leg current at SAE in the last calibration compare at the given code.
 
-    The settling compares hold code 8 from reset release, so this is the reference at code 8 on
-    a settled VREFN. A compare at code 8 that opens a later pass starts from the previous pass's
-    code, which the held VREFN still remembers.
+    The last such compare comes after more than a dozen others, when the held gate voltage VREFN
+    has settled; the first ones start from a gate that the reset left at 0 V.
     """
     time = waves["time"]
-    last, found = None, []
+    found = []
     for edge in sae_edges(waves, vdd):
-        here = value_at(time, waves["cal"], edge) > vdd / 2 and code_at(waves, edge, vdd) == code
-        if here and last is not None and edge - last < 1.5 * period:
+        if value_at(time, waves["cal"], edge) > vdd / 2 and code_at(waves, edge, vdd) == code:
             found.append(value_at(time, waves["iref"], edge))
-        last = edge if here else None
     if not found:
-        raise WaveError(f"no two compares in a row at code {code}")
+        raise WaveError(f"no compare at code {code}")
     return found[-1]
 
 

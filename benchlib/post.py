@@ -53,9 +53,6 @@ def checkerboard(folder, vdd, generated=GENERATED):
     cells = read_snapshots(folder / "cells.dat")
     yield "cell_errors", figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
     yield "cal_cycles", figures.calibration_cycles(waves, vdd)
-    for number, code in enumerate(figures.pass_codes(waves, vdd), start=1):
-        yield f"pass{number}_code", code
-    yield "compare_slack_ns", figures.compare_slack(waves, vdd, period) * 1e9
     yield "excursion_mv", figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3
     yield "bl_swing_mv", figures.read_window_swings(waves, results, period, vdd, "bl") * 1e3
     drop, offset = figures.clamp_rail(waves, results, period, vdd)
@@ -68,19 +65,6 @@ def checkerboard(folder, vdd, generated=GENERATED):
     yield "access_ns", figures.worst_access(results) * 1e9
 
 
-IDLE_PROBES = {name: name for name in ("clk", "rst_n", "done", "q0", "q1", "q2", "q3")}
-IDLE_PROBES.update({"ren": "xdut.ren", "sae": "xdut.sae"})
-
-
-def idle(folder, vdd, generated=GENERATED):
-    schedule = _schedule(generated, "idle")
-    waves = named_waves(folder / "idle.dat", IDLE_PROBES)
-    results = figures.read_results(waves, schedule, vdd)
-    yield "errors", figures.error_count(results)
-    yield "access_ns", figures.worst_access(results) * 1e9
-    yield "cal_cycles", figures.calibration_cycles(waves, vdd)
-
-
 def energy(folder, vdd, generated=GENERATED):
     schedule = _schedule(generated, "energy")
     probes = {name: name for name in ("clk", "q0", "q1", "q2", "q3")}
@@ -89,37 +73,15 @@ def energy(folder, vdd, generated=GENERATED):
 
 
 def retention(folder, vdd, generated=GENERATED):
-    """Every array cell at the end of the power-down, against the contents it started with."""
-    data = _schedule(generated, "retention")
-    nodes = (Path(generated) / "cell_nodes.txt").read_text().split()
-    cells = read_snapshots(folder / "cells.dat")
-    yield "cell_errors", figures.stored_errors(cells, nodes, data["snapshots"], vdd)
-
-
-def wake(folder, vdd, generated=GENERATED):
-    """Reads before and after each power-down, and the code in use at each of them."""
-    schedule = _schedule(generated, "wake")
-    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3",
-                                      "code0", "code1", "code2", "code3")}
-    waves = named_waves(folder / "wake.dat", probes)
+    schedule = _schedule(generated, "retention")
+    probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
+    waves = named_waves(folder / "retention.dat", probes)
     results = figures.read_results(waves, schedule, vdd)
-    if len(results) != len(schedule["reads"]):
-        raise WaveError("the wake bench lost a read")
-    yield "errors", figures.error_count(results)
-    spans = schedule["power_down"]
-    if len(spans) != 2:
-        raise WaveError("the wake schedule needs two power-downs")
-    groups = [[r for r in results if r["edge"] < spans[0]["start"]],
-              [r for r in results if spans[0]["end"] < r["edge"] < spans[1]["start"]],
-              [r for r in results if r["edge"] > spans[1]["end"]]]
-    if not all(groups):
-        raise WaveError("the wake bench needs reads before, between and after its power-downs")
-    for name, group in zip(("code_before", "code_after", "code_override"), groups):
-        yield name, margin_figures.code_at(waves, group[0]["edge"], vdd)
+    yield "wake_errors", figures.error_count(results)
     yield "wake_cal_cycles", figures.calibration_cycles(waves, vdd, "pd", rising=False)
 
 
-MARGIN_PROBES = {"clk": "clk", "done": "done", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
+MARGIN_PROBES = {"clk": "clk", "sae": "xdut.sae", "ren": "xdut.ren", "cal": "xdut.cal",
                  "iref": REFERENCE_LEG, "vcl": "xdut.vcl", "dl0": "xdut.xperiphery.dl",
                  "out0": "xdut.xperiphery.out", "outr0": "xdut.xperiphery.outr",
                  "q0": "q0", "q1": "q0", "q2": "q0", "q3": "q0",
@@ -136,12 +98,10 @@ def margin(folder, vdd, generated=GENERATED):
     yield "read_errors", sum((r["got"] ^ r["expected"]) & 1 for r in reads)
     references = margin_figures.reference_at_reads(waves, [r["edge"] for r in reads], vdd, period)
     calibrated = references[-1]
-    reset_code = margin_figures.reference_at_code(waves, 8, vdd, period)
+    reset_code = margin_figures.reference_at_code(waves, 8, vdd)
     yield "calibrated_pct", margin_figures.margin_pct(currents, calibrated)
     yield "uncalibrated_pct", margin_figures.margin_pct(currents, reset_code)
     yield "code", margin_figures.code_at(waves, reads[-1]["edge"], vdd)
-    for number, code in enumerate(figures.pass_codes(waves, vdd), start=1):
-        yield f"pass{number}_code", code
     yield "reference_ua", calibrated * 1e6
     yield "reference_code8_ua", reset_code * 1e6
     yield "reference_first_read_pct", 100.0 * references[0] / calibrated
@@ -165,8 +125,7 @@ def _only_bit0(schedule):
     return {**schedule, "reads": reads}
 
 
-BENCHES = {"checkerboard": checkerboard, "idle": idle, "energy": energy, "retention": retention,
-           "margin": margin, "wake": wake}
+BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin}
 
 
 def _text(value):

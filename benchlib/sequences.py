@@ -9,8 +9,8 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 54          # cycles from reset release to the first access (DONE comes after 52)
-OVERRIDE_WAIT = 14      # the same with TRIM_OVR high (DONE comes after 12)
+CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
+OVERRIDE_WAIT = 7       # the same with TRIM_OVR high (DONE comes after 6)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch
 SLICES = 4
@@ -58,18 +58,14 @@ def checkerboard():
     return program, first_snapshot
 
 
-ENERGY_READS = 8
-IDLE_CYCLES = 4         # CS-low cycles measured after the reads, behind one that lets the last read end
-
-
 def energy():
     program = Program()
     program.idle(OVERRIDE_WAIT)
     program.write(address(0, 0), 0x5)
     program.write(address(5, 1), 0xA)
-    for index in range(ENERGY_READS):
+    for index in range(8):
         program.read(address(0, 0) if index % 2 == 0 else address(5, 1))
-    program.idle(1 + IDLE_CYCLES)
+    program.idle(1)
     return program
 
 
@@ -92,43 +88,32 @@ def idle():
     return program
 
 
-WAKE_PD_CYCLES = 5      # power-down span of the wake bench, with the clock running
-WAKE_TRIM = 8           # code applied through the trim override
-
-
-def wake():
-    """Traffic under the trim override, a power-down between two reads under which TRIM_OVR falls,
-    a wake-up with a search and reads, then a power-down under which TRIM_OVR rises again, and
-    reads after that wake-up. The first search is the checkerboard's, at the same corners.
-
-    Returns the program and the power-down spans, each from the falling clock edge after the last
-    access to a falling edge WAKE_PD_CYCLES later."""
-    program = Program()
-    program.idle(OVERRIDE_WAIT)
-    for word, data in idle_words():
-        program.write(word, data)
-    for word, _data in idle_words():
-        program.read(word)
-    spans = []
-    for wait in (CAL_WAIT, OVERRIDE_WAIT):
-        start = program.cycles[-1].edge + PERIOD / 2
-        program.idle(WAKE_PD_CYCLES)
-        spans.append((start, program.cycles[-1].edge + PERIOD / 2))
-        program.idle(wait)
-        for word, _data in idle_words():
-            program.read(word)
-    program.idle(1)
-    return program, spans
-
-
-PD_TIME = 300e-9        # power-down span of the retention bench, from the start
-RETENTION_SNAPSHOT = PD_TIME - 1e-9
+PD_TIME = 300e-9        # power-down span at the start of the retention bench
 
 
 def retention():
-    """The pins stand still with the periphery powered down from the start. The wake-up that
-    follows a power-down is the wake bench's."""
-    return Program(start=PD_TIME + 20e-9, reset_cycles=1)
+    """Power-down from the start, wake-up, recalibration and four reads of the initial contents."""
+    program = Program(start=PD_TIME + 20e-9, reset_cycles=1)
+    program.idle(CAL_WAIT)
+    for word in retention_reads():
+        program.read(word)
+    program.idle(1)
+    return program
+
+
+def retention_reads():
+    """Words read after wake-up, chosen so that every Q bit toggles on every read."""
+    memory = initial_memory()
+    chosen = []
+    last = None
+    for word in range(ROWS * COLUMNS):
+        value = memory[word]
+        if last is None or value == last ^ 0xF:
+            chosen.append(word)
+            last = value
+        if len(chosen) == 4:
+            break
+    return chosen
 
 
 def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
@@ -144,34 +129,24 @@ def cell_ic_lines(memory, instance="xdut", slices=range(SLICES)):
     return lines
 
 
-# Control flops, each with the value that its input has at time 0: every pin low, so no access is
-# requested, the write flop holds its inverted request high and the row predecode points at row 0.
-CONTROL_FLOPS = {"write": 1, "cal": 0, "col0": 0, "col1": 0, "col2": 0, "col3": 0,
-                 "lo0": 1, "lo1": 0, "lo2": 0, "lo3": 0, "hi0": 1, "hi1": 0, "hi2": 0, "hi3": 0,
-                 "d0": 0, "d1": 0, "d2": 0, "d3": 0, "wcycle": 0}
+PIN_FLOPS = {"cs": 1, "we": 0, "cal": 0, "a0": 0, "a1": 0, "a2": 0, "a3": 0, "a4": 0, "a5": 0,
+             "d0": 0, "d1": 0, "d2": 0, "d3": 0}
 
 
 def periphery_ic_lines(instance="xdut"):
     """Initial conditions that put the periphery's latches and the wordlines in the state that the
-    pins give at time 0: clock low, every pin low, reset held, the clock gate closed. A latch left
-    at 0 V on both sides sits on its metastable point."""
+    pins give at time 0: clock low, every pin low, reset held, the CS flop holding its inverted
+    request high. A latch left at 0 V on both sides sits on its metastable point."""
     control = f"{instance}.xcontrol"
     levels = {f"{instance}.vddp": 1, f"{control}.clock_n": 1, f"{control}.clock": 0,
-              f"{control}.gate_in": 0, f"{control}.gate_n": 1, f"{control}.gate": 0,
-              f"{control}.gclock_n": 1, f"{control}.gclock": 0,
               f"{control}.sae_hold": 0, f"{control}.sae_hold_n": 1,
               f"{instance}.rst_s": 1, f"{instance}.wl_clamp": 1, f"{instance}.xsync.first": 1,
-              f"{instance}.xsync.second": 1}
-    for column in range(COLUMNS):
-        levels[f"{instance}.wl_en_n{column}"] = 1
-    # Every local wordline starts low and its enable high, or all 64 open for the first
-    # picoseconds onto bitlines at 0 V and pull stored cells to mid-rail. The global wordline of
-    # row 0 starts selected, as the predecode flops give it.
+              f"{instance}.xsync.second": 1, f"{instance}.wl_en": 0}
+    # Every wordline driver starts with its input high, or all 16 rows open for the first
+    # picoseconds onto bitlines at 0 V and pull stored cells to mid-rail.
     for row in range(ROWS):
-        levels[f"{instance}.xrowdec.wl_n{row}"] = 0 if row == 0 else 1
-        for column in range(COLUMNS):
-            levels[f"{instance}.wl{row}_{column}"] = 0
-    for name, bit in CONTROL_FLOPS.items():
+        levels.update({f"{instance}.xrowdec.wl_n{row}": 1, f"{instance}.wl{row}": 0})
+    for name, bit in PIN_FLOPS.items():
         flop = f"{control}.xf{name}"
         levels.update({f"{flop}.clkp": 0, f"{flop}.m1": bit, f"{flop}.m2": 1 - bit,
                        f"{flop}.mfb": bit, f"{flop}.s1": 1 - bit})
@@ -195,8 +170,6 @@ def cell_nodes(instance="xdut"):
 def probe_names(instance="xdut"):
     """Short names of the figures' nodes, each with the node that the deck saves."""
     probes = {name: name for name in ("clk", "rst_n", "pd", "done", "q0", "q1", "q2", "q3")}
-    probes.update({f"code{bit}": f"code{bit}" for bit in range(4)})
-    probes["cal"] = f"{instance}.cal"
     probes["ren"] = f"{instance}.ren"
     probes["sae"] = f"{instance}.sae"
     for bit in range(SLICES):
@@ -268,20 +241,13 @@ def margin_control_lines(program):
             f"set level_time = {reads[-1].edge - LEVEL_BEFORE_EDGE:.4e}", ".endc"]
 
 
-def margin_cell_name(line):
-    """A cell's .ic line with the margin bench's instance name for row 0, xarray0."""
-    return line.replace("xdut.xslice0.xarray.xcell_0_", "xdut.xarray0.xcell_0_")
-
-
-def margin_initial_conditions(memory):
-    """Initial conditions of row 0, the only row of real cells in the margin bench."""
-    return [margin_cell_name(line) for line in cell_ic_lines(memory, slices=[0]) if "xarray0." in margin_cell_name(line)]
-
-
 def margin_nodesets(memory):
-    """States of row 0's cells for the operating points of the current points. The other rows
-    of the current points are replica cells, which hold their value by wiring."""
-    return [line.replace(".ic ", ".nodeset ", 1) for line in margin_initial_conditions(memory)]
+    """Cell states for the operating points of the current points, one line a cell."""
+    lines = []
+    for line in cell_ic_lines(memory, slices=[0]):
+        line = line.replace("xdut.xslice0.xarray", "xdut.xarray")
+        lines.append(line.replace(".ic ", ".nodeset ", 1))
+    return lines
 
 
 def schedule(program, memory=None):
@@ -347,37 +313,31 @@ def write_all(folder):
         HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(program)) + "\n")
     (folder / "margin_ic.sp").write_text(
         HEADER.format("margin") + "\n".join(
-            margin_initial_conditions(memory) + margin_nodesets(memory)) + "\n")
+            [line.replace("xdut.xslice0.xarray", "xdut.xarray") for line in cell_ic_lines(memory, slices=[0])]
+            + margin_nodesets(memory)) + "\n")
     (folder / "margin_probes.sp").write_text(
         HEADER.format("margin") + "\n".join(margin_control_lines(program)) + "\n")
     (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")
     memory = initial_memory()
 
     program = energy()
-    reads = [cycle for cycle in program.cycles if cycle.op == "read"]
     (folder / "energy_stim.sp").write_text(
         HEADER.format("energy") + "\n".join(pwl_sources(program)) + "\n"
         + tran_line(program.end) + "\n"
-        + f".param tread={reads[0].edge:.4e} tidle={program.cycles[-IDLE_CYCLES].edge:.4e}"
-        + f" idle_cycles={IDLE_CYCLES}\n")
+        + f".param tread={program.cycles[-9].edge:.4e}\n")
     (folder / "energy_ic.sp").write_text(
         HEADER.format("energy") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
     (folder / "energy.json").write_text(json.dumps(schedule(program), indent=1) + "\n")
 
     write_idle(folder, memory)
-    write_wake(folder, memory)
 
     program = retention()
-    data = {"snapshots": [{"time": RETENTION_SNAPSHOT,
-                           "memory": {str(k): v for k, v in sorted(memory.items())}}]}
     (folder / "retention_stim.sp").write_text(
         HEADER.format("retention") + "\n".join(pwl_sources(program, leave_out=("RST_N",))) + "\n"
-        + tran_line(PD_TIME) + f"\n.param tpd={PD_TIME:.4e}\n")
-    (folder / "retention.json").write_text(json.dumps(data, indent=1) + "\n")
+        + tran_line(program.end) + f"\n.param tpd={PD_TIME:.4e}\n")
+    (folder / "retention.json").write_text(json.dumps(schedule(program, memory), indent=1) + "\n")
     (folder / "retention_ic.sp").write_text(
         HEADER.format("retention") + "\n".join(cell_ic_lines(memory)) + "\n")
-    (folder / "retention_probes.sp").write_text(
-        HEADER.format("retention") + "\n".join(probe_control_lines([RETENTION_SNAPSHOT])) + "\n")
 
 
 def write_idle(folder, memory):
@@ -390,19 +350,6 @@ def write_idle(folder, memory):
         HEADER.format("idle") + "\n".join(pwl_sources(program)) + "\n" + tran_line(program.end) + "\n"
         + f".param tstop_start={data['stop']['start']:.4e} tstop_end={data['stop']['end']:.4e}\n")
     (folder / "idle.json").write_text(json.dumps(data, indent=1) + "\n")
-
-
-def write_wake(folder, memory):
-    program, spans = wake()
-    data = schedule(program, memory)
-    data["power_down"] = [{"start": start, "end": end} for start, end in spans]
-    data["trim"] = WAKE_TRIM
-    (first_start, first_end), (second_start, second_end) = spans
-    (folder / "wake_stim.sp").write_text(
-        HEADER.format("wake") + "\n".join(pwl_sources(program)) + "\n" + tran_line(program.end) + "\n"
-        + f".param tpd1={first_start:.4e} tpd1_end={first_end:.4e}"
-        + f" tpd2={second_start:.4e} tpd2_end={second_end:.4e}\n")
-    (folder / "wake.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 Design review
 =============
 
-The architecture of the macro was reviewed against the specification before any circuit was
-drawn, a second review of it followed, the first cut was reviewed once it ran, and the corner runs
-of the first repairs and the second pass were reviewed in turn. Each fault below comes with the
-case that shows it, its severity, the fix that the design carries and the test or run that covers
-it. Where the covering run is later work or its row is still open, the entry says so and the item
-stands in ``signoff/pending``.
+The plan of the macro was reviewed against the specification before any circuit was drawn, a
+second review of the plan followed, and the first cut was reviewed once it ran. Each fault below comes with the case that shows it, its
+severity, the fix that the design carries and the test or run that covers it. Where the covering
+run is later work, the row says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -25,7 +23,7 @@ First review
        the conveyor's read level, so a 1 read moves DL far beyond 80 mV.
      - blocker
      - Long-channel NMOS restore switches tie every line to the clamp rail VCL, which a
-       replica conveyor holds at the read level (now half-scale, at the decision level; see the
+       half-scale replica conveyor holds at the read level (the plan had a tenth-scale one; see the
        design notes). Idle lines can only leak downwards.
      - ``checkerboard.excursion_mv`` at every corner (``bitline_excursion``), and the first reads
        after a 1 us stopped clock in the ``idle`` bench (``idle_read``, ff and fs)
@@ -55,7 +53,7 @@ First review
      - The reference gate VREFN starts from 0 V at every read and is not settled at SAE.
      - serious
      - The DAC core's diode and legs are cut at their drains while REN is low, so VREFN is held;
-       ten settling compares run after every reset and under the trim override.
+       one settling compare runs after every reset, and four under the trim override.
      - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``);
        ``margin.reference_first_read_pct`` is printed, not bounded
    * - 6
@@ -155,8 +153,7 @@ entry says that it is printed and not bounded.
        a DL follower and transmission-gate equalizers return the lines, each followed line with a
        sink at the rail replica's density so that it settles at VCL. The wordline ends at SAE
        for reads and writes alike. A class-AB rail generator was tried and withdrawn (see the
-       design failures). The second pass replaced the followers, flags and sinks with divided
-       wordlines, which leave no half-selected cell (C4, C5 below).
+       design failures).
      - ``readpath_read.cells_lost`` (``half_selected_cells``, ``half_selected_cells_hot``),
        ``checkerboard.cell_errors`` (``array_contents``) at every corner; the rail at REN on the
        read after a write, ``readpath_read.vcl_at_ren_error_mv`` and ``dl_at_ren_error_mv``
@@ -234,154 +231,3 @@ entry says that it is printed and not bounded.
      - minor
      - WDEN stays on until CSEL has fallen, so the write driver takes the mux charge.
      - ``array_write.dl_min_mv`` at every corner (``write_dl_undershoot``, at least -100 mV)
-
-Review of the corner runs
--------------------------
-
-The landing of the first repairs was read as netlists and waveforms at tt, sf 0 C, ss 85 C and
-ff 85 C, with whole-macro sequences of its own and mutation runs of the figure code, and its CI
-run was repeated on a clean clone. Every run ended, so R1 and R7 above are closed. The repairs of
-this table change the blocks rather than their sizes (the second pass of the read path in the
-design notes). A row that is still open stands in ``signoff/pending``, and the entry says so.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - C1
-     - Access is 5.15 to 5.23 ns at ss 85 C: CLK to WL 1.30 ns, WL to SAE 2.12 ns, and the
-       1/0.13 um latch tail takes 1.25 ns to decide.
-     - serious
-     - Local wordlines timed by column enables from an early tap (CLK to local wordline 0.98 ns
-       at ss 85 C), a preamplifier ahead of a StrongARM with a 4/0.13 um tail (SAE to Q 0.68 ns
-       at ss 85 C).
-     - ``checkerboard.access_ns`` (``read_access``, ``read_access_hot``);
-       ``readpath_latch.sae_to_q_ns`` and ``logic_control.clk_to_wl_ns`` printed, not bounded
-   * - C2
-     - A stored 1 moves DL by the 15/0.5 um conveyor's own change of gate-source voltage, 82 mV
-       at ff 85 C with an ideal rail, so no rail repair meets the excursion row at ff and fs.
-     - blocker
-     - 30/0.5 um conveyors and the rail at the decision level (nine DAC units in a half-scale
-       copy): -42.5 and +36.6 mV at ff 85 C in a DC point.
-     - ``checkerboard.excursion_mv`` at every corner (``bitline_excursion``);
-       ``readpath_conveyor.dl_minus_vcl_mv_stored0`` and ``_stored1`` printed
-   * - C3
-     - The search lands low: the held VREFN remembers the previous code, the first pass runs on a
-       rising VREFN, and the latch's kick moves OUT - OUTR by 14 to 18 mV.
-     - serious
-     - Ten settling compares before the search, each result taken a cycle later, four settling
-       compares on the average before DONE, and the preamplifier ahead of the latch. The held
-       reference still moves by half a code step a window, so the passes differ (open, with the
-       margin row).
-     - ``margin.calibrated_pct`` with 8 samples at every corner (``sense_margin``, open);
-       ``pass1_code`` to ``pass4_code`` printed by the checkerboard and the margin bench
-   * - C4
-     - Read energy rose to 6.08 pJ with the hold followers (1.46 pJ) and the control's idle
-       toggling (0.72 pJ a cycle).
-     - blocker
-     - Divided wordlines with the followers, flags and bitline sinks removed, load headers
-       removed and smaller drain switches, and a gated clock for the flops and timing chain.
-     - ``energy.read_pj`` at tt (``read_energy``) and ``energy.idle_pj`` (``idle_cycle_energy``)
-   * - C5
-     - The followers, written-column flags and bitline sinks were patches on one cause, the
-       half-selected cells' current against a follower rail.
-     - serious
-     - Divided wordlines remove the cause and the patches. The write recovery of DL and DLB
-       stays, and a write's column select now stays on through it.
-     - ``vcl_drop``, ``rail_level``, ``data_line_at_ren`` and their hot rows; the rail rows are
-       open
-   * - C6
-     - A stored 0 discharges BLB and DLB through the mux in a read, and the rail pays it back.
-     - serious
-     - A 2/0.5 um follower from VDDP on DLB in the read window, one a slice.
-     - ``readpath_read.dlb_min_v`` and ``vcl_min_v`` on the read of a 0, printed, not bounded
-   * - C7
-     - Figure-code slips passed the tests: idle access scaled by 1e12, errors over all but the
-       last read, an error that exits 0, read errors masked to 0, the sag printed as the drop, the
-       swing taken from DL, one middle cell skipped.
-     - serious
-     - The idle figures are an entry of ``benchlib/post.py``; each slip is a patch under
-       ``tests/cases/`` that the suite must fail on a copy.
-     - ``tests/test_planted.py`` (eleven slips) and ``tests/test_post.py``
-   * - C8
-     - The failure notes were a log of runs, several documents referred to outside plans, and
-       three array benches repeated 150 lines of fixture.
-     - minor
-     - Short failure notes, one line an attempt; one included fixture
-       (``benches/blocks/array_fixture.sp``).
-     - ``tests/test_array_decks.py`` checks that the fixture is shared; the documents by reading
-   * - C9
-     - Sequences outside the project's benches gave larger excursions, recalibrated four codes
-       lower after a power-down in the middle of traffic, and stopped once at ff.
-     - serious
-     - The repairs of C2 and C3, and a wake bench of the project's own: calibration and traffic,
-       a power-down between reads, a wake-up with a new search and one under the trim override,
-       with the codes printed.
-     - ``wake.errors`` at ff and ss 85 C (``wake_errors``, ``wake_errors_hot``);
-       ``code_before``, ``code_after`` and ``code_override`` printed
-   * - C10
-     - The FSM took Q0 at the falling edge, 5 ns after the compare started, while Q0 settled up
-       to 6.08 ns after the edge at ss 85 C.
-     - serious
-     - Each compare of the search is followed by a cycle without one, and Q0 is taken 15 ns
-       after the compare's edge.
-     - ``checkerboard.compare_slack_ns`` at ss 85 C (``compare_slack``)
-   * - C11
-     - OUT and OUTR rose to 1.58 V at ff (VDD 1.32 V) between reads, above the LV devices'
-       rating.
-     - serious
-     - Always-on loads and two 4/0.13 um PMOS switches gated by REN hold OUT and OUTR at VDDP
-       between reads.
-     - ``readpath_read.out_above_supply_mv`` at ff (``out_between_reads``)
-
-Review of the second pass
--------------------------
-
-The second pass was read against the specification by hand before it was built. The design
-notes carry each fix.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - S1
-     - Divided wordlines do nothing for the written column: equalized at ss 0 C the pair stands
-       near 0.77 V against a VCL of 0.53 V, 46 fC a slice, which a follower rail sinks slowly.
-     - serious
-     - The pulsed pull-down on DL and DLB stays, and a write's column select stays on through
-       it, so the recovery covers BL and BLB too. The rail rows are still missed (open).
-     - ``rail_level``, ``data_line_at_ren`` and their hot rows; ``bitline_excursion`` on the
-       checkerboard's reads after writes
-   * - S2
-     - One extra read at the same code does not settle the held reference: about half a code
-       step remains after each window.
-     - serious
-     - VREFN settled by ten compares before the search and four after it; the hold itself is
-       unchanged, so the passes still differ (open).
-     - ``sense_margin`` (open); pass codes printed; ``calibration_cycles`` (52 of 64)
-   * - S3
-     - The margin budget had no term for the latch offset.
-     - minor
-     - Preamplifier ahead of the latch; the budget counts 3 mV of sigma.
-     - ``latch_offset`` (5 mV, 20 samples) and ``latch_offset_budget`` (3 mV, open at ss 85 C and
-       ff 85 C)
-   * - S4
-     - Gating the timing chain saves nothing in the energy row, which reads every cycle.
-     - minor
-     - The budget is counted without it; the gating serves the idle cycle.
-     - ``read_energy``; ``idle_cycle_energy``
-   * - S5
-     - The plan both kept and removed the DLB follower.
-     - minor
-     - One DLB follower a slice in the read window; the idle columns' followers are gone.
-     - ``readpath_read.dlb_min_v`` on the read of a 0, printed

@@ -1,359 +1,678 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix. A series of attempts takes one line each.
-Figures are from the schematic. The commit beside a title is the one that recorded the note, and
-its figures come from runs of the design as it stood then. Notes marked "second pass" come from
-block and whole-macro runs of the design in the commit that adds them. Open
-entries say so and stand in ``signoff/pending``.
+Each entry gives what failed, where it showed, its cause and the fix. Open entries say so.
 
 Array and write path
 --------------------
 
-DL slow to restore at ss (first cut, 3c3b200)
-   DL stood 22 mV above VCL 6.6 ns after a write (``array_write``, ss). The 1 um restore switch
-   and 2 um equalizer were too weak for DL's eight mux junctions. DL and DLB restore switches are
-   2 um and the DL equalizer 4 um.
+DL slow to restore at ss
+   After a write, DL still stood 22 mV above VCL 6.6 ns later (``benches/blocks/array_write.sp``,
+   ss). The 1 um restore switch and 2 um equalizer could not move DL with its eight mux junctions.
+   DL and DLB restore switches were widened to 2 um and the DL equalizer to 4 um, which leaves
+   0.1 mV.
 
-DL undershoot after a write (first cut, 3c3b200)
-   DL fell to -0.32 V when CSEL fell after a write, because the mux NMOS dumped its channel charge
-   on DL with the driver already off. WDEN now ends after CSEL is down and the mux NMOS is half as
-   wide. The lowest DL is held by the project's row ``write_dl_undershoot``.
+DL undershoot after a write
+   DL went to -0.32 V when CSEL fell after a write (first-cut ``array_write.sp``, tt and ss). The
+   channel charge of the 20/0.5 um mux NMOS was dumped onto DL while the write driver was already
+   off. WDEN now falls 0.18 to 0.21 ns after CSEL is down, so the driver takes the charge, and the
+   mux NMOS is half as wide. The lowest DL is now -8 mV at ss (``array_write``, ``dl_min_mv``).
 
-Half-selected cell flips after a long idle (3c3b200)
-   With the bitlines and the rail at 0 V when a wordline rose, a half-selected cell flipped at ss
-   (``array_idle_read``). A keeper in the rail generator holds VCL whenever PD is low.
-
-Half-selected cells drew their current through the clamp rail (671ba30)
-   Twelve half-selected cells each sank about 30 uA through the restore switches in every access.
-   VCL fell to 0.42 to 0.60 V at ss 85 C and cells flipped at tt 85 C. The first repair gave each
-   bitline a follower from VDDP, then written-column flags and bitline sinks. Those patches cost
-   1.46 pJ a read and moved the rail after writes (see below), and the second pass removes the cause
-   with divided wordlines.
-
-Writes lost at sf and ss 0 C (3f52462)
-   With the write wordline closed about 1 ns after it opened, 64 written 1s were lost at sf. The
-   driver had taken BL only to about 0.2 V by then. A write's wordline ends at the sense tap, as a
-   read's does.
-
-DL low at REN of the first read after a write, ss 0 C (second pass)
-   In the CI rehearsal of a055cae the first read after the checkerboard's writes found DL 6.3 mV
-   below VCL at REN at ss 0 C (``dl_offset``, at most 5 mV), while every other read stood within
-   2.3 mV. The write recovery ends at the finish tap with the written pair still about 90 mV from
-   the rail at that corner, and from there the 2 um restore pair has to take DL the rest of the
-   way before the next REN. ``readpath_read`` at ss 0 C gave 7.6 mV; with the DL pair doubled to
-   4 um it gives 4.5 mV, and at 8 um 4.5 mV again, so the remainder is not the pair's strength.
-   The DL pair is 4 um, DLB's stays at 2 um.
-
-DL moving before REN at the fast corners (second pass)
-   The CI rehearsal of e53034a met ``dl_offset`` at tt, ss and sf (1.95 to 4.51 mV) and missed it
-   at ff (7.27 mV) and fs (10.07 mV), in every read of a stored 1. REN drives about 200 fF (four
-   preamplifier tails, OUT holds and DL dummies, and the DAC core) from a 0.8/1.6 um inverter, so at
-   fs, 85 C it crossed half the supply 0.79 ns after the clock edge, 0.27 ns after the column select
-   and after the local wordline, and the cell had begun to pull DL by then. ``logic_control`` had
-   loaded REN with 50 fF and did not show it. REN's inverter is 2/6 um, and with REN loaded by
-   200 fF in ``logic_control`` it crosses at 0.55 ns at fs, 85 C, with REN_N. The CI rehearsal of
-   3a1f709 then gave 5.86 mV at ff and 6.95 mV at fs (2.86 to 4.37 mV at the other corners): every
-   read at those corners stands 4.3 to 5.1 mV below VCL at REN, the kick of the read's start that
-   REN now samples, and the first read after the writes 5.9 and 7.0 mV. Open, and the row was met
-   before, so this design does not go to CI.
+Half-selected cell flips after a long idle
+   With the bitlines and the clamp rail both at 0 V when a wordline rises, one of three
+   half-selected cells flips at ss (``array_idle_read.sp``). The restore switches pull the low
+   rail onto the cells' high nodes like a write. The clamp rail generator now keeps VCL at the read
+   level through a keeper whenever PD is low, so the rail is never at 0 V with the periphery up.
 
 Read path
 ---------
 
-Latch precharge kicked the data lines (d521cbb)
-   With SAE falling after the loads were off, the latch's precharge lifted OUT and OUTR to 1.8 V and
-   the conveyors drained that charge into DL and RL (161 mV of DL excursion at tt). SAE is held
-   until the start of the next access.
+Latch precharge kicked the data lines
+   With SAE falling after the falling clock edge, when the loads are already off, the latch's
+   precharge kicked OUT and OUTR up to 1.8 V, and the conveyors drained that charge into DL and RL,
+   which then rested 50 to 120 mV above V_CL (``benches/blocks/readpath_read.sp``, tt, 161 mV of DL
+   excursion). SAE now stays high until the start of the next access, so the kick lands while the
+   loads hold OUT and OUTR.
 
-Restore switches could not pull a line down (d521cbb)
-   An NMOS switch with its gate at VDDP has only about 0.4 V of drive at the clamp level. The
-   restore switches are transmission gates.
+Restore switches could not pull a line down to VCL
+   With its gate at VDDP, an NMOS restore switch has only VDDP - V_CL, about 0.4 V, of drive at the
+   clamp level, so a line left above VCL by a read stayed there. The restore switches are
+   transmission gates.
 
-Mux gate edges inside the read window (d521cbb)
-   The mux NMOS coupled the rising CSEL into BL and DL by 100 to 150 mV. Each line has a dummy
-   gated by the opposite phase.
+Mux gate edges inside the read window
+   The 20/0.5 um mux NMOS couples the rising CSEL into BL (about +150 mV) and DL (about +100 mV)
+   inside the read window, which left the DL excursion at 100 to 127 mV even with the two fixes
+   above (``readpath_read.sp``, tt, ss, ff). Each mux NMOS now has a 7/0.13 um dummy with source and
+   drain on its line, gated by the opposite phase, on BL and on DL. The excursion came down to 58
+   and 59 mV at tt, 52 and 30 mV at ss and 72 and 85 mV at ff for a stored 1 and a stored 0.
 
-Read loads switched at their gates (d521cbb)
-   A load switched at its gate pushed its channel charge into OUT at REN. Loads are switched by
-   headers at their sources.
+Read loads switched at their gates
+   A PMOS load switched at its gate pushed its channel charge into OUT when REN rose. The load
+   gates are tied to VSS and the loads are switched by PMOS headers at their sources.
 
-Latch offset (d521cbb)
-   Minimum-size regenerative devices gave 19 mV of offset sigma and a NAND set-reset latch a
-   history offset over 26 mV. A 24/0.13 um input pair, 8/0.5 um regenerative NMOS and a NOR
-   set-reset latch behind equal inverters gave 4.5 to 5.8 mV.
+Latch offset and speed
+   Minimum-size regenerative devices gave an offset sigma of 19 mV, and a 0.5 um long input pair
+   left saturation at a 1.1 V common mode, which gave more than 10 mV. A NAND set-reset latch loaded
+   the two sides unequally and added a history-dependent offset of more than 26 mV. The input pair
+   is 24/0.13 um, the regenerative NMOS 8/0.5 um in two fingers, and equal inverters drive a NOR
+   set-reset latch: sigma 5.2 mV at tt, 4.5 mV at ss and 5.8 mV at ff over 20 samples
+   (``readpath_latch.sp``), still above 5 mV at tt and ff.
 
-Latch kickback lost reads (2aeb88c)
-   A 40/0.5 um pair with a 6/0.13 um tail reached 2.5 to 3.4 mV of sigma, but its channel charge
-   moved OUT and OUTR by about 0.5 V at each SAE edge and the tt checkerboard read 60 of 128 bits
-   wrong. The first cut's latch was kept, and the second pass puts a preamplifier in front of the
-   latch.
+Half-selected cells drew their current through the clamp rail
+   Twelve half-selected cells each sink about 30 uA through the restore switches in a read, which
+   the half-scale rail generator could not return. VCL fell to 0.42 to 0.60 V at REN at ss 85 C
+   and half-selected cells flipped at tt 85 C. Each bitline now has a follower behind its own
+   header (``anicol_hold``), on while a wordline of the slice is up and the column is idle.
 
-Latch speed at ss 85 C (1448338, attempts in ``readpath_read`` at ss 85 C)
-   The first cut's latch took 1.79 ns from SAE to Q.
+Hold followers on between accesses
+   The first hold cell's wordline OR had one inverter too many, so the followers ran whenever no
+   wordline was up (1.3 mA, VCL at 0.94 V, ``readpath_read``, tt). The inverter was removed.
 
-   1. 4 um tail, 0.25 um regenerative pairs: 1.20 ns, 70 % more DL kick. Rejected.
-   2. 1.5 um tail without inner-node precharge: one stored 1 misread.
-   3. As 2 with the inner nodes precharged: 1.43 ns.
-   4. As 3, 2 um tail, Q from the sense inverters: 1.14 ns, 10 mV more rail error. Rejected.
-   5. As 3, Q from the sense inverters: 1.24 ns, but every 0 after a 1 read as 1 at ss 0 C in the
-      whole macro. Withdrawn.
+Hold followers joined BL and BLB
+   With one drain node for the two followers of a column, BL and BLB were joined through their
+   channels whenever the header was off, and a written 0 left DL at 0.27 V (``readpath_read``, tt).
+   Every follower has its own header.
 
-Preamplifier and latch offset (second pass, attempts in ``readpath_latch``, 20 samples)
-   The budget of the sense margin allows 3 mV of offset sigma for preamplifier and latch.
+Rail lifted after a write
+   Enabling every column's followers in the equalize window lifted VCL by 158 mV, because the idle
+   columns had no load. A flag set when a column is selected with WDEN high marks the written
+   column, and only its followers run in the recovery.
 
-   1. Preamplifier tail 0.6/1 um, pair 4/1 um: 67 uA and a gain of 1.5. Tail lengthened.
-   2. Regenerative pairs 2/0.13 um: 11 mV for the latch alone. Lengthened to 0.25 um.
-   3. Wider, longer or four times larger latch pairs: the latch alone stayed at 7.6 to 11 mV,
-      so the preamplifier's gain carries the offset instead.
-   4. Preamplifier loads 0.5/0.8 um: 2.72 mV at ss 85 C, but the preamplifier collapsed at
-      1.32 V (gain 0.69, 6.68 mV). Back to 0.75/0.8 um: 2.26 to 2.84 mV at tt, ss 0 C, sf 0 C and
-      fs 85 C, 3.31 mV at ss 85 C and 3.24 mV at ff 85 C (open). A preamplifier bias that does
-      not follow VDD, or a cascode, is the next step.
+OUT drained into the data line between reads
+   OUT and the latch's input gates exchanged charge with DL through the conveyor, and after a
+   written 0 OUT drained into the rail (VCL +112 mV, ``readpath_read``, tt). PMOS drain switches
+   gated by REN_N now cut the conveyors from OUT and OUTR between reads.
 
-OUT above the supply between reads (second pass)
-   With the loads always on, the preamplifier pair's channel charge left through its gates after
-   REN fell and lifted OUT 15 mV above the supply at ff. 4 um PMOS dummies gated by REN gave
-   14.9 mV. Two 4/0.13 um PMOS switches gated by REN tie OUT and OUTR to VDDP between reads, which
-   leaves 0.9 to 1.5 mV.
+Conveyor out of saturation at ff
+   The larger bleed and the new drain switch left the cell conveyor at -56 mV of Vds - Vdsat at ff
+   for a stored 1 (``readpath_conveyor``). Load headers of 12 um, drain switches 12/0.13 um in four
+   fingers, loads 2.6/0.3 um and bleeds of 0.8 I_ref give +15 mV. A bleed of a full I_ref did not
+   fit.
 
-Whole-macro runs stopped as the new latch fired (second pass)
-   The ss 85 C checkerboard stopped at 533 ns, 0.15 ns after SAE rose in a compare of about 5 mV,
-   with "timestep too small" and no recorded cause. With estimated wire loads on the latch's
-   internal nodes (2 fF on the preamplifier outputs, 0.5 to 1 fF inside the latch) that run ended
-   with 0 errors in 78,052 Newton iterations, but in the first CI rehearsal of the design the
-   checkerboards at ff (141.7 ns), sf (172.5 ns) and ss 0 C (533.0 ns), the retention run and
-   three of the first five tt margin samples stopped the same way, each while SAE rose in a
-   compare. ``itl4=100`` stopped at the same times to the picosecond, so Newton's iteration limit
-   is not the cause, while Gear integration carried the ff checkerboard past its stop. The
-   whole-macro settings use Gear integration at reltol 5e-4. In the CI rehearsal of a055cae with
-   Gear the tt checkerboard then stopped at 941.3 ns, 1.3 ns into a write, with the same
-   signature, while energy, retention and the first tt margin samples ended.
-   The first 250 ns at tt, with a 1 ns step limit and reltol 1e-3, stop in about a minute and a
-   half, and served to look for the cause. With the FSM's outputs replayed from sources in place of
-   d_cosim and its bridges the run stopped at 71.7 ns, with "trouble with node clk", so the co-
-   simulation is not the cause. Every stop falls 1.3 to 2.1 ns after a clock edge, at the sense
-   tap, while the latch or a written cell regenerates. 20 fF on every input pin, abstol 1e-12,
-   vntol 1e-6, itl4 of 20 and 100, ``newtrunc`` and xmu of 0.3 and 0.4 each left a trapezoidal stop
-   in the same 250 ns. Each of the kit's MOS cards carries a gate resistance of about 100 ohm to an
-   internal node (``rg`` with rfmode 0), a time constant far below a picosecond, on which
-   trapezoidal integration rings by a few millivolts from step to step, and Gear does not. Gear at
-   reltol 5e-4 carried the window with step limits of 0.1 and 1 ns, trtol up to 25, abstol 1e-12
-   and itl4 up to 30, and stopped with chgtol 1e-13 (112 ns) and with reltol 1e-3 and a 1 ns step
-   limit (212 ns). With trtol 14 (below) the six checkerboards of two CI rehearsals all ended, but
-   13 of the 51 margin samples that ran stopped, three of them at the start, and the energy bench at
-   fs and ss, run with the conveyor's DL dummy at 3 and 4 um, stopped in three of four runs. Open.
+Slow recovery of DL after a written 1
+   The PMOS equalizer is weak between 0.3 and 0.7 V, and VCL sat 65 mV low after a write of 1
+   (``readpath_read``, tt). The equalizers are transmission gates and DL has a follower in the
+   recovery window.
 
-Reference gate drifting between reads (d521cbb)
-   With the DAC legs switched at their drains, the PMOS mirror gate drifted and the reference
-   reached 52 % of its value 1.5 ns after REN at tt. Every PMOS is switched at its source and the
-   diode closes through a transmission gate (92 % at tt, 73 % at ss).
+Latch kickback lost reads at tt
+   A latch with a 40/0.5 um input pair in four fingers, a 6/0.13 um tail and 0.25 um regenerative
+   devices reached an offset sigma of 2.5 to 3.4 mV at every corner (``readpath_latch``, 8
+   samples) and decided in 0.63 ns at ss. In the whole macro the pair's channel charge moved OUT
+   and OUTR by about 0.5 V at each SAE edge, up when the latch precharged and down when it fired,
+   and the lines started every read from a level that the previous read left. The 0-read signal
+   at SAE fell to +1.3 mV and the tt checkerboard read 60 of 128 bits wrong (0 cells lost). A
+   16/0.25 um pair still read 2 bits wrong and gave a sigma of 5.4 mV at ff. The first cut's
+   latch (24/0.13 um pair, 1/0.13 um tail) reads the tt checkerboard with no error, at a sigma of
+   4.65 mV (tt) and 4.85 mV (ff). At 0.13 um a wider pair does not lower the offset, because the
+   kit's mismatch gives every device a fixed length error of about 2 nm.
 
-OUT drained into the data line between reads (671ba30)
-   OUT and the latch's gates exchanged charge with DL through the conveyor, and a written 0 left
-   VCL 112 mV high. PMOS drain switches cut the conveyors from OUT and OUTR between reads.
+Conveyor bench read the wrong cell state
+   Started from an operating point with node sets, the cells of ``readpath_conveyor`` settled in
+   the wrong state at three corners. The bench starts from initial conditions, and a flipped cell
+   leaves its figure unprinted, so the row fails.
 
-Conveyor out of saturation at ff (671ba30)
-   The drain switches and a larger bleed left the cell conveyor at -56 mV of Vds - Vdsat at ff.
-   12 um headers and drain switches, 2.6/0.3 um loads and 0.8 I_ref bleeds gave +15 mV.
+Reference gate drifting between reads
+   With the DAC core's legs switched at their drains, the PMOS mirror gate drifted between reads and
+   the reference reached 52 % of its value 1.5 ns after REN at tt. Every PMOS is switched at its
+   source and the diode is closed through a transmission gate, which holds the gate: 92 % at tt,
+   73 % at ss. Switching the NMOS legs at their sources was tried and dropped, because VREFN then
+   moved by about 60 mV on every read.
 
-Tenth-scale clamp rail too weak (d521cbb)
-   A sink of I_ref/10 could not take back the charge a read leaves on the lines. The rail
-   generator became a half-scale copy with an I_ref/2 sink.
+Clamp rail level at REN (open)
+   The rail rows (VCL within 10 mV of its level and DL within 5 mV of VCL at REN, on the read after
+   a write) were missed at every corner with the half-scale follower and its I_ref/2 sink:
+   ``readpath_read`` gave 60.6 mV at ff 85 C, 17.0 mV at sf 0 C and 15.3 mV at ss 85 C for VCL,
+   and 10.6, 6.4 and 9.5 mV for DL. Attempts, each in ``readpath_read`` (VCL and DL error at
+   ff 85 C, then at sf 0 C where run):
 
-Clamp rail level after a write (1448338 to the second pass, seventeen attempts in ``readpath_read``, open)
-   The read after a write started with VCL 11 to 61 mV from its level. After a write the written
-   column's followers, the DL and DLB followers and a floating RL pushed about 200 fC into the rail,
-   which sinks only I_ref/2.
+   1. A class-AB sink (10/0.5 um PMOS follower) biased from a tenth-scale chain: 50.3 and
+      9.2 mV, 20.9 and 5.8 mV. Its gate bias followed VCL through the gate capacitance and the
+      sink hardly turned on; an 8/4 um capacitor on the bias gave 49.8 and 9.6, 14.9 and 6.0 mV.
+   2. The sink four times wider (40/0.5 um), toward weak inversion: 38.9 and 8.9 mV. The sink is
+      still too weak to return the 100 to 300 fC that a write or a read leaves within one window.
+   3. 8 pF of decoupling on VCL took the kick at REN (4.6 mV at ff) but left DL 30 mV from VCL
+      and the rail needed more than 90 ns to start, against calibration at 45 ns. Removed.
+   4. The written column's followers, left on until RESTORE, pushed about 30 uA a line into the
+      rail (VCL 40 to 80 mV high at ff); without them the rail could not lift the equalized pair
+      (41 mV low at ff). They now run for a self-timed pulse of about 0.3 ns after CSEL falls.
 
-   1. Class-AB sink biased from a tenth-scale chain: 50 mV at ff 85 C. Its bias followed VCL.
-   2. That sink four times wider: 39 mV.
-   3. 8 pF on VCL: the rail took 90 ns to start. Removed.
-   4. Written-column followers on for a 0.3 ns pulse only: 34 mV at ff 85 C, ff checkerboard
-      stopped during a write. Withdrawn.
-   5. Eleven-unit sinks on every followed line: 12.1 mV, but the 0-read signal fell to 5.6 mV.
-   6. One sink pair a slice, held 0.4 ns past RESTORE, RL joined to DL: 30.1 mV.
-   7. As 6, legs and bleeds started after RESTORE: 12.7 mV at ff 85 C, 34.6 mV at sf 0 C.
-   8. As 7, PMOS dummy on VCL: 3.8 mV but DL 17.2 mV behind. Rejected.
-   9. As 7, 1.3/0.5 um restore PMOS halves: DL 12.8 mV off. Rejected.
-   10. As 7, 1/0.5 um halves and a DL PMOS dummy: 13.1 mV.
-   11. As 10, 1/0.3 um halves, 0.6/0.25 um DL dummy: 6.1 mV at ff 85 C, but sink flags 0.3 V past
-       the rails.
-   12. As 11 with buffered flags: 11.4 mV at ff 85 C, 28.6 mV at sf 0 C, 48.1 mV at ss 85 C once
-       the bench settled its reference (265901f). Kept, still open at the slow corners.
+   The best of these (class-AB output with the 40/0.5 um sink and the lift pulse) gave 34.0 and
+   9.05 mV at ff 85 C, 17.8 and 5.74 mV at sf 0 C and 13.7 and 6.34 mV at ss 85 C (schematic). In
+   the whole macro, with the control's longer equalizer window, it read the checkerboard with no
+   error at tt, ss 0 C, ss 85 C, sf 0 C and fs, but the ff 85 C run stopped at 291 ns with
+   "timestep too small" during a write (second CI run of this change). It was withdrawn, the
+   half-scale rail with its I_ref/2 sink stands, and the rows stay pending. With VCL an ideal
+   source, DL still stood 31 mV below it at REN at ff 85 C, so the data-line rows are out of
+   reach of the rail: the read's start kicks DL (the DL
+   dummy turning off with REN_N, and the restore switches' channel charge as RESTORE falls) while
+   the mux is only half on. A regulated rail (an amplifier driving both outputs, with its own
+   stability bench) and a read start that leaves DL alone are the next steps.
 
-   The one cause behind them was the half-selected cells and a follower rail that can only sink
-   its own small current. The second pass removes the half-selected cells and keeps a pulsed
-   pull-down on the data lines after a write. With the followers gone the column's restore
-   switches joined the written pair, still at the rails, to VCL as soon as CSEL fell, and
-   ``readpath_read`` gave 81.7 mV at tt and 97.9 mV at ss 85 C (DL 9.0 and 12.0 mV off).
+   A trace of the design at 30d0410, ff 85 C (a copy of ``readpath_read`` with a meter on the
+   rail's output, run ``diag_base_ff85``) showed where the charge comes from. After
+   a write, the written column's followers and the DL and DLB followers run with no load from the
+   fall of CSEL and WDEN until RESTORE, while the restore switches join the column to the rail, and
+   each pushes about 30 uA into VCL. When their headers open, the followers' drain nodes are still
+   near VDDP and drain through the followers into the lines for about another nanosecond (5 to
+   10 fC a follower). RL floats through the write, is lifted 0.16 V by the reference conveyor's
+   drain and joins the rail at RESTORE. In all, about 200 fC land on the rail's 2.2 pF, and VCL
+   went from 0.983 to 1.078 V. The rail gives the charge back slowly. Its sink is I_ref/2 at the
+   held VREFN (12.5 uA at 0.345 V), its own conveyor still gives 2 to 3 uA at that level, and only
+   the keeper runs in the second half of each cycle. The keeper and the active rail agree within
+   1 mV, and the equalizers only join the pair. With a read in place of the first write
+   (``diag_check_ff85``), VCL stood at its level just before that read and 40 mV above it after
+   the read, so a read leaves charge too, and the level the rows compare with (9.9 ns) already
+   carries the first read's. Two more parts of the error showed once the write's charge was gone.
+   The read's start pulls VCL down by 15 to 25 mV within 0.1 ns of REN at ff, because the column
+   and DL dummies turn off at once while the mux NMOS turns on only near the top of CSEL, and the
+   reference leg and bleeds started their current while RESTORE still joined DL and RL to the
+   rail. And the held VREFN moves from one read to the next while the DAC core settles (0.345 V
+   after the first read and 0.377 V after the third at sf 0 C), and the rail's level with it.
 
-   13. A booster on VCL (16 um follower and ten-unit sink, gated by the recovery): its sink ran
-       before its follower and pulled VCL down. Removed.
-   14. The booster gated by WDEN low and the late flag: about 10 mV better at ss 85 C. Removed.
-   15. A write's CSEL held to the finish tap, so the recovery lifts BL and BLB with DL and DLB:
-       48.6 mV at tt and 80.0 mV at ss 85 C, DL 4.7 and 5.7 mV off. The equalizer's 0.5 ns
-       window no longer equalizes the larger pair, and the 0 side reaches only 0.28 V by RESTORE.
-   16. As 15, with the rail generator on through the whole cycle of a write: 63.9 mV at ss 85 C,
-       DL 3.6 mV off. VCL stands about 24 mV low before the next access. Kept.
+   Attempts of this round, each in ``readpath_read`` with VCL and DL error at REN, with the runs and
+   their Newton iterations in brackets (25815 for the design at 30d0410 at ff 85 C,
+   ``base_ff85``; 26992 at sf 0 C and 26655 at ss 85 C, where it gave 29.8 and 2.6 mV and 27.7 and
+   5.9 mV):
 
-   17. As 16, with the PMOS dummy on DL at 1.2/0.25 um in place of 0.6/0.25 um, since the read's
-       start left DL 2.8 to 6.3 mV below VCL at REN: rail 30.8 mV at tt, 24.5 mV at ff 85 C and
-       51.8 mV at sf 0 C, DL within 4.0, 4.5 and 1.8 mV of it. Kept.
+   5. Each followed line given a sink of 11 DAC units (a 16 um follower at the rail replica's
+      current density), DL and DLB behind the recovery enable and the written column's BL and BLB
+      behind a copy of the hold's written flag: 12.1 and 7.5 mV at ff 85 C (``a1_ff85``, 25568),
+      31.1 and 3.0 mV at sf 0 C, 43.9 and 6.3 mV at ss 85 C. Ten sinks a slice tripled the gate
+      load on VREFN, and the 0-read's signal at SAE fell from 23.6 to 5.6 mV at sf 0 C.
+   6. One sink pair a slice for the columns, steered by the flags, every sink held about 0.4 ns
+      past RESTORE to take the followers' drain tails, and RL joined to DL in the recovery: 30.1
+      and 8.3 mV (``a2_ff85``, 25349). VCL stood within 2 mV of its level just before the access,
+      and the read's start gave the rest.
+   7. As 6, with the reference leg and bleeds enabled only once RESTORE is low (a NOR of REN_N and
+      RESTORE): 12.7 and 4.6 mV at ff 85 C (``a3_ff85``, 25583), 34.6 and 0.5 mV at sf 0 C
+      (27028) and 39.0 and 2.6 mV at ss 85 C (27349).
+   8. As 7 with a 2/0.5 um PMOS dummy on VCL gated by REN: 3.8 and 17.2 mV (``a4_ff85``, 25733).
+      It lifted the rail and left DL behind, and its gate slowed REN by about 30 ps. Rejected.
+   9. As 7 with the column restore PMOS halves at 1.3/0.5 um in place of 1/0.13 um, so that their
+      holes go back into BL and VCL as CSEL rises: 13.8 and 12.8 mV (``a5_ff85``, 25376), too
+      much on the rail's side.
+   10. As 7 with those halves at 1/0.5 um and a 0.6/0.5 um PMOS dummy on DL gated by REN: 13.1
+       and 5.0 mV (``a6_ff85``, 25685).
+   11. As 10 with the halves at 1/0.3 um and the DL dummy at 0.6/0.25 um: 6.1 and 4.1 mV at
+       ff 85 C (``a7_ff85``, 25308), 27.5 and 1.2 mV at sf 0 C (``a7_sf0``, 27249) and 33.8 and
+       3.4 mV at ss 85 C (``a7_ss85``, 26669), with no read error and no cell lost. In the
+       whole macro the ff 85 C checkerboard (``cb_a7_ff85``) stopped at 631 ns with "timestep too
+       small", 1.1 ns into a write. The 16 reads before the stop were right, with an excursion of
+       96.3 mV, vcl_drop 21.8 mV, dl_offset 2.4 mV and 2.66 ns of access. In ``readpath_read`` at
+       ss 85 C the flags on the sink switches had gone 0.3 V above VDDP and 0.08 V below VSS.
+   12. As 11 with every flag buffered by two inverters before the sink switches: 6.2 and 4.2 mV
+       at ff 85 C (``a8_ff85``, 25288), 29.7 and 1.3 mV at sf 0 C (``a8_sf0``, 27057) and 37.4
+       and 3.5 mV at ss 85 C (``a8_ss85``, 26926), with no read error and no cell lost. The
+       ff 85 C checkerboard ran to its end (``cb_a8_ff85``, 76999 iterations) with no read error
+       and no cell lost: excursion 96.4 mV (122 mV before), vcl_drop 21.9 mV (27.8 mV before),
+       dl_offset 2.6 mV (8.1 mV before) and 2.65 ns of access. Kept.
 
-   The equalize window cannot grow inside the write cycle (it ends near the falling edge at ss),
-   so the next step is a push-pull rail with its stability bench, or a write recovery that
-   starts at the wordline's fall.
+   With attempt 12 the data-line rows are met at the three corners and rail_level at ff 85 C,
+   and in the whole macro dl_offset is met at ff 85 C while vcl_drop, which is the read's start
+   alone, is not. Once the bench settled its reference before the writes (see "Reference still
+   settling in the read-path bench"), rail_level came out at 11.4 mV at ff 85 C and is missed
+   there too.
+   The bench now also prints the rail just before the access and the held VREFN's move, which
+   split the remaining error. At ff 85 C the rail starts 15.8 and 7.5 mV high and the read's
+   start takes 13.3 and 13.6 mV, so the row is met by two errors of opposite sign. On the read
+   after the first write the rail starts 13.1 mV high at sf 0 C and 2.4 mV high at ss 85 C. On
+   the read after the second write it starts 25.3 and 27.8 mV low, with VREFN held 32.4 and
+   8.4 mV higher than at the level, and there the active rail does not source (ss 85 C trace,
+   ``diag_a7_ss85``), so its own level has moved and not only its charge. The read's start takes
+   3 to 10 mV at the slow corners. The recovery sinks' gates load VREFN, and the 0-read's signal
+   at SAE fell from 23.6 to 13.2 mV at sf 0 C and from 27.8 to 22.4 mV at ss 85 C (the 1-read's
+   rose from 16.2 to 20.9 and from 3.8 to 8.3 mV). The slow corners' rail rows need a held VREFN
+   that does not move between reads, or a level taken against the same reference.
+   The calibrated sense margin's worst sample fell from 21.7 % (CI run of 629a32c) to 19.7 % in
+   the CI run of this design, with 8 of 39 samples below 25 % against 4 of 40.
 
-Bitline excursion (10ba238 to 0123279, six attempts)
-   A stored 1 takes the conveyor from the bleed to about 3.3 I_ref, which moves DL by its own
-   change of gate-source voltage, 82 mV at ff 85 C with an ideal rail. The checkerboard gave 81.0
-   to 96.4 mV (0123279).
+Rail bias chain slow to start (withdrawn design)
+   The class-AB rail's bias chain starts from its ``uic`` value and settles only through its
+   I_ref/10 current, about 100 ns at every corner (``readpath_rail_step``). In a copy of the energy
+   deck at tt VCL stood at 0.51 V 20 ns after the start and at 0.77 V at 100 ns, against 0.84 V once
+   settled. The design was withdrawn (previous entry), and its step bench with it.
 
-   1. Both conveyors doubled with the rail at the I_ref level: the 0 read grew as the 1 read fell.
-   2. Clamp at the decision level, nine-unit sink: 102.5 mV at fs 85 C, ff 85 C checkerboard
-      stopped. Withdrawn.
-   3. Clamp at the geometric mean of the two currents: 1 to 5 mV worse than 2.
-   4. PMOS dummies on the conveyor drains: no change. Removed.
-   5. Bleeds of a full I_ref: 103.9 mV at ff 85 C. Withdrawn.
-   6. Full-scale rail at the decision level: 105.3 mV at fs 85 C. Withdrawn.
+Read access at ss and 85 C, latch attempts
+   The first cut's latch took 1.79 ns from SAE to Q for a stored 1 at ss 85 C (``readpath_read``).
+   Attempts, each judged by SAE to Q, DL's step at SAE and the rail error at REN in
+   ``readpath_read`` at ss 85 C:
 
-   The rail's sag while the half-selected columns loaded it set most of the rest. The second
-   pass widens the conveyors to 30/0.5 um and puts the rail at the decision level once the
-   half-selected cells are gone, and the ss 85 C checkerboard gives 58.8 mV.
+   1. A 4 um tail with 0.25 um regenerative pairs: 1.20 ns, but 70 % more DL kick, 2.3 times the
+      OUT kick and 12 mV more rail error, because the pair draws its gate charge while the drain
+      switches still join OUT to DL. Rejected.
+   2. A 1.5 um tail and short regenerative pairs without the precharge of the pair's inner nodes:
+      one stored 1 misread, because the inner nodes followed the previous read's signal.
+   3. As 2 with the inner nodes precharged: 1.43 ns, 0 errors.
+   4. As 3 with a 2 um tail and Q driven from the sense inverters: 1.14 ns, rail error 25.0 mV
+      (10 mV more). Rejected.
+   5. As 3 with Q driven from the sense inverters: 1.24 ns, DL kick -12.1 and +7.0 mV, rail
+      error 18.6 mV, 0 errors at tt, ss 85 C, ff 85 C, sf 0 C and sf 85 C. Kept.
+
+   With attempt 5 (and the new clamp rail) the whole-macro checkerboard read the pattern at ss
+   85 C in 4.81 ns, and at tt, sf 0 C and fs with no error. At ss 0 C it read 60 bits wrong
+   (first CI run of this change): every stored 0 read after a 1 came out as 1, although OUT - OUTR
+   was +13 to +14 mV at SAE, so the decision or the new output stage failed to pull Q down there.
+   ``readpath_read`` at ss 0 C also misread its stored 0 (signal -0.6 mV at SAE), and two of the
+   first four margin samples at fs gave a read error. Attempt 5 was withdrawn and the first cut's
+   latch restored, so read_access_hot stays pending. The plan's 4 ns needs a shorter
+   clock-to-SAE path as well, since CLK to SAE alone is 3.6 to 4.0 ns at ss 85 C.
+
+Conveyor widened against the bitline excursion
+   A stored 1 moves DL by the conveyor's own change of gate-source voltage from the bleed to the
+   bleed plus the cell current, 60 to 90 mV in moderate inversion. Doubling both conveyors
+   (30/0.5 um) with the rail's replica doubled to keep its density (energy sequence at tt,
+   whole macro) cut the 1-read peak-to-peak from 49 to 53 mV to 39 to 45 mV but raised the
+   0-read's from 39 to 40 mV to 52 to 54 mV, because the 0-level moved up against VCL. The worst
+   read did not improve, and the change was not kept.
+
+Tenth-scale clamp rail too weak
+   A sink of I_ref/10 could not take back the charge that each read leaves on the lines. The rail
+   generator is a half-scale copy of the conveyor with a sink of I_ref/2.
 
 Control and calibration logic
 -----------------------------
 
-Measures reported as failed (3c3b200)
-   ``ngspice -b`` runs the analysis again after a control block that does not end in ``quit``,
-   and that pass fails every ``.meas ... param=``. Every deck ends its control block with
-   ``quit``.
+Measures reported as failed
+   ``ngspice -b`` runs the analysis a second time after a ``.control`` block that does not end in
+   ``quit``, and that pass reports every ``.meas ... param=`` as failed. Every deck's control block
+   ends with ``quit``.
 
-FSM model missing without an error (3c3b200)
-   With no ``.vvp`` file d_cosim only prints a message. The wrapper names the model through
-   ``$ROOT`` and the run fails on the message.
+FSM model missing without an error
+   With no built ``.vvp`` file, d_cosim prints only a message and its outputs stay low. The wrapper
+   names the model through ``$ROOT``, which signoff replaces, and the run fails on the message.
 
-REN glitch between a read and a write (3c3b200)
-   The first tap rose before the decoded read enable settled. The decode sits ahead of the flops.
+REN glitch between a read and a write
+   The first control version decoded after its flops, so the first delay tap (0.41 ns) rose before
+   the decoded read enable settled (0.44 ns). The decode now sits ahead of the flops and the first
+   tap comes after clock-to-Q.
 
-Clock edge read as X (3c3b200)
-   With ``in_low`` below ``in_high`` in the FSM's input bridge, a slow edge reached Verilog as 1 to
-   X, which counts as a falling edge. Both thresholds are at VDD/2.
+Clock edge read as X
+   With ``in_low`` below ``in_high`` in the FSM's input bridge, a slow CLK edge reached Verilog as 1
+   to X, which counts as a falling edge. Both thresholds are at VDD/2.
 
-Control nets named like the pins (671ba30)
-   ngspice ignores case, so control nets named ``cs`` or ``a0`` were the pins. Internal names end
-   in ``_q``.
+Control nets named like the pins
+   ngspice ignores case, so control nets named ``cs``, ``we``, ``cal``, ``a0`` and ``a1`` were the
+   pins CS, WE, CAL, A0 and A1, and the new flops' outputs drove the pins (``logic_control.sp``, tt
+   and ss). Internal names end in ``_q``.
 
-Write enable released before the column select (671ba30)
-   WDEN fell 0.45 ns before CSEL was down at ss. The CSEL path is stronger and the release tap
-   later.
+Decode settled after the start tap at ss
+   With the flops on the pins, the access enable dipped on a write-to-compare cycle and WL0
+   glitched while WL1 was read, because clock-to-Q was 0.46 to 0.57 ns and the decode four gates
+   deep. The flops take the inverted clock, the decode is flatter, and the start tap is later.
 
-Local wordline timing (second pass, ``logic_control`` at ss 85 C)
-   The divided wordlines had to open within 1 ns of CLK.
+Write enable released before the column select
+   In the first sizing WDEN fell 0.45 ns before CSEL was down at ss, because a weak NAND3 and pass
+   gate drove 0.8 pF. The gate, pass gate and driver are stronger and the release tap is later.
 
-   1. Row decode after the address flops: the row deselected at 0.87 ns, after the column enable
-      fell, and glitched the wordline by 37 mV. The row pairs are decoded ahead of the flops.
-   2. One tap for everything: the wordline opened 0.16 ns before CSEL. CSEL, REN and RESTORE take
-      an early tap.
-   3. A delay cell as the early tap: 0.52 to 0.56 ns. Two inverters instead.
-   4. Four inverters there: CSEL level with the wordline. Back to two.
-   5. NOR pull-ups of 2 to 2.5 um: 1.011 to 1.023 ns. 3 um, a 4 um NAND3 and a 1.5 um start
-      buffer give 0.983 to 0.992 ns.
+First read after a burst of writes
+   Without the clock stops, the first read after writes failed (2 bits at tt, 4 at ss 0 C), because
+   VCL fell from 0.71 V to 0.33 V during each write wordline and had not recovered by the read. The
+   write wordline was then closed about 1 ns after it opened. Since the idle-column followers carry
+   the half-selected cells' current, the rail no longer sags during a write wordline, and the short
+   window was dropped again (next entry).
 
-Equalizer on before the write driver was off (d64f77b)
-   EQ_N fell 37 to 78 ps before WDEN (``logic_control``), so the equalizer shorted DL to DLB against
-   the driver. EQ_N now waits for WDEN through a NOR, and falls 135 to 304 ps after it.
+Writes lost at sf and ss 0 C
+   With the write wordline closed about 1 ns after it opened, the checkerboard lost 64 written cells
+   at sf and 4 at ss 0 C (CI run): every lost cell was a written 1, whose bitline the driver had
+   taken from the clamp level only to about 0.2 V when the wordline closed (sf, 1.1 ns to reach
+   0.1 V). The block write bench (``array_write``) had passed at every corner with its own, longer
+   window. A write's wordline now ends at the sense tap, as a read's does, and both runs read the
+   pattern with no error and no lost cell (checkerboard, sf and ss at 0 C, schematic, 1474 s and
+   1405 s of one-thread CPU).
 
-Equalizer pulse too short after a write (1448338)
-   EQ_N dipped only to 0.50 V and each write pulled VCL about 100 mV down. The finish delay is three
-   times longer.
+Equalizer pulse too short after a write
+   After a write EQ_N dipped only to 0.50 V for about 0.15 ns, and RESTORE then joined DL, still
+   near 50 mV, to the clamp rail. Each write pulled VCL down by about 100 mV (0.874 to 0.768 V at
+   tt), and the first read after two writes read two bits of a stored 0 as 1 (energy run, tt). The
+   finish delay is three times longer, EQ_N now reaches 0 V, and the energy run reads every bit
+   right at tt.
 
-Reference not settled under the trim override (1448338)
-   One settling compare lifted VREFN only to 0.25 V against 0.41 V settled at tt, and the first 0
-   read failed at ss 0 C. Four settling compares run under the override before DONE.
+Equalizer on before the write driver was off
+   The equalizer pulse started at the release tap, as the end of WDEN did, and its path was the
+   faster one. EQ_N fell 78 ps before WDEN at ss 0 C, 49 ps at tt and 37 ps at ff 85 C
+   (``logic_control``, both at VDD/2), so on every write the equalizer briefly shorted DL to DLB
+   while the driver still held them apart. The equalizer's middle inverter is now a NOR of the pulse
+   and WDEN, so EQ_N can fall only once WDEN is low. The NOR has a wide PMOS (2.4 um) and the WDEN
+   driver twice the pull-down (1.6 um), so that the slow tail of WDEN does not eat the window. The
+   finish tap is unchanged, so the cycle is not longer. In ``logic_control``, with the gap from
+   WDEN's fall to EQ_N's fall and the equalizer window (EQ_N below VDD/2):
 
-Calibration landing low (0123279, corner-run review C3, open)
-   Without mismatch the search returned code 5 at sf 0 C and ff 85 C. The held VREFN remembered the
-   previous code (30.5 against 23.6 uA at code 8 at ff), and the first pass at sf ran on a VREFN
-   still rising from 0 V.
+   ========== ========== ========== ============== ============== ===========
+   Corner     Gap before Gap after  Window before  Window after   Iterations
+   ========== ========== ========== ============== ============== ===========
+   tt 27 C    -49 ps     +188 ps    0.66 ns        0.50 ns        5571, 5581
+   ss 0 C     -78 ps     +304 ps    0.86 ns        0.60 ns        5542, 5449
+   ff 85 C    -37 ps     +135 ps    0.61 ns        0.51 ns        5506, 5533
+   ========== ========== ========== ============== ============== ===========
 
-   1. Four passes, one a replica cell, averaged with rounding: 19.7 % at worst (first repairs).
-   2. Ten settling compares at code 8 before the search and each result taken a cycle later:
-      passes 3, 8, 3 and 8 at tt without mismatch in the margin bench. Within a pass each window
-      still leaves 0.5 to 0.6 of the code step in VREFN.
-   3. As 2, with four compares on the average before DONE: the first read then sees the settled
-      reference, but the passes still land apart (8, 7, 12 and 3 in the ss 85 C checkerboard).
+   EQ_N starts to fall (90 %) 26, 61 and 1 ps after WDEN is down to 10 % at tt, ss and ff. WDEN
+   still falls 0.41 ns (tt) and 0.51 ns (ss) after CSEL is down. The runs are ``control_base_tt27``,
+   ``control_base_ss0`` and ``control_eq2_*`` (the earlier iterations from
+   copies of the first two with ``rusage``, and ff 85 C before the change from such a copy,
+   ``scratch_ctl_base_ff85``). The window is shorter than before, but the DL recovery followers of
+   each slice start at WDEN's own fall and do not depend on it. The whole-macro checkerboard at
+   ss 0 C with the new control read every bit right with no cell lost (19 calibration cycles, access
+   4.81 ns, excursion 104.3 mV, VCL drop 13.0 mV, DL offset 7.6 mV, 63179 iterations,
+   ``cb_eq_ss0``), against 103, 13.1 and 7.2 mV in the last helper run of the old control. The
+   energy bench also reads every bit right with it at tt (5.879 pJ a read, as without the change)
+   and at ss 0 C (``energy_final_*``).
 
-   The hold of VREFN has to settle a code step in one window. That is a change of the DAC core,
-   not of the FSM, which has only 12 of its 64 cycles left.
+Reference not settled under the trim override
+   With TRIM_OVR high the FSM ran one settling compare before DONE. The DAC core drives VREFN
+   only while REN is high, so that compare lifted VREFN from 0.04 V only to 0.25 V at tt against
+   0.41 V settled, and VREFN at the SAE of the first four reads was 0.340, 0.383, 0.399 and
+   0.404 V (energy sequence, tt). At ss 0 C the first read of a 0 read wrong. The FSM now runs four
+   settling compares under the override before DONE_RAW rises, after reset release and after
+   every change of TRIM or TRIM_OVR seen in READY. DONE comes 6 clock edges after the release
+   instead of 3 (``logic_fsm``, tt), the search without the override still takes 19, and the
+   energy sequence now waits 7 cycles before its first access. In the energy bench, with VREFN
+   taken at the SAE of the first and the eighth read and slice 1's OUT - OUTR for the first read
+   (a stored 0):
+
+   ========== ============ ============ ============ ========= ====== =====================
+   Corner     FSM          VREFN first  VREFN eighth Signal    Errors Run
+   ========== ============ ============ ============ ========= ====== =====================
+   ss 0 C     one compare  0.324 V      0.442 V      -2.8 mV   2      ``energy_base_ss0``
+   ss 0 C     four         0.436 V      0.442 V      +20.2 mV  0      ``energy_fix3_ss0``
+   ss 0 C     four, EQ_N   0.436 V      0.442 V      +20.9 mV  0      ``energy_final_ss0``
+   tt 27 C    four, EQ_N   0.403 V      0.406 V      +33.9 mV  0      ``energy_final_tt27``
+   ========== ============ ============ ============ ========= ====== =====================
+
+   The last two runs also carry the equalizer change of the entry above (EQ_N).
+
+   The three extra compares cost 4 % more Newton iterations at ss (13930 against 13363).
+
+   The write recovery's sinks, added later, load VREFN. In the energy bench at ss 0 C with them
+   (run ``energy_ss0`` of this design) the first SAE sees 88.7 % of the settled VREFN against
+   98.5 % before, and the first 0 read gives +8.0 mV at SAE against +20.9 mV, still with no error.
+
+Read energy over its limit (open, five attempts)
+   The read costs 6.01 pJ at tt against 5 pJ (energy run on the design before these changes). The
+   hold followers take 1.7 pJ (0.28 pC a slice while the wordline is up, 0.08 pC after it, because
+   the any-wordline gate falls about 0.5 ns late), the control 2.2 pJ (CSEL drivers 0.61, the
+   REN_N driver with its 0.32 pF of drain switches and headers 0.46, the timing chain 0.40), the
+   latch 1.05 pJ and the conveyor current 0.64 pJ. Attempts, energy run at tt unless said:
+
+   1. The longer equalizer window (above): 5.999 pJ, 0 errors.
+   2. The BLB mux halves, which serve writes only, at 4/0.13 um: 5.929 pJ with attempt 1.
+   3. A 7/11 um CSEL inverter: CSEL led CSEL_N by 37 to 40 ps at ss 0 C and DL stood 6.1 mV
+      from VCL at REN. Rejected.
+   4. A 4/2 um pass gate with the 10/16 um inverter: CSEL lagged by 8 to 12 ps at ss 0 C.
+   5. NAND3 2/2 um, pass gate 4/2 um and inverter 7/11 um, with 1 and 2: 5.805 pJ, 0 errors, and
+      CSEL and CSEL_N within 5 ps at ss 0 C. Kept.
+
+   The control alone cannot reach 5 pJ. The next targets are the hold's tail after the wordline,
+   the latch and the conveyor switches' REN_N load.
+
+   The equalizer's wait for WDEN and the FSM's settling compares left it at 5.88 pJ, and the write
+   recovery's sinks (see "Clamp rail level at REN") raised it to 6.08 pJ at tt with 0 errors
+   (energy run of the design as committed: control 2.10, slices 3.60, DAC and rail 0.21, rows
+   0.15 pJ).
 
 Benches
 -------
 
-Margin current points on another mismatch draw (671ba30)
-   ngspice draws mismatch for both branches of a ``.if``, so the rebuilt array got new values.
-   The array comes first and takes the first draws in either netlist.
+Margin current points on another mismatch draw
+   After the transient the margin bench rebuilds its netlist as the array alone through ``.if``
+   and a reset. ngspice draws mismatch for the devices of both branches of a ``.if``, so the
+   reset gave every one of the 438 array devices new values. The array now comes before the
+   ``.if`` and takes the first draws in either netlist, and all 1752 values match after the reset.
 
-Margin links stopped the transient (671ba30)
-   One-ohm links between array and slice stopped a run at 126.85 ns. The links are gone.
+Margin links stopped the transient
+   One-ohm links between the array and the slice stopped a margin run at 126.85 ns (tt, seed 2)
+   under trapezoidal integration. The links are gone and the current points use the rebuilt
+   netlist.
 
-Cells flipped during the margin bench's current points (671ba30)
-   Holding both bitlines of every column at the rail disturbed both sides of a cell at sf (-100 to
-   -231 %). The current points are operating points on the array alone with BLB floating.
+Figure code returned defaults
+   An empty read list gave 0 errors, a Q that never settled 0 ns, and a NaN passed. Each now raises,
+   and four deliberate slips in the figure code are applied by the tests to a copy of the project,
+   where the suite must fail.
 
-Figure code returned defaults (671ba30)
-   An empty read list gave 0 errors, a Q that never settled 0 ns, and a NaN passed. Each raises now,
-   and planted slips in the figure code must fail the suite.
+Block benches stopped at the crossings (pd_n)
+   In the crossing runs ``readpath_read`` failed its operating point at ss, 1.32 V, 0 C (gmin and
+   source stepping failed, then "timestep too small" at node pd_n), so no figure came out. With
+   a 1 Tohm shunt on every node (``rshunt``) dynamic gmin stepping carries it, and the run reads
+   both cells right with no cell lost. ``array_write`` stopped the same way at 0.62 ns at ff,
+   1.08 V, 85 C (node pd_n) in a second crossing run, after an earlier one at the same crossing
+   had ended. With the same shunts it ends there and at the five corners with no write error.
+   On the design as committed (half-scale rail) ``array_write`` still stopped at 0.68 ns at slow,
+   1.32 V, 0 C and ``array_halfsel`` at 0.38 ns at fast, 1.08 V, 85 C, both at pd_n, each within
+   0.4 ns of its first switching event after the operating point (``aw_base_ss132_0`` and
+   ``hs_base_ff108_85``). The first read of ``array_write`` now starts at
+   2.3 ns instead of 0.3 ns, and REN in ``array_halfsel`` falls at 0.9 ns instead of 0.2 ns, still
+   ahead of its first write at 1.3 ns. Both crossing runs now end, as do ``array_write`` at ff,
+   1.08 V, 85 C and ``array_halfsel`` at ss, 1.32 V, 0 C:
 
-Block benches stopped at the crossings (a5b9cd8, 265901f)
-   ``readpath_read``, ``array_write`` and ``array_halfsel`` stopped at node pd_n within 0.4 ns of
-   their first switching event after the operating point. A 1 Tohm shunt on every node and a later
-   first access carry them.
+   ============================ ====== ====== ===== ========== ===========
+   Run                          Writes Reads  Flips DL min     Iterations
+   ============================ ====== ====== ===== ========== ===========
+   array_write ss 1.32 V 0 C    0      0      0     -31.1 mV   4468
+   array_write ff 1.08 V 85 C   0      0      0     -22.2 mV   3999
+   array_write tt 27 C          0      0      0     -28.3 mV   4119
+   array_write ss 0 C           0      0      0     -31.7 mV   3394
+   array_write ff 85 C          0      0      0     -26.9 mV   4201
+   array_write sf 0 C           0      0      0     -26.3 mV   4105
+   array_write fs 85 C          0      0      0     -28.7 mV   4237
+   array_halfsel ff 1.08 V 85 C 0             0                2714
+   array_halfsel ss 1.32 V 0 C  0             0                2825
+   array_halfsel tt 27 C        0             0                3019
+   array_halfsel ss 0 C         0             0                2756
+   array_halfsel ff 85 C        0             0                2709
+   array_halfsel sf 0 C         0             0                2491
+   array_halfsel fs 85 C        0             0                2772
+   ============================ ====== ====== ===== ========== ===========
 
-Reference still settling in the block benches (265901f, c965022)
-   ``readpath_read`` and ``array_write`` read once or twice before their writes, and the 0 read
-   after a write failed at ss 0 C. They read four and six times first, as the calibration settles
-   VREFN in the macro.
+   The runs are named ``aw_`` and ``hs_`` with their corner, and every row of
+   ``array_write`` is met in them. Both benches also end at the other two crossings (ss 85 C and
+   ff 0 C) with no error or flip. At tt, the old and new ``array_write``
+   decks give the same figures (write times, DL minimum, rail and read signal within 1 mV) in
+   4152 and 4119 iterations. In ``array_halfsel`` at tt the rail at the first wordline is 18 mV
+   lower with the later REN (823 against 841 mV) and the half-selected bitline dips 10 mV further
+   (722 against 732 mV), so the check is no weaker (2971 and 3019 iterations).
+
+Reference still settling in the read-path bench
+   ``readpath_read`` read once before its first write, and took the rail's level at 9.9 ns. The
+   held VREFN settles only while REN is high, so the level came from a reference still 8 to 32 mV
+   from where the later reads held it, and at ss 0 C the stored 0 read right after its write came
+   out as 1 (-1.2 mV at SAE, found by a helper in the design before this change too). In the
+   macro, the calibration's compares settle VREFN before any read. The bench now reads four
+   times before the first write and takes the level after them. At ss 0 C the stored 0 then
+   gives +10.6 mV at SAE and reads right (``rr8_ss0``). The rail rows come out at 11.4 mV at
+   ff 85 C, 28.6 mV at sf 0 C and 48.1 mV at ss 85 C, with DL within 4.1, 1.4 and 3.5 mV of VCL
+   (``rr8_ff85``, ``rr8_sf0``, ``rr8_ss85``). At the slow corners VCL stands 24 to 41 mV under
+   its level before the read after the second write, a write of 1 over 0, and at ss 0 C VREFN is
+   held 31 mV higher there. Open, with the rail rows.
+
+Reference still settling in the write bench
+   ``array_write`` set its reference and rail with two reads before its writes. In the CI run of
+   the change that added the write recovery's sinks, whose gates load VREFN, its read after the
+   writes at ss 0 C gave -5.7 mV at SAE for a stored 0 and read 1 (6.8 mV before that change),
+   with the rail 200 mV below its value at 20 ns. The bench now reads six times before the first
+   write, as the calibration's compares settle VREFN in the macro, and reads right at the five
+   corners: +12.4 mV at ss 0 C, +22.3 to +53.4 mV elsewhere (runs ``aw6_*``). The rail's start from
+   the operating point is still slow at ss 0 C (166 mV of sag, printed and not bounded).
+
+Half-select bench stopped at ss, 1.32 V, 0 C
+   ``array_halfsel`` stopped at 0.62 ns (node ``pd_n``) under trapezoidal integration. The deck
+   holds its steps to 50 ps.
+
+Whole macro
+-----------
+
+Bitline excursion in the whole macro (open, six attempts)
+   With the clamp at the conveyor's I_ref level the checkerboard moved DL by 97 to 124 mV between
+   REN and SAE (helper and final runs). A stored 1 takes DL from VCL to the conveyor's level at the
+   bleed plus the cell current (about 3 I_ref), 60 to 90 mV in moderate inversion, while a stored 0
+   (the bleed alone, 0.8 I_ref) hardly moves it. The rail adds its own error on top, because it
+   rests high after writes and sags at the start of every read while DL is still joined to it.
+
+   Attempts, judged first in ``readpath_read`` at ff 85 C and ss 85 C and the best in the
+   checkerboard at fs 85 C (runs named by their folders):
+
+   1. Both conveyors doubled (see "Conveyor widened against the bitline excursion"). Not kept.
+   2. The clamp at the decision level. The rail's sink is nine DAC units, so VCL sits where the
+      conveyor passes 1.8 I_ref, the current on RL, 36 mV below the old level at ff 85 C. The
+      keeper keeps the rail's density (I_ref/200 in a 0.15/1.8 um follower), and the hold
+      followers are 9 um wide, so they still take about half a cell current at VCL (35 uA at
+      ff 85 C). In ``readpath_vcl`` at tt the rail's level moved from 12 mV above RL at 1.8 I_ref
+      to 18 mV below it (``base_vcl_tt``, ``a9_vcl_tt``), and the keeper still holds VCL about
+      10 mV under the rail's level. It was the best attempt but was withdrawn, because the
+      ff 85 C checkerboard stopped (below).
+   3. The clamp at the geometric mean of the two final currents (eight units, followers 10 um).
+      VCL came out only 7 mV above attempt 2 and the excursion 1 to 5 mV larger. Not taken
+      further.
+   4. PMOS dummies of half the drain switches' gate area on the conveyors' drains, gated by a
+      local REN, against the drain switches' charge at REN (a copy of the ``readpath_read`` deck
+      with attempt 2, ``diag_cddummy_ff85``). The 0-read's dip did not change (lowest DL 0.986 V
+      against 0.987 V), and the excursion was 44.6 and 99.9 mV at ff 85 C. Removed. We also ran
+      the copy without the DL dummy that turns off with REN_N (``diag_nodummy_ff85``): DL started
+      7 mV above VCL and the excursion rose to 58.7 and 115.8 mV, so that dummy stays.
+   5. Bleeds of ten units (I_ref) with attempt 2, loads unchanged. The conveyor kept +3.4 mV of
+      saturation margin at ff 85 C (``b10_conv_ff85``), but the excursion grew to 59.0 and
+      103.9 mV (``b10_rr_ff85``). Withdrawn before resizing the loads.
+   6. A full-scale rail at the decision level (15/0.5 um replica, 2.2/0.3 um load, eighteen
+      units). It helped the block bench a little but gave 105.3 mV in the fs 85 C checkerboard,
+      against 102.5 mV for attempt 2, at twice the rail current. Withdrawn.
+
+   ``readpath_read`` gives the excursion and the signal at SAE for the stored 0 and the stored 1
+   of the reads after the writes:
+
+   ================  ========  =============  =============  ===============
+   Design            Corner    DL excursion   Signal at SAE  Run folder
+                               0 / 1 (mV)     0 / 1 (mV)
+   ================  ========  =============  =============  ===============
+   clamp at I_ref    ff 85 C   68.9 / 125.5   +59.8 / -48.4  ``base_rr_ff85``
+   clamp at I_ref    ss 85 C   36.0 / 53.3    +27.8 / -3.8   ``base_rr_ss85``
+   clamp at I_ref    ss 0 C    8.1 / 56.2     -0.7 / -15.3   ``base_rr_ss0``
+   attempt 2         ff 85 C   46.2 / 100.2   +57.4 / -57.4  ``a9_rr_ff85``
+   attempt 2         ss 85 C   23.8 / 43.1    +24.2 / -13.9  ``a9_rr_ss85``
+   attempt 2         ss 0 C    11.2 / 51.4    -1.1 / -25.7   ``a9_rr_ss0``
+   attempt 3         ff 85 C   50.9 / 102.6   +57.8 / -56.1  ``a8_rr_ff85``
+   attempt 3         ss 85 C   26.1 / 44.2    +24.6 / -12.3  ``a8_rr_ss85``
+   attempt 6         ff 85 C   36.7 / 98.1    +56.9 / -57.7  ``a18_rr_ff85``
+   attempt 6         ss 85 C   22.1 / 43.0    +24.0 / -13.8  ``a18_rr_ss85``
+   ================  ========  =============  =============  ===============
+
+   In this bench VCL stands 45 to 80 mV above its level at REN at ff 85 C in every design, which
+   sets most of the 1-read's figure there. Note that the stored 0 at ss 0 C reads wrong in this
+   bench with the old clamp as well as with attempt 2 (VCL 29 mV below its level at REN), a fault
+   of the bench's start (see "Reference still settling in the read-path bench"). Every
+   design read all bits right at ff and ss 85 C, with no cell lost. The conveyor's saturation
+   margin at ff 85 C is +15.0 mV (``readpath_conveyor``, ``a9_conv_ff85``), as before, since that
+   bench has no rail.
+
+   The checkerboard runs that ended, each with 0 read errors and 0 cells lost (the old clamp's run
+   ``cb_fs85``, the others in ``a9_cb_fs85``, ``a9_cb_ss0``, ``a18_cb_fs85`` and
+   ``a18_cb_ss0``):
+
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+   Design, corner            Excursion  vcl_drop  dl_offset  0 at    1 at    Access  Newton
+                             (mV)       (mV)      (mV)       SAE     SAE     (ns)    iterations
+                                                             (mV)    (mV)
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+   clamp at I_ref, fs 85 C   123.7      29.1      8.88       +34.6   -74.1   3.086   74037
+   attempt 2, fs 85 C        102.5      29.8      9.36       +28.4   -85.9   3.098   74464
+   attempt 2, ss 0 C         84.7       15.8      7.71       +12.9   -37.1   4.818   62967
+   attempt 6, fs 85 C        105.3      31.3      9.16       +31.6   -82.6   3.085   75528
+   attempt 6, ss 0 C         88.0       16.1      7.19       +13.3   -37.0   4.818   63191
+   ========================  =========  ========  =========  ======  ======  ======  ==========
+
+   With attempt 2 at fs 85 C (``a9_cb_fs85``) the steady reads move DL by 61 to 69 mV for a 1 and
+   63 to 67 mV for a 0, which first dips about 35 mV with the rail and then ends 25 to 30 mV above
+   its start. The worst reads are the first after each burst of writes (420 and 740 ns), 102 mV for
+   a stored 1. With the old clamp the same three figures were 90 to 97, 40 to 46 and 124 mV. During
+   the writes VCL rests at 1.013 V against 0.97 V between reads, and the rail's sink cannot bring
+   it down before the read. At the start of every read VCL also sags by 120 to 130 mV, while the
+   half-selected cells of the idle columns pull their bitlines, which the restore switches hold on
+   the rail, about 180 mV down. At ss 0 C (``a9_cb_ss0``) the pattern is the same: steady reads of
+   a 1 move DL by 64 to 70 mV and of a 0 by 32 to 34 mV, and the first 1-reads after the writes by
+   84 to 85 mV.
+
+   At ff 85 C the checkerboard with attempt 2 stopped at 651 ns with "timestep too small", about
+   1 ns after the clock edge of a write (``a9_cb_ff85``, 53992 Newton iterations). Two variants with
+   other keepers (the old 0.15/1.2 um follower over seven or twelve sink devices, ``k7_cb_ff85``
+   and ``ok_cb_ff85``) both stopped at 591 ns, again at the start of a write, so the keeper is not
+   the cause. The old clamp runs this corner to its end (122 mV in the helper runs). The rail and
+   the hold followers went back to the I_ref level and the row stays open. The nine-unit clamp is
+   worth taking up again once the ff 85 C run ends. What is left of the row beyond it is the rail's
+   rest level after writes and its sag at the start of a read.
+
+   The write recovery's sinks (see "Clamp rail level at REN") took away most of the rail's rest
+   error after writes. With them and the clamp at the I_ref level, the checkerboards of the
+   design as committed give 85.3 mV at tt, 82.0 mV at ss 0 C, 81.4 mV at sf 0 C, 96.4 mV at
+   ff 85 C, 93.0 mV at fs 85 C and 81.0 mV at ss 85 C, each with no read error and no cell lost
+   (runs ``checkerboard_*`` of this design). The row stays open.
+
+Cells flipped during the margin bench's current points at sf
+   The first margin bench held BL and BLB of every column at the rail while one wordline at a time
+   was high, so both sides of a cell saw a read disturb at once, which a read never does. At sf
+   three of eight samples came out at -100 to -231 %. The current points are now operating points
+   after the transient, on the array alone, with BL at the clamp level and BLB floating.
+
+Read access at ss and 85 C (open)
+   The worst read takes 5.22 ns from the clock edge to Q at ss, 1.08 V, 85 C (limit 5 ns, final
+   run). CLK to SAE is 3.6 to 4.0 ns there and the first cut's latch decides in about 1.2 ns. The
+   latch attempts are recorded above.
 
 Simulation
 ----------
 
-Runs that stopped with "timestep too small" (671ba30)
-   About half of the first cut's whole-macro runs stopped, mid-run where a long step crossed the
-   delay chain and at the ``uic`` start, where all 16 rows opened onto bitlines at 0 V.
-   Trapezoidal integration, reltol 5e-4, a 0.1 ns step limit, and initial conditions on the
-   periphery's latches and wordline drivers carry every run.
+Runs that stopped with "timestep too small"
+   About half of the first cut's whole-macro runs stopped: mid-run, where one long step crossed the
+   control's delay chain while it switched, and at the ``uic`` start. With trapezoidal integration,
+   reltol 5e-4 and a 0.1 ns step limit the mid-run stops went, but the start still stopped at ss
+   0 C at 1.37 to 1.54 ns. At t = 0 every wordline driver had its input at 0 V, so all 16 rows
+   opened onto bitlines at 0 V and pulled stored cells to mid-rail, and the FSM's output bridges
+   drove mid-rail levels. The initial conditions now also set the periphery (wordline drivers,
+   reset and clamps, the synchroniser, every control flop, the SAE latch and the write enables),
+   and the FSM's bridges read low until the model sets them.
 
-Whole-macro run far slower than planned (3c3b200)
-   A five-cycle run took 736 s at tt. ngspice cuts trtol to 1 with XSPICE devices present, and the
-   default solver is slow at this size. ``xtrtol=7`` and KLU bring it to a fifth.
+Whole-macro run far slower than planned
+   A five-cycle run of the whole macro took 736 s of CPU at tt, about 100 s a cycle against the
+   15 to 30 s of the plan. ngspice cuts trtol to 1 when XSPICE devices are present, and the default
+   sparse solver is slow at this size. ``xtrtol=7`` and the KLU solver bring it to about a fifth.
 
-CI past its two hours (second pass)
-   The CI run of a055cae had not ended after 7200 s. signoff starts the runs of the specification's
-   rows first, in their order, and those of the project's rows after them, so the two wake and two
-   idle runs waited behind the 40 margin runs and the block benches and ended last. The six
-   checkerboards took 50 to 58 minutes each and the margin samples about 11.5 minutes each, one
-   thread a run. The fixes: trtol 14 for every run (the first 250 ns at tt took 15,272 Newton
-   iterations instead of 18,634, with SAE and REN edges within 17 ps), a retention bench that keeps
-   its 300 ns power-down alone and compares every cell at its end (the wake-up after a power-down
-   is the wake bench's), a margin bench whose transient keeps row 0's cells and drivers and carries
-   the other rows as load (about 1200 MOSFETs instead of 1920; 38,606 iterations and 271 s for a tt
-   sample), and pytest beside signoff.
+Operating point with the cells' initial conditions
+   At ss the transient's operating point, with 512 cell conditions, failed to converge under every
+   tolerance tried (``reltol`` 2e-4 and 1e-4, more DC iterations, gmin steps). The whole-macro runs
+   start from their initial conditions (``uic``) and let the reset cycles settle the periphery.
 
-Cell snapshot file grew with the output step (ba11a5c)
-   Resampling every cell with ``linearize`` wrote 423 MB a run. The deck measures each cell at
-   the snapshot times only.
+Timestep too small after a quiet stretch
+   With ngspice's default largest step (10 ns here), the first clock edge after a quiet stretch ran
+   into a step far too long and the step collapsed (tt checkerboard at 31.5 ns). The whole-macro
+   runs hold their steps to 1 ns. The energy run, which has no cell conditions, starts from its
+   operating point, because a cold start from 0 V everywhere failed at 0.24 ns.
 
-Time reversal in the FSM model (d521cbb)
-   ngspice can step back a few picoseconds after handing Icarus an edge. The model's precision is
-   100 ps.
+Cell snapshot file grew with the output step
+   The checkerboard resampled every cell node with ``linearize``, which uses the transient's output
+   step. With that step at 10 ps for the start-up, ``cells.dat`` was 423 MB a run and 2.5 GB over
+   the six runs (CI run). The deck now measures each cell at the snapshot times alone (27 kB a run),
+   and a measurement that fails leaves a line without a value, which the figure code refuses.
 
-Timestep too small after an FSM output (d521cbb)
-   An output more than the model's delay behind ngspice's time cut the step back until it
-   collapsed. The model's delay is 500 ps.
+Time reversal in the FSM model
+   ngspice sometimes steps back a few picoseconds after it has handed the FSM model a clock edge,
+   and Icarus, which cannot go back, reported a time-reversal error that voids the run. The model's
+   time precision is 100 ps, so a step back inside one of its ticks is harmless.
 
-Margin run stopped at its start (6c05b41, open)
-   The ff sample 6 of the margin bench stopped 0.8 ns after its ``uic`` start with a step of
-   1.25e-22 s and no recorded cause. Three small edits each carried it past the stop, and Gear
-   integration moved the stop to ff sample 3, so it sits on a knife-edge of the step control.
+Timestep too small after an FSM output
+   When the FSM model produces an output that lies more than the model's delay behind ngspice's
+   time, d_cosim cuts the step back to a breakpoint just after the last accepted point, and the
+   step collapsed ("timestep too small", no recorded cause) at several corners. The model's delay is
+   500 ps, well inside the half cycle that the FSM has before the next rising edge.
+
+Margin run stopped at its start (open)
+   In the CI run of the design with the write recovery's sinks, the margin bench's ff sample 6
+   stopped 0.8 ns after its ``uic`` start with "timestep too small", a step of 1.25e-22 s and no
+   recorded cause, and gave no value. The other 39 samples ended. The same signature stopped the ff
+   85 C checkerboard about 1 ns into a write with several clamp variants (see "Bitline excursion in
+   the whole macro"). With no recorded cause, no node failed to converge: the step control cut the
+   step again and again. A later FSM model delay (1 ns against 500 ps) stopped it at the same time,
+   so the FSM's output timing is not the cause. Each of three small edits to the sample's deck
+   carried it past the stop: the PMOS dummy on DL left out, the reference legs enabled by REN again,
+   or RESTORE used in place of its late copy. So the stop sits on a knife-edge of the trapezoidal
+   step control rather than in one part of the circuit. Gear integration carried the sample to its
+   end (27,399 Newton iterations) but costs 35 % more iterations than trapezoidal on sample 5
+   (27,146 against 20,102). With Gear for the margin bench alone, all 40 samples ran again (22,500
+   to 26,000 iterations a sample), and then the ff sample 3 stopped at 176.5 ns with the same
+   signature. The change only moved the stop, so it was not kept. Not fixed.
+

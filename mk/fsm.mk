@@ -14,12 +14,3 @@ $(FSM_BUILD)/anicol_cal.vvp: $(FSM_SOURCE)
 
 fsm-clean:
 	rm -rf $(FSM_BUILD)
-
-# the FSM's reset test in Icarus and its OpenROAD flow, outside signoff
-.PHONY: fsm-reset fsm-flow
-
-fsm-reset:
-	python3 benches/logic/fsm.py
-
-fsm-flow:
-	python3 benches/logic/flow.py

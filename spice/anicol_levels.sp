@@ -9,7 +9,6 @@
 .include anicol_restore.sp
 .include anicol_dac_core.sp
 .include anicol_vcl_gen.sp
-.include anicol_lwl.sp
 .include anicol_rowdec.sp
 .include anicol_control.sp
 .include anicol_fsm.sp

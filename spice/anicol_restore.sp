@@ -34,13 +34,11 @@ xp_rbl RBL RSEL VCL VDDP sg13_lv_pmos w=1u l=0.13u
 xp_rblb RBLB RSEL VCL VDDP sg13_lv_pmos w=1u l=0.13u
 
 * data and reference line restore, DL and DLB wider for the eight mux junctions on them
-* DL's pair is twice DLB's. After a write it has until REN to bring DL from where the recovery
-* left it to the rail, and at ss, 0 C the 2 um pair left DL 7.6 mV low at REN in readpath_read.
-xr_dl DL RESTORE VCL VSS sg13_lv_nmos w=4u l=0.5u
+xr_dl DL RESTORE VCL VSS sg13_lv_nmos w=2u l=0.5u
 xr_dlb DLB RESTORE VCL VSS sg13_lv_nmos w=2u l=0.5u
 xr_rl RL RESTORE VCL VSS sg13_lv_nmos w=1u l=0.5u
 xinv_restore RESTORE restore_n VDDP VSS anicol_inv
-xp_dl DL restore_n VCL VDDP sg13_lv_pmos w=4u l=0.13u
+xp_dl DL restore_n VCL VDDP sg13_lv_pmos w=2u l=0.13u
 xp_dlb DLB restore_n VCL VDDP sg13_lv_pmos w=2u l=0.13u
 xp_rl RL restore_n VCL VDDP sg13_lv_pmos w=1u l=0.13u
 

@@ -6,20 +6,20 @@
 xnand VCL_EN PD_N en_n VDDP VSS anicol_nand2
 xinv en_n en VDDP VSS anicol_inv
 
-* half-scale conveyor at the decision current, with its enable
-* The sink is half of bleed plus I_ref, so VCL is the level that DL takes when the cell current
-* equals the reference, and a stored 1 and a stored 0 move DL by about the same amount. The
-* enable is wide, so the follower's drain stays near VDDP as the conveyors' drains do.
-xload rd en_n VDDP VDDP sg13_lv_pmos w=8u l=0.13u ng=2
-xconvey rd VDDP VCL VSS sg13_lv_nmos w=15u l=0.5u
+* half-scale load and conveyor
+* The sink is I_ref/2 rather than I_ref/10 because the rail must take back the charge that the
+* conveyor drains and the restore switches push into the lines after every read.
+xload rd en_n VDDP VDDP sg13_lv_pmos w=1.1u l=0.3u
+xconvey rd VDDP VCL VSS sg13_lv_nmos w=7.5u l=0.5u
 
-* sink of 0.9 I_ref, nine DAC units
-xsink ls VREFN VSS VSS sg13_lv_nmos w=2.7u l=0.6u ng=9
+* sink of I_ref/2, five DAC units
+xsink ls VREFN VSS VSS sg13_lv_nmos w=1.5u l=0.6u ng=5
 xssink VCL en ls VSS sg13_lv_nmos w=1u l=0.13u
 
-* keeper near the rail's level, I_ref/240
-* Its gate takes PD_N, so it holds VCL whenever the periphery is up, clock or no clock.
-xkeep VDDP PD_N VCL VSS sg13_lv_nmos w=0.15u l=0.6u
+* keeper at the conveyor's current density, I_ref/240
+* Its gates take PD_N, so it holds VCL whenever the periphery is up, clock or no clock.
+xkeep1 VDDP PD_N k1 VSS sg13_lv_nmos w=0.15u l=0.6u
+xkeep2 k1 PD_N VCL VSS sg13_lv_nmos w=0.15u l=0.6u
 xkswitch VCL PD_N ks0 VSS sg13_lv_nmos w=0.15u l=0.13u
 xksink1 ks0 VREFN ks1 VSS sg13_lv_nmos w=0.15u l=0.6u
 xksink2 ks1 VREFN ks2 VSS sg13_lv_nmos w=0.15u l=0.6u

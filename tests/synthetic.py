@@ -100,31 +100,3 @@ def write_wrdata(path, waves, names):
         handle.write(" " + " ".join(columns) + "\n")
         for row in data:
             handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-CHANGE_AFTER_FALL = 0.5e-9
-
-
-def per_cycle(time, values):
-    """Levels that the FSM sets at each falling edge, as the cycle from edge k*PERIOD + PERIOD/2
-    sees them: each level holds from just after the falling edge before its rising edge."""
-    index = np.clip(np.floor((time - CHANGE_AFTER_FALL) / PERIOD).astype(int), 0, len(values) - 1)
-    return np.array(values, dtype=float)[index]
-
-
-# A calibration in the cycles of macro_waves: a settling compare, then four passes of one SAR
-# compare, a cycle without a compare and a cycle that shows the pass's code; DONE after cycle 12.
-CAL_PATTERN = [1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 1, 0, 0]
-SAMPLED_COMPARES = [1, 4, 7, 10]
-SHOW_CYCLES = [3, 6, 9, 12]
-
-
-def calibration_waves(waves, codes, cycles):
-    """Adds CAL, CODE and DONE to waves of `cycles` cycles; codes gives the code of each cycle."""
-    time = waves["time"]
-    cal = CAL_PATTERN + [0] * (cycles - len(CAL_PATTERN))
-    waves["cal"] = VDD * per_cycle(time, cal) * (time > CHANGE_AFTER_FALL)
-    for bit in range(4):
-        waves[f"code{bit}"] = VDD * per_cycle(time, [(code >> bit) & 1 for code in codes])
-    waves["done"] = ramp(time, len(CAL_PATTERN) * PERIOD + CHANGE_AFTER_FALL, 100e-12, 0, VDD)
-    return waves

@@ -8,11 +8,7 @@ DECKS = ["array_idle_read", "array_halfsel", "array_write"]
 
 
 def circuit(name):
-    """The deck's circuit lines up to its control block, with the shared fixture read in."""
-    folder = ROOT / "benches" / "blocks"
-    deck = (folder / f"{name}.sp").read_text()
-    deck = deck.replace(".include array_fixture.sp", (folder / "array_fixture.sp").read_text())
-    deck = deck.replace("\n+", " ")
+    deck = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text().replace("\n+", " ")
     return [line for line in deck[:deck.index(".control")].split("\n")
             if line.strip() and not line.startswith("*")]
 
@@ -36,10 +32,3 @@ def test_array_deck_edges_are_not_faster_than_100_ps(name):
         times = [float(word[:-1]) * 1e-9 for word in re.findall(r"(\d+(?:\.\d+)?n)\b", line)]
         steps = [later - earlier for earlier, later in zip(times, times[1:]) if later > earlier]
         assert min(steps) > 0.099e-9, line
-
-
-@pytest.mark.parametrize("name", DECKS)
-def test_array_deck_shares_the_fixture(name):
-    deck = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
-    assert ".include array_fixture.sp" in deck
-    assert ".subckt array_macro" not in deck

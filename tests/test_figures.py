@@ -3,7 +3,7 @@ import pytest
 
 from benchlib import figures
 from benchlib.waves import WaveError, read_wrdata
-from synthetic import PERIOD, VDD, calibration_waves, macro_waves, per_cycle, ramp
+from synthetic import PERIOD, VDD, macro_waves, ramp
 
 
 def results_of(*args, **kwargs):
@@ -221,78 +221,3 @@ def test_read_wrdata_refuses_values_that_are_not_finite(tmp_path, value):
     path.write_text(f" time v(a)\n 0 0\n 1e-9 {value}\n 2e-9 0\n")
     with pytest.raises(WaveError):
         read_wrdata(path)
-
-
-def test_stored_errors_compare_every_one_of_256_cells():
-    time = np.array([0.0, 1e-9])
-    nodes = [f"c{index}" for index in range(256)]
-    cells = {"time": time}
-    for node in nodes:
-        cells[node] = np.full_like(time, VDD)
-    zeros = {str(word): 0 for word in range(64)}
-    ones = {str(word): 0xF for word in range(64)}
-    assert figures.stored_errors(cells, nodes, [{"time": 1e-9, "memory": zeros}], VDD) == 0
-    assert figures.stored_errors(cells, nodes, [{"time": 1e-9, "memory": ones}], VDD) == 256
-    # one middle cell holding a 1: word 32, bit 0
-    cells["c128"] = np.zeros_like(time)
-    assert figures.stored_errors(cells, nodes, [{"time": 1e-9, "memory": zeros}], VDD) == 1
-
-
-# calibration
-
-def calibration(codes=None, cycles=16):
-    waves, _ = macro_waves([0] * cycles)
-    codes = codes or [8, 8, 8, 9, 8, 8, 10, 8, 8, 11, 8, 8, 12] + [10] * (cycles - 13)
-    return calibration_waves(waves, codes, cycles)
-
-
-def test_pass_codes_from_the_show_cycles():
-    assert figures.pass_codes(calibration(), VDD) == [9, 10, 11, 12]
-    codes = [8, 8, 8, 3, 8, 8, 15, 8, 8, 0, 8, 8, 6, 5, 5, 5]
-    assert figures.pass_codes(calibration(codes), VDD) == [3, 15, 0, 6]
-
-
-def test_pass_codes_refuse_a_calibration_that_is_not_four_passes():
-    waves = calibration()
-    waves["done"] = ramp(waves["time"], 7 * PERIOD + 0.5e-9, 100e-12, 0, VDD)
-    with pytest.raises(WaveError, match="2 search passes"):
-        figures.pass_codes(waves, VDD)
-    waves = calibration()
-    waves["done"] = np.zeros_like(waves["time"])
-    with pytest.raises(WaveError, match="DONE"):
-        figures.pass_codes(waves, VDD)
-    waves = calibration()
-    waves["cal"] = np.zeros_like(waves["time"])
-    with pytest.raises(WaveError, match="CAL"):
-        figures.pass_codes(waves, VDD)
-    waves = calibration()
-    del waves["code2"]
-    with pytest.raises(WaveError, match="code2"):
-        figures.pass_codes(waves, VDD)
-
-
-def test_compare_slack_needs_q0_and_a_sampled_compare():
-    waves = calibration()
-    del waves["q0"]
-    with pytest.raises(WaveError):
-        figures.compare_slack(waves, VDD, PERIOD)
-    waves = calibration()
-    waves["cal"] = VDD * per_cycle(waves["time"], [1] * 16) * (waves["time"] > 0.5e-9)
-    with pytest.raises(WaveError):
-        figures.compare_slack(waves, VDD, PERIOD)
-
-
-def test_compare_slack_leaves_out_the_compares_after_the_last_pass():
-    # a compare on the average in cycle 13, whose Q0 moves 7 ns into cycle 14, and DONE after it
-    words = [0] * 14 + [1, 1]
-    table = np.full((16, 4), 2e-9)
-    table[14] = 7e-9
-    waves, _ = macro_waves(words, delays=table)
-    codes = [8, 8, 8, 9, 8, 8, 10, 8, 8, 11, 8, 8, 12, 10, 10, 10]
-    calibration_waves(waves, codes, 16)
-    time = waves["time"]
-    waves["cal"] = waves["cal"] + VDD * ((time > 13 * PERIOD + 0.5e-9) & (time < 14 * PERIOD + 0.5e-9))
-    waves["done"] = ramp(time, 15 * PERIOD + 0.5e-9, 100e-12, 0, VDD)
-    # Q0 never moves in a sampled compare, so each settles at its own edge, 15.01 ns before the sample
-    assert figures.compare_slack(waves, VDD, PERIOD) == pytest.approx(15.01e-9, abs=5e-12)
-    assert figures.pass_codes(waves, VDD) == [9, 10, 11, 12]

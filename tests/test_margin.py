@@ -63,19 +63,13 @@ def synthetic(code_steps, cal_until, ref_levels, cell_levels):
     return waves
 
 
-def test_reference_at_code_takes_the_last_of_two_compares_in_a_row():
-    # compares are the first six cycles; codes 8, 8 in cycles 0 and 1 and 8, 8 in cycles 4 and 5
-    waves = synthetic([8, 8, 12, 8, 8, 8, 9], 6, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6], {})
-    assert margin.reference_at_code(waves, 8, VDD, 10e-9) == pytest.approx(6e-6)
-    waves = synthetic([8, 8, 12, 8, 10, 8, 9], 6, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6], {})
-    assert margin.reference_at_code(waves, 8, VDD, 10e-9) == pytest.approx(2e-6)
-    # a compare at code 8 after a cycle without one does not count
-    waves = synthetic([8, 8, 8], 3, [1e-6, 2e-6, 3e-6], {})
-    waves["cal"] = np.where((waves["time"] > 10e-9) & (waves["time"] < 20e-9), 0.0, VDD)
+def test_reference_at_code_takes_the_last_compare():
+    waves = synthetic([8, 8, 12, 10, 8, 9], 5, [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6], {})
+    # compares are the first five cycles; the last one at code 8 is the fifth
+    assert margin.reference_at_code(waves, 8, VDD) == pytest.approx(5e-6)
+    assert margin.reference_at_code(waves, 12, VDD) == pytest.approx(3e-6)
     with pytest.raises(WaveError):
-        margin.reference_at_code(waves, 8, VDD, 10e-9)
-    with pytest.raises(WaveError):
-        margin.reference_at_code(waves, 12, VDD, 10e-9)
+        margin.reference_at_code(waves, 9, VDD)
 
 
 def test_reference_sampled_at_each_reads_sae():

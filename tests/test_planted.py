@@ -29,8 +29,8 @@ def test_the_copied_suite_passes(tmp_path):
     assert run.returncode == 0, run.stdout[-2000:]
 
 
-def test_there_are_eleven_planted_slips():
-    assert len(PATCHES) == 11
+def test_there_are_four_planted_slips():
+    assert len(PATCHES) == 4
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])

@@ -40,11 +40,11 @@ def test_idle_bench_reads_after_a_stopped_clock():
 
 
 def test_energy_waits_for_done_under_the_override():
-    # DONE rises just after the falling edge that ends the tenth settling compare, 12 cycles after
+    # DONE rises just after the falling edge that ends the fourth settling compare, 6 cycles after
     # release, and the first access leaves it at least half a cycle
     program = sequences.energy()
     first = next(cycle for cycle in program.cycles if cycle.op != "nop")
-    assert first.edge > program.release + 12.5 * PERIOD
+    assert first.edge > program.release + 6.5 * PERIOD
 
 
 def test_initial_contents_differ_from_the_first_pattern():
@@ -90,8 +90,7 @@ def test_margin_reads_a_zero_and_a_one_after_calibration():
     program = sequences.margin()
     reads, _ = program.expected_reads(sequences.margin_memory())
     assert [word & 1 for _, word in reads] == [0, 1]
-    # DONE rises 52 cycles after release
-    assert reads[0][0].edge > program.release + 52.5 * PERIOD
+    assert reads[0][0].edge > program.release + 19 * PERIOD
 
 
 def test_margin_transient_has_the_fine_step_and_samples_the_rail_at_rest():
@@ -116,42 +115,26 @@ def test_margin_deck_switches_nothing_inside_the_transient():
     # the current points hold BL only; BLB of every column floats
     assert re.findall(r"(?m)^vforce_bl\d", deck) == [f"vforce_bl{c}" for c in range(4)]
     array_alone = circuit[circuit.index(".else"):circuit.index(".endif")]
-    sources = re.findall(r"(?m)^[vi]\S* .*$", array_alone.lower())
-    assert sources and not any("blb" in line for line in sources)
+    assert "blb" not in re.sub(r"(?m)^\*.*$", "", array_alone).lower()
 
 
-def test_margin_read_row_draws_its_mismatch_ahead_of_the_branches():
-    # ngspice draws agauss for both branches of a .if, so a cell inside them would be drawn anew
-    # for the current points; row 0, which the transient reads, stands ahead of them
+def test_margin_array_draws_its_mismatch_ahead_of_the_branches():
+    # ngspice draws agauss for both branches of a .if, so an array inside them would be drawn
+    # anew for the current points
     deck = (ROOT / "benches" / "margin.sp").read_text().replace("\n+", " ")
     body = deck[deck.index(".subckt anicol_margin"):deck.index(".ends anicol_margin")]
     lines = [line for line in body.split("\n")[1:] if line.strip() and not line.startswith("*")]
-    assert lines[0].startswith("xarray0 BL0 BLB0 ") and lines[0].endswith(" margin_row0")
+    assert lines[0].startswith("xarray BL0 BLB0 ") and lines[0].endswith(" anicol_array")
     assert lines[1] == ".if (cut == 0)"
+    assert sum(line.startswith("xarray") for line in lines) == 1
     assert sum(line.startswith("x") for line in lines[:lines.index(".if (cut == 0)")]) == 1
-    transient = lines[lines.index(".if (cut == 0)"):lines.index(".else")]
-    alone = lines[lines.index(".else"):lines.index(".endif")]
-    assert [line.split()[-1] for line in transient if line.startswith("xarray")] == ["margin_replica"]
-    assert [line.split()[-1] for line in alone if line.startswith("xarray")] == ["margin_rows"]
 
 
 def test_margin_nodesets_match_the_initial_conditions():
     memory = sequences.margin_memory()
     nodesets = sequences.margin_nodesets(memory)
-    assert len(nodesets) == 4
-    assert nodesets[1] == ".nodeset v(xdut.xarray0.xcell_0_1.bitb)=0 v(xdut.xarray0.xcell_0_1.bit)={vdd}"
-    initial = sequences.margin_initial_conditions(memory)
-    assert initial == [line.replace(".nodeset ", ".ic ", 1) for line in nodesets]
-
-
-def test_margin_current_rows_hold_the_bench_memory():
-    deck = (ROOT / "benches" / "margin.sp").read_text()
-    rows = deck[deck.index(".subckt margin_rows"):deck.index(".ends margin_rows")]
-    memory = sequences.margin_memory()
-    for row in range(1, 16):
-        for column in range(4):
-            kind = "anicol_cell_one" if memory[row * 4 + column] else "anicol_cell_zero"
-            assert re.search(rf"(?m)^xcell_{row}_{column} BL{column} BLB{column} WL{row}_{column} VDD VSS {kind}$", rows)
+    assert len(nodesets) == 64
+    assert nodesets[1] == (".nodeset v(xdut.xarray.xcell_0_1.bitb)=0 v(xdut.xarray.xcell_0_1.bit)={vdd}")
 
 
 def test_checkerboard_saves_the_rail_and_latch_nodes():

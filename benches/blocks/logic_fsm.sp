@@ -21,17 +21,17 @@ vss VSS 0 0
 vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clk_src CLK 1k
 
-* Reset released at 12 ns for a search. Reset again from 560 ns with TRIM_OVR high and TRIM = 5,
-* released at 582 ns. TRIM_OVR falls at 762 ns, while DONE is high, so a new search must run.
-vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd} 560n {vdd} 560.1n 0 582n 0 582.1n {vdd})
+* Reset released at 12 ns for a search. Reset again from 260 ns with TRIM_OVR high and TRIM = 5,
+* released at 282 ns. TRIM_OVR falls at 362 ns, while DONE is high, so a new search must run.
+vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd} 260n {vdd} 260.1n 0 282n 0 282.1n {vdd})
 rrst rst_src RST_N 1k
 vpd pd_src 0 0
 rpd pd_src PD 1k
-vovr ovr_src 0 pwl(0 0 555n 0 555.1n {vdd} 762n {vdd} 762.1n 0)
+vovr ovr_src 0 pwl(0 0 255n 0 255.1n {vdd} 362n {vdd} 362.1n 0)
 rovr ovr_src TRIM_OVR 1k
-vtrim0 trim0_src 0 pwl(0 0 555n 0 555.1n {vdd})
+vtrim0 trim0_src 0 pwl(0 0 255n 0 255.1n {vdd})
 rtrim0 trim0_src TRIM0 1k
-vtrim2 trim2_src 0 pwl(0 0 555n 0 555.1n {vdd})
+vtrim2 trim2_src 0 pwl(0 0 255n 0 255.1n {vdd})
 rtrim2 trim2_src TRIM2 1k
 rtrim1 TRIM1 VSS 1k
 rtrim3 TRIM3 VSS 1k
@@ -72,56 +72,47 @@ crcell1 RCELL1 0 10f
 * code as a number, for the measures
 bcode code 0 v='(v(CODE0)>vdd/2) + 2*(v(CODE1)>vdd/2) + 4*(v(CODE2)>vdd/2) + 8*(v(CODE3)>vdd/2)'
 
-* search: ten settling compares at code 8 from 35 ns, then each SAR compare followed by a cycle
-* without one, each pass's code shown for a cycle, and four compares on the average
-.meas tran code_settle find v(code) at=125n
-.meas tran cal_settle min v(CAL) from=31n to=129n
-.meas tran pass0_trial1 find v(code) at=135n
-.meas tran pass0_trial2 find v(code) at=155n
-.meas tran pass0_trial3 find v(code) at=175n
-.meas tran pass0_trial4 find v(code) at=195n
-.meas tran pass0_code find v(code) at=215n
-.meas tran pass1_trial1 find v(code) at=225n
-.meas tran pass1_trial2 find v(code) at=245n
-.meas tran pass1_trial3 find v(code) at=265n
-.meas tran pass1_trial4 find v(code) at=285n
-.meas tran pass1_code find v(code) at=305n
-.meas tran pass2_trial1 find v(code) at=315n
-.meas tran pass2_trial2 find v(code) at=335n
-.meas tran pass2_trial3 find v(code) at=355n
-.meas tran pass2_trial4 find v(code) at=375n
-.meas tran pass2_code find v(code) at=395n
-.meas tran pass3_trial1 find v(code) at=405n
-.meas tran pass3_trial2 find v(code) at=425n
-.meas tran pass3_trial3 find v(code) at=445n
-.meas tran pass3_trial4 find v(code) at=465n
-.meas tran pass3_code find v(code) at=485n
-.meas tran cal_in_wait max v(CAL) from=161n to=169n
-.meas tran code_final_settle find v(code) at=505n
-.meas tran cal_final_settle min v(CAL) from=491n to=529n
-.meas tran cal_after_search find v(CAL) at=540n
-.meas tran code_search find v(code) at=540n
+* search: code at the settling compare (35 ns) and at each of the 16 SAR compares
+.meas tran code_settle find v(code) at=35n
+.meas tran pass0_trial1 find v(code) at=45n
+.meas tran pass0_trial2 find v(code) at=55n
+.meas tran pass0_trial3 find v(code) at=65n
+.meas tran pass0_trial4 find v(code) at=75n
+.meas tran pass1_trial1 find v(code) at=85n
+.meas tran pass1_trial2 find v(code) at=95n
+.meas tran pass1_trial3 find v(code) at=105n
+.meas tran pass1_trial4 find v(code) at=115n
+.meas tran pass2_trial1 find v(code) at=125n
+.meas tran pass2_trial2 find v(code) at=135n
+.meas tran pass2_trial3 find v(code) at=145n
+.meas tran pass2_trial4 find v(code) at=155n
+.meas tran pass3_trial1 find v(code) at=165n
+.meas tran pass3_trial2 find v(code) at=175n
+.meas tran pass3_trial3 find v(code) at=185n
+.meas tran pass3_trial4 find v(code) at=195n
+.meas tran cal_after_search find v(CAL) at=250n
+.meas tran code_search find v(code) at=250n
 .meas tran done_search when v(DONE)={vdd/2} rise=1
 .meas tran cycles_to_done param='(done_search - 12.05n) / 10n'
 
-* trim override at release, ten settling compares
-.meas tran done_in_reset max v(DONE) from=562n to=595n
-.meas tran cal_override_settling find v(CAL) at=650n
+* trim override at release, four settling compares
+.meas tran done_in_reset max v(DONE) from=262n to=295n
+.meas tran cal_override_settling find v(CAL) at=335n
 .meas tran done_override when v(DONE)={vdd/2} rise=2
-.meas tran override_cycles param='(done_override - 582.05n) / 10n'
-.meas tran code_override find v(code) at=750n
+.meas tran override_cycles param='(done_override - 282.05n) / 10n'
+.meas tran code_override find v(code) at=355n
 
 * override removed while done
 .meas tran done_drop when v(DONE)={vdd/2} fall=2
-.meas tran done_drop_ns param='(done_drop - 762.05n) * 1e9'
+.meas tran done_drop_ns param='(done_drop - 362.05n) * 1e9'
 .meas tran done_research when v(DONE)={vdd/2} rise=3
-.meas tran research_cycles param='(done_research - 762.05n) / 10n'
-.meas tran code_research find v(code) at=1290n
+.meas tran research_cycles param='(done_research - 362.05n) / 10n'
+.meas tran code_research find v(code) at=590n
 
 .control
 set num_threads=1
 save CLK DONE CAL code
-tran 20p 1300n
+tran 20p 600n
 rusage all
 quit
 .endc

@@ -7,7 +7,6 @@ readpath_conveyor: saturation margin of the conveyors and the reference leg in a
 .include ../../spice/anicol_conveyor.sp
 .include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_dac_out.sp
-.include ../../spice/anicol_vcl_gen.sp
 .param vdd=1.2
 .param stored=1
 
@@ -60,10 +59,6 @@ xout1 vrefn rl1 dl1 vss vss vdd vss anicol_dac_out
 xout2 vrefn rl2 dl2 vss vss vdd vss anicol_dac_out
 xout3 vrefn rl3 dl3 vss vss vdd vss anicol_dac_out
 
-* clamp rail with its window on, for the level DL moves from
-xvcl rail vrefn vdd vdd vdd vss anicol_vcl_gen
-crail rail vss 2p
-
 .control
 set num_threads=1
 let worst = 1e6
@@ -71,14 +66,14 @@ let flipped = 0
 foreach state 1 0
   alterparam stored = $state
   reset
-  save dl rl rail out xconv.cd xconv.cdr vdd xout.ld xcell.bit xcell.bitb @n.xconv.xcell.nsg13_lv_nmos[vdss] @n.xconv.xref.nsg13_lv_nmos[vdss] @n.xout.xleg.nsg13_lv_nmos[vdss] @n.xconv.xcell.nsg13_lv_nmos[ids]
+  save dl rl out xconv.cd xconv.cdr xconv.hd vdd xout.ld xcell.bit xcell.bitb @n.xconv.xcell.nsg13_lv_nmos[vdss] @n.xconv.xref.nsg13_lv_nmos[vdss] @n.xout.xleg.nsg13_lv_nmos[vdss] @n.xconv.xcell.nsg13_lv_nmos[ids]
   tran 5p 4n
   meas tran vcd find xconv.cd at=3.99n
   meas tran vcdr find xconv.cdr at=3.99n
   meas tran vdl find dl at=3.99n
   meas tran vrl find rl at=3.99n
-  meas tran vrail find rail at=3.99n
   meas tran vld find xout.ld at=3.99n
+  meas tran vhd find xconv.hd at=3.99n
   meas tran vout find out at=3.99n
   meas tran vdd_end find vdd at=3.99n
   meas tran vbit find xcell.bit at=3.99n
@@ -91,21 +86,18 @@ foreach state 1 0
   let convr = (vcdr - vrl - sat_ref)*1e3
   let leg = (vld - sat_leg)*1e3
   let held = vbit - vbitb
-  let drop_load = (vdd_end - vout)*1e3
+  let drop_header = (vdd_end - vhd)*1e3
+  let drop_load = (vhd - vout)*1e3
   let drop_switch = (vout - vcd)*1e3
   let icell = -ids_cell*1e6
   let dlv = vdl
-  let from_rail = (vdl - vrail)*1e3
-  let rl_from_rail = (vrl - vrail)*1e3
   echo "conveyor_margin_mv_stored$state = $&conv"
   echo "reference_conveyor_margin_mv_stored$state = $&convr"
   echo "reference_leg_margin_mv_stored$state = $&leg"
   echo "cell_state_v_stored$state = $&held"
-  echo "drops_load_switch_mv_stored$state = $&drop_load $&drop_switch"
+  echo "drops_header_load_switch_mv_stored$state = $&drop_header $&drop_load $&drop_switch"
   echo "conveyor_current_ua_stored$state = $&icell"
   echo "dl_v_stored$state = $&dlv"
-  echo "dl_minus_vcl_mv_stored$state = $&from_rail"
-  echo "rl_minus_vcl_mv_stored$state = $&rl_from_rail"
   if $state = 1
     if held < 0.5
       let flipped = flipped + 1

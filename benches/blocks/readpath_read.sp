@@ -11,6 +11,7 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 .include ../../spice/anicol_latch.sp
 .include ../../spice/anicol_wdrv.sp
 .include ../../spice/anicol_restore.sp
+.include ../../spice/anicol_hold.sp
 .include ../../spice/anicol_dac_core.sp
 .include ../../spice/anicol_vcl_gen.sp
 .include ../../spice/anicol_periphery.sp
@@ -21,8 +22,8 @@ readpath_read: reads after writes through the four slices' read path, real DAC c
 .option rshunt=1e12
 
 * Eight cycles of 10 ns, times in ns after each clock edge, for the control at ss: access start
-* 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and a read's CSEL end 3.0,
-* write wordline end 2.9, RESTORE and a write's CSEL back 3.9, rail on through a write's cycle. Cycles 0 to 3 read row 0. Cycle 4 writes 0 over a 1 at
+* 0.7, wordline 1.5, SAE and the end of a read wordline 2.7, REN and CSEL end 3.0, write
+* wordline end 2.9, RESTORE back 3.9. Cycles 0 to 3 read row 0. Cycle 4 writes 0 over a 1 at
 * row 1, cycle 5 reads it, cycle 6 writes 1 over a 0 at row 0 and cycle 7 reads it, all in
 * column 0 of every slice.
 * The held VREFN settles only while REN is high, so the four first reads settle it as the
@@ -57,8 +58,7 @@ cw_blb BLB VSS 6f
 .ic v(xc14.bit)={vdd} v(xc14.bitb)=0 v(xc15.bit)=0 v(xc15.bitb)={vdd}
 .ends column16
 
-* other columns: two cells, whose local wordlines stay at VSS, the 14 idle cells as their
-* junctions (estimate)
+* other columns: the two cells on the driven rows, the 14 idle cells as their junctions (estimate)
 .subckt column2 BL BLB WLA WLB VDD VSS vdd=1.2 sa=0 sb=1
 xc0 BL BLB WLA VDD VSS anicol_cell
 xc1 BL BLB WLB VDD VSS anicol_cell
@@ -67,29 +67,32 @@ cw_blb BLB VSS 8f
 .ic v(xc0.bit)={vdd*sa} v(xc0.bitb)={vdd*(1-sa)} v(xc1.bit)={vdd*sb} v(xc1.bitb)={vdd*(1-sb)}
 .ends column2
 
-* one slice: columns, replica bitline load and periphery
-* Wordlines are divided, so only the selected column's cells see WLA and WLB.
+* one slice: columns, replica bitline load, idle-column hold and periphery
 .subckt slice WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
-+ VDD VDDP VSS vdd=1.2
++ VDD VDDP VSS VDDH vdd=1.2
 xcol0 BL0 BLB0 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol1 BL1 BLB1 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
-xcol2 BL2 BLB2 VSS VSS VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol3 BL3 BLB3 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
 .ends slice
 
 .subckt slice0 WLA WLB CSEL0 CSEL_N0 RESTORE EQ_N REN REN_N WDEN D SAE Q VREFN VCL
-+ VDD VDDP VSS vdd=1.2
++ VDD VDDP VSS VDDH vdd=1.2
 xcol0 BL0 BLB0 WLA WLB VDD VSS column16 vdd={vdd} sa=0 sb=1
-xcol1 BL1 BLB1 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
-xcol2 BL2 BLB2 VSS VSS VDD VSS column2 vdd={vdd} sa=0 sb=1
-xcol3 BL3 BLB3 VSS VSS VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol1 BL1 BLB1 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
+xcol2 BL2 BLB2 WLA WLB VDD VSS column2 vdd={vdd} sa=0 sb=1
+xcol3 BL3 BLB3 WLA WLB VDD VSS column2 vdd={vdd} sa=1 sb=0
 crbl RBL VSS 9f
 crblb RBLB VSS 9f
+xhold BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WLA WLB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ CSEL_N0 VDDP VDDP VDDP RESTORE WDEN VDDH VSS anicol_hold
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
 + CSEL0 VSS VSS VSS CSEL_N0 VDDP VDDP VDDP VSS VDDP RESTORE EQ_N REN REN_N WDEN
 + D SAE Q VREFN VSS VCL VDDP VSS anicol_periphery
@@ -101,6 +104,7 @@ vss vss 0 0
 vpd pd 0 0
 xpwr pd pd_n vddp vdd vss anicol_pwr
 vmslices vddp vddp_slices 0
+vmhold vddp vddp_hold 0
 vmcore vddp vddp_core 0
 vmrail vddp vddp_rail 0
 
@@ -115,13 +119,13 @@ vrenn_in renn_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3n {vdd} 3.1n 0 10n 0 10.7n 0 10.8n
 xrenn renn_in ren_n vddp vss anicol_inv wn=3u wp=6u
 vcsel_in csel_in 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 2.9n 0 3n {vdd} 10n {vdd} 10.7n {vdd} 10.8n 0
 + 12.9n 0 13n {vdd} 20n {vdd} 20.7n {vdd} 20.8n 0 22.9n 0 23n {vdd} 30n {vdd} 30.7n {vdd} 30.8n 0
-+ 32.9n 0 33n {vdd} 40.7n {vdd} 40.8n 0 43.9n 0 44n {vdd} 50.7n {vdd} 50.8n 0 52.9n 0 53n {vdd}
-+ 60.7n {vdd} 60.8n 0 63.9n 0 64n {vdd} 70.7n {vdd} 70.8n 0 72.9n 0 73n {vdd})
++ 32.9n 0 33n {vdd} 40.7n {vdd} 40.8n 0 43n 0 43.1n {vdd} 50.7n {vdd} 50.8n 0 52.9n 0 53n {vdd}
++ 60.7n {vdd} 60.8n 0 63n 0 63.1n {vdd} 70.7n {vdd} 70.8n 0 72.9n 0 73n {vdd})
 xcsel csel_in csel0 vddp vss anicol_inv wn=1.5u wp=3u
 vcseln_in cseln_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 2.9n {vdd} 3n 0 10n 0 10.7n 0 10.8n {vdd}
 + 12.9n {vdd} 13n 0 20n 0 20.7n 0 20.8n {vdd} 22.9n {vdd} 23n 0 30n 0 30.7n 0 30.8n {vdd}
-+ 32.9n {vdd} 33n 0 40.7n 0 40.8n {vdd} 43.9n {vdd} 44n 0 50.7n 0 50.8n {vdd} 52.9n {vdd} 53n 0
-+ 60.7n 0 60.8n {vdd} 63.9n {vdd} 64n 0 70.7n 0 70.8n {vdd} 72.9n {vdd} 73n 0)
++ 32.9n {vdd} 33n 0 40.7n 0 40.8n {vdd} 43n {vdd} 43.1n 0 50.7n 0 50.8n {vdd} 52.9n {vdd} 53n 0
++ 60.7n 0 60.8n {vdd} 63n {vdd} 63.1n 0 70.7n 0 70.8n {vdd} 72.9n {vdd} 73n 0)
 xcseln cseln_in csel_n0 vddp vss anicol_inv wn=1.5u wp=3u
 vrestore_in restore_in 0 pwl(0 0 0.7n 0 0.8n {vdd} 3.9n {vdd} 4n 0 10n 0 10.7n 0 10.8n {vdd}
 + 13.9n {vdd} 14n 0 20n 0 20.7n 0 20.8n {vdd} 23.9n {vdd} 24n 0 30n 0 30.7n 0 30.8n {vdd}
@@ -141,9 +145,9 @@ xeqn eqn_in eq_n vddp vss anicol_inv wn=0.8u wp=1.6u
 vd_in d_in 0 pwl(0 {vdd} 10n {vdd} 20n {vdd} 30n {vdd} 55n {vdd} 55.1n 0)
 xd d_in d vddp vss anicol_inv wn=0.6u wp=1.2u
 vvclen_in vclen_in 0 pwl(0 0 5.5n 0 5.6n {vdd} 10n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20n {vdd}
-+ 20.1n 0 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0
-+ 55.5n 0 55.6n {vdd} 60n {vdd} 60.1n 0
-+ 75.5n 0 75.6n {vdd})
++ 20.1n 0 25.5n 0 25.6n {vdd} 30n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40n {vdd} 40.1n 0 45.5n 0
++ 45.6n {vdd} 50n {vdd} 50.1n 0 55.5n 0 55.6n {vdd} 60n {vdd} 60.1n 0 65.5n 0 65.6n {vdd}
++ 70n {vdd} 70.1n 0 75.5n 0 75.6n {vdd})
 xvclen vclen_in vcl_en vddp vss anicol_inv wn=1.2u wp=1.6u
 vwla_in wla_in 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 2.7n 0 2.8n {vdd} 10n {vdd} 11.5n {vdd} 11.6n 0
 + 12.7n 0 12.8n {vdd} 20n {vdd} 21.5n {vdd} 21.6n 0 22.7n 0 22.8n {vdd} 30n {vdd} 31.5n {vdd}
@@ -174,10 +178,10 @@ xdac vss vss vss code3 ren ren_n vrefn vddp_core vss anicol_dac_core
 xvcl vcl vrefn vcl_en pd_n vddp_rail vss anicol_vcl_gen
 
 * slices
-xs0 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q0 vrefn vcl vdd vddp_slices vss slice0 vdd={vdd}
-xs1 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q1 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
-xs2 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q2 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
-xs3 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q3 vrefn vcl vdd vddp_slices vss slice vdd={vdd}
+xs0 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q0 vrefn vcl vdd vddp_slices vss vddp_hold slice0 vdd={vdd}
+xs1 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q1 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+xs2 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q2 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
+xs3 wla wlb csel0 csel_n0 restore eq_n ren ren_n wden d sae q3 vrefn vcl vdd vddp_slices vss vddp_hold slice vdd={vdd}
 cq0 q0 vss 20f
 cq1 q1 vss 20f
 cq2 q2 vss 20f
@@ -188,9 +192,8 @@ set num_threads=1
 save vcl vrefn vddp ren sae wla wlb csel0 csel_n0 q0 q1 restore xs0.xperiphery.xlatch.s1 xs0.xperiphery.xlatch.s2
 + xs0.xperiphery.xlatch.o1 xs0.xperiphery.xlatch.o2
 + xs0.bl0 xs0.blb0 xs0.bl1 xs0.blb1 xs0.xperiphery.dl xs0.xperiphery.dlb xs0.xperiphery.rl
-+ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd vdd xs0.xperiphery.dlb
-+ xs0.xperiphery.xlatch.pp xs0.xperiphery.xlatch.pn
-+ i(vmslices) i(vmcore) i(vmrail)
++ xs0.xperiphery.out xs0.xperiphery.outr xs0.xperiphery.xconveyor.cd
++ i(vmslices) i(vmhold) i(vmcore) i(vmrail)
 + xs0.xcol0.xc0.bit xs0.xcol0.xc0.bitb xs0.xcol0.xc1.bit xs0.xcol0.xc1.bitb
 + xs0.xcol1.xc0.bit xs0.xcol1.xc0.bitb xs0.xcol1.xc1.bit xs0.xcol1.xc1.bitb
 + xs0.xcol2.xc0.bit xs0.xcol2.xc0.bitb xs0.xcol2.xc1.bit xs0.xcol2.xc1.bitb
@@ -230,11 +233,6 @@ foreach k 5 7
   meas tran blmax max xs0.bl0 from=$&tren to=$&tsae
   meas tran blmin min xs0.bl0 from=$&tren to=$&tsae
   meas tran vsig find sig at=$&tsae
-  meas tran pre_p find xs0.xperiphery.xlatch.pp at=$&tsae
-  meas tran pre_n find xs0.xperiphery.xlatch.pn at=$&tsae
-  meas tran dlbmin min xs0.xperiphery.dlb from=$&tren to=$&tren_off
-  meas tran dlbmax max xs0.xperiphery.dlb from=$&tren to=$&tren_off
-  meas tran dlb_next find xs0.xperiphery.dlb at=$&tend
   meas tran vout find xs0.xperiphery.out at=$&tsae
   meas tran vdsat_conv find @n.xs0.xperiphery.xconveyor.xcell.nsg13_lv_nmos[vdss] at=$&tsae
   meas tran vcd find xs0.xperiphery.xconveyor.cd at=$&tsae
@@ -252,6 +250,7 @@ foreach k 5 7
   let out_wave = (outcm - outcm_sae - (outcm_sae - outcm_pre)*(time - tsae)/0.2e-9) * kwin
   meas tran tsplit when split=$&half rise=1 from=$&tsae
   meas tran qslices integ i(vmslices) from=$&t0 to=$&tend
+  meas tran qhold integ i(vmhold) from=$&t0 to=$&tend
   meas tran qcore integ i(vmcore) from=$&t0 to=$&tend
   meas tran qrail integ i(vmrail) from=$&t0 to=$&tend
   if $k = 5
@@ -270,11 +269,6 @@ foreach k 5 7
   let exc = (dlmax - dlmin)*1e3
   let swing = (blmax - blmin)*1e3
   let sigmv = vsig*1e3
-  let latch_in = (pre_p - pre_n)*1e3
-  let latch_cm = (pre_p + pre_n)/2
-  let dlb_low = (vcl_ren - dlbmin)*1e3
-  let dlb_high = (dlbmax - vcl_ren)*1e3
-  let dlb_end = (dlb_next - vcl_level)*1e3
   let decide = (tq - tsae)*1e9
   let split_ns = (tsplit - tsae)*1e9
   let dl_kick = vecmin(dl_wave)*1e3
@@ -289,6 +283,7 @@ foreach k 5 7
   let qlast = vecmax(time*wrong)
   let conv_margin = (vcd - vdl_sae - vdsat_conv)*1e3
   let e_slices = qslices*1e12*vddp[0]
+  let e_hold = qhold*1e12*vddp[0]
   let e_core = qcore*1e12*vddp[0]
   let e_rail = qrail*1e12*vddp[0]
   if abs(vcl_dev) > vcl_error
@@ -316,13 +311,6 @@ foreach k 5 7
   echo "bl_swing_mv_stored$bit = $&swing"
   echo "signal_at_sae_mv_stored$bit = $&sigmv"
   echo "out_at_sae_v_stored$bit = $&vout"
-  echo "latch_input_mv_stored$bit = $&latch_in"
-  echo "latch_input_cm_v_stored$bit = $&latch_cm"
-  echo "dlb_min_v_stored$bit = $&dlbmin"
-  echo "vcl_min_v_stored$bit = $&vcl_min"
-  echo "dlb_below_vcl_mv_stored$bit = $&dlb_low"
-  echo "dlb_above_vcl_mv_stored$bit = $&dlb_high"
-  echo "dlb_at_cycle_end_mv_stored$bit = $&dlb_end"
   echo "conveyor_sat_margin_mv_stored$bit = $&conv_margin"
   echo "latch_decision_ns_stored$bit = $&decide"
   echo "latch_split_ns_stored$bit = $&split_ns"
@@ -336,21 +324,12 @@ foreach k 5 7
   end
   echo "q_stored$bit = $&qend"
   echo "energy_slices_pj_stored$bit = $&e_slices"
+  echo "energy_hold_pj_stored$bit = $&e_hold"
   echo "energy_dac_core_pj_stored$bit = $&e_core"
   echo "energy_rail_pj_stored$bit = $&e_rail"
 end
 
 echo "vcl_at_ren_error_mv = $&vcl_error"
-
-* OUT and OUTR between reads, against the supply pin
-let between = ren lt half
-let out_high = vecmax(xs0.xperiphery.out*between)
-let outr_high = vecmax(xs0.xperiphery.outr*between)
-if outr_high > out_high
-  let out_high = outr_high
-end
-let out_above = (out_high - vdd[0])*1e3
-echo "out_above_supply_mv = $&out_above"
 echo "dl_at_ren_error_mv = $&dl_error"
 echo "read_errors = $&read_errors"
 

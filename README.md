@@ -11,9 +11,8 @@ The whole macro is hand-written SPICE on the kit's transistors (the regular 16 x
 slice is typed out by `spice/make_array.py`). The calibration state machine is SystemVerilog, run
 inside ngspice through d_cosim on Icarus, with transistor buffers on its outputs. No block is drawn
 yet, so every figure comes from the schematic, and several rows of the specification are still
-open (see below and `signoff/pending`). `doc/design.rst` describes the circuits,
-`doc/design_review.rst` the review faults and their coverage, and `doc/failures.rst` the design
-failures met so far.
+open (see below and `signoff/pending`). `doc/design.rst` describes the circuits, `doc/design_review.rst` the review
+faults and their coverage, and `doc/failures.rst` the design failures met so far.
 
 ## Block diagram
 
@@ -23,60 +22,96 @@ failures met so far.
    |   reset synchroniser (VDD) ---- RST_S ---->+   calibration FSM (d_cosim)
    |        | WL_CLAMP, DONE gate              |   CODE[3:0], CAL, RCELL
    v        v                                  v        |
- control: clock gate, predecode and flops, self-timed CSEL, REN, WL_EN_N, SAE, WDEN, EQ_N, RESTORE
+ control: input flops, self-timed REN, WL_EN, SAE, WDEN, EQ_N, RESTORE, VCL_EN
    |                 |                        |
- 16 global wordlines |             DAC core (replica read stack, binary legs) -> VREFN
- 64 local drivers,   |             clamp rail generator (half-scale conveyor at the decision
- clamps on VDD       |             current, keeper) -> VCL
+ row decoder 4:16    |             DAC core (replica read stack, binary legs) -> VREFN
+ WL drivers, clamps  |             clamp rail generator (half-scale conveyor, keeper) -> VCL
    |                 v                        v
-   +----> bit slice x4: 16 x 4 cells + replica column | 4:1 mux | restore, equalize,
-                        write recovery | write driver | conveyor pair, PMOS loads, DLB follower |
-                        reference legs | preamplifier, StrongARM latch -> Q
+   +----> bit slice x4: 16 x 4 cells + replica column | bitline hold followers | 4:1 mux |
+                        restore, equalize, write recovery | write driver | conveyor pair, PMOS loads |
+                        reference legs | latch -> Q
  power switch: PMOS header VDD -> VDDP, PD buffer on VDD
 ```
 
 ## Results
 
-The specification's limits are in `signoff/anicol.limits.toml`, and the project's own rows in
-`signoff/anicol.toml`. Rows not met stand in `signoff/pending` with their figures. Every figure
-below comes from the schematic (no block is drawn yet), from the run named beside it.
+The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
+`signoff/pending` with their figures. Every figure below comes from the schematic (no block is
+drawn yet). The checkerboard, energy and `readpath_read` figures come from one-thread `signoff sim`
+runs of the design as committed here, and the others from the CI run of 265901f, whose circuits
+equal this commit's (the write bench and the documents changed after it). Every whole-macro run
+named here reached its end; one margin sample at ff stopped at its start (see `signoff/pending`).
 
-The whole-macro figures come from one-thread `signoff sim` runs made while the second pass was
-merged, each on the design as it stood then, and are named by run: `cb_wire_ss85` (checkerboard
-at ss, 1.08 V, 85 C, with trapezoidal integration, before a write's column select and the rail
-were held through the write recovery and before the DL dummy grew) and `energy2_tt` (energy at tt,
-with the column select held but before the rail's write window and the DL dummy), and the CI
-rehearsal of commit a055cae, whose circuits equal this commit's, where its runs had ended. The block
-figures come from `readpath_read` runs `rr4_*` of commit a7710d3, `readpath_conveyor` and
-`readpath_latch` runs of the read path's own branch (merged in 8853b90) and `logic_control` runs
-of the rows' branch (980b839). The CI run of the committed design gives every row at every corner;
-its figures were not in hand when this page was written.
-
-| Row | Limit | Figure | Corner, run | Status |
+| Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| pattern_corners: bits read wrong | 0 | 0 at ss 0 C and ss 85 C; the tt run stopped at 941.3 ns | CI rehearsal of a055cae | tt not measured |
-| array_contents: stored cells wrong | 0 | 0 | ss 85 C, `cb_wire_ss85` | met there |
-| read_access, read_access_hot | 5 ns | 3.66 (ss 0 C), 3.96 (ss 85 C) | CI rehearsal of a055cae | met |
-| read_energy | 5 pJ | 4.21 (control 2.47, slices 1.40, DAC and rail 0.26, rows 0.07) | tt, CI rehearsal of a055cae | met |
-| idle cycle, CS low (own row) | 0.1 pJ | 0.036 | tt, CI rehearsal of a055cae | met |
-| bitline_excursion | 80 mV | 47.3 (ss 0 C), 56.2 (ss 85 C) | CI rehearsal of a055cae | met there |
-| calibration_cycles | 64 | 52 | ss 85 C, `cb_wire_ss85` | met |
-| compare_slack (own row) | 0 ns | 10.8 | ss 85 C, CI rehearsal of a055cae | met |
-| vcl_drop (own row) | 10 mV | 20.6 (ss 0 C), 17.0 (ss 85 C) | CI rehearsal of a055cae | open |
-| dl_offset (own row) | 5 mV | 6.29 (ss 0 C), 3.67 (ss 85 C) | CI rehearsal of a055cae | missed at ss 0 C, a met row lost |
-| rail_level (own row, `readpath_read`) | 10 mV | 30.8 (tt), 24.5 (ff 85 C), 51.8 (sf 0 C) | `rr4_*` | open |
-| data_line_at_ren (own row) | 5 mV | 4.0 (tt), 4.5 (ff 85 C), 1.8 (sf 0 C) | `rr4_*` | met |
-| out_between_reads (own row) | 10 mV | 0.8 to 1.3 | `rr4_*` | met |
-| latch_offset (own row, 20 samples) | 5 mV | 2.26 to 3.31 | five corners | met |
-| latch_offset_budget (own row, 20 samples) | 3 mV | 3.31 (ss 85 C), 3.24 (ff 85 C) | | open |
-| SAE to Q | | 0.68 ns | ss 85 C, `readpath_latch` | printed |
-| CLK to local wordline | | 0.98 ns | ss 85 C, `logic_control` | printed |
-| sense_margin, calibrated | at least 25 % | pass codes 8, 7, 12 and 3 in one search | every corner | open |
-| logic_reset, logic_setup_slack, logic_hold_slack, logic_route_violations | 0, 0 ns, 0 ns, 0 | 0, 1.85, 0.10, 0 | `fsm` and `flow` benches | met |
-| retention_current, wake_errors, idle_read, the array_write rows | | | CI run | see the CI run |
-| model_access, logic_bench | | not built yet | | open |
+| pattern_typical: bits read wrong | 0 | 0 | tt | met |
+| pattern_corners: bits read wrong | 0 | 0 at every corner | tt, ss 0 C, sf, ff, fs, ss 85 C | met |
+| array_contents: stored cells wrong after each pattern | 0 | 0 at every corner | all | met |
+| read_access | 5 ns | 4.82 | ss 0 C | met |
+| read_access_hot | 5 ns | 5.23 | ss 85 C | open |
+| read_energy | 5 pJ | 6.08 | tt | open |
+| read_energy_errors | 0 | 0 | tt | met |
+| retention_current | 1 uA | 0.623 | ff | met |
+| bitline_excursion | 80 mV | 81.0 to 96.4 | every corner | open |
+| sense_margin, calibrated | at least 25 % | 19.7 to 36.6 (8 of 39 samples below 25; the ff sample 6 run stopped at its start) | every corner, 8 samples | open |
+| calibration_cycles | 64 | 19 | every corner | met |
+| model_access, logic rows | | not built yet | | open |
 
-## Interface
+The project's own rows:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| latch_offset (sigma, 8 samples) | 5 mV | 4.65 to 4.85 at the five corners | met |
+| vcl_drop (whole macro) | 10 mV | 11.5 to 21.8 at the six checkerboard corners | open |
+| dl_offset (whole macro) | 5 mV | 2.4 to 4.7 at the six checkerboard corners | met |
+| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 28.6 (sf 0 C), 11.4 (ff 85 C), 48.1 (ss 85 C) | open |
+| data_line_at_ren (DL against VCL at REN) | 5 mV | 1.4 (sf 0 C), 4.1 (ff 85 C), 3.5 (ss 85 C) | met |
+| half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C | met |
+| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners; conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -31 mV | met |
+| idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs | met |
+
+The read energy splits as control 2.10 pJ, slices (mux, conveyors, latch, hold followers and
+the write recovery) 3.60 pJ, DAC core and clamp rail 0.21 pJ and row decoder 0.15 pJ a read.
+The write recovery's sinks, which keep a write from lifting the clamp rail, brought the
+excursion down from 97 to 124 mV and met the data-line rows, at 0.2 pJ of read energy (see
+`doc/failures.rst`).
+
+## Running it
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and
+pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which
+judges every bench against the specification's rows. Only a run whose last line is `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+On a fresh machine:
+
+```
+make checkerboard               # the main job: one whole-macro checkerboard run at tt, 27 C
+make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
+```
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `bash .ci/run` installs pytest and NumPy
+and then runs `make test`. Each bench target runs one corner at that corner's own temperature
+(`CORNER=ss TEMP=85` for the slow corner at 85 C): `make energy`, `make retention CORNER=ff`,
+`make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
+block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
+also run at any corner through signoff, for example
+`signoff sim signoff/anicol.toml readpath_latch --corner ss`, and `make crossings` runs each
+block's shortest bench at the four crossings of the specification's ranges (see below).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file; `anicol.sp` is the top cell, `anicol_levels.sp` includes the levels above the leaf cells |
+| `rtl/` | the calibration FSM |
+| `benches/` | whole-macro decks run by signoff; `benches/blocks/` block benches; `benches/generated/` stimulus written by `benchlib/sequences.py` |
+| `benchlib/` | stimulus generation and the figures computed in Python |
+| `tests/` | pytest cases for the figure code and the stimulus |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design notes, design review table and design failures |
+
+## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -88,77 +123,37 @@ its figures were not in hand when this page was written.
 | Q[3:0] | out | read data, held until the next read; slice 0's bit shows the compares during calibration |
 | PD | in | static; 1 switches the periphery off while the array keeps its data |
 | TRIM_OVR, TRIM[3:0] | in | static; TRIM_OVR = 1 applies TRIM in place of the calibrated code |
-| DONE | out | 1 once the reference is set, 52 clock edges after the reset release (12 under the trim override); accesses are ignored before it |
+| DONE | out | 1 once the reference is set; accesses are ignored before it |
 | CODE[3:0] | out | the code in use |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-## Running it
-
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and
-pytest, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (for the
-FSM's flow), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command,
-which judges every bench against the specification's rows. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`.
-
-On a fresh machine:
-
-```
-make checkerboard               # the main job: one whole-macro checkerboard run at tt, 27 C
-make test                       # what CI runs: FSM build, pytest, signoff run of every row, pending list
-```
-
-`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, and `FLOW_HOME` the flow scripts' `flow`
-folder. `bash .ci/run` installs pytest and NumPy and then runs `make test`. Each bench target runs
-one corner at that corner's own temperature (`CORNER=ss TEMP=85` for the slow corner at 85 C):
-`make energy`, `make retention CORNER=ff`, `make idle CORNER=ff`, `make wake CORNER=ff`,
-`make margin` (eight mismatch samples) and `make blocks`, which runs every block bench under
-`benches/blocks/` at the typical corner with plain ngspice. `make -f mk/fsm.mk fsm-reset` and
-`fsm-flow` run the FSM's reset test and its OpenROAD flow. The block benches also run at any
-corner through signoff, for example `signoff sim signoff/anicol.toml readpath_latch --corner ss`,
-and `make crossings` runs each block's shortest bench at the four crossings of the
-specification's ranges (see below).
-
-## Layout of the repository
-
-| Folder | Contents |
-|---|---|
-| `spice/` | one subcircuit a file; `anicol.sp` is the top cell, `anicol_levels.sp` includes the levels above the leaf cells |
-| `rtl/` | the calibration FSM |
-| `benches/logic/` | the FSM's reset test in Icarus and its OpenROAD flow script |
-| `benches/` | whole-macro decks run by signoff; `benches/blocks/` block benches; `benches/generated/` stimulus written by `benchlib/sequences.py` |
-| `benchlib/` | stimulus generation and the figures computed in Python |
-| `tests/` | pytest cases for the figure code and the stimulus |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design notes, design review table and design failures |
-
 ## Simulation cost
 
-signoff gives every ngspice run one thread, and runs eight side by side on an 8-core machine. The
-settings of every run are Gear integration, reltol 5e-4, trtol 14, the KLU solver, a 0.1 ns step
-limit and a start from initial conditions on the cells and the periphery's latches. The figures
-below are ngspice's own analysis time in the CI rehearsal of e53034a, whose benches equal this
-commit's (its circuits differ in REN's driver alone).
+One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
+machine), from the runs of this design unless the table says otherwise, with the whole-macro
+settings: trapezoidal integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
+and a start from initial conditions on the cells and the periphery's latches.
 
-| Bench | Circuit | Runs in CI | CPU of one run | Newton iterations |
+| Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 1.245 us, 122 clock cycles | 6 | 2809 s (ss 85 C) to 3286 s (ff) | 80,321 to 95,885 |
-| energy | whole macro, 275 ns | 1 | 735 s | 21,417 |
-| retention | whole macro, 300 ns powered down | 2 (one with the planted fault) | 206 s | 6,106 |
-| margin | slice 0 with the control, about 1200 MOSFETs, 57 clock cycles | 40 | 393 s (median of 22) | about 38,600 |
+| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run of 265901f) | |
+| energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run of 265901f) | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 159 to 224 s (CI run of 265901f; the ff sample 6 run stopped at its start) | about 20,000 |
+| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
+| array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
 
-The macro holds 3875 MOSFETs (control 745, row decoder with the local drivers 384, each slice 643).
-The calibration takes 52 cycles, so it is most of the margin bench and about 40 % of a checkerboard.
-signoff starts the runs of the specification's rows first, so the project's wake and idle runs
-come last. Neither CI rehearsal of this design ran to its end (see the design failures), so the wall time of a whole CI run is not known; from the runs above it is about 100 minutes.
+The whole of `bash .ci/run` took 68 minutes of wall time on 8 cores for this design, inside
+CI's 120 minutes but over the 45 aimed at. The six checkerboard runs set the pace, and the
+planted fault's retention run comes after them. The first cut's checkerboard took 54 to 57 minutes
+a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and the
+settings above bring a run to 25 to 31 minutes with no stop.
 
 ## Runs at the crossings
 
-The table below is that of the first repairs. The crossings have not been run on the second pass
-(divided wordlines, the new conveyor, rail, preamplifier and latch, the gated control), so they
-stand as an open item (`crossings_second_pass` in `signoff/pending`). Each block's shortest bench
-ran once outside CI at the crossings of the specification's ranges, with `make crossings`
-(schematic, one thread a run). The design has no resistors or capacitors
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges,
+with `make crossings` (schematic, one thread a run). The design has no resistors or capacitors
 from the kit, so there is no passives-against-transistors case. The logic, row decoder, cell,
 power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are unchanged since
 apart from the column mux's write-only BLB halves, and ``logic_control`` on commit d26b988 with
@@ -195,4 +190,4 @@ design failures). The rail error and, at the fast and cold crossings, the stored
 over their limits as at the corners (rows in `signoff/pending`). At slow and 85 C the DAC bench's held
 reference stands at 46 % of its DC value. The calibration searches with the same held
 reference, but the low value belongs with the open reference items in `signoff/pending`
-(`vrefn_idle`).
+(`vrefn_idle`, `wake_override`).
