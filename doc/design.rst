@@ -53,7 +53,12 @@ The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw cu
 is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds keep
 the conveyor's time constant short for a stored 0, where only they flow. SAE stays high from its
 rise until the start of the next access, so the latch's precharge happens while OUT and OUTR are cut
-from the conveyors.
+from the conveyors. Once the latch has decided and REN is low, two PMOS switches hold OUT and OUTR
+at VDDP until the next read, so every read starts from the same level whatever the last decision
+was. Left floating, they kept the charge that a decision kicked onto them, and the next threshold
+moved 12.9 mV towards the last result at tt. With the hold and 1.5 um precharge devices on the
+latch's outputs the threshold moves 0.08 to 0.55 mV at the five corners (``readpath_history``,
+schematic, row ``latch_history``).
 
 The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
 (NMOS, two fingers) and 3/0.5 um (PMOS); the internal nodes of the pair are precharged with the
@@ -94,17 +99,30 @@ The DAC core draws a unit current through a copy of the cell's read stack behind
 conveyor, mirrors it through PMOS legs of 1, 2, 4 and 8 units on a base of 8 into one NMOS diode,
 and sends the diode's gate VREFN to an output leg in every slice, so
 I_ref = I_u (8 + CODE) with I_u near I1/40. The core's PMOS legs are switched at their sources
-and its NMOS diode at its drain, so both gates are held between reads.
+and its NMOS diode at its drain, so both gates are held between reads. From the reset release
+until DONE the control holds CALRUN high and the core runs without a break, so VREFN settles on
+each code; after DONE it runs only while REN is high. VREFN carries the gates of every slice's
+legs, bleeds and sinks, and with the diode's 1/gm at ss and 85 C it settles with a time constant
+of about 5 ns, which is why the search below gives each code change a whole cycle or more. Code
+latches in the core pass CODE to the legs only while REN is low, so a code that moves at the
+falling edge never reaches the legs inside a read window.
 
-At reset release the FSM (``rtl/anicol_cal.sv``), clocked on the falling edge, runs one settling
-compare and then four successive-approximation passes of four compares, one for each replica 1
-cell. In a compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5
-reference legs, so the search lands at I_ref = 0.4 (I1 + I0). The four codes are averaged with
-rounding and DONE rises 19 clock edges after the release. With TRIM_OVR high the search is skipped
-and DONE rises after four settling compares on TRIM, 6 clock edges after the release. A change of
-TRIM under the override, or TRIM_OVR rising after calibration, drops DONE and runs the four
-compares again. The DAC core drives VREFN only while REN is high, and a single compare left it
-well short of its level.
+At reset release the FSM (``rtl/anicol_cal.sv``) waits four falling edges for VREFN to settle at
+code 8 and then runs four successive-approximation passes, one for each replica 1 cell. In a
+compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5 reference
+legs, which aims the search at I_ref = 0.4 (I1 + I0). The passes go bit by bit together. The
+four compares of one bit run in consecutive cycles, one for each pass, and a cycle without a
+compare lets VREFN settle on the next bit's code before the first compare of that bit. The
+control starts a compare at each rising edge that finds CAL high, and the FSM takes Q0 at the next
+rising edge, a whole period after the compare started, whatever the clock's duty. CODE, CAL and
+RCELL change only at the falling edge. The replica wordlines stay up until the close tap, past
+SAE, so the cell side keeps its current while the latch decides. The four codes are averaged
+with rounding, the average settles for two cycles, and DONE rises 28 clock edges after the
+release (``logic_fsm``, tt). With TRIM_OVR high the search is skipped and DONE rises after four
+settling compares on TRIM, 6 clock edges after the release. A change of TRIM under the override,
+or TRIM_OVR rising after calibration, drops DONE and runs the four compares again.
+
+LANDING_TEXT
 
 Write
 -----
@@ -124,6 +142,12 @@ set while RST_N is low or PD is high and releases the control and the FSM on the
 clock edge after both are released; until then the wordline clamps hold every wordline low and
 DONE is held low from the VDD side.
 
+The retention current is specified with CLK stopped and CS, WE, A[5:0] and D[3:0] held low while
+PD is high, as the retention bench holds them. A high input reaches the collapsed VDDP through its
+pin flop's input gate, and a running clock keeps the synchroniser on VDD switching, so neither
+state is covered by the specified figure. The project's benches do not run power-down in those
+states.
+
 Departures from the plan
 ------------------------
 
@@ -133,5 +157,6 @@ Departures from the plan
 * The bleeds are 0.8 I_ref rather than I_ref/3, which shortens the time constant of a 0 read.
 * The restore switches and equalizers are transmission gates, and the mux has charge-compensation
   dummies (see ``doc/failures.rst``).
-* The FSM acts on the falling clock edge, so that each compare's result is taken and the next code
-  set between two accesses, one compare a cycle.
+* The FSM takes each compare's Q0 at the next rising edge and sets codes at the falling edge, and
+  the four passes run bit by bit together rather than one after the other, with a settling cycle
+  between bits, so the search takes 28 cycles against the plan's 20 (limit 64).

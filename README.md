@@ -51,7 +51,7 @@ named here reached its end; one margin sample at ff stopped at its start (see `s
 | read_access_hot | 5 ns | 5.23 | ss 85 C | open |
 | read_energy | 5 pJ | 6.08 | tt | open |
 | read_energy_errors | 0 | 0 | tt | met |
-| retention_current | 1 uA | 0.623 | ff | met |
+| retention_current, PD high with CLK stopped and CS, WE, A and D low | 1 uA | 0.623 | ff | met |
 | bitline_excursion | 80 mV | 81.0 to 96.4 | every corner | open |
 | sense_margin, calibrated | at least 25 % | 19.7 to 36.6 (8 of 39 samples below 25; the ff sample 6 run stopped at its start) | every corner, 8 samples | open |
 | calibration_cycles | 64 | 19 | every corner | met |
@@ -121,7 +121,7 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 | A[5:0] | in | word address, A[5:2] row and A[1:0] column |
 | D[3:0] | in | write data |
 | Q[3:0] | out | read data, held until the next read; slice 0's bit shows the compares during calibration |
-| PD | in | static; 1 switches the periphery off while the array keeps its data |
+| PD | in | static; 1 switches the periphery off while the array keeps its data. Stop CLK and hold CS, WE, A[5:0] and D[3:0] low while PD is high; the retention current is specified only so |
 | TRIM_OVR, TRIM[3:0] | in | static; TRIM_OVR = 1 applies TRIM in place of the calibrated code |
 | DONE | out | 1 once the reference is set; accesses are ignored before it |
 | CODE[3:0] | out | the code in use |
