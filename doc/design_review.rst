@@ -53,7 +53,8 @@ First review
      - The reference gate VREFN starts from 0 V at every read and is not settled at SAE.
      - serious
      - The DAC core's diode and legs are cut at their drains while REN is low, so VREFN is held;
-       one settling compare runs after every reset, and four under the trim override.
+       the core runs without a break from the reset release to DONE, and four settling compares
+       run under the trim override.
      - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``);
        ``margin.reference_first_read_pct`` is printed, not bounded
    * - 6
@@ -231,3 +232,23 @@ entry says that it is printed and not bounded.
      - minor
      - WDEN stays on until CSEL has fallen, so the write driver takes the mux charge.
      - ``array_write.dl_min_mv`` at every corner (``write_dl_undershoot``, at least -100 mV)
+
+Review of the corner runs
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3, C10
+     - Passes disagree on identical replica cells (14, 0, 0, 0 at tt).
+     - serious
+     - Core on through calibration, inputs held after each decision, replica wordlines to the
+       close tap, passes bit by bit, Q0 taken a period later.
+     - ``cal_pass_spread``, ``compare_slack`` and their ``_hot`` and ``_short_high`` rows;
+       ``latch_history``

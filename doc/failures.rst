@@ -272,6 +272,37 @@ Tenth-scale clamp rail too weak
 Control and calibration logic
 -----------------------------
 
+Calibration passes that did not follow the replica cells
+   Without mismatch the four passes returned codes such as 14, 0, 0 and 0 at tt, and the search
+   ended at 4 whatever the cells were. There were four causes. The DAC core drove VREFN only while
+   REN was high, so the first pass ran on a rising reference. OUT and OUTR floated between reads
+   with the charge that the last decision kicked onto them, which moved the next threshold by 12.9
+   mV towards the last result (``readpath_history`` with the old latch, tt). The replica wordlines
+   closed at the sense tap, so the cell side lost its current while the latch decided. The FSM took
+   Q0 at the falling edge, before it settled at ss and 85 C. Attempts, each with the calibration
+   bench (3.5 ns clock high, schematic) at the corners named:
+
+   1. Core on from the release to DONE, code latches, OUT and OUTR held after each decision, Q0
+      taken at the next rising edge, and two passes interleaved one compare a cycle: every pass at
+      code 0 at tt, ss 0 C, ss 85 C, sf 0 C and fs 85 C (ff 85 C was stopped unfinished; the
+      hold's devices had first been wired with drain and gate swapped). OUT - OUTR moved about
+      35 mV towards the reference side within 0.3 ns of SAE in every compare (tt).
+   2. REN ending at the sense tap, to hold the signal on OUT and OUTR: still code 0 at ss 0 C and
+      85 C, because the drain switches' turn-off and the latch's kick took the 13 mV held signal to
+      about 0. Withdrawn.
+   3. Replica wordlines up to the close tap: codes 3, 3, 3, 3 at tt, ss 0 C and ff 85 C, and 3, 5,
+      3, 5 at ss 85 C, where VREFN settles with a time constant of about 10 ns and the interleaved
+      passes moved the code every cycle. A 10/2 um capacitor on RL (3, 7, 3, 7 at ss 0 C) and a
+      preamplifier ahead of the latch (a tt run stopped with "timestep too small") were tried beside
+      it and dropped.
+   4. Passes bit by bit together, one cycle without a compare between bits: 3, 3, 3, 3 at tt, ss 0
+      C, sf 0 C and fs 85 C, 2, 2, 2, 2 at ff 85 C, and 3, 5, 5, 5 at ss 85 C, where the first
+      compare after the bit change still saw VREFN 4 mV above its level. Two such cycles are used
+      now (see the results in the README).
+
+   The latch's output pair was also given 1.5 um precharge devices, since at ss 0 C the 0.5 um ones
+   left 3.0 mV of history between a 0 and a 1 (``readpath_history``); it is now 0.55 mV.
+
 Measures reported as failed
    ``ngspice -b`` runs the analysis a second time after a ``.control`` block that does not end in
    ``quit``, and that pass reports every ``.meas ... param=`` as failed. Every deck's control block

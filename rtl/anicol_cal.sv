@@ -94,6 +94,13 @@ module anicol_cal (
       earlier <= 5'd0;
       for (int index = 0; index < 4; index++) held[index] <= 4'd8;
       sum <= 6'd0;
+    end else if (trim_ovr && (state == WARM || state == SEARCH || state == DRAIN || state == FINISH)) begin
+      // TRIM_OVR rising during the search ends it and settles TRIM
+      override <= 1'b1;
+      code <= trim;
+      cal <= 1'b1;
+      settled <= 2'd0;
+      state <= SETTLE;
     end else begin
       case (state)
 
@@ -109,13 +116,7 @@ module anicol_cal (
 
         // VREFN settles at code 8 with no compare; the first bit needs no settling cycle
         WARM: begin
-          if (trim_ovr) begin
-            override <= 1'b1;
-            code <= trim;
-            cal <= 1'b1;
-            settled <= 2'd0;
-            state <= SETTLE;
-          end else if (settled != WARM_EDGES - 2'd1) begin
+          if (settled != WARM_EDGES - 2'd1) begin
             settled <= settled + 2'd1;
           end else begin
             for (int index = 0; index < 4; index++) held[index] <= 4'd8;
@@ -148,50 +149,36 @@ module anicol_cal (
         // Each edge takes the result of the compare two cycles back into its pass and sets up the
         // next cycle. In SEARCH that cycle is a slot of the search, in DRAIN it has no compare.
         SEARCH, DRAIN: begin
-          if (trim_ovr) begin
-            override <= 1'b1;
-            code <= trim;
-            cal <= 1'b1;
-            settled <= 2'd0;
-            state <= SETTLE;
-          end else begin
-            if (earlier_compare) held[earlier_pass] <= decided;
-            sum <= total;
-            earlier <= running;
-            if (state == SEARCH) begin
-              running <= {now_compare, now_pass, level};
-              code <= now_code;
-              cal <= now_compare;
-              if (now_compare) rcell <= now_pass;
-              if (slot != LAST_SLOT) begin
-                slot <= slot + 3'd1;
-              end else if (level != 2'd0) begin
-                slot <= 3'd0;
-                level <= level - 2'd1;
-              end else begin
-                state <= DRAIN;
-              end
+          if (earlier_compare) held[earlier_pass] <= decided;
+          sum <= total;
+          earlier <= running;
+          if (state == SEARCH) begin
+            running <= {now_compare, now_pass, level};
+            code <= now_code;
+            cal <= now_compare;
+            if (now_compare) rcell <= now_pass;
+            if (slot != LAST_SLOT) begin
+              slot <= slot + 3'd1;
+            end else if (level != 2'd0) begin
+              slot <= 3'd0;
+              level <= level - 2'd1;
             end else begin
-              running <= 5'd0;
-              cal <= 1'b0;
-              if (!running[4]) begin
-                code <= 4'((total + 6'd2) >> 2);
-                settled <= 2'd0;
-                state <= FINISH;
-              end
+              state <= DRAIN;
+            end
+          end else begin
+            running <= 5'd0;
+            cal <= 1'b0;
+            if (!running[4]) begin
+              code <= 4'((total + 6'd2) >> 2);
+              settled <= 2'd0;
+              state <= FINISH;
             end
           end
         end
 
         // the averaged code settles on VREFN before DONE_RAW rises
         FINISH: begin
-          if (trim_ovr) begin
-            override <= 1'b1;
-            code <= trim;
-            cal <= 1'b1;
-            settled <= 2'd0;
-            state <= SETTLE;
-          end else if (settled != FINISH_EDGES - 2'd1) begin
+          if (settled != FINISH_EDGES - 2'd1) begin
             settled <= settled + 2'd1;
           end else begin
             done_raw <= 1'b1;

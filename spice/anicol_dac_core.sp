@@ -8,6 +8,11 @@
 xen_n REN CALRUN en_n VDDP VSS anicol_nor2 wn=1u wp=4u
 xen en_n en VDDP VSS anicol_inv wn=0.6u wp=1.2u
 
+* REN_N load that the core's headers gave it before the enable gate
+* The conveyors' DL dummies cancel the mux kick at the read's start on REN_N's edge, and they were
+* sized with this load on REN_N.
+xload_ren_n VDDP REN_N VDDP VDDP sg13_lv_pmos w=11u l=0.13u ng=10
+
 * code latches, open while REN is low
 * The FSM moves CODE at the falling clock edge, which can come before the compare's read window
 * has closed; the latches keep the old code on the legs until REN falls.
