@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 33          # cycles from reset release to the first access (DONE comes after 31)
+CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
 OVERRIDE_WAIT = 7       # the same with TRIM_OVR high (DONE comes after 6)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch
@@ -86,28 +86,6 @@ def idle():
             program.read(word)
     program.idle(1)
     return program
-
-
-SHORTEST_HIGH = 3.5e-9  # the shortest clock high time of the pin table
-
-
-def calibration():
-    """Reset and calibration with the clock high for its shortest time, then a read of a 0 and a 1
-    in every slice."""
-    program = Program(high=SHORTEST_HIGH)
-    program.idle(CAL_WAIT)
-    for word in calibration_reads():
-        program.read(word)
-    program.idle(1)
-    return program
-
-
-def calibration_reads():
-    """Two words that differ in every bit."""
-    memory = initial_memory()
-    first = 0
-    second = next(word for word in range(ROWS * COLUMNS) if memory[word] == memory[first] ^ 0xF)
-    return [first, second]
 
 
 PD_TIME = 300e-9        # power-down span at the start of the retention bench
@@ -210,19 +188,10 @@ def read_path_probes(instance="xdut"):
     return probes
 
 
-def calibration_probes(instance="xdut"):
-    """CAL, the code pins and slice 0's decision nodes, for the figures of each compare."""
-    latch = f"{instance}.xslice0.xperiphery.xlatch"
-    probes = {"cal": f"{instance}.cal", "decide1": f"{latch}.s2", "decide0": f"{latch}.s1"}
-    probes.update({f"code{bit}": f"code{bit}" for bit in range(4)})
-    return probes
-
-
 def probe_control_lines(snapshot_times, instance="xdut"):
     """A .control block that names the nodes the checkerboard deck saves and writes out, and
     the times at which it samples every cell."""
-    nodes = (list(probe_names(instance).values()) + list(read_path_probes(instance).values())
-             + list(calibration_probes(instance).values()))
+    nodes = list(probe_names(instance).values()) + list(read_path_probes(instance).values())
     probes = " ".join(f"v({node})" for node in nodes)
     times = " ".join(f"{when:.6e}" for when in snapshot_times)
     return [".control", "set cells = ( " + " ".join(cell_nodes(instance)) + " )",
@@ -350,14 +319,6 @@ def write_all(folder):
         HEADER.format("margin") + "\n".join(margin_control_lines(program)) + "\n")
     (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")
     memory = initial_memory()
-
-    program = calibration()
-    (folder / "calibration_stim.sp").write_text(
-        HEADER.format("calibration") + "\n".join(pwl_sources(program)) + "\n"
-        + tran_line(program.end) + "\n")
-    (folder / "calibration_ic.sp").write_text(
-        HEADER.format("calibration") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
-    (folder / "calibration.json").write_text(json.dumps(schedule(program, memory), indent=1) + "\n")
 
     program = energy()
     (folder / "energy_stim.sp").write_text(

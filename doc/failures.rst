@@ -272,9 +272,11 @@ Tenth-scale clamp rail too weak
 Control and calibration logic
 -----------------------------
 
-Calibration passes that did not follow the replica cells
-   Without mismatch the four passes returned codes such as 14, 0, 0 and 0 at tt, and the search
-   ended at 4 whatever the cells were. There were four causes. The DAC core drove VREFN only while
+Calibration passes that do not follow the replica cells (open)
+   Without mismatch the four passes of the search disagree on identical replica cells, so the
+   averaged code is not set by the cells. Four causes were found, and a repair of all four stands
+   in commit 2882489, whose benches (the calibration bench, ``readpath_history``) made the figures
+   below; that design is not in this tree. The DAC core drove VREFN only while
    REN was high, so the first pass ran on a rising reference. OUT and OUTR floated between reads
    with the charge that the last decision kicked onto them, which moved the next threshold by 12.9
    mV towards the last result (``readpath_history`` with the old latch, tt). The replica wordlines
@@ -297,11 +299,17 @@ Calibration passes that did not follow the replica cells
       it and dropped.
    4. Passes bit by bit together, one cycle without a compare between bits: 3, 3, 3, 3 at tt, ss 0
       C, sf 0 C and fs 85 C, 2, 2, 2, 2 at ff 85 C, and 3, 5, 5, 5 at ss 85 C, where the first
-      compare after the bit change still saw VREFN 4 mV above its level. Two such cycles are used
-      now (see the results in the README).
+      compare after the bit change still saw VREFN 4 mV above its level.
+   5. Two such cycles (commit 2882489, calibration 31 cycles): in its checkerboards the passes
+      agree within one code at all six conditions, Q0 settles 4.4 ns or more before the edge that
+      takes it, and the calibration bench at ss 0 C with the clock high 3.5 ns gives 4, 4, 4, 4.
+      DL at REN then stood 5.85 mV below VCL at fs 85 C (dl_offset, limit 5, met before), in the
+      first read after the writes, and the read energy rose from 6.08 to 6.34 pJ, so that design
+      is kept in the history and the macro stays as it was.
 
-   The latch's output pair was also given 1.5 um precharge devices, since at ss 0 C the 0.5 um ones
-   left 3.0 mV of history between a 0 and a 1 (``readpath_history``); it is now 0.55 mV.
+   The repair also gave the latch's output pair 1.5 um precharge devices, since at ss 0 C the
+   0.5 um ones left 3.0 mV of history between a 0 and a 1 (``readpath_history``), against 0.55 mV
+   with them. What remains to find is why the repair moved DL at REN at fs.
 
 Measures reported as failed
    ``ngspice -b`` runs the analysis a second time after a ``.control`` block that does not end in

@@ -2,7 +2,6 @@ readpath_dac: reference current against code, and VREFN settling
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
-.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
 .include ../../spice/anicol_conveyor.sp
 .include ../../spice/anicol_dac_core.sp
@@ -36,7 +35,7 @@ vwl wls 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.575n {vdd} 2.625n 0)
 rwl wls wl 100
 
 * reference path of one slice
-xcore code0 code1 code2 code3 ren ren_n vss vrefn vdd vss anicol_dac_core
+xcore code0 code1 code2 code3 ren ren_n vrefn vdd vss anicol_dac_core
 xout vrefn rlo dlo ren vss vdd vss anicol_dac_out
 vsrl rl rlo 0
 vsdl dl dlo 0

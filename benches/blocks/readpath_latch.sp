@@ -22,8 +22,7 @@ xsae sae_in sae vdd 0 anicol_inv wn=0.8u wp=1.6u
 csae sae 0 16f
 
 vdd vdd 0 {vdd}
-* REN low: the input hold acts as soon as the latch has decided, the worst case for a slow decision
-xlatch inp inn sae 0 q vdd 0 anicol_latch
+xlatch inp inn sae q vdd 0 anicol_latch
 cq q 0 20f
 
 .control

@@ -93,7 +93,7 @@ make test                       # what CI runs: FSM build, pytest, signoff run o
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `bash .ci/run` installs pytest and NumPy
 and then runs `make test`. Each bench target runs one corner at that corner's own temperature
 (`CORNER=ss TEMP=85` for the slow corner at 85 C): `make energy`, `make retention CORNER=ff`,
-`make idle CORNER=ff`, `make calibration CORNER=ss` (the search with the clock high for 3.5 ns), `make margin` (eight mismatch samples) and `make blocks`, which runs every
+`make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
 block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
 also run at any corner through signoff, for example
 `signoff sim signoff/anicol.toml readpath_latch --corner ss`, and `make crossings` runs each
@@ -115,7 +115,7 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, for accesses and the calibration alike |
+| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, which holds for accesses only (see the design notes, Control) |
 | RST_N | in | asynchronous reset, low active; its release starts calibration |
 | CS, WE | in | select and write enable, sampled at the rising edge |
 | A[5:0] | in | word address, A[5:2] row and A[1:0] column |
@@ -130,28 +130,25 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 ## Simulation cost
 
 One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
-machine), with the whole-macro settings: trapezoidal integration, reltol 5e-4, the KLU solver,
-`xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
-periphery's latches. The figures come from the CI rehearsal of a7756d1, whose circuits differ from
-this commit's only by a gate load on REN_N in the DAC core, and from the `signoff sim` runs of this
-commit where the table says so. The machine of those runs took about twice as long for each
-Newton iteration as the one of earlier CI runs (the energy run's 15,597 iterations took 732 s
-against 354 s for 15,412 before).
+machine), from the runs of this design unless the table says otherwise, with the whole-macro
+settings: trapezoidal integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
+and a start from initial conditions on the cells and the periphery's latches.
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 1005 ns, 98 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | CB_CPU | CB_ITER |
-| calibration | whole macro, search with the clock high 3.5 ns and two reads | 1 (ss) | CAL_CPU | |
-| energy | whole macro, 225 ns | 1 (tt) | 732 s | 15,597 |
-| retention | whole macro, 0.64 us | 1 (ff), and again under the planted fault | 1631 s | 33,951 |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 410 to 589 s (12 samples run) | 26,091 (tt sample 1) |
-| idle, readpath_read | | 2 and 3 | not run in the rehearsal | |
+| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run of 265901f) | |
+| energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
+| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run of 265901f) | |
+| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 159 to 224 s (CI run of 265901f; the ff sample 6 run stopped at its start) | about 20,000 |
+| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
+| array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
 
-The rehearsal of `bash .ci/run` on a clean clone was stopped after 63 minutes, once the six
-checkerboards had ended and 20 of the 40 margin samples had started. An estimate from the CPU
-above, not a measured run, puts the whole at about 900 CPU-minutes, about 115 minutes of wall
-time on 8 cores of that machine, at CI's limit of 120 minutes and far over the 30 aimed at (see
-`signoff/pending`, `ci_time`).
+The whole of `bash .ci/run` took 68 minutes of wall time on 8 cores for this design, inside
+CI's 120 minutes but over the 45 aimed at. The six checkerboard runs set the pace, and the
+planted fault's retention run comes after them. The first cut's checkerboard took 54 to 57 minutes
+a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and the
+settings above bring a run to 25 to 31 minutes with no stop.
 
 ## Runs at the crossings
 
