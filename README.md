@@ -115,7 +115,7 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, which holds for accesses only (see the design notes, Control) |
+| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, which holds for accesses only (see the design notes, Read) |
 | RST_N | in | asynchronous reset, low active; its release starts calibration |
 | CS, WE | in | select and write enable, sampled at the rising edge |
 | A[5:0] | in | word address, A[5:2] row and A[1:0] column |
