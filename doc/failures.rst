@@ -273,8 +273,8 @@ Control and calibration logic
 -----------------------------
 
 Calibration passes that do not follow the replica cells (open)
-   Without mismatch the four passes of the search disagree on identical replica cells, so the
-   averaged code is not set by the cells. Four causes were found, and a repair of all four stands
+   The search does not set the reference at its target, and the review of the corner runs found
+   its passes disagreeing on identical replica cells. Four causes were found, and a repair of all four stands
    in commit 2882489, whose benches (the calibration bench, ``readpath_history``) made the figures
    below; that design is not in this tree. The DAC core drove VREFN only while
    REN was high, so the first pass ran on a rising reference. OUT and OUTR floated between reads
