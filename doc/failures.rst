@@ -273,16 +273,16 @@ Control and calibration logic
 -----------------------------
 
 Calibration passes that do not follow the replica cells (open)
-   The search does not set the reference at its target, and the review of the corner runs found
-   its passes disagreeing on identical replica cells. Four causes were found, and a repair of all four stands
-   in commit 2882489, whose benches (the calibration bench, ``readpath_history``) made the figures
-   below; that design is not in this tree. The DAC core drove VREFN only while
-   REN was high, so the first pass ran on a rising reference. OUT and OUTR floated between reads
-   with the charge that the last decision kicked onto them, which moved the next threshold by 12.9
-   mV towards the last result (``readpath_history`` with the old latch, tt). The replica wordlines
-   closed at the sense tap, so the cell side lost its current while the latch decided. The FSM took
-   Q0 at the falling edge, before it settled at ss and 85 C. Attempts, each with the calibration
-   bench (3.5 ns clock high, schematic) at the corners named:
+   The search does not set the reference at its target, and the review of the corner runs found its
+   passes disagreeing on identical replica cells. Four causes were found, and a repair of all four
+   stands in commit 2882489, whose benches (the calibration bench, ``readpath_history``) made the
+   figures below; that design is not in this tree. The DAC core drove VREFN only while REN was high,
+   so the first pass ran on a rising reference. OUT and OUTR floated between reads with the charge
+   that the last decision kicked onto them, which moved the next threshold by 12.9 mV towards the
+   last result (``readpath_history`` with the old latch, tt). The replica wordlines closed at the
+   sense tap, so the cell side lost its current while the latch decided. The FSM took Q0 at the
+   falling edge, before it settled at ss and 85 C. Attempts, each with the calibration bench (3.5 ns
+   clock high, schematic) at the corners named:
 
    1. Core on from the release to DONE, code latches, OUT and OUTR held after each decision, Q0
       taken at the next rising edge, and two passes interleaved one compare a cycle: every pass at
