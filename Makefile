@@ -5,7 +5,7 @@ CONFIG := signoff/anicol.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: all fsm stimulus test pytest signoff checkerboard energy retention margin idle blocks crossings clean
+.PHONY: all fsm stimulus test pytest signoff checkerboard calibration energy retention margin idle blocks crossings clean
 
 all: fsm stimulus
 
@@ -35,7 +35,7 @@ TEMP_ff := 85
 TEMP_sf := 0
 TEMP_fs := 85
 TEMP ?= $(TEMP_$(CORNER))
-checkerboard energy retention margin idle: fsm
+checkerboard calibration energy retention margin idle: fsm
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at temp=$(TEMP)
 
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI:

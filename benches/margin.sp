@@ -3,23 +3,29 @@
 .include generated/margin_stim.sp
 .include generated/margin_ic.sp
 .include generated/margin_probes.sp
+.include generated/margin_array.sp
 
 * cut = 0 is the slice as in the macro, for the transient. cut = 1 keeps the array alone, with its
 * wordlines and bitlines on the sources below, for the current points after it.
-* The array is placed ahead of the .if so that it draws its mismatch first in either netlist. ngspice
-* draws agauss for the devices of both branches of a .if, the branch not taken included, and the
-* reset after alterparam seeds again from the deck's seed, so an array inside the branches would
-* see another sample in the current points than in the transient.
+* The read row and the replica column are placed ahead of the .if so that they draw their mismatch
+* first in either netlist. ngspice draws agauss for the devices of both branches of a .if, the
+* branch not taken included, and the reset after alterparam seeds again from the deck's seed, so a
+* cell inside the branches would see another sample in the current points than in the transient.
+* The other 15 rows never open in the transient, whose reads and compares use row 0 and the replica
+* column, so it carries them as their load on the bitlines, and only the current points hold their
+* cells (benches/generated/margin_array.sp). That takes 360 of the transient's MOSFETs out.
 .param cut=0 vbl=0
 
 .subckt anicol_margin CLK RST_N CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 DONE CODE0 CODE1 CODE2 CODE3
 + AWL0 AWL1 AWL2 AWL3 AWL4 AWL5 AWL6 AWL7 AWL8 AWL9 AWL10 AWL11 AWL12 AWL13 AWL14 AWL15
 + ABL0 ABL1 ABL2 ABL3 VDD VSS
-xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RBL RBLB RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 VDD VSS anicol_array
+xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0
++ RBL RBLB RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 VDD VSS margin_array
 
 .if (cut == 0)
+
+* rows 1 to 15, closed throughout, as junction load
+xrows_load BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 VSS margin_rows_load
 
 * the blocks that serve slice 0, wired as in the macro
 xperiphery BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RBL RBLB
@@ -33,10 +39,10 @@ xfsm CLK RST_S Q0 VSS VSS VSS VSS VSS CODE0 CODE1 CODE2 CODE3 CAL RCELL0 RCELL1
 + DONE_RAW VDDP VSS anicol_fsm
 xcontrol CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S RA0 RA1 RA2 RA3
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0
-+ WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP VSS anicol_control
++ WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN CALLEG CALRUN VDDP VSS anicol_control
 xrowdec RA0 RA1 RA2 RA3 WL_EN WL_CLAMP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS anicol_rowdec
-xdac CODE0 CODE1 CODE2 CODE3 REN REN_N VREFN VDDP VSS anicol_dac_core
+xdac CODE0 CODE1 CODE2 CODE3 REN REN_N CALRUN VREFN VDDP VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
 
 * the other three slices on the shared lines, gate areas plus the macro's wire estimates
@@ -48,7 +54,7 @@ cl_csel_n0 CSEL_N0 VSS 34f
 cl_csel_n1 CSEL_N1 VSS 34f
 cl_csel_n2 CSEL_N2 VSS 34f
 cl_csel_n3 CSEL_N3 VSS 34f
-cl_ren_n REN_N VSS 31f
+cl_ren_n REN_N VSS 35f
 cl_ren REN VSS 26f
 cl_sae SAE VSS 16f
 cl_restore RESTORE VSS 16f
@@ -73,6 +79,10 @@ cl_wl14 WL14 VSS 12f
 cl_wl15 WL15 VSS 12f
 
 .else
+
+* rows 1 to 15 as replica cells holding the pattern
+xrows BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
++ WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS margin_rows
 
 * the array alone: BL and WL on the pins, the replica rows off, BLB and the replica column floating
 vpin_bl0 BL0 ABL0 0

@@ -224,3 +224,89 @@ def sense_signals(waves, results, period, vdd):
     if not ones or not zeros:
         raise WaveError("the reads need stored 1s and stored 0s")
     return max(ones), min(zeros)
+
+
+SEARCH_COMPARES = 16
+PASSES = 4
+BITS = 4
+RESET_CODE = 8
+PIN_SETTLE = 0.2e-9
+QUIET_AFTER_SAMPLE = 1e-9
+
+
+def _code_at(waves, when, vdd):
+    code = 0
+    for bit in range(BITS):
+        if value_at(_vector(waves, "time"), _vector(waves, f"code{bit}"), when) > vdd / 2:
+            code |= 1 << bit
+    return code
+
+
+def _search_position(index):
+    """Pass and trial bit of the index-th compare: the four passes in turn on each bit, from bit 3."""
+    return index % PASSES, BITS - 1 - index // PASSES
+
+
+def calibration_compares(waves, vdd):
+    """The compares of the search after the reset release, up to DONE, in order.
+
+    A compare runs in a cycle whose rising edge finds CAL high, on the code that the pins show at
+    that edge, and the FSM takes Q0 at the next rising edge. Slice 0's latch decides when one of
+    its decision nodes first rises through half the supply after the edge (decide1 for a 1), and
+    Q0 has settled once it enters 10 % of the rail of that decision and stays there until 1 ns
+    after the sampling edge, before the next compare can move it.
+    """
+    time = _vector(waves, "time")
+    release = crossings(time, _vector(waves, "rst_n"), vdd / 2, rising=True)
+    done = crossings(time, _vector(waves, "done"), vdd / 2, rising=True)
+    if len(release) == 0:
+        raise WaveError("RST_N never releases the reset")
+    done = done[done > release[0]]
+    if len(done) == 0:
+        raise WaveError("DONE never rises after the reset release")
+    edges = clock_edges(waves, vdd)
+    edges = edges[(edges > release[0]) & (edges < done[0])]
+    q0 = _vector(waves, "q0")
+    decisions = {value: crossings(time, _vector(waves, f"decide{value}"), vdd / 2, rising=True)
+                 for value in (0, 1)}
+    compares = []
+    for edge, sample in zip(edges, edges[1:]):
+        if value_at(time, _vector(waves, "cal"), edge - PIN_SETTLE) < vdd / 2:
+            continue
+        first = {value: found[found > edge] for value, found in decisions.items()}
+        first = {value: float(found[0]) for value, found in first.items() if len(found)}
+        if not first:
+            raise WaveError(f"slice 0's latch does not decide in the compare of {edge:.4g} s")
+        decided = min(first, key=first.get)
+        settled = settle_time(time, q0, first[decided], sample + QUIET_AFTER_SAMPLE, bool(decided), vdd)
+        if settled is None:
+            raise WaveError(f"Q0 does not settle at the latch's decision in the compare of {edge:.4g} s")
+        compares.append({"edge": float(edge), "sample": float(sample), "code": _code_at(waves, edge, vdd),
+                         "result": value_at(time, q0, sample) > vdd / 2, "settled": settled})
+    return compares
+
+
+def pass_codes(compares):
+    """The code that each pass of the search ends on, replayed from its compares.
+
+    Every compare's code must be the one that the search sets from the results before it, so a
+    compare that the waveforms place wrongly is an error rather than a code.
+    """
+    if len(compares) != SEARCH_COMPARES:
+        raise WaveError(f"{len(compares)} compares in the search, {SEARCH_COMPARES} expected")
+    codes = [None] * PASSES
+    for index, compare in enumerate(compares):
+        number, trial = _search_position(index)
+        mask = 1 << trial
+        expected = RESET_CODE if trial == BITS - 1 else codes[number] | mask
+        if compare["code"] != expected:
+            raise WaveError(f"compare {index} ran at code {compare['code']}, the search sets {expected}")
+        codes[number] = expected if compare["result"] else expected & ~mask
+    return codes
+
+
+def compare_slack(compares):
+    """Least time from Q0's settling to the rising edge at which the FSM takes it."""
+    if not compares:
+        raise WaveError("no compares")
+    return min(c["sample"] - c["settled"] for c in compares)

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import figures, margin as margin_figures
-from .sequences import REFERENCE_LEG, probe_names, read_path_probes
+from .sequences import REFERENCE_LEG, calibration_probes, probe_names, read_path_probes
 from .waves import WaveError, read_snapshots, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,13 +46,15 @@ def named_waves(path, probes):
 def checkerboard(folder, vdd, generated=GENERATED):
     schedule = _schedule(generated, "checkerboard")
     nodes = (Path(generated) / "cell_nodes.txt").read_text().split()
-    waves = named_waves(folder / "checkerboard.dat", {**probe_names(), **read_path_probes()})
+    waves = named_waves(folder / "checkerboard.dat",
+                        {**probe_names(), **read_path_probes(), **calibration_probes()})
     period = schedule["period"]
     results = figures.read_results(waves, schedule, vdd)
     yield "errors", figures.error_count(results)
     cells = read_snapshots(folder / "cells.dat")
     yield "cell_errors", figures.stored_errors(cells, nodes, schedule["snapshots"], vdd)
     yield "cal_cycles", figures.calibration_cycles(waves, vdd)
+    yield from search_figures(waves, vdd, results)
     yield "excursion_mv", figures.read_window_swings(waves, results, period, vdd, "dl") * 1e3
     yield "bl_swing_mv", figures.read_window_swings(waves, results, period, vdd, "bl") * 1e3
     drop, offset = figures.clamp_rail(waves, results, period, vdd)
@@ -62,6 +64,33 @@ def checkerboard(folder, vdd, generated=GENERATED):
     one, zero = figures.sense_signals(waves, results, period, vdd)
     yield "sae_one_mv", one * 1e3
     yield "sae_zero_mv", zero * 1e3
+    yield "access_ns", figures.worst_access(results) * 1e9
+
+
+def search_figures(waves, vdd, results):
+    """The code of each pass, their spread, the code in use at the first read and the compares'
+    least slack to the edge at which the FSM takes them."""
+    compares = figures.calibration_compares(waves, vdd)
+    codes = figures.pass_codes(compares)
+    for number, code in enumerate(codes):
+        yield f"cal_pass{number}", code
+    yield "cal_pass_spread", max(codes) - min(codes)
+    yield "cal_code", margin_figures.code_at(waves, results[0]["edge"], vdd)
+    yield "compare_slack_ns", figures.compare_slack(compares) * 1e9
+    yield "compare_settle_ns", max(c["settled"] - c["edge"] for c in compares) * 1e9
+
+
+CALIBRATION_PROBES = {**{name: name for name in ("clk", "rst_n", "done", "q0", "q1", "q2", "q3")},
+                      **calibration_probes()}
+
+
+def calibration(folder, vdd, generated=GENERATED):
+    schedule = _schedule(generated, "calibration")
+    waves = named_waves(folder / "calibration.dat", CALIBRATION_PROBES)
+    results = figures.read_results(waves, schedule, vdd)
+    yield "errors", figures.error_count(results)
+    yield "cal_cycles", figures.calibration_cycles(waves, vdd)
+    yield from search_figures(waves, vdd, results)
     yield "access_ns", figures.worst_access(results) * 1e9
 
 
@@ -109,6 +138,7 @@ def margin(folder, vdd, generated=GENERATED):
     ones = [c["current"] for c in currents if c["stored"]]
     zeros = [c["current"] for c in currents if not c["stored"]]
     yield "mean_one_ua", sum(ones) / len(ones) * 1e6
+    yield "reference_share", calibrated / (sum(ones) / len(ones) + sum(zeros) / len(zeros))
     yield "weakest_one_ua", min(ones) * 1e6
     yield "strongest_zero_ua", max(zeros) * 1e6
     one, zero = figures.sense_signals(waves, reads, period, vdd)
@@ -125,7 +155,8 @@ def _only_bit0(schedule):
     return {**schedule, "reads": reads}
 
 
-BENCHES = {"checkerboard": checkerboard, "energy": energy, "retention": retention, "margin": margin}
+BENCHES = {"checkerboard": checkerboard, "calibration": calibration, "energy": energy,
+           "retention": retention, "margin": margin}
 
 
 def _text(value):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .stimulus import COLUMNS, PERIOD, ROWS, Program, pwl_sources
 
-CAL_WAIT = 21          # cycles from reset release to the first access (DONE comes after 19)
+CAL_WAIT = 33          # cycles from reset release to the first access (DONE comes after 31)
 OVERRIDE_WAIT = 7       # the same with TRIM_OVR high (DONE comes after 6)
 IDLE_STOP = 1.0e-6      # stopped clock between the writes and the reads of the idle bench
 SEED = 2026             # contents of the words the pattern does not touch
@@ -86,6 +86,28 @@ def idle():
             program.read(word)
     program.idle(1)
     return program
+
+
+SHORTEST_HIGH = 3.5e-9  # the shortest clock high time of the pin table
+
+
+def calibration():
+    """Reset and calibration with the clock high for its shortest time, then a read of a 0 and a 1
+    in every slice."""
+    program = Program(high=SHORTEST_HIGH)
+    program.idle(CAL_WAIT)
+    for word in calibration_reads():
+        program.read(word)
+    program.idle(1)
+    return program
+
+
+def calibration_reads():
+    """Two words that differ in every bit."""
+    memory = initial_memory()
+    first = 0
+    second = next(word for word in range(ROWS * COLUMNS) if memory[word] == memory[first] ^ 0xF)
+    return [first, second]
 
 
 PD_TIME = 300e-9        # power-down span at the start of the retention bench
@@ -188,10 +210,19 @@ def read_path_probes(instance="xdut"):
     return probes
 
 
+def calibration_probes(instance="xdut"):
+    """CAL, the code pins and slice 0's decision nodes, for the figures of each compare."""
+    latch = f"{instance}.xslice0.xperiphery.xlatch"
+    probes = {"cal": f"{instance}.cal", "decide1": f"{latch}.s2", "decide0": f"{latch}.s1"}
+    probes.update({f"code{bit}": f"code{bit}" for bit in range(4)})
+    return probes
+
+
 def probe_control_lines(snapshot_times, instance="xdut"):
     """A .control block that names the nodes the checkerboard deck saves and writes out, and
     the times at which it samples every cell."""
-    nodes = list(probe_names(instance).values()) + list(read_path_probes(instance).values())
+    nodes = (list(probe_names(instance).values()) + list(read_path_probes(instance).values())
+             + list(calibration_probes(instance).values()))
     probes = " ".join(f"v({node})" for node in nodes)
     times = " ".join(f"{when:.6e}" for when in snapshot_times)
     return [".control", "set cells = ( " + " ".join(cell_nodes(instance)) + " )",
@@ -205,6 +236,7 @@ def margin_memory():
 
 REFERENCE_LEG = "@n.xdut.xperiphery.xleg.xleg.nsg13_lv_nmos[ids]"
 MARGIN_READS = (0, 1)   # row 0: a stored 0 in column 0 and a stored 1 in column 1
+MARGIN_ROW = 0
 LEVEL_BEFORE_EDGE = 0.2e-9
 
 
@@ -241,13 +273,55 @@ def margin_control_lines(program):
             f"set level_time = {reads[-1].edge - LEVEL_BEFORE_EDGE:.4e}", ".endc"]
 
 
+def margin_ic_lines(memory):
+    """Initial conditions of the row that the transient reads, the only array cells that both of the
+    margin bench's netlists hold."""
+    read_row = {word: value for word, value in memory.items() if word // COLUMNS == MARGIN_ROW}
+    return [line.replace("xdut.xslice0.xarray", "xdut.xarray") for line in cell_ic_lines(read_row, slices=[0])]
+
+
 def margin_nodesets(memory):
-    """Cell states for the operating points of the current points, one line a cell."""
-    lines = []
-    for line in cell_ic_lines(memory, slices=[0]):
-        line = line.replace("xdut.xslice0.xarray", "xdut.xarray")
-        lines.append(line.replace(".ic ", ".nodeset ", 1))
-    return lines
+    """Cell states for the operating points of the current points, one line a cell of the read row.
+    The other rows are replica cells there, whose held node is tied."""
+    return [line.replace(".ic ", ".nodeset ", 1) for line in margin_ic_lines(memory)]
+
+
+# Junction and overlap of one idle cell's access device on its bitline (0.2/0.13 um, 0.02 pm2 of
+# drain and 0.3 um of drain edge), an estimate
+IDLE_CELL_LOAD = 0.14e-15
+
+
+def margin_array_lines(memory, array_deck):
+    """The margin bench's array, from the slice's own (spice/anicol_array.sp), in three parts.
+
+    margin_array: the read row and the replica column with the array's wire estimates, in both
+    netlists. margin_rows_load: the other rows in the transient, where their wordlines stay low and
+    they are only load on the bitlines. margin_rows: the other rows in the current points, as
+    replica cells holding the pattern, since an operating point has no initial conditions and a
+    .nodeset on a node that the transient's netlist lacks stops ngspice.
+    """
+    lines = [line for line in array_deck.splitlines()]
+    replica = [line for line in lines if line.startswith("xrep_")]
+    wires = [line for line in lines if line.startswith("cw_")]
+    lines_ports = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
+    out = [f".subckt margin_array {lines_ports} WL{MARGIN_ROW} RBL RBLB "
+           + " ".join(f"RWL1_{k}" for k in range(4)) + " RWL0 VDD VSS"]
+    out += [f"xcell_{MARGIN_ROW}_{c} BL{c} BLB{c} WL{MARGIN_ROW} VDD VSS anicol_cell" for c in range(COLUMNS)]
+    out += replica + wires + [".ends margin_array", ""]
+    idle = ROWS - 1
+    out += [f".subckt margin_rows_load {lines_ports} VSS",
+            f"* {idle} idle cells on each line, {IDLE_CELL_LOAD * 1e15:.2f} fF each"]
+    out += [f"cl_{name.lower()} {name} VSS {idle * IDLE_CELL_LOAD * 1e15:.3g}f"
+            for c in range(COLUMNS) for name in (f"BL{c}", f"BLB{c}")]
+    out += [".ends margin_rows_load", ""]
+    others = [row for row in range(ROWS) if row != MARGIN_ROW]
+    out += [f".subckt margin_rows {lines_ports} " + " ".join(f"WL{r}" for r in others) + " VDD VSS"]
+    for row in others:
+        for c in range(COLUMNS):
+            cell = "anicol_cell_one" if memory[row * COLUMNS + c] else "anicol_cell_zero"
+            out.append(f"xcell_{row}_{c} BL{c} BLB{c} WL{row} VDD VSS {cell}")
+    out += [".ends margin_rows"]
+    return out
 
 
 def schedule(program, memory=None):
@@ -312,13 +386,22 @@ def write_all(folder):
     (folder / "margin_stim.sp").write_text(
         HEADER.format("margin") + "\n".join(pwl_sources(program) + margin_lines(program)) + "\n")
     (folder / "margin_ic.sp").write_text(
-        HEADER.format("margin") + "\n".join(
-            [line.replace("xdut.xslice0.xarray", "xdut.xarray") for line in cell_ic_lines(memory, slices=[0])]
-            + margin_nodesets(memory)) + "\n")
+        HEADER.format("margin") + "\n".join(margin_ic_lines(memory) + margin_nodesets(memory)) + "\n")
+    array_deck = (Path(__file__).resolve().parent.parent / "spice" / "anicol_array.sp").read_text()
+    (folder / "margin_array.sp").write_text(
+        HEADER.format("margin") + "\n".join(margin_array_lines(memory, array_deck)) + "\n")
     (folder / "margin_probes.sp").write_text(
         HEADER.format("margin") + "\n".join(margin_control_lines(program)) + "\n")
     (folder / "margin.json").write_text(json.dumps(data, indent=1) + "\n")
     memory = initial_memory()
+
+    program = calibration()
+    (folder / "calibration_stim.sp").write_text(
+        HEADER.format("calibration") + "\n".join(pwl_sources(program)) + "\n"
+        + tran_line(program.end) + "\n")
+    (folder / "calibration_ic.sp").write_text(
+        HEADER.format("calibration") + "\n".join(cell_ic_lines(memory) + periphery_ic_lines()) + "\n")
+    (folder / "calibration.json").write_text(json.dumps(schedule(program, memory), indent=1) + "\n")
 
     program = energy()
     (folder / "energy_stim.sp").write_text(

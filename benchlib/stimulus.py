@@ -24,6 +24,7 @@ class Program:
 
     start: float = 20e-9
     reset_cycles: int = 3
+    high: float = PERIOD / 2    # clock high time
     cycles: list = field(default_factory=list)
     release: float = 0.0
     _next_edge: float = 0.0
@@ -93,7 +94,7 @@ def pin_waves(program):
     clock = [(0.0, 0)]
     for cycle in program.cycles:
         clock.append((cycle.edge - EDGE / 2, 1))
-        clock.append((cycle.edge + PERIOD / 2 - EDGE / 2, 0))
+        clock.append((cycle.edge + program.high - EDGE / 2, 0))
     waves = {"CLK": clock, "RST_N": [(0.0, 0), (program.release - EDGE / 2, 1)]}
     names = ["CS", "WE"] + [f"A{i}" for i in range(ADDRESS_BITS)] + [f"D{i}" for i in range(DATA_BITS)]
     for name in names:

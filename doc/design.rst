@@ -32,9 +32,16 @@ Every device that must pass the clamp level uses the conveyor's 0.5 um channel, 
 NMOS threshold falls with length. The mux NMOS is 10/0.5 um in two fingers. A PMOS-led mux was
 considered and dropped, because at ss and 0 C a PMOS passes 0.16 to 0.36 uA/um at the clamp level
 against 4.2 uA/um for the NMOS. Each BL has a 5/0.5 um dummy on the opposite phase, and DL one
-5/0.5 um dummy gated by REN_N, which a 0.6/0.25 um PMOS dummy gated by REN balances. Restore
-switches, transmission gates, tie every idle line to the clamp rail VCL, which a half-scale copy
-of the conveyor holds at the conveyor's own level.
+5/0.5 um dummy gated by REN_N, which a 0.6/0.25 um PMOS dummy gated by REN balances. Besides them
+and its wire, REN carries only a fixed gate load in the DAC core (6.9 um NMOS and 3.6 um PMOS),
+and the core's enable and the latches' input holds take REN_N. In the first ns of a read DL swings
+by several mV as the mux, the dummies and the cell act on it, so REN's crossing of half the supply
+has to fall where DL stands near VCL at every corner: early enough at fs and 85 C to come before
+the cell's pull, late enough at ss and 0 C to come after the PMOS dummy's kick. The fixed load
+sets that time (design failures, "Data line at REN after the calibration repair").
+
+Restore switches, transmission gates, tie every idle line to the clamp rail VCL, which a half-scale
+copy of the conveyor holds at the conveyor's own level.
 
 The half-selected cells of a read must not draw their current from that rail. Each bitline has a
 follower of its own (``anicol_hold``, a 16/0.5 um copy of the conveyor with its gate at VDDP)
@@ -53,7 +60,12 @@ The loads, the reference legs and the bleeds (0.8 I_ref on DL and on RL) draw cu
 is high, and the legs and bleeds start only once RESTORE has let go of DL and RL. The bleeds keep
 the conveyor's time constant short for a stored 0, where only they flow. SAE stays high from its
 rise until the start of the next access, so the latch's precharge happens while OUT and OUTR are cut
-from the conveyors.
+from the conveyors. Once the latch has decided and REN is low, two PMOS switches hold OUT and OUTR
+at VDDP until the next read, so every read starts from the same level whatever the last decision
+was. Left floating, they kept the charge that a decision kicked onto them, and the next threshold
+moved 12.9 mV towards the last result at tt. With the hold and 1.5 um precharge devices on the
+latch's outputs the threshold moves 0.08 to 0.55 mV at the five corners (``readpath_history``,
+schematic, row ``latch_history``).
 
 The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
 (NMOS, two fingers) and 3/0.5 um (PMOS); the internal nodes of the pair are precharged with the
@@ -63,8 +75,8 @@ sense inverters read every 0 after a 1 wrong at ss and 0 C in the whole macro. B
 in ``doc/failures.rst``.
 
 The control registers CS (gated by DONE), WE, A[5:0], D[3:0] and the FSM's CAL in 13 flops on the
-pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 583
-MOSFETs of the macro's 4247 (3735 without the hold cells). The access is timed by a self-timed chain
+pins, clocked from the inverted clock, and decodes after them in one flat level. It holds 591
+MOSFETs of the macro's 4255 (3815 without the hold cells), counted from the netlists. The access is timed by a self-timed chain
 from the clock. The wordline window ends at SAE for a read and a write alike, because at sf and 0 C
 a write needs about 1.1 ns to take BL from the clamp level to ground. CSEL and CSEL_N come from
 matched drivers sized to their measured loads (within 5 ps of each other at ss 0 C in a copy of the
@@ -85,10 +97,9 @@ EQ_N rises  3.66    5.01
 
 The wordline-to-SAE delay is one setting of the control (``sense_wc``), chosen at ss and 0 C,
 where a shorter one lost reads. The clock must stay high for at least 3.5 ns, because the
-self-timed pulses end a fixed delay after the falling clock edge. That holds for accesses only.
-In calibration the FSM takes each compare's Q0 at the falling edge, so the clock's high time is
-all the time that Q0 has to settle, and the shortest high time that the search needs has not been
-measured. No bench of the project runs the calibration with less than 5 ns of high time.
+self-timed pulses end a fixed delay after the falling clock edge. The calibration needs no more,
+since the FSM takes each compare's Q0 at the next rising edge; the calibration bench runs the
+search and two reads with the clock high for 3.5 ns.
 
 Reference and calibration
 -------------------------
@@ -97,19 +108,39 @@ The DAC core draws a unit current through a copy of the cell's read stack behind
 conveyor, mirrors it through PMOS legs of 1, 2, 4 and 8 units on a base of 8 into one NMOS diode,
 and sends the diode's gate VREFN to an output leg in every slice, so
 I_ref = I_u (8 + CODE) with I_u near I1/40. The core's PMOS legs are switched at their sources
-and its NMOS diode at its drain, so both gates are held between reads.
+and its NMOS diode at its drain, so both gates are held between reads. From the reset release
+until DONE the control holds CALRUN high and the core runs without a break, so VREFN settles on
+each code; after DONE it runs only while REN is high. VREFN carries the gates of every slice's
+legs, bleeds and sinks, and with the diode's 1/gm at ss and 85 C it settles with a time constant
+of about 10 ns, which is why the search below gives each change of bit two cycles. Code
+latches in the core pass CODE to the legs only while REN is low, so a code that moves at the
+falling edge never reaches the legs inside a read window.
 
-At reset release the FSM (``rtl/anicol_cal.sv``), clocked on the falling edge, runs one settling
-compare and then four successive-approximation passes of four compares, one for each replica 1
-cell. In a compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5
-reference legs, which aims the search at I_ref = 0.4 (I1 + I0). That is the design target, and
-the built search does not reach it yet, so the averaged code does not set the reference there and
-the sense margin row stays open for that reason. The four codes are averaged with
-rounding and DONE rises 19 clock edges after the release. With TRIM_OVR high the search is skipped
-and DONE rises after four settling compares on TRIM, 6 clock edges after the release. A change of
-TRIM under the override, or TRIM_OVR rising after calibration, drops DONE and runs the four
-compares again. The DAC core drives VREFN only while REN is high, and a single compare left it
-well short of its level.
+At reset release the FSM (``rtl/anicol_cal.sv``) waits four falling edges for VREFN to settle at
+code 8 and then runs four successive-approximation passes, one for each replica 1 cell. In a
+compare slice 0 reads one replica 1 cell and the replica 0 cell together against 2.5 reference
+legs, which aims the search at I_ref = 0.4 (I1 + I0). The passes go bit by bit together. The
+four compares of one bit run in consecutive cycles, one for each pass, and two cycles without a
+compare let VREFN settle on the next bit's code before the first compare of that bit. The
+control starts a compare at each rising edge that finds CAL high, and the FSM takes Q0 at the next
+rising edge, a whole period after the compare started, whatever the clock's duty. CODE, CAL and
+RCELL change only at the falling edge. The replica wordlines stay up until the close tap, past
+SAE, so the cell side keeps its current while the latch decides. The four codes are averaged
+with rounding, the average settles for two cycles, and DONE rises with the 31st rising clock edge
+after the release (checkerboard, every corner). With TRIM_OVR high the search is skipped and DONE rises after four
+settling compares on TRIM, 6 clock edges after the release. A change of TRIM under the override,
+or TRIM_OVR rising after calibration, drops DONE and runs the four compares again.
+
+Without mismatch the four passes agree within one code at every corner, and the search lands at
+code 3 at tt and fs 85 C, 2 at ff 85 C and 4 at ss 0 C, sf 0 C and ss 85 C (checkerboards of the
+CI rehearsal of d08e378, schematic). That is short of the design target, I_ref = 0.4 (I1 + I0).
+In the margin bench the calibrated reference stands at 0.26 to 0.36 of the mean read current of a
+stored 1 plus that of a stored 0, both from DC points (39 samples of the same rehearsal). A compare
+sees the replica cells through the replica bitline and DL, whose capacitance takes part of the cell
+current until SAE, while the reference side settles in a fraction of that time, so the search
+balances the reference against the current that reaches the latch rather than the DC current. The
+margin after the search is 26.4 to 35.9 % in those samples, above the row's 25 %, and 37.4 to
+46.5 % at the reset code, whose reference stands at 0.37 to 0.49 of I1 + I0, around the target.
 
 Write
 -----
@@ -144,5 +175,6 @@ Departures from the plan
 * The bleeds are 0.8 I_ref rather than I_ref/3, which shortens the time constant of a 0 read.
 * The restore switches and equalizers are transmission gates, and the mux has charge-compensation
   dummies (see ``doc/failures.rst``).
-* The FSM acts on the falling clock edge, so that each compare's result is taken and the next code
-  set between two accesses, one compare a cycle.
+* The FSM takes each compare's Q0 at the next rising edge and sets codes at the falling edge, and
+  the four passes run bit by bit together rather than one after the other, with two settling cycles
+  between bits, so the calibration takes 31 cycles against the plan's 20 (limit 64).

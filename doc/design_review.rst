@@ -53,7 +53,8 @@ First review
      - The reference gate VREFN starts from 0 V at every read and is not settled at SAE.
      - serious
      - The DAC core's diode and legs are cut at their drains while REN is low, so VREFN is held;
-       one settling compare runs after every reset, and four under the trim override.
+       the core runs without a break from the reset release to DONE, and four settling compares
+       run under the trim override.
      - ``checkerboard.access_ns`` at ss (``read_access``, ``read_access_hot``);
        ``margin.reference_first_read_pct`` is printed, not bounded
    * - 6
@@ -247,5 +248,7 @@ Review of the corner runs
    * - C3, C10
      - Search passes disagree on identical replica cells; Q0 taken before it settles at ss 85 C.
      - serious
-     - Not repaired in this tree. The repair of commit 2882489 met both but moved DL at REN at fs.
-     - ``sense_margin``, pending
+     - Core on through calibration, inputs held after decisions, replica wordlines to the close
+       tap, passes bit by bit, Q0 taken a period later.
+     - ``cal_pass_spread``, ``compare_slack`` and their ``_hot`` and ``_short_high`` rows;
+       ``latch_history``

@@ -272,17 +272,15 @@ Tenth-scale clamp rail too weak
 Control and calibration logic
 -----------------------------
 
-Calibration passes that do not follow the replica cells (open)
-   The search does not set the reference at its target, and the review of the corner runs found its
-   passes disagreeing on identical replica cells. Four causes were found, and a repair of all four
-   stands in commit 2882489, whose benches (the calibration bench, ``readpath_history``) made the
-   figures below; that design is not in this tree. The DAC core drove VREFN only while REN was high,
-   so the first pass ran on a rising reference. OUT and OUTR floated between reads with the charge
-   that the last decision kicked onto them, which moved the next threshold by 12.9 mV towards the
-   last result (``readpath_history`` with the old latch, tt). The replica wordlines closed at the
-   sense tap, so the cell side lost its current while the latch decided. The FSM took Q0 at the
-   falling edge, before it settled at ss and 85 C. Attempts, each with the calibration bench (3.5 ns
-   clock high, schematic) at the corners named:
+Calibration passes that did not follow the replica cells
+   The review of the corner runs found the search's passes disagreeing on identical replica cells,
+   and the code it returned did not follow the cells. There were four causes. The DAC core drove
+   VREFN only while REN was high, so the first pass ran on a rising reference. OUT and OUTR floated
+   between reads with the charge that the last decision kicked onto them, which moved the next
+   threshold by 12.9 mV towards the last result (``readpath_history`` with the old latch, tt). The
+   replica wordlines closed at the sense tap, so the cell side lost its current while the latch
+   decided. The FSM took Q0 at the falling edge, before it settled at ss and 85 C. Attempts, each
+   with the calibration bench (3.5 ns clock high, schematic) at the corners named:
 
    1. Core on from the release to DONE, code latches, OUT and OUTR held after each decision, Q0
       taken at the next rising edge, and two passes interleaved one compare a cycle: every pass at
@@ -300,16 +298,54 @@ Calibration passes that do not follow the replica cells (open)
    4. Passes bit by bit together, one cycle without a compare between bits: 3, 3, 3, 3 at tt, ss 0
       C, sf 0 C and fs 85 C, 2, 2, 2, 2 at ff 85 C, and 3, 5, 5, 5 at ss 85 C, where the first
       compare after the bit change still saw VREFN 4 mV above its level.
-   5. Two such cycles (commit 2882489, calibration 31 cycles): in its checkerboards the passes
-      agree within one code at all six conditions, Q0 settles 4.4 ns or more before the edge that
-      takes it, and the calibration bench at ss 0 C with the clock high 3.5 ns gives 4, 4, 4, 4.
-      DL at REN then stood 5.85 mV below VCL at fs 85 C (dl_offset, limit 5, met before), in the
-      first read after the writes, and the read energy rose from 6.08 to 6.34 pJ, so that design
-      is kept in the history and the macro stays as it was.
+   5. Two such cycles (calibration 31 cycles): in the checkerboards the passes agree within one
+      code at all six conditions, Q0 settles 4.4 ns or more before the edge that takes it, and the
+      calibration bench at ss 0 C with the clock high 3.5 ns gives 4, 4, 4, 4. DL at REN then stood
+      5.85 mV below VCL at fs 85 C, against the dl_offset row's 5 mV (next entry). Kept, with the
+      fix of the next entry.
 
-   The repair also gave the latch's output pair 1.5 um precharge devices, since at ss 0 C the
-   0.5 um ones left 3.0 mV of history between a 0 and a 1 (``readpath_history``), against 0.55 mV
-   with them. What remains to find is why the repair moved DL at REN at fs.
+   The latch's output pair was also given 1.5 um precharge devices, since at ss 0 C the 0.5 um ones
+   left 3.0 mV of history between a 0 and a 1 (``readpath_history``); it is now 0.55 mV.
+
+Data line at REN after the calibration repair
+   With the repair above, DL stood 5.85 mV below VCL at REN in the first read after the writes at
+   fs 85 C (checkerboard; dl_offset, limit 5 mV, met before the repair). The DAC core's enable gate
+   and code latches and the four latches' input holds had put about 13 um of gate on REN, whose
+   driver is 0.8/1.6 um, so REN crossed half the supply later, after the cell had begun to pull DL.
+   In the first ns of a read DL swings by several mV as the mux, the data lines' dummies and the
+   cell act on it, and these swings hardly change with REN's load, so the figure follows the time
+   at which REN crosses: at fs it must cross early, before the cell's pull, and at ss and 0 C not so
+   early that it meets the PMOS dummy's kick. Attempts, first with ``readpath_read`` at fs 85 C
+   (data_line_at_ren: 6.56 mV before the repair and 7.65 mV with it; the row itself is judged at
+   sf, ff and ss 85 C), then with the six checkerboards (dl_offset at tt, ss 0 C, sf 0 C, ff 85 C,
+   fs 85 C and ss 85 C):
+
+   1. REN_N given back the load of the core's former headers, an 11 um PMOS gate: the fs 85 C
+      checkerboard moved only from 6.05 to 5.85 mV.
+   2. The latches' hold gate on REN_N in place of REN: 6.14 mV.
+   3. As 2, with the core's enable taken from REN_N and a dummy on REN equal to the core's former
+      gates on it: 5.63 mV.
+   4. As 3 without the dummy, so that REN carries only the data lines' PMOS dummies: 3.70 mV, and
+      1.91 mV at ff 85 C (4.99 mV with the repair).
+   5. Attempt 4 in the checkerboards: 4.93, 6.91, 5.16, 4.41, 4.17 and 4.41 mV. The early REN met
+      the PMOS dummy's kick at ss and sf. Withdrawn.
+   6. Attempt 3 in the checkerboards: ss 0 C 5.26, sf 4.33, ff 2.10, fs 2.34 and ss 85 C 3.11 mV
+      (the tt run was stopped). REN crossed at 1.001 ns after the edge at ss, where DL fell by about
+      0.55 mV a picosecond.
+   7. As 6 with the dummy at 1.6 times the former gates (7.2 um NMOS, 3.8 um PMOS): ss 0 C 4.44,
+      sf 3.63, ff 2.26, fs 3.71 and ss 85 C 2.37 mV; REN crossed 12 ps later at ss and 8 ps later
+      at fs. The tt run stopped with "timestep too small" at 542.0 ns, 2 ns into the first read,
+      where the step fell from the 0.1 ns limit to 1.25e-22 s with no recorded cause, and one
+      margin sample (ff 4) stopped the same way in the calibration at 176.5 ns.
+   8. The dummy at 1.5 times the former gates (6.9 um NMOS, 3.6 um PMOS): tt 2.22, ss 0 C 4.98,
+      sf 3.76, ff 2.09, fs 3.54 and ss 85 C 2.42 mV, with every checkerboard at its end. REN crossed
+      within 1 ps of attempt 7 at ss and fs, yet ss came out 0.54 mV higher, so the figure there
+      also moves with the numerics of the run, and 4.98 mV leaves 0.02 mV to the limit. Kept.
+
+   The row stays met at every corner, but only just at ss 0 C. The cause behind all eight
+   attempts is that the figure samples a DL that is still swinging by several mV; a structure that
+   settles DL before REN, rather than a REN time that falls between the swings, is the lasting fix,
+   and none was tried here.
 
 Measures reported as failed
    ``ngspice -b`` runs the analysis a second time after a ``.control`` block that does not end in
@@ -468,6 +504,10 @@ Figure code returned defaults
    where the suite must fail.
 
 Block benches stopped at the crossings (pd_n)
+   Once the DAC core carried REN's fixed load, ``array_write`` stopped again at its start, at
+   2.35 ns at tt and 1.30 ns at sf ("timestep too small" at pd_n, CI rehearsal of d08e378), under
+   the 1 Tohm shunt below. A 100 Gohm shunt carries all five corners (``signoff sim`` runs). The
+   earlier history of the same stop follows.
    In the crossing runs ``readpath_read`` failed its operating point at ss, 1.32 V, 0 C (gmin and
    source stepping failed, then "timestep too small" at node pd_n), so no figure came out. With
    a 1 Tohm shunt on every node (``rshunt``) dynamic gmin stepping carries it, and the run reads

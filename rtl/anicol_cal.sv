@@ -1,14 +1,13 @@
 // Calibration FSM for the Anicol reference DAC.
-// It runs on the falling clock edge, between accesses: there it takes Q0 of the compare that the
-// control started at the previous rising edge, and sets CODE, CAL and RCELL for the next one.
-// After reset release one settling compare runs, then four successive-approximation passes (one per
-// replica 1 cell) whose codes are averaged with rounding, and DONE_RAW rises. With TRIM_OVR set the
-// search is skipped and TRIM is used after four settling compares, because a single compare left
-// VREFN well short of its settled level and the first read could fail.
+// After reset release the DAC core runs continuously while DONE is low, so the FSM first waits a
+// few cycles for VREFN to settle, then runs four successive-approximation passes, one per replica 1
+// cell, and averages their codes with rounding. The passes go bit by bit together: the four
+// compares of one bit run in consecutive cycles, one per pass, and two cycles without a compare let
+// VREFN settle on the next bit's code before its first compare. The control starts a compare at
+// each rising edge that finds CAL high, Q0 is taken at the next rising edge, a whole period later,
+// and CODE, CAL and RCELL change only at the falling edge. With TRIM_OVR set the search is skipped
+// and TRIM is used after four settling compares.
 
-// The precision is coarse on purpose. Under d_cosim, ngspice can step back a few picoseconds after
-// it has handed the model an edge; inside one time step of the model that is harmless, while a 1 ps
-// step turns it into a time-reversal error.
 `timescale 1ns / 100ps
 
 module anicol_cal (
@@ -23,28 +22,62 @@ module anicol_cal (
     output logic       done_raw
 );
 
-  typedef enum logic [1:0] {
+  localparam logic [1:0] WARM_EDGES = 2'd3;
+  localparam logic [1:0] FINISH_EDGES = 2'd2;
+  localparam logic [2:0] FIRST_COMPARE = 3'd2;
+  localparam logic [2:0] LAST_SLOT = 3'd5;
+
+  typedef enum logic [2:0] {
     START,
+    WARM,
     SETTLE,
     SEARCH,
+    DRAIN,
+    FINISH,
     READY
   } state_t;
 
   state_t     state;
   logic       override;
-  logic [1:0] trial;
-  logic [1:0] pass;
-  logic [5:0] sum;
   logic [1:0] settled;
+  logic [1:0] level;
+  logic [2:0] slot;
+  // what a cycle of the search does, {compare, pass, trial}, for the running cycle and the one before
+  logic [4:0] running;
+  logic [4:0] earlier;
+  logic [3:0] held [0:3];
+  logic [5:0] sum;
+  logic       q0_taken;
 
-  logic [3:0] trial_mask;
+  // the compare two cycles back, whose Q0 the last rising edge took
+  logic [3:0] kept;
   logic [3:0] decided;
   logic [5:0] total;
 
-  assign trial_mask = 4'b0001 << trial;
-  assign decided = q0 ? code : code & ~trial_mask;
-  assign total = sum + 6'(decided);
-  assign rcell = pass;
+  logic       earlier_compare;
+  logic [1:0] earlier_pass;
+  logic [1:0] earlier_trial;
+
+  assign {earlier_compare, earlier_pass, earlier_trial} = earlier;
+  assign kept = held[earlier_pass];
+  assign decided = q0_taken ? kept | (4'b0001 << earlier_trial) : kept & ~(4'b0001 << earlier_trial);
+  assign total = sum + (earlier_compare && earlier_trial == 2'd0 ? 6'(decided) : 6'd0);
+
+  // this cycle: slots 0 and 1 settle VREFN on pass 0's code for the bit, slots 2 to 5 compare passes
+  // 0 to 3
+  logic       now_compare;
+  logic [1:0] now_pass;
+  logic [3:0] now_code;
+
+  assign now_compare = slot >= FIRST_COMPARE;
+  assign now_pass = now_compare ? 2'(slot - FIRST_COMPARE) : 2'd0;
+  assign now_code = level == 2'd3 ? 4'd8 : held[now_pass] | (4'b0001 << level);
+
+  // Q0 of the compare that started at the previous rising edge
+  always_ff @(posedge clk or posedge rst_s) begin
+    if (rst_s) q0_taken <= 1'b0;
+    else q0_taken <= q0;
+  end
 
   always_ff @(negedge clk or posedge rst_s) begin
     if (rst_s) begin
@@ -52,11 +85,22 @@ module anicol_cal (
       override <= 1'b0;
       code <= 4'd8;
       cal <= 1'b0;
+      rcell <= 2'd0;
       done_raw <= 1'b0;
-      trial <= 2'd3;
-      pass <= 2'd0;
-      sum <= 6'd0;
       settled <= 2'd0;
+      level <= 2'd3;
+      slot <= FIRST_COMPARE;
+      running <= 5'd0;
+      earlier <= 5'd0;
+      for (int index = 0; index < 4; index++) held[index] <= 4'd8;
+      sum <= 6'd0;
+    end else if (trim_ovr && (state == WARM || state == SEARCH || state == DRAIN || state == FINISH)) begin
+      // TRIM_OVR rising during the search ends it and settles TRIM
+      override <= 1'b1;
+      code <= trim;
+      cal <= 1'b1;
+      settled <= 2'd0;
+      state <= SETTLE;
     end else begin
       case (state)
 
@@ -64,49 +108,79 @@ module anicol_cal (
         START: begin
           override <= trim_ovr;
           code <= trim_ovr ? trim : 4'd8;
-          cal <= 1'b1;
-          state <= SETTLE;
+          cal <= trim_ovr;
+          settled <= 2'd0;
+          if (trim_ovr) state <= SETTLE;
+          else state <= WARM;
         end
 
-        // settling compare done, result ignored
-        SETTLE: begin
-          if (trim_ovr != override || (override && trim != code)) begin
-            override <= trim_ovr;
-            code <= trim_ovr ? trim : 4'd8;
-            settled <= 2'd0;
-          end else if (override && settled != 2'd3) begin
+        // VREFN settles at code 8 with no compare; the first bit needs no settling cycle
+        WARM: begin
+          if (settled != WARM_EDGES - 2'd1) begin
             settled <= settled + 2'd1;
-          end else if (override) begin
-            cal <= 1'b0;
-            done_raw <= 1'b1;
-            state <= READY;
           end else begin
-            code <= 4'd8;
-            trial <= 2'd3;
-            pass <= 2'd0;
+            for (int index = 0; index < 4; index++) held[index] <= 4'd8;
             sum <= 6'd0;
+            level <= 2'd3;
+            slot <= FIRST_COMPARE;
+            running <= 5'd0;
+            earlier <= 5'd0;
             state <= SEARCH;
           end
         end
 
-        // one SAR step per compare
-        SEARCH: begin
-          if (trim_ovr) begin
-            override <= 1'b1;
-            code <= trim;
+        // settling compares under the override, results ignored
+        SETTLE: begin
+          if (trim_ovr != override || (override && trim != code)) begin
+            override <= trim_ovr;
+            code <= trim_ovr ? trim : 4'd8;
+            cal <= trim_ovr;
             settled <= 2'd0;
-            state <= SETTLE;
-          end else if (trial != 2'd0) begin
-            code <= decided | (trial_mask >> 1);
-            trial <= trial - 2'd1;
-          end else if (pass != 2'd3) begin
-            sum <= total;
-            code <= 4'd8;
-            trial <= 2'd3;
-            pass <= pass + 2'd1;
+            if (!trim_ovr) state <= WARM;
+          end else if (settled != 2'd3) begin
+            settled <= settled + 2'd1;
           end else begin
-            code <= 4'((total + 6'd2) >> 2);
             cal <= 1'b0;
+            done_raw <= 1'b1;
+            state <= READY;
+          end
+        end
+
+        // Each edge takes the result of the compare two cycles back into its pass and sets up the
+        // next cycle. In SEARCH that cycle is a slot of the search, in DRAIN it has no compare.
+        SEARCH, DRAIN: begin
+          if (earlier_compare) held[earlier_pass] <= decided;
+          sum <= total;
+          earlier <= running;
+          if (state == SEARCH) begin
+            running <= {now_compare, now_pass, level};
+            code <= now_code;
+            cal <= now_compare;
+            if (now_compare) rcell <= now_pass;
+            if (slot != LAST_SLOT) begin
+              slot <= slot + 3'd1;
+            end else if (level != 2'd0) begin
+              slot <= 3'd0;
+              level <= level - 2'd1;
+            end else begin
+              state <= DRAIN;
+            end
+          end else begin
+            running <= 5'd0;
+            cal <= 1'b0;
+            if (!running[4]) begin
+              code <= 4'((total + 6'd2) >> 2);
+              settled <= 2'd0;
+              state <= FINISH;
+            end
+          end
+        end
+
+        // the averaged code settles on VREFN before DONE_RAW rises
+        FINISH: begin
+          if (settled != FINISH_EDGES - 2'd1) begin
+            settled <= settled + 2'd1;
+          end else begin
             done_raw <= 1'b1;
             state <= READY;
           end
@@ -118,11 +192,11 @@ module anicol_cal (
           if (trim_ovr != override || (override && trim != code)) begin
             override <= trim_ovr;
             code <= trim_ovr ? trim : 4'd8;
-            cal <= 1'b1;
+            cal <= trim_ovr;
             done_raw <= 1'b0;
-            pass <= 2'd0;
             settled <= 2'd0;
-            state <= SETTLE;
+            if (trim_ovr) state <= SETTLE;
+            else state <= WARM;
           end
         end
 

@@ -12,14 +12,14 @@ xfsm CLK RST_S Q0 TRIM_OVR TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 CODE2 CODE3 CAL R
 + DONE_RAW VDDP_FSM VSS anicol_fsm
 xcontrol CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S RA0 RA1 RA2 RA3
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0
-+ WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN CALLEG VDDP_CONTROL VSS anicol_control
++ WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN CALLEG CALRUN VDDP_CONTROL VSS anicol_control
 
 * rows
 xrowdec RA0 RA1 RA2 RA3 WL_EN WL_CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12
 + WL13 WL14 WL15 VDDP_ROWS VDD VSS anicol_rowdec
 
 * shared reference and clamp rail
-xdac CODE0 CODE1 CODE2 CODE3 REN REN_N VREFN VDDP_REFERENCE VSS anicol_dac_core
+xdac CODE0 CODE1 CODE2 CODE3 REN REN_N CALRUN VREFN VDDP_REFERENCE VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP_REFERENCE VSS anicol_vcl_gen
 
 * bit slices; slice 0 carries the calibration path

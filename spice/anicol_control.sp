@@ -3,7 +3,7 @@
 .subckt anicol_control CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 + RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
-+ CALLEG VDDP VSS sense_l=1u sense_wc=1.82u
++ CALLEG CALRUN VDDP VSS sense_l=1u sense_wc=1.82u
 
 * clock buffer, clock_n carrying the phase gates of thirteen flops (about 30 fF)
 xclka CLK clock_n VDDP VSS anicol_inv wn=2u wp=4u
@@ -96,11 +96,11 @@ xfinish_n finish finish_n VDDP VSS anicol_inv
 xwlr_x read start sense_t_n wlr_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
 xwlw_x write start sense_t_n wlw_x VDDP VSS anicol_nand3 wn=1.5u wp=1u
 xwl_en wlr_x wlw_x WL_EN VDDP VSS anicol_nand2 wn=3u wp=4u
-xrwl0_x compare start sense_t_n rwl0_x VDDP VSS anicol_nand3
-xrwl1_0x rep0 start sense_t_n rwl1_0x VDDP VSS anicol_nand3
-xrwl1_1x rep1 start sense_t_n rwl1_1x VDDP VSS anicol_nand3
-xrwl1_2x rep2 start sense_t_n rwl1_2x VDDP VSS anicol_nand3
-xrwl1_3x rep3 start sense_t_n rwl1_3x VDDP VSS anicol_nand3
+xrwl0_x compare start close_n rwl0_x VDDP VSS anicol_nand3
+xrwl1_0x rep0 start close_n rwl1_0x VDDP VSS anicol_nand3
+xrwl1_1x rep1 start close_n rwl1_1x VDDP VSS anicol_nand3
+xrwl1_2x rep2 start close_n rwl1_2x VDDP VSS anicol_nand3
+xrwl1_3x rep3 start close_n rwl1_3x VDDP VSS anicol_nand3
 xrwl0 rwl0_x RWL0 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xrwl1_0 rwl1_0x RWL1_0 VDDP VSS anicol_inv wn=0.8u wp=1.6u
 xrwl1_1 rwl1_1x RWL1_1 VDDP VSS anicol_inv wn=0.8u wp=1.6u
@@ -182,5 +182,10 @@ xvcl_en clock_n sense_t_n VCL_EN VDDP VSS anicol_nand2 wn=1.2u wp=1.6u
 
 * calibration legs
 xcalleg compare_n CALLEG VDDP VSS anicol_inv wn=0.8u wp=1.6u
+
+* DAC core run from reset release until DONE
+xdone_n DONE done_n VDDP VSS anicol_inv
+xcalrun_x enable done_n calrun_x VDDP VSS anicol_nand2
+xcalrun calrun_x CALRUN VDDP VSS anicol_inv
 
 .ends anicol_control

@@ -112,7 +112,7 @@ xleg VREFN RL DL legs_on CALLEG VDDP VSS anicol_dac_out
 * It gives DL charge back as REN rises, against the conveyor's NMOS dummy, which takes charge
 * from DL before the mux is on.
 xc_dlp DL REN DL VDDP sg13_lv_pmos w=0.6u l=0.25u
-xlatch OUT OUTR SAE Q VDDP VSS anicol_latch
+xlatch OUT OUTR SAE REN_N Q VDDP VSS anicol_latch
 
 * wire estimates: data lines across four columns to the periphery, about 40 um each
 cw_dl DL VSS 8f

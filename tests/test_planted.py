@@ -14,6 +14,7 @@ PATCHES = sorted((ROOT / "tests" / "cases").glob("*.patch"))
 def copy_project(target):
     shutil.copytree(ROOT / "benches", target / "benches")
     shutil.copytree(ROOT / "benchlib", target / "benchlib", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "spice", target / "spice", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "tests", target / "tests", ignore=shutil.ignore_patterns("__pycache__"))
 
 

@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from benchlib import post
-from benchlib.sequences import REFERENCE_LEG, probe_names, read_path_probes
+from benchlib.sequences import REFERENCE_LEG, calibration_probes, probe_names, read_path_probes
 from benchlib.waves import WaveError
-from synthetic import PERIOD, VDD, macro_waves, pulse, ramp, write_wrdata
+from synthetic import PERIOD, VDD, macro_waves, pulse, ramp, search_waves, write_wrdata
 
 
 def unique_nodes(probes):
@@ -36,20 +36,33 @@ def write_snapshots(path, when, nodes, memory, missing=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def checkerboard_files(tmp_path, got=None, drop=0.008, delays=2.2e-9):
-    generated, run = tmp_path / "generated", tmp_path / "run"
-    generated.mkdir()
-    run.mkdir()
-    waves, schedule = macro_waves([0x5, 0xA, 0x5], got=got, addresses=[0, 5, 10], swing=0.03,
-                                  drop=drop, offset=0.002, delays=delays, points=8001)
+READS_START = 330e-9     # the reads follow a search whose DONE rises at 310.5 ns
+
+
+def with_search(waves, targets):
+    """Reads that start at READS_START, after a search with the given pass targets."""
     time = waves["time"]
-    waves["rst_n"] = ramp(time, 1e-9, 100e-12, 0, VDD)
-    waves["pd"] = np.zeros_like(time)
-    waves["done"] = ramp(time, 15.3e-9, 100e-12, 0, VDD)
+    search = search_waves(targets, time=time)
+    before = time < READS_START
+    for name in ("rst_n", "done", "cal", "decide0", "decide1", *(f"code{bit}" for bit in range(4))):
+        waves[name] = search[name]
+    waves["clk"] = np.maximum(waves["clk"], np.where(before, search["clk"], 0.0))
+    waves["q0"] = np.where(before, search["q0"], waves["q0"])
+    return waves
+
+
+def checkerboard_files(tmp_path, got=None, drop=0.008, delays=2.2e-9, targets=(9, 10, 9, 10)):
+    generated, run = tmp_path / "generated", tmp_path / "run"
+    generated.mkdir(parents=True)
+    run.mkdir(parents=True)
+    waves, schedule = macro_waves([0x5, 0xA, 0x5], got=got, addresses=[0, 5, 10], swing=0.03,
+                                  drop=drop, offset=0.002, delays=delays, points=60001, start=READS_START)
+    waves = with_search(waves, targets)
+    waves["pd"] = np.zeros_like(waves["time"])
     schedule["snapshots"] = [{"time": 30e-9, "memory": MEMORY}]
     (generated / "checkerboard.json").write_text(json.dumps(schedule))
     (generated / "cell_nodes.txt").write_text("\n".join(CELL_NODES) + "\n")
-    write_wrdata(run / "checkerboard.dat", waves, {**probe_names(), **read_path_probes()})
+    write_wrdata(run / "checkerboard.dat", waves, {**probe_names(), **read_path_probes(), **calibration_probes()})
 
     write_snapshots(run / "cells.dat", 30e-9, CELL_NODES, MEMORY)
     return run, generated
@@ -60,7 +73,14 @@ def test_checkerboard_figures_in_their_units(tmp_path):
     out = dict(post.checkerboard(run, VDD, generated))
     assert out["errors"] == 0
     assert out["cell_errors"] == 0
-    assert out["cal_cycles"] == 2
+    # release at 12 ns, DONE at 310.5 ns: rising edges at 15 to 305 ns
+    assert out["cal_cycles"] == 30
+    assert [out[f"cal_pass{number}"] for number in range(4)] == [9, 10, 9, 10]
+    assert out["cal_pass_spread"] == 1
+    assert out["cal_code"] == 10
+    # Q0 enters 10 % of its rail 40 ps after the middle of its ramp, 4 ns after each compare's edge
+    assert out["compare_slack_ns"] == pytest.approx(5.96, abs=0.01)
+    assert out["compare_settle_ns"] == pytest.approx(4.04, abs=0.01)
     assert out["excursion_mv"] == pytest.approx(30.0, abs=1e-3)
     assert out["bl_swing_mv"] == pytest.approx(30.0, abs=1e-3)
     assert out["vcl_drop_mv"] == pytest.approx(8.0, abs=1e-3)
@@ -69,6 +89,16 @@ def test_checkerboard_figures_in_their_units(tmp_path):
     assert out["sae_one_mv"] == pytest.approx(-50.0, abs=1e-3)
     assert out["sae_zero_mv"] == pytest.approx(40.0, abs=1e-3)
     assert out["access_ns"] == pytest.approx(2.19, abs=0.005)
+
+
+def test_checkerboard_pass_spread_in_either_order(tmp_path):
+    run, generated = checkerboard_files(tmp_path / "first", targets=(15, 0, 3, 12))
+    out = dict(post.checkerboard(run, VDD, generated))
+    assert [out[f"cal_pass{number}"] for number in range(4)] == [15, 0, 3, 12]
+    assert out["cal_pass_spread"] == 15
+    assert out["cal_code"] == 8
+    run, generated = checkerboard_files(tmp_path / "second", targets=(0, 3, 15, 12))
+    assert dict(post.checkerboard(run, VDD, generated))["cal_pass_spread"] == 15
 
 
 def test_checkerboard_without_the_rail_probe_fails(tmp_path):
@@ -210,6 +240,8 @@ def test_margin_figures_known_answer(tmp_path):
     assert out["reference_first_read_pct"] == pytest.approx(100 * 20 / 21)
     assert out["code"] == 9
     assert out["mean_one_ua"] == pytest.approx(41.0)
+    # 21 uA against a mean 1 of 41 uA and a mean 0 of 1.625 uA
+    assert out["reference_share"] == pytest.approx(21 / 42.625)
     assert out["weakest_one_ua"] == pytest.approx(38.0)
     assert out["strongest_zero_ua"] == pytest.approx(3.0)
     assert out["sae_one_mv"] == pytest.approx(-30.0, abs=1e-3)

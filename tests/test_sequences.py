@@ -115,7 +115,8 @@ def test_margin_deck_switches_nothing_inside_the_transient():
     # the current points hold BL only; BLB of every column floats
     assert re.findall(r"(?m)^vforce_bl\d", deck) == [f"vforce_bl{c}" for c in range(4)]
     array_alone = circuit[circuit.index(".else"):circuit.index(".endif")]
-    assert "blb" not in re.sub(r"(?m)^\*.*$", "", array_alone).lower()
+    sources = [line for line in array_alone.lower().splitlines() if line.startswith("v")]
+    assert sources and not any("blb" in line for line in sources)
 
 
 def test_margin_array_draws_its_mismatch_ahead_of_the_branches():
@@ -124,16 +125,40 @@ def test_margin_array_draws_its_mismatch_ahead_of_the_branches():
     deck = (ROOT / "benches" / "margin.sp").read_text().replace("\n+", " ")
     body = deck[deck.index(".subckt anicol_margin"):deck.index(".ends anicol_margin")]
     lines = [line for line in body.split("\n")[1:] if line.strip() and not line.startswith("*")]
-    assert lines[0].startswith("xarray BL0 BLB0 ") and lines[0].endswith(" anicol_array")
+    assert lines[0].startswith("xarray BL0 BLB0 ") and lines[0].endswith(" margin_array")
     assert lines[1] == ".if (cut == 0)"
     assert sum(line.startswith("xarray") for line in lines) == 1
     assert sum(line.startswith("x") for line in lines[:lines.index(".if (cut == 0)")]) == 1
+    # the transient carries the closed rows as load, the current points as cells
+    branch = lines[lines.index(".if (cut == 0)"):lines.index(".else")]
+    assert any(line.endswith(" margin_rows_load") for line in branch)
+    alone = lines[lines.index(".else"):lines.index(".endif")]
+    assert any(line.endswith(" margin_rows") for line in alone)
+
+
+def test_margin_array_keeps_the_slice_array_in_its_parts():
+    deck = (ROOT / "spice" / "anicol_array.sp").read_text()
+    memory = sequences.margin_memory()
+    text = "\n".join(sequences.margin_array_lines(memory, deck))
+    read_part = text[:text.index(".ends margin_array")]
+    rows_part = text[text.index(".subckt margin_rows "):]
+    # the read row and every replica and wire line of the slice's array
+    for line in deck.splitlines():
+        if line.startswith(("xrep_", "cw_", "xcell_0_")):
+            assert line in read_part
+    # the other rows hold the pattern as replica cells, one for each cell of the slice
+    cells = [line.split() for line in rows_part.splitlines() if line.startswith("xcell_")]
+    assert len(cells) == 60
+    for fields in cells:
+        row, column = map(int, fields[0][len("xcell_"):].split("_"))
+        assert fields[3] == f"WL{row}" and fields[1] == f"BL{column}"
+        assert fields[-1] == ("anicol_cell_one" if memory[row * 4 + column] else "anicol_cell_zero")
 
 
 def test_margin_nodesets_match_the_initial_conditions():
     memory = sequences.margin_memory()
     nodesets = sequences.margin_nodesets(memory)
-    assert len(nodesets) == 64
+    assert len(nodesets) == 4
     assert nodesets[1] == (".nodeset v(xdut.xarray.xcell_0_1.bitb)=0 v(xdut.xarray.xcell_0_1.bit)={vdd}")
 
 

@@ -58,7 +58,7 @@ xdrv mid OUT VDDP VSS anicol_inv wn={wn} wp={wp}
 
 * header and shared rail
 xpwr VSS PD_N VDDP VDD VSS anicol_pwr
-xdac VSS VSS VSS VDDP REN REN_N VREFN VDDP VSS anicol_dac_core
+xdac VSS VSS VSS VDDP REN REN_N VSS VREFN VDDP VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
 
 * column selects, CSEL_N through the control's extra 0.5/1 stage

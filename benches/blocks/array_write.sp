@@ -61,7 +61,7 @@ xdrv mid OUT VDDP VSS anicol_inv wn={wn} wp={wp}
 
 * header and shared rail
 xpwr VSS PD_N VDDP VDD VSS anicol_pwr
-xdac VSS VSS VSS VDDP REN REN_N VREFN VDDP VSS anicol_dac_core
+xdac VSS VSS VSS VDDP REN REN_N VSS VREFN VDDP VSS anicol_dac_core
 xvcl VCL VREFN VCL_EN PD_N VDDP VSS anicol_vcl_gen
 
 * column selects, CSEL_N through the control's extra 0.5/1 stage
@@ -148,9 +148,11 @@ cw_vcl VCL VSS 16f
 
 .param vdd=1.2
 
-* A 1 Tohm shunt on every node carried the start at ff, 1.08 V, 85 C, which stopped at 0.62 ns
-* with "timestep too small" at pd_n.
-.option rshunt=1e12
+* A shunt on every node carries the start from the operating point, which stopped with "timestep
+* too small" at pd_n: at 0.62 ns at ff, 1.08 V, 85 C without one, and with 1 Tohm at 2.35 ns at tt
+* and 1.30 ns at sf once the DAC core carried REN's fixed load. 100 Gohm draws at most 13 pA from
+* a node.
+.option rshunt=1e11
 vdd vdd 0 {vdd}
 
 * Cycles of 10 ns: six reads with no wordline that set the reference and the rail, as the

@@ -55,7 +55,7 @@ rrcell0 RCELL0 VSS 1k
 xdut CLK CS WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE CAL RCELL0 RCELL1 RST_S
 + RA0 RA1 RA2 RA3 CSEL0 CSEL1 CSEL2 CSEL3 CSEL_N0 CSEL_N1 CSEL_N2 CSEL_N3 RSEL RSEL_N
 + RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL0 WD0 WD1 WD2 WD3 REN REN_N WL_EN SAE WDEN EQ_N RESTORE VCL_EN
-+ CALLEG VDDP VSS anicol_control
++ CALLEG CALRUN VDDP VSS anicol_control
 
 * row decoder, clamps released
 xrowdec RA0 RA1 RA2 RA3 WL_EN VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12

@@ -2,6 +2,7 @@ readpath_conveyor: saturation margin of the conveyors and the reference leg in a
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
 .include ../../spice/anicol_colmux.sp
 .include ../../spice/anicol_conveyor.sp
@@ -53,7 +54,7 @@ vvcl vcl 0 {vdd/2}
 xmux bl blb vss vss vss vss vss vss rbl dl dlb vdd vss vss vss vss vdd vdd vdd vss vdd vdd vss anicol_colmux
 crbl rbl vss 9f
 xconv dl rl out outr ren_n vdd vss anicol_conveyor
-xcore vss vss vss code3 ren ren_n vrefn vdd vss anicol_dac_core
+xcore vss vss vss code3 ren ren_n vss vrefn vdd vss anicol_dac_core
 xout vrefn rl dl ren vss vdd vss anicol_dac_out
 xout1 vrefn rl1 dl1 vss vss vdd vss anicol_dac_out
 xout2 vrefn rl2 dl2 vss vss vdd vss anicol_dac_out

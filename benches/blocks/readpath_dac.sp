@@ -2,6 +2,7 @@ readpath_dac: reference current against code, and VREFN settling
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
 .include ../../spice/anicol_conveyor.sp
 .include ../../spice/anicol_dac_core.sp
@@ -35,7 +36,14 @@ vwl wls 0 pwl(0 0 1.025n 0 1.075n {vdd} 2.575n {vdd} 2.625n 0)
 rwl wls wl 100
 
 * reference path of one slice
-xcore code0 code1 code2 code3 ren ren_n vrefn vdd vss anicol_dac_core
+* The core's code latches are shut while REN is high, so for the operating points (corecal = 1)
+* the core runs as in calibration, CALRUN high with its REN_N pin high and the latches open. The
+* legs then see the code as in a read window.
+.param corecal=0
+vcalrun calrun 0 {vdd*corecal}
+vrenc rencs 0 pwl(0 {vdd*(1-renon+renon*corecal)} 0.605n {vdd*(1-renon+renon*corecal)} 0.655n 0 2.515n 0 2.565n {vdd} 10.605n {vdd} 10.655n 0 12.515n 0 12.565n {vdd} 20.605n {vdd} 20.655n 0 22.515n 0 22.565n {vdd} 30.605n {vdd} 30.655n 0 32.515n 0 32.565n {vdd})
+rrenc rencs ren_n_core 100
+xcore code0 code1 code2 code3 ren ren_n_core calrun vrefn vdd vss anicol_dac_core
 xout vrefn rlo dlo ren vss vdd vss anicol_dac_out
 vsrl rl rlo 0
 vsdl dl dlo 0
@@ -59,6 +67,7 @@ save vrefn i(vsrl) i(vsdl) i(vsbl) i(vdd)
 
 * settled reference at every code, read window held open
 alterparam renon = 1
+alterparam corecal = 1
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
@@ -75,6 +84,7 @@ end
 * four reads at code 8, the first from VREFN and PBIAS discharged
 alterparam code = 8
 alterparam renon = 0
+alterparam corecal = 0
 reset
 tran 5p 34n
 meas tran i1n avg i(vsbl) from=2.0n to=2.2n

@@ -2,6 +2,7 @@ readpath_latch: input offset of one sense latch sample by bisection, and its dec
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nor2.sp
+.include ../../spice/anicol_nand2.sp
 .include ../../spice/anicol_latch.sp
 .param vdd=1.2
 .param vdiff=0
@@ -22,7 +23,9 @@ xsae sae_in sae vdd 0 anicol_inv wn=0.8u wp=1.6u
 csae sae 0 16f
 
 vdd vdd 0 {vdd}
-xlatch inp inn sae q vdd 0 anicol_latch
+* REN low, REN_N high: the input hold acts as soon as the latch has decided, the worst case for a
+* slow decision
+xlatch inp inn sae vdd q vdd 0 anicol_latch
 cq q 0 20f
 
 .control

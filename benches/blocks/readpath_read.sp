@@ -174,7 +174,7 @@ cw_wla wla vss 30f
 cw_wlb wlb vss 30f
 
 * reference and rail, shared by the slices
-xdac vss vss vss code3 ren ren_n vrefn vddp_core vss anicol_dac_core
+xdac vss vss vss code3 ren ren_n vss vrefn vddp_core vss anicol_dac_core
 xvcl vcl vrefn vcl_en pd_n vddp_rail vss anicol_vcl_gen
 
 * slices

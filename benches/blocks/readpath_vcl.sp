@@ -2,6 +2,7 @@ readpath_vcl: clamp rail level with the window on and with the keeper alone, aga
 .lib cornerMOSlv.lib mos_tt
 .include ../../spice/anicol_inv.sp
 .include ../../spice/anicol_nand2.sp
+.include ../../spice/anicol_nor2.sp
 .include ../../spice/anicol_cell.sp
 .include ../../spice/anicol_vcl_gen.sp
 .include ../../spice/anicol_conveyor.sp
@@ -18,7 +19,7 @@ vren_n ren_n 0 0
 vcode3 code3 0 {vdd}
 ven en 0 {en}
 vpd pd_n 0 {vdd}
-xcore 0 0 0 code3 ren ren_n vrefn vdd 0 anicol_dac_core
+xcore 0 0 0 code3 ren ren_n 0 vrefn vdd 0 anicol_dac_core
 
 xrail vcl vrefn en pd_n vdd_rail 0 anicol_vcl_gen
 cvcl vcl 0 1p

@@ -37,41 +37,48 @@ faults and their coverage, and `doc/failures.rst` the design failures met so far
 
 The specification's limits are in `signoff/anicol.limits.toml`; rows not met stand in
 `signoff/pending` with their figures. Every figure below comes from the schematic (no block is
-drawn yet). The checkerboard, energy and `readpath_read` figures come from one-thread `signoff sim`
-runs of the design as committed here, and the others from the CI run of 265901f, whose circuits
-equal this commit's (the write bench and the documents changed after it). Every whole-macro run
-named here reached its end; one margin sample at ff stopped at its start (see `signoff/pending`).
+drawn yet) and from the CI rehearsal of commit d08e378 (`bash .ci/run` on a clean clone, one
+thread an ngspice run). The tree committed here differs from d08e378 in the documents, in one
+comment of the DAC core, and in the `array_write` bench, whose operating-point start stopped at tt
+and sf in that rehearsal; its figures come from `signoff sim` runs of this commit at the five
+corners. One margin sample of the rehearsal (ss sample 7) stopped 1.8 ns after its start with
+"timestep too small" and gave no value (see `signoff/pending`); every other run reached its end.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
 | pattern_typical: bits read wrong | 0 | 0 | tt | met |
 | pattern_corners: bits read wrong | 0 | 0 at every corner | tt, ss 0 C, sf, ff, fs, ss 85 C | met |
 | array_contents: stored cells wrong after each pattern | 0 | 0 at every corner | all | met |
-| read_access | 5 ns | 4.82 | ss 0 C | met |
-| read_access_hot | 5 ns | 5.23 | ss 85 C | open |
-| read_energy | 5 pJ | 6.08 | tt | open |
+| read_access | 5 ns | 4.90 | ss 0 C | met |
+| read_access_hot | 5 ns | 5.36 | ss 85 C | open |
+| read_energy | 5 pJ | 6.32 | tt | open |
 | read_energy_errors | 0 | 0 | tt | met |
-| retention_current, PD high with CLK stopped and CS, WE, A and D low | 1 uA | 0.623 | ff | met |
-| bitline_excursion | 80 mV | 81.0 to 96.4 | every corner | open |
-| sense_margin, calibrated | at least 25 % | 19.7 to 36.6 (8 of 39 samples below 25; the ff sample 6 run stopped at its start) | every corner, 8 samples | open |
-| calibration_cycles | 64 | 19 | every corner | met |
+| retention_current, PD high with CLK stopped and CS, WE, A and D low | 1 uA | 0.624 | ff | met |
+| bitline_excursion | 80 mV | 83.8 to 100.7 | every corner | open |
+| sense_margin, calibrated | at least 25 % | 26.4 to 35.9 in 39 samples; ss sample 7 stopped at its start | every corner, 8 samples | open |
+| sense_margin_uncalibrated (printed only) | at least 25 % | 37.4 to 46.5 in the same 39 samples | every corner, 8 samples | printed |
+| calibration_cycles | 64 | 31 | every corner | met |
 | model_access, logic rows | | not built yet | | open |
 
 The project's own rows:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| latch_offset (sigma, 8 samples) | 5 mV | 4.65 to 4.85 at the five corners | met |
-| vcl_drop (whole macro) | 10 mV | 11.5 to 21.8 at the six checkerboard corners | open |
-| dl_offset (whole macro) | 5 mV | 2.4 to 4.7 at the six checkerboard corners | met |
-| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 28.6 (sf 0 C), 11.4 (ff 85 C), 48.1 (ss 85 C) | open |
-| data_line_at_ren (DL against VCL at REN) | 5 mV | 1.4 (sf 0 C), 4.1 (ff 85 C), 3.5 (ss 85 C) | met |
+| latch_offset (sigma, 8 samples) | 5 mV | 4.72 to 4.95 at the five corners | met |
+| latch_history (threshold after a 0 against after a 1) | 2 mV | 0.08 to 0.39 at the five corners | met |
+| cal_pass_spread, with _hot (codes of the four passes, no mismatch) | 1 code | 0 or 1 at the six checkerboard corners: passes 3, 4, 3, 3 at tt, 4, 4, 4, 4 at ss 0 C, sf 0 C and ss 85 C, 2, 2, 2, 2 at ff 85 C and 3, 3, 3, 3 at fs 85 C | met |
+| cal_pass_spread_short_high, compare_slack_short_high, short_high_reads (calibration bench, clock high 3.5 ns) | 1 code, at least 0 ns, 0 bits | 0 (4, 4, 4, 4), 4.87 ns, 0 | met |
+| compare_slack, with _hot (Q0 settled before the edge that takes it) | at least 0 ns | 4.42 (ss 85 C) to 7.22 (ff 85 C) | met |
+| vcl_drop (whole macro) | 10 mV | 11.7 to 21.0 at the six checkerboard corners | open |
+| dl_offset (whole macro) | 5 mV | 2.09 to 4.98 at the six checkerboard corners (4.98 at ss 0 C) | met |
+| rail_level (VCL at REN after a write, `readpath_read`) | 10 mV | 34.3 (sf 0 C), 12.3 (ff 85 C), 52.2 (ss 85 C) | open |
+| data_line_at_ren (DL against VCL at REN) | 5 mV | 1.53 (sf 0 C), 3.99 (ff 85 C), 3.59 (ss 85 C) | met |
 | half_selected_cells | 0 | 0 at sf 0 C, ff 85 C and ss 85 C | met |
-| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners; conveyor margin 15.0 to 218 mV, lowest DL after a write -26 to -31 mV | met |
+| conveyor_saturation, array_write rows, write_dl_undershoot | at least 0 mV, 0, at least -100 mV | met at the five corners; conveyor margin 36.1 to 226 mV, lowest DL after a write -26 to -32 mV | met |
 | idle_read (reads after a 1 us stopped clock) | 0 | 0 at ff and fs | met |
 
 The read energy splits as control 2.10 pJ, slices (mux, conveyors, latch, hold followers and
-the write recovery) 3.60 pJ, DAC core and clamp rail 0.21 pJ and row decoder 0.15 pJ a read.
+the write recovery) 3.77 pJ, DAC core and clamp rail 0.29 pJ and row decoder 0.14 pJ a read.
 The write recovery's sinks, which keep a write from lifting the clamp rail, brought the
 excursion down from 97 to 124 mV and met the data-line rows, at 0.2 pJ of read energy (see
 `doc/failures.rst`).
@@ -93,7 +100,7 @@ make test                       # what CI runs: FSM build, pytest, signoff run o
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. `bash .ci/run` installs pytest and NumPy
 and then runs `make test`. Each bench target runs one corner at that corner's own temperature
 (`CORNER=ss TEMP=85` for the slow corner at 85 C): `make energy`, `make retention CORNER=ff`,
-`make idle CORNER=ff`, `make margin` (eight mismatch samples) and `make blocks`, which runs every
+`make idle CORNER=ff`, `make calibration CORNER=ss` (the search with the clock high for 3.5 ns), `make margin` (eight mismatch samples) and `make blocks`, which runs every
 block bench under `benches/blocks/` at the typical corner with plain ngspice. The block benches
 also run at any corner through signoff, for example
 `signoff sim signoff/anicol.toml readpath_latch --corner ss`, and `make crossings` runs each
@@ -115,7 +122,7 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, which holds for accesses only (see the design notes, Read) |
+| CLK | in | rising edge starts an access, 100 MHz; keep it high at least 3.5 ns, for accesses and the calibration alike |
 | RST_N | in | asynchronous reset, low active; its release starts calibration |
 | CS, WE | in | select and write enable, sampled at the rising edge |
 | A[5:0] | in | word address, A[5:2] row and A[1:0] column |
@@ -130,25 +137,27 @@ block's shortest bench at the four crossings of the specification's ranges (see 
 ## Simulation cost
 
 One-thread CPU of each run (ngspice's own analysis time, eight runs side by side on an 8-core
-machine), from the runs of this design unless the table says otherwise, with the whole-macro
-settings: trapezoidal integration, reltol 5e-4, the KLU solver, `xtrtol=7`, a 0.1 ns step limit
-and a start from initial conditions on the cells and the periphery's latches.
+machine), with the whole-macro settings: trapezoidal integration, reltol 5e-4, the KLU solver,
+`xtrtol=7`, a 0.1 ns step limit and a start from initial conditions on the cells and the
+periphery's latches. The figures come from the CI rehearsal of d08e378. The same machine has run
+the same runs up to about twice as slowly on other days (the energy run's 15,597 iterations took
+732 s in the rehearsal of a7756d1), so count iterations rather than seconds.
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 915 ns, 89 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1519 (ss 85 C) to 1847 s (ff) | 60,604 to 76,861 |
-| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1031 and 1034 s (CI run of 265901f) | |
-| energy | whole macro, 225 ns | 1 (tt) | 354 s | 15,412 |
-| retention | whole macro, 0.6 us | 1 (ff), and again under the planted fault | 629 s (CI run of 265901f) | |
-| margin | slice 0 with its periphery, calibration and reads | 40 (5 corners, 8 samples) | 159 to 224 s (CI run of 265901f; the ff sample 6 run stopped at its start) | about 20,000 |
-| readpath_read | four slices' read path with the DAC core and rail, 8 cycles | 3 | | 40,267 to 42,689 |
-| array_write, readpath_latch, readpath_conveyor | blocks | 5, 40 and 5 | 46 to 73 s, and a few seconds (CI run of 629a32c) | |
+| checkerboard | whole macro, 1005 ns, 98 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1460 (ss 85 C) to 1779 s (ff) | 68,493 to 83,280 |
+| calibration | whole macro, search with the clock high 3.5 ns and two reads | 1 (ss) | 483 s | 23,140 |
+| energy | whole macro, 225 ns | 1 (tt) | 351 s | 15,764 |
+| retention | whole macro, 0.64 us | 1 (ff), and again under the planted fault | 743 s | 34,071 |
+| idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1043 and 1048 s | 49,701 and 50,245 |
+| margin | slice 0 with its periphery, row 0 and the replica column (the other rows as bitline load), calibration and reads, then the current points | 40 (5 corners, 8 samples) | 144 to 175 s (39 samples; one stopped) | 24,387 to 27,383 |
+| readpath_read | four slices' read path, 16-cell columns | 3 | | 40,499 to 44,318 |
 
-The whole of `bash .ci/run` took 68 minutes of wall time on 8 cores for this design, inside
-CI's 120 minutes but over the 45 aimed at. The six checkerboard runs set the pace, and the
-planted fault's retention run comes after them. The first cut's checkerboard took 54 to 57 minutes
-a run and about half of its runs stopped; the leaner control (583 MOSFETs against 868) and the
-settings above bring a run to 25 to 31 minutes with no stop.
+The rehearsal of `bash .ci/run` on a clean clone took 65 minutes of wall time (3925 s; pytest beside signoff, the planted fault last), against
+the 30 aimed at (see `signoff/pending`, `ci_time`). The margin bench's transient carries rows 1 to
+15 of its slice as their junction load on the bitlines, since they never open there, and only its
+current points hold their cells; that took 360 of the transient's MOSFETs out and about a fifth of
+its CPU (two tt samples, 201 and 205 s against 259 and 268 s, run side by side with other benches).
 
 ## Runs at the crossings
 
@@ -159,8 +168,9 @@ power switch, conveyor and DAC benches ran on commit ba11a5c, whose blocks are u
 apart from the column mux's write-only BLB halves, and ``logic_control`` on commit d26b988 with
 its real mux and restore loads. The latch bench ran on commit aecd230, and the rail, half-select,
 write and read benches on commit 4b06f8e. None was rerun on the design as committed here, which
-adds the write recovery's sinks, the equalizer's wait for WDEN and the FSM's four settling
-compares; the table is that of the earlier design.
+adds the write recovery's sinks, the equalizer's wait for WDEN and the calibration repair (the
+DAC core run through the calibration, its code latches, the latches' input holds, REN's fixed load
+and the FSM's bit-by-bit passes); the table is that of the earlier design.
 
 | Bench | slow, 1.08 V, 85 C | fast, 1.32 V, 0 C | fast, 1.08 V, 85 C | slow, 1.32 V, 0 C |
 |---|---|---|---|---|
