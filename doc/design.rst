@@ -64,8 +64,8 @@ from the conveyors. Once the latch has decided and REN is low, two PMOS switches
 at VDDP until the next read, so every read starts from the same level whatever the last decision
 was. Left floating, they kept the charge that a decision kicked onto them, and the next threshold
 moved 12.9 mV towards the last result at tt. With the hold and 1.5 um precharge devices on the
-latch's outputs the threshold moves 0.08 to 0.55 mV at the five corners (``readpath_history``,
-schematic, row ``latch_history``).
+latch's outputs the threshold moves 0.08 to 0.39 mV at the five corners (``readpath_history`` in
+the CI rehearsal of d08e378, schematic, row ``latch_history``).
 
 The latch has a 1/0.13 um tail, an input pair of 24/0.13 um and regenerative devices of 8/0.5 um
 (NMOS, two fingers) and 3/0.5 um (PMOS); the internal nodes of the pair are precharged with the

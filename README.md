@@ -145,10 +145,10 @@ the same runs up to about twice as slowly on other days (the energy run's 15,597
 
 | Bench | Circuit | Runs | CPU of one run | Newton iterations |
 |---|---|---|---|---|
-| checkerboard | whole macro, 1005 ns, 98 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1460 (ss 85 C) to 1779 s (ff) | 68,493 to 83,280 |
+| checkerboard | whole macro, 1035 ns, 103 clock cycles | 6 (tt, ss, ff, sf, fs, ss at 85 C) | 1460 (ss 85 C) to 1779 s (ff) | 68,493 to 83,280 |
 | calibration | whole macro, search with the clock high 3.5 ns and two reads | 1 (ss) | 483 s | 23,140 |
-| energy | whole macro, 225 ns | 1 (tt) | 351 s | 15,764 |
-| retention | whole macro, 0.64 us | 1 (ff), and again under the planted fault | 743 s | 34,071 |
+| energy | whole macro, 235 ns | 1 (tt) | 351 s | 15,764 |
+| retention | whole macro, 0.72 us | 1 (ff), and again under the planted fault | 743 s | 34,071 |
 | idle | whole macro, calibration, writes, 1 us stopped clock, reads | 2 (ff, fs) | 1043 and 1048 s | 49,701 and 50,245 |
 | margin | slice 0 with its periphery, row 0 and the replica column (the other rows as bitline load), calibration and reads, then the current points | 40 (5 corners, 8 samples) | 144 to 175 s (39 samples; one stopped) | 24,387 to 27,383 |
 | readpath_read | four slices' read path, 16-cell columns | 3 | | 40,499 to 44,318 |
