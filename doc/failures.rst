@@ -305,7 +305,8 @@ Calibration passes that did not follow the replica cells
       fix of the next entry.
 
    The latch's output pair was also given 1.5 um precharge devices, since at ss 0 C the 0.5 um ones
-   left 3.0 mV of history between a 0 and a 1 (``readpath_history``); it is now 0.55 mV.
+   left 3.0 mV of history between a 0 and a 1 (``readpath_history``); it is now 0.39 mV there (CI
+   rehearsal of d08e378).
 
 Data line at REN after the calibration repair
    With the repair above, DL stood 5.85 mV below VCL at REN in the first read after the writes at
