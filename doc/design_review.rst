@@ -246,9 +246,8 @@ Review of the corner runs
      - Fix
      - Covered by
    * - C3, C10
-     - Search passes disagree on identical replica cells; Q0 taken before it settles at ss 85 C.
+     - Passes disagree on identical replica cells; Q0 taken unsettled at ss 85 C.
      - serious
-     - Core on through calibration, inputs held after decisions, replica wordlines to the close
-       tap, passes bit by bit, Q0 taken a period later.
-     - ``cal_pass_spread``, ``compare_slack`` and their ``_hot`` and ``_short_high`` rows;
-       ``latch_history``
+     - Core on through calibration, held latch inputs, replica wordlines to the close tap, passes
+       bit by bit, Q0 a period later.
+     - ``cal_pass_spread``, ``compare_slack``, ``latch_history``
