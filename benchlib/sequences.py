@@ -88,18 +88,22 @@ def idle():
     return program
 
 
+def calibrated_reads(program, words):
+    """The calibration's wait from the reset release, then one read of each word and an idle cycle."""
+    program.idle(CAL_WAIT)
+    for word in words:
+        program.read(word)
+    program.idle(1)
+    return program
+
+
 SHORTEST_HIGH = 3.5e-9  # the shortest clock high time of the pin table
 
 
 def calibration():
     """Reset and calibration with the clock high for its shortest time, then a read of a 0 and a 1
     in every slice."""
-    program = Program(high=SHORTEST_HIGH)
-    program.idle(CAL_WAIT)
-    for word in calibration_reads():
-        program.read(word)
-    program.idle(1)
-    return program
+    return calibrated_reads(Program(high=SHORTEST_HIGH), calibration_reads())
 
 
 def calibration_reads():
@@ -115,12 +119,7 @@ PD_TIME = 300e-9        # power-down span at the start of the retention bench
 
 def retention():
     """Power-down from the start, wake-up, recalibration and four reads of the initial contents."""
-    program = Program(start=PD_TIME + 20e-9, reset_cycles=1)
-    program.idle(CAL_WAIT)
-    for word in retention_reads():
-        program.read(word)
-    program.idle(1)
-    return program
+    return calibrated_reads(Program(start=PD_TIME + 20e-9, reset_cycles=1), retention_reads())
 
 
 def retention_reads():
@@ -242,12 +241,7 @@ LEVEL_BEFORE_EDGE = 0.2e-9
 
 def margin():
     """Reset, calibration and two reads of slice 0, as in the macro."""
-    program = Program()
-    program.idle(CAL_WAIT)
-    for word in MARGIN_READS:
-        program.read(word)
-    program.idle(1)
-    return program
+    return calibrated_reads(Program(), MARGIN_READS)
 
 
 def margin_lines(program):
