@@ -19,7 +19,8 @@ xen_n en en_n VDDP VSS anicol_inv wn=1.5u wp=3u
 * former gates (4.6 um NMOS, 2.4 um PMOS) 5.26 mV there and 2.34 mV at fs and 85 C, where a later
 * crossing meets the cell's pull. At 1.6 times those gates the crossing came 12 ps later at ss
 * (4.44 mV) and 8 ps later at fs (3.71 mV), but the tt checkerboard stopped with "timestep too
-* small" 2 ns into its first read; 1.5 times is used.
+* small" 2 ns into its first read. 1.5 times is used: 4.98 mV at ss and 0 C, 0.02 mV inside the
+* dl_offset row, and 3.54 mV at fs and 85 C (checkerboards).
 xload_ren REN VSS VSS VSS sg13_lv_nmos w=6.9u l=0.13u ng=4
 xload_ren_p VDDP REN VDDP VDDP sg13_lv_pmos w=3.6u l=0.13u ng=2
 
